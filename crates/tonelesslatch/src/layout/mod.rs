@@ -1,0 +1,369 @@
+pub mod geometry;
+pub mod mos;
+pub mod resistor;
+
+use crate::circuit::{Device, Kind, CELL, PORTS};
+use crate::design::Comparator;
+use geometry::{cut_row, Layer, Rect, Shape, Shapes};
+use std::collections::BTreeMap;
+use std::path::Path;
+
+const PITCH: i64 = 400;
+const WIRE: i64 = 260;
+const VIA: i64 = 150;
+const VIA_END: i64 = 85;
+const REACH: i64 = 160;
+const DEVICE_GAP: i64 = 600;
+const LVT_GAP: i64 = 1000;
+const RESISTOR_GAP: i64 = 600;
+const RESISTOR_TO_ROWS: i64 = 1000;
+const WELL: i64 = 180;
+
+const NMOS_ROW: [&str; 13] = ["M4", "M3", "M1", "M2", "C1", "C2", "M6", "M5", "M7", "M9", "M8", "M18", "M16"];
+const PMOS_ROW: [&str; 8] = ["M15", "M13", "M11", "M10", "M12", "M14", "M19", "M17"];
+const PMOS_ALIGN: &str = "M6";
+const RESISTORS: [&str; 2] = ["R1", "R2"];
+const LEFT_PORTS: [&str; 3] = ["INP", "INN", "IBIAS"];
+const RIGHT_PORTS: [&str; 3] = ["CLK", "OUTP", "OUTN"];
+
+/// A port: its net and the met1 rectangle that carries its pin and label.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pin {
+    pub net: String,
+    pub rect: Rect,
+}
+
+#[derive(Clone, Debug)]
+pub struct Drawn {
+    pub shapes: Shapes,
+    pub pins: Vec<Pin>,
+    pub bbox: Rect,
+}
+
+impl Drawn {
+    pub fn width(&self) -> f64 {
+        self.bbox.width() as f64 / 1000.0
+    }
+
+    pub fn height(&self) -> f64 {
+        self.bbox.height() as f64 / 1000.0
+    }
+}
+
+#[derive(Debug)]
+pub struct LayoutError(pub String);
+
+impl std::fmt::Display for LayoutError {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+/// A via column of one device: its net, x, and the bars it lands on.
+struct Column {
+    net: String,
+    x: i64,
+    bars: Vec<Rect>,
+}
+
+struct Row {
+    shapes: Shapes,
+    columns: Vec<Column>,
+    diffs: Vec<(String, Rect)>,
+    top: i64,
+}
+
+fn find<'a>(devices: &'a [Device], name: &str) -> &'a Device {
+    devices.iter().find(|d| d.name == name).expect("device of the table")
+}
+
+/// Places a row of transistors in nmos orientation, tap at y = 0.
+fn place_row(devices: &[Device], names: &[&str], rail: &str, x_start: i64, taken: &[(i64, String)]) -> Row {
+    let mut shapes = Shapes::default();
+    let mut columns = Vec::new();
+    let mut diffs = Vec::new();
+    let mut cursor = x_start;
+    let mut top = 0;
+    let mut lvt_span: Option<Rect> = None;
+    let mut diff_span: Option<Rect> = None;
+    let mut previous_lvt = false;
+    let free = |k: i64, net: &str| !taken.iter().any(|(x, n)| *x == k * PITCH && n != net);
+    for name in names {
+        let device = find(devices, name);
+        let mos = mos::mos_of(device);
+        let lvt = mos.model == crate::design::MosModel::NfetLvt;
+        if lvt != previous_lvt && cursor > x_start {
+            cursor += LVT_GAP - DEVICE_GAP;
+        }
+        previous_lvt = lvt;
+        let nets = mos::pin_nets(device, rail);
+        let mut grid = (cursor + REACH + PITCH - 1).div_euclid(PITCH);
+        let mut chosen: Vec<(String, i64)> = Vec::new();
+        for net in &nets {
+            while !free(grid, net) {
+                grid += 1;
+            }
+            chosen.push((net.clone(), grid * PITCH));
+            grid += 1;
+        }
+        let reach: Vec<(String, i64, i64)> =
+            chosen.iter().map(|(net, x)| (net.clone(), x - REACH, x + REACH)).collect();
+        let cell = mos::draw(device, rail, cursor, &reach);
+        for (net, x) in &chosen {
+            let bars = cell.bars.iter().filter(|(n, _)| n == net).map(|(_, r)| *r).collect();
+            columns.push(Column { net: net.clone(), x: *x, bars });
+        }
+        let right = chosen.iter().map(|(_, x)| x + REACH).fold(cell.diff.x1, i64::max);
+        top = top.max(cell.top);
+        diffs.push((name.to_string(), cell.diff));
+        diff_span = Some(diff_span.map_or(cell.diff, |s| s.union(&cell.diff)));
+        if lvt {
+            lvt_span = Some(lvt_span.map_or(cell.diff, |s| s.union(&cell.diff)));
+        }
+        shapes.extend(cell.shapes);
+        cursor = right + DEVICE_GAP;
+    }
+    if let Some(span) = lvt_span {
+        shapes.add(Layer::Lvtn, span.grow(WELL));
+    }
+
+    // one implant over the row, and the tap strip
+    let span = diff_span.expect("a row has devices");
+    let is_pmos = rail == "VDD";
+    shapes.add(if is_pmos { Layer::Psdm } else { Layer::Nsdm }, span.grow(mos::IMPLANT));
+    let tap = Rect::new(span.x0, mos::TAP.y0, cursor - DEVICE_GAP, mos::TAP.y1);
+    shapes.add(Layer::Tap, tap);
+    shapes.add(if is_pmos { Layer::Nsdm } else { Layer::Psdm }, tap.grow(125));
+    for cx in cut_row(tap.x0 + 120, tap.x1 - 120, 170, 340) {
+        shapes.add(Layer::Licon, Rect::new(cx, 60, cx + 170, 230));
+    }
+    shapes.add_net(Layer::Li, tap, rail);
+    for cx in cut_row(tap.x0 + 60, tap.x1 - 60, 170, 360) {
+        shapes.add(Layer::Mcon, Rect::new(cx, 60, cx + 170, 230));
+    }
+    shapes.add_net(Layer::Met1, tap, rail);
+    if is_pmos {
+        shapes.add(Layer::Nwell, Rect::new(tap.x0 - WELL, tap.y0 - WELL, tap.x1 + WELL, top));
+    }
+    Row { shapes, columns, diffs, top }
+}
+
+fn mirror_row(row: Row, dy: i64) -> Row {
+    let flip = |r: &Rect| r.mirror_y().shift(0, dy);
+    Row {
+        shapes: row.shapes.mirrored_y().shifted(0, dy),
+        columns: row
+            .columns
+            .into_iter()
+            .map(|c| Column { bars: c.bars.iter().map(flip).collect(), ..c })
+            .collect(),
+        diffs: row.diffs.iter().map(|(n, r)| (n.clone(), flip(r))).collect(),
+        top: row.top,
+    }
+}
+
+fn via_at(shapes: &mut Shapes, x: i64, y_mid: i64) -> (i64, i64) {
+    let y0 = y_mid - VIA / 2;
+    shapes.add(Layer::Via, Rect::new(x - VIA / 2, y0, x + VIA / 2, y0 + VIA));
+    (y0, y0 + VIA)
+}
+
+fn mid(rect: &Rect) -> i64 {
+    geometry::snap((rect.y0 + rect.y1) / 2)
+}
+
+pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
+    let devices = design.devices();
+    let mut shapes = Shapes::default();
+
+    // resistors: placed later, their columns first
+    let loads: Vec<&Device> = RESISTORS.iter().map(|n| find(&devices, n)).collect();
+    let res = match &loads[0].kind {
+        Kind::Res(res) => *res,
+        Kind::Mos(_) => unreachable!(),
+    };
+    let res_width = geometry::nm(res.model.width());
+    let res_x: Vec<i64> = (0..loads.len() as i64)
+        .map(|i| resistor::MARKER + i * (res_width + RESISTOR_GAP))
+        .collect();
+    let rows_x0 = res_x[res_x.len() - 1] + res_width + resistor::MARKER + RESISTOR_TO_ROWS;
+
+    // rows
+    let nmos = place_row(&devices, &NMOS_ROW, "VSS", rows_x0, &[]);
+    let taken: Vec<(i64, String)> = nmos.columns.iter().map(|c| (c.x, c.net.clone())).collect();
+    let latch_x0 = nmos.diffs.iter().find(|(n, _)| n == PMOS_ALIGN).map_or(rows_x0, |(_, r)| r.x0);
+    let pmos_local = place_row(&devices, &PMOS_ROW, "VDD", latch_x0, &taken);
+
+    // tracks, one a net, nmos-only nets at the bottom
+    let mut nets: BTreeMap<String, (i64, i64)> = BTreeMap::new();
+    for (row, column) in nmos.columns.iter().map(|c| (0, c)).chain(pmos_local.columns.iter().map(|c| (1, c))) {
+        let entry = nets.entry(column.net.clone()).or_insert((0, 0));
+        if row == 0 {
+            entry.0 += 1;
+        } else {
+            entry.1 += 1;
+        }
+    }
+    for device in &loads {
+        nets.entry(device.nets[1].to_string()).or_insert((0, 0)).0 += 1;
+    }
+    let mut order: Vec<(String, (i64, i64))> = nets.into_iter().collect();
+    order.sort_by_key(|(net, (lower, upper))| ((*upper * 100) / (lower + upper).max(1), net.clone()));
+    let channel_y0 = nmos.top + 140;
+    let track_y: BTreeMap<String, Rect> = order
+        .iter()
+        .enumerate()
+        .map(|(i, (net, _))| {
+            let y0 = channel_y0 + i as i64 * PITCH;
+            (net.clone(), Rect::new(0, y0, 0, y0 + WIRE))
+        })
+        .collect();
+    let channel_y1 = channel_y0 + order.len() as i64 * PITCH - PITCH + WIRE + 140;
+
+    // resistor body centred on the channel
+    let poly_length = resistor::length(&res);
+    let centre = (channel_y0 + channel_y1) / 2;
+    let res_y = geometry::snap(centre - poly_length / 2);
+    let mut res_cells = Vec::new();
+    for (device, x) in loads.iter().zip(&res_x) {
+        let cell = resistor::draw(&res, *x, res_y, device.nets[0], device.nets[1]);
+        if cell.bottom.y1 + 140 > channel_y0 || cell.top.y0 - 140 < channel_y1 {
+            return Err(LayoutError(format!(
+                "the routing channel ({} to {} nm) does not fit between the heads of {}",
+                channel_y0, channel_y1, device.name
+            )));
+        }
+        res_cells.push(cell);
+    }
+
+    // pmos row above the channel
+    let pmos_top = pmos_local.top;
+    let pmos = mirror_row(pmos_local, channel_y1 + pmos_top);
+
+    shapes.extend(nmos.shapes);
+    shapes.extend(pmos.shapes);
+    let mut marker: Option<Rect> = None;
+    for cell in &res_cells {
+        marker = Some(marker.map_or(resistor::marker(cell.poly), |m| m.union(&resistor::marker(cell.poly))));
+        shapes.extend(cell.shapes.clone());
+    }
+    let marker = marker.expect("two loads");
+    shapes.add(Layer::Urpm, marker);
+    shapes.add(Layer::Psdm, marker);
+
+    // loads to the supply rail
+    let vdd_rail = shapes
+        .0
+        .iter()
+        .filter(|s| s.layer == Layer::Met1 && s.net.as_deref() == Some("VDD"))
+        .map(|s| s.rect)
+        .max_by_key(|r| r.width())
+        .expect("a VDD rail");
+    for cell in &res_cells {
+        let strap = Rect::new(cell.top.x0, cell.top.y0, cell.top.x1, vdd_rail.y1.max(cell.top.y1));
+        shapes.add_net(Layer::Met1, strap, "VDD");
+    }
+    shapes.add_net(Layer::Met1, Rect::new(res_cells[0].top.x0, vdd_rail.y0, vdd_rail.x1, vdd_rail.y1), "VDD");
+
+    // columns of every row, and of the loads' lower heads
+    let mut columns: Vec<Column> = nmos.columns;
+    columns.extend(pmos.columns);
+    for (device, cell) in loads.iter().zip(&res_cells) {
+        let x = geometry::snap((cell.poly.x0 + cell.poly.x1) / 2);
+        columns.push(Column { net: device.nets[1].to_string(), x, bars: vec![cell.bottom] });
+    }
+
+    // verticals
+    let mut extent: BTreeMap<String, (i64, i64)> = BTreeMap::new();
+    for column in &columns {
+        let track = track_y[&column.net];
+        let mut low = i64::MAX;
+        let mut high = i64::MIN;
+        for bar in column.bars.iter().chain(std::iter::once(&track)) {
+            let (y0, y1) = via_at(&mut shapes, column.x, mid(bar));
+            low = low.min(y0);
+            high = high.max(y1);
+        }
+        shapes.add_net(
+            Layer::Met2,
+            Rect::new(column.x - WIRE / 2, low - VIA_END, column.x + WIRE / 2, high + VIA_END),
+            &column.net,
+        );
+        let span = extent.entry(column.net.clone()).or_insert((i64::MAX, i64::MIN));
+        span.0 = span.0.min(column.x - REACH);
+        span.1 = span.1.max(column.x + REACH);
+    }
+
+    // tracks, ports run out to the edges
+    let bbox = shapes.bbox().expect("shapes");
+    let mut pins = Vec::new();
+    for (net, track) in &track_y {
+        let (mut x0, mut x1) = extent[net];
+        if LEFT_PORTS.contains(&net.as_str()) {
+            x0 = bbox.x0;
+        }
+        if RIGHT_PORTS.contains(&net.as_str()) {
+            x1 = bbox.x1;
+        }
+        let rect = Rect::new(x0, track.y0, x1, track.y1);
+        shapes.add_net(Layer::Met1, rect, net);
+        if PORTS.contains(&net.as_str()) {
+            pins.push(Pin { net: net.clone(), rect });
+        }
+    }
+    for rail in ["VDD", "VSS"] {
+        let rect = shapes
+            .0
+            .iter()
+            .filter(|s| s.layer == Layer::Met1 && s.net.as_deref() == Some(rail))
+            .map(|s| s.rect)
+            .max_by_key(|r| r.width())
+            .expect("a rail");
+        pins.push(Pin { net: rail.to_string(), rect });
+    }
+    pins.sort_by_key(|p| PORTS.iter().position(|n| *n == p.net));
+    for port in PORTS {
+        if !pins.iter().any(|p| p.net == port) {
+            return Err(LayoutError(format!("port {} has no pin", port)));
+        }
+    }
+
+    // origin at the lower left corner
+    let bbox = shapes.bbox().expect("shapes");
+    let shapes = shapes.shifted(-bbox.x0, -bbox.y0);
+    let pins = pins.into_iter().map(|p| Pin { rect: p.rect.shift(-bbox.x0, -bbox.y0), ..p }).collect();
+    Ok(Drawn { shapes, pins, bbox: bbox.shift(-bbox.x0, -bbox.y0) })
+}
+
+pub fn write_gds(drawn: &Drawn, path: &Path) -> Result<(), String> {
+    use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem, GdsUnits};
+    let mut cell = GdsStruct::new(CELL);
+    let point = |x: i64, y: i64| GdsPoint::new(x as i32, y as i32);
+    let boundary = |layer: i16, datatype: i16, r: &Rect| {
+        GdsElement::GdsBoundary(GdsBoundary {
+            layer,
+            datatype,
+            xy: vec![point(r.x0, r.y0), point(r.x1, r.y0), point(r.x1, r.y1), point(r.x0, r.y1), point(r.x0, r.y0)],
+            ..Default::default()
+        })
+    };
+    for Shape { layer, rect, .. } in &drawn.shapes.0 {
+        let (number, datatype) = layer.gds();
+        cell.elems.push(boundary(number, datatype, rect));
+    }
+    let (number, label, pin) = Layer::Met1.label_pin().expect("met1 has labels");
+    for p in &drawn.pins {
+        cell.elems.push(boundary(number, pin, &p.rect));
+        cell.elems.push(GdsElement::GdsTextElem(GdsTextElem {
+            string: p.net.clone(),
+            layer: number,
+            texttype: label,
+            xy: point(geometry::snap((p.rect.x0 + p.rect.x1) / 2), geometry::snap((p.rect.y0 + p.rect.y1) / 2)),
+            ..Default::default()
+        }));
+    }
+    let mut library = GdsLibrary::new(CELL);
+    library.units = GdsUnits::new(1e-3, 1e-9);
+    library.structs.push(cell);
+    library.save(path).map_err(|e| format!("cannot write {}: {:?}", path.display(), e))
+}

@@ -1,0 +1,65 @@
+use crate::circuit::CELL;
+use crate::layout::geometry::{Layer, Rect};
+use crate::layout::Drawn;
+use lef21::{
+    LefDecimal, LefGeometry, LefLayerGeometries, LefLibrary, LefMacro, LefMacroClass, LefPin, LefPinDirection,
+    LefPinUse, LefPoint, LefPort, LefShape,
+};
+
+fn um(value: i64) -> LefDecimal {
+    LefDecimal::new(value, 3).normalize()
+}
+
+fn rect(r: &Rect) -> LefGeometry {
+    LefGeometry::Shape(LefShape::Rect(LefPoint::new(um(r.x0), um(r.y0)), LefPoint::new(um(r.x1), um(r.y1))))
+}
+
+fn geometries(layer: &str, rects: &[Rect]) -> LefLayerGeometries {
+    LefLayerGeometries {
+        layer_name: layer.to_string(),
+        geometries: rects.iter().map(rect).collect(),
+        vias: Vec::new(),
+        except_pg_net: None,
+        spacing: None,
+        width: None,
+    }
+}
+
+/// The abstract: pins on their met1 rectangles, every other metal shape as an obstruction.
+pub fn write(drawn: &Drawn) -> Result<String, String> {
+    let mut cell = LefMacro::new(CELL);
+    cell.class = Some(LefMacroClass::Block { tp: None });
+    cell.origin = Some(LefPoint::new(um(0), um(0)));
+    cell.size = Some((um(drawn.bbox.width()), um(drawn.bbox.height())));
+    for pin in &drawn.pins {
+        let (direction, use_) = match pin.net.as_str() {
+            "VDD" => (LefPinDirection::Inout, LefPinUse::Power),
+            "VSS" => (LefPinDirection::Inout, LefPinUse::Ground),
+            "OUTP" | "OUTN" => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal),
+            _ => (LefPinDirection::Input, LefPinUse::Signal),
+        };
+        cell.pins.push(LefPin {
+            name: pin.net.clone(),
+            direction: Some(direction),
+            use_: Some(use_),
+            ports: vec![LefPort { class: None, layers: vec![geometries("met1", &[pin.rect])] }],
+            ..Default::default()
+        });
+    }
+    for layer in [Layer::Li, Layer::Met1, Layer::Met2] {
+        let rects: Vec<Rect> = drawn
+            .shapes
+            .0
+            .iter()
+            .filter(|s| s.layer == layer)
+            .map(|s| s.rect)
+            .filter(|r| !(layer == Layer::Met1 && drawn.pins.iter().any(|p| p.rect == *r)))
+            .collect();
+        if !rects.is_empty() {
+            cell.obs.push(geometries(layer.lef_name().expect("routing layer"), &rects));
+        }
+    }
+    let mut library = LefLibrary::new();
+    library.macros.push(cell);
+    library.to_string().map_err(|e| format!("cannot write the LEF: {:?}", e))
+}

@@ -1,0 +1,4 @@
+pub mod circuit;
+pub mod design;
+pub mod layout;
+pub mod lef;

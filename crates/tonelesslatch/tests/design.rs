@@ -1,0 +1,126 @@
+use std::path::{Path, PathBuf};
+use tonelesslatch::design::Comparator;
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn base() -> toml::Value {
+    let text = std::fs::read_to_string(root().join("designs/comparator.toml")).expect("design file");
+    text.parse().expect("design file is TOML")
+}
+
+fn set(design: &mut toml::Value, path: &[&str], value: toml::Value) {
+    let mut node = design;
+    for key in &path[..path.len() - 1] {
+        node = node.get_mut(*key).expect("key of the design");
+    }
+    node.as_table_mut().expect("table").insert(path[path.len() - 1].to_string(), value);
+}
+
+fn check(design: &toml::Value) -> Result<Comparator, String> {
+    Comparator::parse(&toml::to_string(design).expect("serialise")).map_err(|e| e.to_string())
+}
+
+fn refused(design: &toml::Value, words: &str) {
+    match check(design) {
+        Ok(_) => panic!("the design was accepted; expected an error naming '{}'", words),
+        Err(message) => assert!(message.contains(words), "error '{}' does not name '{}'", message, words),
+    }
+}
+
+#[test]
+fn design_file_is_accepted() {
+    check(&base()).expect("the committed design passes its own rules");
+}
+
+#[test]
+fn missing_design_file_is_refused() {
+    let error = Comparator::load(&root().join("tests/cases/no_such_design.toml")).unwrap_err().to_string();
+    assert!(error.contains("cannot read design file"), "{}", error);
+}
+
+#[test]
+fn garbled_design_file_is_refused() {
+    let error = Comparator::load(&root().join("tests/cases/garbled_design.toml")).unwrap_err().to_string();
+    assert!(error.contains("not a comparator description"), "{}", error);
+}
+
+#[test]
+fn unknown_key_is_refused() {
+    let mut design = base();
+    set(&mut design, &["latch", "spare"], toml::Value::Integer(1));
+    refused(&design, "not a comparator description");
+}
+
+#[test]
+fn wrong_kit_is_refused() {
+    let mut design = base();
+    set(&mut design, &["kit"], toml::Value::String("nokit".into()));
+    refused(&design, "unknown kit 'nokit'");
+}
+
+#[test]
+fn finger_just_below_minimum_is_refused() {
+    for part in [["latch", "nmos_pair"], ["preamp", "input_pair"], ["outputs", "pmos"], ["preamp", "band_limit"]] {
+        let mut design = base();
+        set(&mut design, &[part[0], part[1], "w"], toml::Value::Float(0.415));
+        refused(&design, "below 0.42 um");
+        set(&mut design, &[part[0], part[1], "w"], toml::Value::Float(0.42));
+        check(&design).expect("0.42 um a finger is legal");
+    }
+}
+
+#[test]
+fn latch_pair_fingers_must_be_multiple_of_four() {
+    for part in ["nmos_pair", "pmos_pair"] {
+        let mut design = base();
+        set(&mut design, &["latch", part, "fingers"], toml::Value::Integer(6));
+        refused(&design, "multiple of 4");
+        set(&mut design, &["latch", part, "fingers"], toml::Value::Integer(8));
+        check(&design).expect("eight fingers are legal");
+    }
+}
+
+#[test]
+fn input_pair_keeps_its_model_and_four_fingers() {
+    let mut design = base();
+    set(&mut design, &["preamp", "input_pair", "fingers"], toml::Value::Integer(3));
+    refused(&design, "fingers a side; it must have 4");
+    let mut design = base();
+    set(&mut design, &["preamp", "input_pair", "model"], toml::Value::String("nfet_01v8".into()));
+    refused(&design, "must be sky130_fd_pr__nfet_01v8_lvt");
+}
+
+#[test]
+fn bias_is_one_unit_finger() {
+    let mut design = base();
+    set(&mut design, &["preamp", "bias", "fingers"], toml::Value::Integer(2));
+    refused(&design, "one unit finger");
+}
+
+#[test]
+fn load_area_just_below_minimum_is_refused() {
+    let mut design = base();
+    set(&mut design, &["preamp", "load", "model"], toml::Value::String("res_xhigh_po_1p41".into()));
+    set(&mut design, &["preamp", "load", "l"], toml::Value::Float(7.8));
+    refused(&design, "at least 11 um2");
+    set(&mut design, &["preamp", "load", "l"], toml::Value::Float(7.805));
+    check(&design).expect("11.005 um2 is legal");
+}
+
+#[test]
+fn length_outside_model_range_is_refused() {
+    let mut design = base();
+    set(&mut design, &["latch", "tail", "l"], toml::Value::Float(0.145));
+    refused(&design, "outside 0.15 to 20 um");
+    set(&mut design, &["latch", "tail", "l"], toml::Value::Float(20.005));
+    refused(&design, "outside 0.15 to 20 um");
+}
+
+#[test]
+fn size_off_grid_is_refused() {
+    let mut design = base();
+    set(&mut design, &["latch", "reset", "w"], toml::Value::Float(0.843));
+    refused(&design, "off the 5 nm grid");
+}

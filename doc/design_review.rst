@@ -1,0 +1,57 @@
+Design review
+=============
+
+This table follows the findings of the plan's design review, one row each, and the cases of the second review (issue 6) after them. A finding is closed only where the named test or run covers it. Where the part is not built yet, the row of ``signoff/pending`` that keeps it open is named instead.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - Preamp tail in triode at 0.9 V input with a regular-threshold input pair, and worse at the 0.775 V threshold, so the preamp gain falls to 2.6 at the slow cold corner.
+     - serious
+     - Input pair on nfet_01v8_lvt with four fingers a side. M3 is built only from copies of M4's unit finger. The sizing keeps M3 at least 50 mV into saturation at 0.775 V input at every corner.
+     - The design loader refuses another model or finger count for M1 and M2 (``input_pair_keeps_its_model_and_four_fingers``). The saturation margin at five corners is a schematic run in ``doc/comparator.rst``. On the extracted netlist it stays open under ``comparator:spec:tau_reg`` and ``comparator:spec:delay_1mv`` (regen bench at 0.775, 0.9 and 1.025 V) and ``sizing:*`` (the sizing loop's test of the rule).
+   * - 2
+     - Offset budget ignores most of the kit's mismatch (input pair, loads, latch pair), so the total is 6 to 7.5 mV against 5 mV.
+     - serious
+     - Loads of at least 11 um2 each, a preamp gain of at least 4 at the worst corner, and a latch input pair larger than the plan's first guess.
+     - The loader refuses a load under 11 um2 (``load_area_just_below_minimum_is_refused``). The mismatch tables and the offset bench are not built: ``sizing:*``, ``comparator:spec:offset_sigma`` and ``comparator:spec:offset_thresholds``.
+   * - 3
+     - The noise bench cannot see the latch, because a transient has no device noise, and the preamp's wide band lets more noise through than its .noise figure says.
+     - serious
+     - C1 and C2 band-limit the preamp outputs. The noise bench with trnoise sources sized from the netlist under test is not built.
+     - ``comparator:spec:noise`` and ``comparator:spec:noise_thresholds``.
+   * - 4
+     - The quartered-latch fault crashes, because a quarter of a 1 um finger has no model bin.
+     - serious
+     - M8 to M11 carry a multiple of four fingers of at least 0.42 um, so the fault removes whole fingers.
+     - The loader refuses a finger count that is not a multiple of four and a finger under 0.42 um (``latch_pair_fingers_must_be_multiple_of_four``, ``finger_just_below_minimum_is_refused``). The two fault entries and the test that the patched netlist simulates come with the regen bench: ``comparator:*``.
+   * - 5
+     - The halved input pair is not caught, because the plan's offset and noise split leaves both figures under their limits.
+     - serious
+     - The input pair must carry the largest share of offset and noise, and noise sources are sized from the netlist under test.
+     - ``comparator:*`` (fault entries), ``sizing:*`` (predicted faulted figures).
+   * - 6
+     - CI time does not close on two cores.
+     - serious
+     - Decisions by count, a 100 ps noise step, ``minutes`` per bench, and a time table measured on the first extracted netlist.
+     - The wall time of the CI run and of ``signoff run`` is recorded for every landing. The benches that carry most of the time are not built yet.
+   * - 7
+     - ``make`` reads a sign-off report that it never makes, and nothing measures A_tot or T_pre.
+     - serious
+     - ``make`` runs the views and then sign-off. The regen bench is to print ``t_pre_ps``, ``a_tot`` and ``a1``.
+     - The Makefile's default target. The later steps that read the report are not built (``views:*``), and the regen bench is open (``comparator:spec:tau_reg``).
+   * - 8
+     - tau_reg margin taken at the typical corner, where the slow corner is 1.77 times slower.
+     - moderate
+     - The hand sizing is checked at ss_hot_low, the slowest corner. The sizing loop will size there.
+     - The corner table in ``doc/comparator.rst`` (schematic). ``sizing:*`` for the loop.

@@ -1,0 +1,47 @@
+# tonelesslatch
+
+tonelesslatch sizes a preamp-plus-StrongARM comparator on the SKY130 1.8 V devices for metastability studies of pipelined ADC stages. The sized cell is one typed description, `designs/comparator.toml`, from which the tool writes the schematic netlist, the layout (GDS) and the abstract (LEF). Every device of the layout is drawn by the tool's own generator from the kit's layers.
+
+On a fresh machine, from a clone of the repository:
+
+| Purpose | Command |
+|---|---|
+| main job (views from source, then sign-off) | `make` |
+| tests | `make test` |
+
+## Required tools
+
+| Tool | Used for |
+|---|---|
+| Rust 1.95 (cargo, from `RUSTUP_HOME=/root/.rustup`) | the tool and its tests; crates come from crates.io |
+| GNU make | the flow |
+| `signoff` | DRC, LVS, extraction, LEF, rebuilt views and the specification |
+| ngspice 45 and the sky130A kit under `$PDK_ROOT` | benches and the quick deck |
+| Magic 8.3, Netgen, KLayout | run by `signoff` |
+
+`signoff` is the project's sign-off. Its last line gives the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, so the design is not signed off yet.
+
+## Flow
+
+| Step | Command | Reads | Writes |
+|---|---|---|---|
+| views | `make views` | `designs/comparator.toml` | `build/views/comparator.spice`, `build/gds/comparator.gds`, `build/views/comparator.lef` |
+| committed views | `make update-views` | the built views | `views/comparator.spice`, `views/comparator.lef` |
+| sign-off | `make signoff` | views, `signoff/comparator.toml` | `build/signoff/comparator/report.json` |
+| tests and sign-off | `make check` | as above | as above |
+| quick deck | `make quick` | `views/comparator.spice` | `build/quick/` |
+
+The committed netlist and LEF must equal the ones built from the design file, and sign-off fails when they differ. After a change to the design file or the generator, run `make update-views` and commit the views with it. GDS, waveforms and extraction output are never committed.
+
+CI (`.ci/run`) installs its packages, runs the tests, builds every view from source, runs `signoff run signoff/comparator.toml` whole and prints `signoff/pending`.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `crates/tonelesslatch` | device description, netlist writer, layout generator, LEF writer, command line |
+| `designs/` | the sized comparator |
+| `views/` | committed netlist and LEF, generated |
+| `signoff/` | sign-off configuration, the locked limits, the pending list |
+| `tests/cases/` | test inputs and the quick deck |
+| `doc/` | design notes and the design review |
