@@ -18,10 +18,13 @@ const LVT_GAP: i64 = 1000;
 const RESISTOR_GAP: i64 = 600;
 const RESISTOR_TO_ROWS: i64 = 1000;
 const WELL: i64 = 180;
+const SEGMENT_GAP: i64 = 1500;
+const STRAP_X: i64 = 400;
+const STRAP_CLEAR: i64 = 800;
 
-const NMOS_ROW: [&str; 13] = ["M4", "M3", "M1", "M2", "C1", "C2", "M6", "M5", "M7", "M9", "M8", "M18", "M16"];
+const PREAMP_ROW: [&str; 4] = ["M1", "M2", "C1", "C2"];
 const PMOS_ROW: [&str; 8] = ["M15", "M13", "M11", "M10", "M12", "M14", "M19", "M17"];
-const PMOS_ALIGN: &str = "M6";
+const LOWER_ROW: [&str; 9] = ["M4", "M3", "M6", "M5", "M7", "M9", "M8", "M18", "M16"];
 const RESISTORS: [&str; 2] = ["R1", "R2"];
 const LEFT_PORTS: [&str; 3] = ["INP", "INN", "IBIAS"];
 const RIGHT_PORTS: [&str; 3] = ["CLK", "OUTP", "OUTN"];
@@ -69,7 +72,7 @@ struct Column {
 struct Row {
     shapes: Shapes,
     columns: Vec<Column>,
-    diffs: Vec<(String, Rect)>,
+    tap: Rect,
     top: i64,
 }
 
@@ -81,7 +84,6 @@ fn find<'a>(devices: &'a [Device], name: &str) -> &'a Device {
 fn place_row(devices: &[Device], names: &[&str], rail: &str, x_start: i64, taken: &[(i64, String)]) -> Row {
     let mut shapes = Shapes::default();
     let mut columns = Vec::new();
-    let mut diffs = Vec::new();
     let mut cursor = x_start;
     let mut top = 0;
     let mut lvt_span: Option<Rect> = None;
@@ -115,7 +117,6 @@ fn place_row(devices: &[Device], names: &[&str], rail: &str, x_start: i64, taken
         }
         let right = chosen.iter().map(|(_, x)| x + REACH).fold(cell.diff.x1, i64::max);
         top = top.max(cell.top);
-        diffs.push((name.to_string(), cell.diff));
         diff_span = Some(diff_span.map_or(cell.diff, |s| s.union(&cell.diff)));
         if lvt {
             lvt_span = Some(lvt_span.map_or(cell.diff, |s| s.union(&cell.diff)));
@@ -145,7 +146,7 @@ fn place_row(devices: &[Device], names: &[&str], rail: &str, x_start: i64, taken
     if is_pmos {
         shapes.add(Layer::Nwell, Rect::new(tap.x0 - WELL, tap.y0 - WELL, tap.x1 + WELL, top));
     }
-    Row { shapes, columns, diffs, top }
+    Row { shapes, columns, tap, top }
 }
 
 fn mirror_row(row: Row, dy: i64) -> Row {
@@ -157,7 +158,7 @@ fn mirror_row(row: Row, dy: i64) -> Row {
             .into_iter()
             .map(|c| Column { bars: c.bars.iter().map(flip).collect(), ..c })
             .collect(),
-        diffs: row.diffs.iter().map(|(n, r)| (n.clone(), flip(r))).collect(),
+        tap: flip(&row.tap),
         top: row.top,
     }
 }
@@ -175,28 +176,25 @@ fn mid(rect: &Rect) -> i64 {
 pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
     let devices = design.devices();
     let mut shapes = Shapes::default();
-
-    // resistors: placed later, their columns first
     let loads: Vec<&Device> = RESISTORS.iter().map(|n| find(&devices, n)).collect();
     let res = match &loads[0].kind {
         Kind::Res(res) => *res,
         Kind::Mos(_) => unreachable!(),
     };
-    let res_width = geometry::nm(res.model.width());
-    let res_x: Vec<i64> = (0..loads.len() as i64)
-        .map(|i| resistor::MARKER + i * (res_width + RESISTOR_GAP))
-        .collect();
-    let rows_x0 = res_x[res_x.len() - 1] + res_width + resistor::MARKER + RESISTOR_TO_ROWS;
 
-    // rows
-    let nmos = place_row(&devices, &NMOS_ROW, "VSS", rows_x0, &[]);
-    let taken: Vec<(i64, String)> = nmos.columns.iter().map(|c| (c.x, c.net.clone())).collect();
-    let latch_x0 = nmos.diffs.iter().find(|(n, _)| n == PMOS_ALIGN).map_or(rows_x0, |(_, r)| r.x0);
-    let pmos_local = place_row(&devices, &PMOS_ROW, "VDD", latch_x0, &taken);
+    // upper row: input pair and band limit, then latch pmos; lower row: bias and latch nmos
+    let preamp = place_row(&devices, &PREAMP_ROW, "VSS", STRAP_X + STRAP_CLEAR, &[]);
+    let taken: Vec<(i64, String)> = preamp.columns.iter().map(|c| (c.x, c.net.clone())).collect();
+    let pmos = place_row(&devices, &PMOS_ROW, "VDD", preamp.tap.x1 + SEGMENT_GAP, &taken);
+    let taken: Vec<(i64, String)> =
+        preamp.columns.iter().chain(&pmos.columns).map(|c| (c.x, c.net.clone())).collect();
+    let latch = place_row(&devices, &LOWER_ROW, "VSS", STRAP_X + STRAP_CLEAR, &taken);
 
-    // tracks, one a net, nmos-only nets at the bottom
+    // tracks, one a net, lower-row nets at the bottom
     let mut nets: BTreeMap<String, (i64, i64)> = BTreeMap::new();
-    for (row, column) in nmos.columns.iter().map(|c| (0, c)).chain(pmos_local.columns.iter().map(|c| (1, c))) {
+    let lower = latch.columns.iter().map(|c| (0, c));
+    let upper = preamp.columns.iter().chain(&pmos.columns).map(|c| (1, c));
+    for (row, column) in lower.chain(upper) {
         let entry = nets.entry(column.net.clone()).or_insert((0, 0));
         if row == 0 {
             entry.0 += 1;
@@ -204,12 +202,9 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
             entry.1 += 1;
         }
     }
-    for device in &loads {
-        nets.entry(device.nets[1].to_string()).or_insert((0, 0)).0 += 1;
-    }
     let mut order: Vec<(String, (i64, i64))> = nets.into_iter().collect();
     order.sort_by_key(|(net, (lower, upper))| ((*upper * 100) / (lower + upper).max(1), net.clone()));
-    let channel_y0 = nmos.top + 140;
+    let channel_y0 = latch.top + 140;
     let track_y: BTreeMap<String, Rect> = order
         .iter()
         .enumerate()
@@ -219,14 +214,20 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
         })
         .collect();
     let channel_y1 = channel_y0 + order.len() as i64 * PITCH - PITCH + WIRE + 140;
+    let preamp_top = preamp.top;
+    let pmos_top = pmos.top;
+    let preamp = mirror_row(preamp, channel_y1 + preamp_top);
+    let pmos = mirror_row(pmos, channel_y1 + pmos_top);
 
-    // resistor body centred on the channel
+    // loads right of the rows, body centred on the channel
+    let res_width = geometry::nm(res.model.width());
+    let rows_x1 = pmos.tap.x1.max(latch.tap.x1);
     let poly_length = resistor::length(&res);
-    let centre = (channel_y0 + channel_y1) / 2;
-    let res_y = geometry::snap(centre - poly_length / 2);
+    let res_y = geometry::snap((channel_y0 + channel_y1) / 2 - poly_length / 2);
     let mut res_cells = Vec::new();
-    for (device, x) in loads.iter().zip(&res_x) {
-        let cell = resistor::draw(&res, *x, res_y, device.nets[0], device.nets[1]);
+    for (i, device) in loads.iter().enumerate() {
+        let x = rows_x1 + RESISTOR_TO_ROWS + resistor::MARKER + i as i64 * (res_width + RESISTOR_GAP);
+        let cell = resistor::draw(&res, x, res_y, device.nets[0], device.nets[1]);
         if cell.bottom.y1 + 140 > channel_y0 || cell.top.y0 - 140 < channel_y1 {
             return Err(LayoutError(format!(
                 "the routing channel ({} to {} nm) does not fit between the heads of {}",
@@ -235,13 +236,6 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
         }
         res_cells.push(cell);
     }
-
-    // pmos row above the channel
-    let pmos_top = pmos_local.top;
-    let pmos = mirror_row(pmos_local, channel_y1 + pmos_top);
-
-    shapes.extend(nmos.shapes);
-    shapes.extend(pmos.shapes);
     let mut marker: Option<Rect> = None;
     for cell in &res_cells {
         marker = Some(marker.map_or(resistor::marker(cell.poly), |m| m.union(&resistor::marker(cell.poly))));
@@ -252,21 +246,34 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
     shapes.add(Layer::Psdm, marker);
 
     // loads to the supply rail
-    let vdd_rail = shapes
-        .0
-        .iter()
-        .filter(|s| s.layer == Layer::Met1 && s.net.as_deref() == Some("VDD"))
-        .map(|s| s.rect)
-        .max_by_key(|r| r.width())
-        .expect("a VDD rail");
+    let vdd_rail = pmos.tap;
     for cell in &res_cells {
         let strap = Rect::new(cell.top.x0, cell.top.y0, cell.top.x1, vdd_rail.y1.max(cell.top.y1));
         shapes.add_net(Layer::Met1, strap, "VDD");
     }
-    shapes.add_net(Layer::Met1, Rect::new(res_cells[0].top.x0, vdd_rail.y0, vdd_rail.x1, vdd_rail.y1), "VDD");
+    let right = res_cells.iter().map(|c| c.top.x1).max().expect("loads");
+    shapes.add_net(Layer::Met1, Rect::new(vdd_rail.x0, vdd_rail.y0, right, vdd_rail.y1), "VDD");
+
+    // both ground rails joined at the left edge
+    let lower_rail = Rect::new(STRAP_X - REACH, latch.tap.y0, latch.tap.x1, latch.tap.y1);
+    let upper_rail = Rect::new(STRAP_X - REACH, preamp.tap.y0, preamp.tap.x1, preamp.tap.y1);
+    shapes.add_net(Layer::Met1, lower_rail, "VSS");
+    shapes.add_net(Layer::Met1, upper_rail, "VSS");
+    let (low, _) = via_at(&mut shapes, STRAP_X, mid(&lower_rail));
+    let (_, high) = via_at(&mut shapes, STRAP_X, mid(&upper_rail));
+    shapes.add_net(
+        Layer::Met2,
+        Rect::new(STRAP_X - WIRE / 2, low - VIA_END, STRAP_X + WIRE / 2, high + VIA_END),
+        "VSS",
+    );
+
+    shapes.extend(latch.shapes);
+    shapes.extend(preamp.shapes);
+    shapes.extend(pmos.shapes);
 
     // columns of every row, and of the loads' lower heads
-    let mut columns: Vec<Column> = nmos.columns;
+    let mut columns: Vec<Column> = latch.columns;
+    columns.extend(preamp.columns);
     columns.extend(pmos.columns);
     for (device, cell) in loads.iter().zip(&res_cells) {
         let x = geometry::snap((cell.poly.x0 + cell.poly.x1) / 2);
@@ -311,16 +318,8 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
             pins.push(Pin { net: net.clone(), rect });
         }
     }
-    for rail in ["VDD", "VSS"] {
-        let rect = shapes
-            .0
-            .iter()
-            .filter(|s| s.layer == Layer::Met1 && s.net.as_deref() == Some(rail))
-            .map(|s| s.rect)
-            .max_by_key(|r| r.width())
-            .expect("a rail");
-        pins.push(Pin { net: rail.to_string(), rect });
-    }
+    pins.push(Pin { net: "VDD".to_string(), rect: Rect::new(vdd_rail.x0, vdd_rail.y0, right, vdd_rail.y1) });
+    pins.push(Pin { net: "VSS".to_string(), rect: lower_rail });
     pins.sort_by_key(|p| PORTS.iter().position(|n| *n == p.net));
     for port in PORTS {
         if !pins.iter().any(|p| p.net == port) {
