@@ -27,9 +27,8 @@ test:
 check: test views
 	signoff run $(CONFIG)
 
-quick: views
-	mkdir -p build/quick
-	cd build/quick && ngspice -b ../../tests/cases/comparator_tt.sp
+quick:
+	ngspice -b tests/cases/comparator_tt.sp
 
 clean:
 	rm -rf build target

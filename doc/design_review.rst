@@ -55,3 +55,43 @@ Findings of the first review
      - moderate
      - The hand sizing is checked at ss_hot_low, the slowest corner. The sizing loop will size there.
      - The corner table in ``doc/comparator.rst`` (schematic). ``sizing:*`` for the loop.
+
+Cases of the second review
+--------------------------
+
+These cases were found by reading the plan. Each held for the plan as written. The quickest schematic run that shows a case is named where one was made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - The delay ends at the first output edge, which can come before any decision when both inverters trip while X and Y still sit together. A wrong decision passes too.
+     - serious
+     - The output inverters carry twice as much NMOS as PMOS width, so their trip point lies 90 mV or more below the latch's balance level at every corner, and neither output rises above 61 mV while the latch is metastable. The regen bench must end the delay only when the correct output is above VDD/2 and the other below it for the rest of the phase, and must fail otherwise.
+     - The balance run at five corners in ``doc/comparator.rst`` (schematic). The quick deck checks the decision of each sign. The bench rule is open under ``comparator:spec:delay_1mv``.
+   * - 2
+     - An offset search that changes the input with ``alterparam`` and ``reset`` draws new mismatch at every step, so sigma reads low.
+     - serious
+     - ``signoff`` keeps a sample's mismatch across ``alterparam`` and ``reset``. The offset bench must still show that repeating a sample gives the same offset.
+     - ``comparator:spec:offset_sigma`` and ``comparator:spec:offset_thresholds``, until the offset bench and its repeat test exist.
+   * - 3
+     - The latch noise sources are sized at the metastable point, where M5 and M6 are in triode, although their noise acts while P and Q fall and both are saturated.
+     - serious
+     - The noise bench must size the M5 and M6 sources from their gm during integration (CLK high, P and Q still near VDD) and use a time step well below the integration time.
+     - ``comparator:spec:noise`` and ``comparator:spec:noise_thresholds``.
+   * - 4
+     - Nothing limits preamp memory from one 200 MS/s decision to the next, so a large C1 and C2 can repeat the previous decision.
+     - serious
+     - A project row, ``memory``, asks for no wrong decision when 1 mV follows a full-scale input of the other sign, in both orders, at every corner and common mode. The case held: with C1 and C2 at 29 fF the schematic repeated the old decision at ss_hot_low. They were cut to 20 fF, and the preamp time constant is now 0.30 ns to 0.46 ns over the corners.
+     - The memory run at five corners in ``doc/comparator.rst`` (schematic, every decision correct after the change). On the extracted netlist the row is open under ``comparator:spec:memory``.
+   * - 5
+     - The comparator is signed off with no load on OUTP and OUTN, so the inverters are sized too small for what they drive in the stage.
+     - serious
+     - The port table gives 20 fF as the maximum load of each output, and the stage must buffer anything larger, DAC switches included. Every run of the hand sizing and the quick deck carry 20 fF on both outputs.
+     - The port table in ``doc/comparator.rst``. The benches on the extracted netlist are open under the ``comparator:spec`` rows, and the stage under ``stage:*``.

@@ -1,13 +1,13 @@
 MACRO comparator ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 40.44 BY 13.55 ;
+    SIZE 41.97 BY 13.85 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
             LAYER met1 ;
-                RECT 20.44 11.975 40.19 12.265 ; 
+                RECT 11.62 11.575 41.72 11.865 ; 
         END 
     END VDD 
     PIN VSS 
@@ -15,7 +15,7 @@ MACRO comparator ;
         USE GROUND ; 
         PORT 
             LAYER met1 ;
-                RECT 0 0.125 31.12 0.415 ; 
+                RECT 0 0.125 37.15 0.415 ; 
         END 
     END VSS 
     PIN CLK 
@@ -23,7 +23,7 @@ MACRO comparator ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 19.6 8.445 40.44 8.705 ; 
+                RECT 12.4 8.045 41.97 8.305 ; 
         END 
     END CLK 
     PIN INP 
@@ -31,7 +31,7 @@ MACRO comparator ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 0 9.245 1.92 9.505 ; 
+                RECT 0 6.845 9.12 7.105 ; 
         END 
     END INP 
     PIN INN 
@@ -39,7 +39,7 @@ MACRO comparator ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 0 8.845 5.92 9.105 ; 
+                RECT 0 6.445 13.52 6.705 ; 
         END 
     END INN 
     PIN IBIAS 
@@ -47,7 +47,7 @@ MACRO comparator ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 0 4.045 4.32 4.305 ; 
+                RECT 0 6.045 3.52 6.305 ; 
         END 
     END IBIAS 
     PIN OUTP 
@@ -55,7 +55,7 @@ MACRO comparator ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 30.4 6.045 40.44 6.305 ; 
+                RECT 29.2 6.845 41.97 7.105 ; 
         END 
     END OUTP 
     PIN OUTN 
@@ -63,235 +63,252 @@ MACRO comparator ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 27.6 5.645 40.44 5.905 ; 
+                RECT 27.6 7.645 41.97 7.905 ; 
         END 
     END OUTN 
     OBS 
         LAYER li1 ;
-            RECT 36.82 0.84 38.23 3 ; 
-            RECT 36.82 10.69 38.23 12.85 ; 
-            RECT 38.83 0.84 40.24 3 ; 
-            RECT 38.83 10.69 40.24 12.85 ; 
-            RECT 1.095 3.635 2.445 3.805 ; 
-            RECT 1.02 0.125 1.19 3.41 ; 
-            RECT 2.35 1 2.52 3.41 ; 
-            RECT 3.38 3.635 11.53 3.805 ; 
-            RECT 3.38 0.125 3.55 3.41 ; 
-            RECT 4.71 1 4.88 3.41 ; 
-            RECT 6.04 0.125 6.21 3.41 ; 
-            RECT 7.37 1 7.54 3.41 ; 
-            RECT 8.7 0.125 8.87 3.41 ; 
-            RECT 10.03 1 10.2 3.41 ; 
-            RECT 11.36 0.125 11.53 3.41 ; 
-            RECT 12.41 2.635 14.78 2.805 ; 
-            RECT 12.25 0.6 12.42 2.4 ; 
-            RECT 12.88 1 13.05 2.4 ; 
-            RECT 13.51 0.6 13.68 2.4 ; 
-            RECT 14.14 1 14.31 2.4 ; 
-            RECT 14.77 0.6 14.94 2.4 ; 
-            RECT 15.82 2.635 18.19 2.805 ; 
-            RECT 15.66 0.6 15.83 2.4 ; 
-            RECT 16.29 1 16.46 2.4 ; 
-            RECT 16.92 0.6 17.09 2.4 ; 
-            RECT 17.55 1 17.72 2.4 ; 
-            RECT 18.18 0.6 18.35 2.4 ; 
-            RECT 19.1 2.635 21.13 2.805 ; 
-            RECT 19.07 0.125 19.24 2.4 ; 
-            RECT 19.55 1 19.72 2.4 ; 
-            RECT 20.03 0.125 20.2 2.4 ; 
-            RECT 20.51 1 20.68 2.4 ; 
-            RECT 20.99 0.125 21.16 2.4 ; 
-            RECT 21.91 2.475 23.94 2.645 ; 
-            RECT 21.88 0.6 22.05 2.15 ; 
-            RECT 22.36 1 22.53 2.15 ; 
-            RECT 22.84 0.6 23.01 2.15 ; 
-            RECT 23.32 1 23.49 2.15 ; 
-            RECT 23.8 0.6 23.97 2.15 ; 
-            RECT 24.72 2.475 26.75 2.645 ; 
-            RECT 24.69 0.6 24.86 2.15 ; 
-            RECT 25.17 1 25.34 2.15 ; 
-            RECT 25.65 0.6 25.82 2.15 ; 
-            RECT 26.13 1 26.3 2.15 ; 
-            RECT 26.61 0.6 26.78 2.15 ; 
-            RECT 27.56 2.475 28.57 2.645 ; 
-            RECT 27.5 0.125 27.67 2.15 ; 
-            RECT 27.98 1 28.15 2.15 ; 
-            RECT 28.46 0.125 28.63 2.15 ; 
-            RECT 29.41 2.475 30.42 2.645 ; 
-            RECT 29.35 0.125 29.52 2.15 ; 
-            RECT 29.83 1 30 2.15 ; 
-            RECT 30.31 0.125 30.48 2.15 ; 
-            RECT 0.96 0.125 31.12 0.415 ; 
-            RECT 1.07 9.745 4.46 9.915 ; 
-            RECT 1.02 10.14 1.19 12.95 ; 
-            RECT 1.85 10.14 2.02 12.55 ; 
-            RECT 2.68 10.14 2.85 12.95 ; 
-            RECT 3.51 10.14 3.68 12.55 ; 
-            RECT 4.34 10.14 4.51 12.95 ; 
-            RECT 5.28 9.745 8.67 9.915 ; 
-            RECT 5.23 10.14 5.4 12.95 ; 
-            RECT 6.06 10.14 6.23 12.55 ; 
-            RECT 6.89 10.14 7.06 12.95 ; 
-            RECT 7.72 10.14 7.89 12.55 ; 
-            RECT 8.55 10.14 8.72 12.95 ; 
-            RECT 9.885 10.545 13.955 10.715 ; 
-            RECT 9.84 11.05 10.01 13.425 ; 
-            RECT 11.17 11.05 11.34 13.425 ; 
-            RECT 12.5 11.05 12.67 13.425 ; 
-            RECT 13.83 11.05 14 13.425 ; 
-            RECT 14.765 10.545 18.835 10.715 ; 
-            RECT 14.72 11.05 14.89 13.425 ; 
-            RECT 16.05 11.05 16.22 13.425 ; 
-            RECT 17.38 11.05 17.55 13.425 ; 
-            RECT 18.71 11.05 18.88 13.425 ; 
-            RECT 0.96 13.135 18.94 13.425 ; 
-            RECT 20.66 9.745 20.99 9.915 ; 
-            RECT 20.5 10.24 20.67 12.265 ; 
-            RECT 20.98 10.24 21.15 11.39 ; 
-            RECT 22.34 9.745 22.67 9.915 ; 
-            RECT 22.18 10.24 22.35 12.265 ; 
-            RECT 22.66 10.24 22.83 11.39 ; 
-            RECT 23.81 9.745 25.84 9.915 ; 
-            RECT 23.78 10.24 23.95 12.265 ; 
-            RECT 24.26 10.24 24.43 11.39 ; 
-            RECT 24.74 10.24 24.91 12.265 ; 
-            RECT 25.22 10.24 25.39 11.39 ; 
-            RECT 25.7 10.24 25.87 12.265 ; 
-            RECT 26.62 9.745 28.65 9.915 ; 
-            RECT 26.59 10.24 26.76 12.265 ; 
-            RECT 27.07 10.24 27.24 11.39 ; 
-            RECT 27.55 10.24 27.72 12.265 ; 
-            RECT 28.03 10.24 28.2 11.39 ; 
-            RECT 28.51 10.24 28.68 12.265 ; 
-            RECT 29.56 9.745 29.89 9.915 ; 
-            RECT 29.4 10.24 29.57 12.265 ; 
-            RECT 29.88 10.24 30.05 11.39 ; 
-            RECT 31.14 9.745 31.47 9.915 ; 
-            RECT 30.98 10.24 31.15 12.265 ; 
-            RECT 31.46 10.24 31.63 11.39 ; 
-            RECT 32.64 9.745 33.65 9.915 ; 
-            RECT 32.58 10.24 32.75 12.265 ; 
-            RECT 33.06 10.24 33.23 11.39 ; 
-            RECT 33.54 10.24 33.71 12.265 ; 
-            RECT 34.49 9.745 35.5 9.915 ; 
-            RECT 34.43 10.24 34.6 12.265 ; 
-            RECT 34.91 10.24 35.08 11.39 ; 
-            RECT 35.39 10.24 35.56 12.265 ; 
-            RECT 20.44 11.975 35.62 12.265 ; 
+            RECT 38.35 1.64 39.76 3.8 ; 
+            RECT 38.35 11.49 39.76 13.65 ; 
+            RECT 40.36 1.64 41.77 3.8 ; 
+            RECT 40.36 11.49 41.77 13.65 ; 
+            RECT 1.085 5.635 1.755 5.805 ; 
+            RECT 1.02 0.125 1.19 5.26 ; 
+            RECT 1.65 1 1.82 5.26 ; 
+            RECT 2.665 5.635 7.075 5.805 ; 
+            RECT 2.58 0.125 2.75 5.26 ; 
+            RECT 3.21 1 3.38 5.26 ; 
+            RECT 3.84 0.125 4.01 5.26 ; 
+            RECT 4.47 1 4.64 5.26 ; 
+            RECT 5.1 0.125 5.27 5.26 ; 
+            RECT 5.73 1 5.9 5.26 ; 
+            RECT 6.36 0.125 6.53 5.26 ; 
+            RECT 6.99 1 7.16 5.26 ; 
+            RECT 8.44 5.635 10.81 5.805 ; 
+            RECT 8.28 0.6 8.45 5.26 ; 
+            RECT 8.91 1 9.08 5.26 ; 
+            RECT 9.54 0.6 9.71 5.26 ; 
+            RECT 10.17 1 10.34 5.26 ; 
+            RECT 10.8 0.6 10.97 5.26 ; 
+            RECT 11.85 5.635 14.22 5.805 ; 
+            RECT 11.69 0.6 11.86 5.26 ; 
+            RECT 12.32 1 12.49 5.26 ; 
+            RECT 12.95 0.6 13.12 5.26 ; 
+            RECT 13.58 1 13.75 5.26 ; 
+            RECT 14.21 0.6 14.38 5.26 ; 
+            RECT 15.81 3.135 17.84 3.305 ; 
+            RECT 15.78 0.6 15.95 2.82 ; 
+            RECT 16.26 1 16.43 2.82 ; 
+            RECT 16.74 0.6 16.91 2.82 ; 
+            RECT 17.22 1 17.39 2.82 ; 
+            RECT 17.7 0.6 17.87 2.82 ; 
+            RECT 18.62 3.135 20.65 3.305 ; 
+            RECT 18.59 0.6 18.76 2.82 ; 
+            RECT 19.07 1 19.24 2.82 ; 
+            RECT 19.55 0.6 19.72 2.82 ; 
+            RECT 20.03 1 20.2 2.82 ; 
+            RECT 20.51 0.6 20.68 2.82 ; 
+            RECT 21.54 3.135 25.27 3.305 ; 
+            RECT 21.4 0.125 21.57 2.82 ; 
+            RECT 21.88 1 22.05 2.82 ; 
+            RECT 22.36 0.125 22.53 2.82 ; 
+            RECT 22.84 1 23.01 2.82 ; 
+            RECT 23.32 0.125 23.49 2.82 ; 
+            RECT 23.8 1 23.97 2.82 ; 
+            RECT 24.28 0.125 24.45 2.82 ; 
+            RECT 24.76 1 24.93 2.82 ; 
+            RECT 25.24 0.125 25.41 2.82 ; 
+            RECT 26.16 2.475 28.19 2.645 ; 
+            RECT 26.13 0.6 26.3 2.15 ; 
+            RECT 26.61 1 26.78 2.15 ; 
+            RECT 27.09 0.6 27.26 2.15 ; 
+            RECT 27.57 1 27.74 2.15 ; 
+            RECT 28.05 0.6 28.22 2.15 ; 
+            RECT 29.41 2.475 31.44 2.645 ; 
+            RECT 29.38 0.6 29.55 2.15 ; 
+            RECT 29.86 1 30.03 2.15 ; 
+            RECT 30.34 0.6 30.51 2.15 ; 
+            RECT 30.82 1 30.99 2.15 ; 
+            RECT 31.3 0.6 31.47 2.15 ; 
+            RECT 32.22 2.475 34.25 2.645 ; 
+            RECT 32.19 0.125 32.36 2.15 ; 
+            RECT 32.67 1 32.84 2.15 ; 
+            RECT 33.15 0.125 33.32 2.15 ; 
+            RECT 33.63 1 33.8 2.15 ; 
+            RECT 34.11 0.125 34.28 2.15 ; 
+            RECT 35.03 2.475 37.06 2.645 ; 
+            RECT 35 0.125 35.17 2.15 ; 
+            RECT 35.48 1 35.65 2.15 ; 
+            RECT 35.96 0.125 36.13 2.15 ; 
+            RECT 36.44 1 36.61 2.15 ; 
+            RECT 36.92 0.125 37.09 2.15 ; 
+            RECT 0.96 0.125 37.15 0.415 ; 
+            RECT 1.065 9.345 5.135 9.515 ; 
+            RECT 1.02 9.84 1.19 11.865 ; 
+            RECT 2.35 9.84 2.52 11.865 ; 
+            RECT 3.68 9.84 3.85 11.865 ; 
+            RECT 5.01 9.84 5.18 11.865 ; 
+            RECT 5.945 9.345 10.015 9.515 ; 
+            RECT 5.9 9.84 6.07 11.865 ; 
+            RECT 7.23 9.84 7.4 11.865 ; 
+            RECT 8.56 9.84 8.73 11.865 ; 
+            RECT 9.89 9.84 10.06 11.865 ; 
+            RECT 0.96 11.575 10.12 11.865 ; 
+            RECT 11.84 9.345 12.17 9.515 ; 
+            RECT 11.68 9.84 11.85 11.865 ; 
+            RECT 12.16 9.84 12.33 10.99 ; 
+            RECT 13.54 9.345 13.87 9.515 ; 
+            RECT 13.38 9.84 13.55 11.865 ; 
+            RECT 13.86 9.84 14.03 10.99 ; 
+            RECT 15.12 9.345 18.85 9.515 ; 
+            RECT 14.98 9.84 15.15 11.865 ; 
+            RECT 15.46 9.84 15.63 10.99 ; 
+            RECT 15.94 9.84 16.11 11.865 ; 
+            RECT 16.42 9.84 16.59 10.99 ; 
+            RECT 16.9 9.84 17.07 11.865 ; 
+            RECT 17.38 9.84 17.55 10.99 ; 
+            RECT 17.86 9.84 18.03 11.865 ; 
+            RECT 18.34 9.84 18.51 10.99 ; 
+            RECT 18.82 9.84 18.99 11.865 ; 
+            RECT 19.85 9.345 23.58 9.515 ; 
+            RECT 19.71 9.84 19.88 11.865 ; 
+            RECT 20.19 9.84 20.36 10.99 ; 
+            RECT 20.67 9.84 20.84 11.865 ; 
+            RECT 21.15 9.84 21.32 10.99 ; 
+            RECT 21.63 9.84 21.8 11.865 ; 
+            RECT 22.11 9.84 22.28 10.99 ; 
+            RECT 22.59 9.84 22.76 11.865 ; 
+            RECT 23.07 9.84 23.24 10.99 ; 
+            RECT 23.55 9.84 23.72 11.865 ; 
+            RECT 24.6 9.345 24.93 9.515 ; 
+            RECT 24.44 9.84 24.61 11.865 ; 
+            RECT 24.92 9.84 25.09 10.99 ; 
+            RECT 25.97 9.345 26.3 9.515 ; 
+            RECT 25.81 9.84 25.98 11.865 ; 
+            RECT 26.29 9.84 26.46 10.99 ; 
+            RECT 27.44 9.345 28.45 9.515 ; 
+            RECT 27.38 9.84 27.55 11.865 ; 
+            RECT 27.86 9.84 28.03 10.99 ; 
+            RECT 28.34 9.84 28.51 11.865 ; 
+            RECT 29.29 9.345 30.3 9.515 ; 
+            RECT 29.23 9.84 29.4 11.865 ; 
+            RECT 29.71 9.84 29.88 10.99 ; 
+            RECT 30.19 9.84 30.36 11.865 ; 
+            RECT 11.62 11.575 30.42 11.865 ; 
         LAYER met1 ;
-            RECT 36.87 0.875 38.18 2.965 ; 
-            RECT 36.87 10.725 38.18 12.815 ; 
-            RECT 38.88 0.875 40.19 2.965 ; 
-            RECT 38.88 10.725 40.19 12.815 ; 
-            RECT 36.87 10.725 38.18 12.815 ; 
-            RECT 38.88 10.725 40.19 12.815 ; 
-            RECT 0 13.135 18.94 13.425 ; 
-            RECT 2.29 0.955 2.72 1.215 ; 
-            RECT 1.085 3.59 2.72 3.85 ; 
-            RECT 3.6 0.955 10.26 1.215 ; 
-            RECT 3.35 3.59 11.56 3.85 ; 
-            RECT 12.19 0.555 15 0.815 ; 
-            RECT 12.4 0.955 14.37 1.215 ; 
-            RECT 12.37 2.59 14.82 2.85 ; 
-            RECT 15.6 0.555 18.41 0.815 ; 
-            RECT 15.6 0.955 17.78 1.215 ; 
-            RECT 15.78 2.59 18.23 2.85 ; 
-            RECT 19.2 0.955 20.74 1.215 ; 
-            RECT 19.07 2.59 21.16 2.85 ; 
-            RECT 21.82 0.555 24.03 0.815 ; 
-            RECT 22 0.955 23.55 1.215 ; 
-            RECT 21.88 2.43 23.97 2.69 ; 
-            RECT 24.63 0.555 26.84 0.815 ; 
-            RECT 24.8 0.955 26.36 1.215 ; 
-            RECT 24.69 2.43 26.78 2.69 ; 
-            RECT 27.6 0.955 28.21 1.215 ; 
-            RECT 27.56 2.43 28.57 2.69 ; 
-            RECT 29.77 0.955 30.72 1.215 ; 
-            RECT 29.41 2.43 31.12 2.69 ; 
-            RECT 0.96 0.125 31.12 0.415 ; 
-            RECT 0.96 12.735 4.57 12.995 ; 
-            RECT 1.2 12.335 3.74 12.595 ; 
-            RECT 1.18 9.7 4.35 9.96 ; 
-            RECT 5.17 12.735 8.78 12.995 ; 
-            RECT 5.2 12.335 7.95 12.595 ; 
-            RECT 5.39 9.7 8.56 9.96 ; 
-            RECT 9.975 10.5 13.865 10.76 ; 
-            RECT 14.8 10.5 18.745 10.76 ; 
-            RECT 0.96 13.135 18.94 13.425 ; 
-            RECT 20.8 11.175 21.21 11.435 ; 
-            RECT 20.68 9.7 21.52 9.96 ; 
-            RECT 22.4 11.175 22.89 11.435 ; 
-            RECT 22.36 9.7 23.12 9.96 ; 
-            RECT 24 11.175 25.45 11.435 ; 
-            RECT 23.78 9.7 25.87 9.96 ; 
-            RECT 26.8 11.175 28.26 11.435 ; 
-            RECT 26.59 9.7 28.68 9.96 ; 
-            RECT 29.6 11.175 30.11 11.435 ; 
-            RECT 29.58 9.7 30.32 9.96 ; 
-            RECT 31.2 11.175 31.69 11.435 ; 
-            RECT 31.16 9.7 31.92 9.96 ; 
-            RECT 32.8 11.175 33.29 11.435 ; 
-            RECT 32.64 9.7 33.65 9.96 ; 
-            RECT 34.4 11.175 35.14 11.435 ; 
-            RECT 34.49 9.7 35.5 9.96 ; 
-            RECT 20.44 11.975 35.62 12.265 ; 
-            RECT 13.2 4.445 19.52 4.705 ; 
-            RECT 15.6 4.845 31.52 5.105 ; 
-            RECT 1.2 7.245 37.685 7.505 ; 
-            RECT 5.2 7.645 39.695 7.905 ; 
-            RECT 12.4 5.245 23.92 5.505 ; 
-            RECT 2 8.045 6.32 8.305 ; 
-            RECT 23.2 6.445 35.12 6.705 ; 
-            RECT 22 6.845 33.52 7.105 ; 
+            RECT 38.4 1.675 39.71 3.765 ; 
+            RECT 38.4 11.525 39.71 13.615 ; 
+            RECT 40.41 1.675 41.72 3.765 ; 
+            RECT 40.41 11.525 41.72 13.615 ; 
+            RECT 38.4 11.525 39.71 13.615 ; 
+            RECT 40.41 11.525 41.72 13.615 ; 
+            RECT 0 11.575 10.12 11.865 ; 
+            RECT 1.555 0.955 1.955 1.215 ; 
+            RECT 1.095 5.59 1.92 5.85 ; 
+            RECT 2.8 0.955 7.22 1.215 ; 
+            RECT 2.745 5.59 6.995 5.85 ; 
+            RECT 8.22 0.555 11.03 0.815 ; 
+            RECT 8.4 0.955 10.4 1.215 ; 
+            RECT 8.4 5.59 10.85 5.85 ; 
+            RECT 11.63 0.555 14.72 0.815 ; 
+            RECT 12.26 0.955 13.81 1.215 ; 
+            RECT 11.81 5.59 14.26 5.85 ; 
+            RECT 15.72 0.555 17.93 0.815 ; 
+            RECT 16 0.955 17.45 1.215 ; 
+            RECT 15.78 3.09 17.87 3.35 ; 
+            RECT 18.53 0.555 20.74 0.815 ; 
+            RECT 18.8 0.955 20.26 1.215 ; 
+            RECT 18.59 3.09 20.68 3.35 ; 
+            RECT 21.6 0.955 24.99 1.215 ; 
+            RECT 21.64 3.09 25.17 3.35 ; 
+            RECT 26.07 0.555 28.72 0.815 ; 
+            RECT 26.55 0.955 27.8 1.215 ; 
+            RECT 26.13 2.43 28.22 2.69 ; 
+            RECT 29.32 0.555 31.53 0.815 ; 
+            RECT 29.6 0.955 31.05 1.215 ; 
+            RECT 29.38 2.43 31.47 2.69 ; 
+            RECT 32.4 0.955 33.86 1.215 ; 
+            RECT 32.19 2.43 34.28 2.69 ; 
+            RECT 35.2 0.955 36.67 1.215 ; 
+            RECT 35 2.43 37.09 2.69 ; 
+            RECT 0.96 0.125 37.15 0.415 ; 
+            RECT 1.155 9.3 5.045 9.56 ; 
+            RECT 6 9.3 9.925 9.56 ; 
+            RECT 0.96 11.575 10.12 11.865 ; 
+            RECT 11.995 10.775 12.395 11.035 ; 
+            RECT 11.86 9.3 12.72 9.56 ; 
+            RECT 13.6 10.775 14.09 11.035 ; 
+            RECT 13.56 9.3 14.32 9.56 ; 
+            RECT 15.2 10.775 18.57 11.035 ; 
+            RECT 15.22 9.3 18.75 9.56 ; 
+            RECT 20 10.775 23.3 11.035 ; 
+            RECT 19.95 9.3 23.48 9.56 ; 
+            RECT 24.4 10.775 25.15 11.035 ; 
+            RECT 24.62 9.3 25.12 9.56 ; 
+            RECT 26 10.775 26.52 11.035 ; 
+            RECT 25.99 9.3 26.72 9.56 ; 
+            RECT 27.6 10.775 28.09 11.035 ; 
+            RECT 27.44 9.3 28.45 9.56 ; 
+            RECT 29.2 10.775 29.94 11.035 ; 
+            RECT 29.29 9.3 30.3 9.56 ; 
+            RECT 11.62 11.575 30.42 11.865 ; 
+            RECT 16.8 7.645 21.92 7.905 ; 
+            RECT 18.8 8.845 30.72 9.105 ; 
+            RECT 1.2 7.245 39.215 7.505 ; 
+            RECT 6 6.045 41.225 6.305 ; 
+            RECT 12 6.845 28.72 7.105 ; 
+            RECT 2.8 7.645 14.72 7.905 ; 
+            RECT 15.6 6.445 35.92 6.705 ; 
+            RECT 13.6 8.445 33.12 8.705 ; 
         LAYER met2 ;
-            RECT 0.03 0.11 0.29 13.44 ; 
-            RECT 2.43 0.925 2.69 4.335 ; 
-            RECT 3.63 0.925 3.89 8.335 ; 
-            RECT 4.03 3.56 4.29 4.335 ; 
-            RECT 12.43 0.925 12.69 5.535 ; 
-            RECT 12.83 2.56 13.09 7.535 ; 
-            RECT 13.23 0.525 13.49 4.735 ; 
-            RECT 15.63 0.925 15.89 5.135 ; 
-            RECT 16.03 2.56 16.29 7.935 ; 
-            RECT 16.43 0.525 16.69 4.735 ; 
-            RECT 19.23 0.925 19.49 4.735 ; 
-            RECT 19.63 2.56 19.89 8.735 ; 
-            RECT 22.03 0.925 22.29 7.135 ; 
-            RECT 23.23 2.4 23.49 6.735 ; 
-            RECT 23.63 0.525 23.89 5.535 ; 
-            RECT 24.83 0.925 25.09 6.735 ; 
-            RECT 25.23 2.4 25.49 7.135 ; 
-            RECT 25.63 0.525 25.89 5.135 ; 
-            RECT 27.63 0.925 27.89 5.935 ; 
-            RECT 28.03 2.4 28.29 7.135 ; 
-            RECT 30.43 0.925 30.69 6.335 ; 
-            RECT 30.83 2.4 31.09 6.735 ; 
-            RECT 1.23 7.215 1.49 12.625 ; 
-            RECT 1.63 9.215 1.89 9.99 ; 
-            RECT 2.03 8.015 2.29 13.025 ; 
-            RECT 5.23 7.615 5.49 12.625 ; 
-            RECT 5.63 8.815 5.89 9.99 ; 
-            RECT 6.03 8.015 6.29 13.025 ; 
-            RECT 10.03 7.215 10.29 10.79 ; 
-            RECT 14.83 7.615 15.09 10.79 ; 
-            RECT 20.83 5.215 21.09 11.465 ; 
-            RECT 21.23 8.415 21.49 9.99 ; 
-            RECT 22.43 6.815 22.69 11.465 ; 
-            RECT 22.83 8.415 23.09 9.99 ; 
-            RECT 24.03 6.815 24.29 11.465 ; 
-            RECT 24.43 6.415 24.69 9.99 ; 
-            RECT 26.83 6.415 27.09 11.465 ; 
-            RECT 27.23 6.815 27.49 9.99 ; 
-            RECT 29.63 6.415 29.89 11.465 ; 
-            RECT 30.03 8.415 30.29 9.99 ; 
-            RECT 31.23 4.815 31.49 11.465 ; 
-            RECT 31.63 8.415 31.89 9.99 ; 
-            RECT 32.83 5.615 33.09 11.465 ; 
-            RECT 33.23 6.815 33.49 9.99 ; 
-            RECT 34.43 6.015 34.69 11.465 ; 
-            RECT 34.83 6.415 35.09 9.99 ; 
-            RECT 37.395 1.76 37.655 7.535 ; 
-            RECT 39.405 1.76 39.665 7.935 ; 
+            RECT 0.03 0.11 0.29 11.88 ; 
+            RECT 1.63 0.925 1.89 6.335 ; 
+            RECT 2.83 0.925 3.09 7.935 ; 
+            RECT 3.23 5.56 3.49 6.335 ; 
+            RECT 8.43 0.925 8.69 7.535 ; 
+            RECT 8.83 5.56 9.09 7.135 ; 
+            RECT 9.23 0.525 9.49 7.935 ; 
+            RECT 12.83 0.925 13.09 6.335 ; 
+            RECT 13.23 5.56 13.49 6.735 ; 
+            RECT 14.43 0.525 14.69 7.935 ; 
+            RECT 16.03 0.925 16.29 7.135 ; 
+            RECT 16.43 3.06 16.69 7.535 ; 
+            RECT 16.83 0.525 17.09 7.935 ; 
+            RECT 18.83 0.925 19.09 9.135 ; 
+            RECT 19.23 3.06 19.49 6.335 ; 
+            RECT 19.63 0.525 19.89 7.935 ; 
+            RECT 21.63 0.925 21.89 7.935 ; 
+            RECT 22.03 3.06 22.29 8.335 ; 
+            RECT 26.83 0.925 27.09 8.735 ; 
+            RECT 27.23 2.4 27.49 6.735 ; 
+            RECT 28.43 0.525 28.69 7.135 ; 
+            RECT 29.63 0.925 29.89 6.735 ; 
+            RECT 30.03 2.4 30.29 8.735 ; 
+            RECT 30.43 0.525 30.69 9.135 ; 
+            RECT 32.43 0.925 32.69 7.935 ; 
+            RECT 32.83 2.4 33.09 8.735 ; 
+            RECT 35.23 0.925 35.49 7.135 ; 
+            RECT 35.63 2.4 35.89 6.735 ; 
+            RECT 1.23 7.215 1.49 9.59 ; 
+            RECT 6.03 6.015 6.29 9.59 ; 
+            RECT 12.03 6.815 12.29 11.065 ; 
+            RECT 12.43 8.015 12.69 9.59 ; 
+            RECT 13.63 8.415 13.89 11.065 ; 
+            RECT 14.03 8.015 14.29 9.59 ; 
+            RECT 15.23 8.415 15.49 11.065 ; 
+            RECT 15.63 6.415 15.89 9.59 ; 
+            RECT 20.03 6.415 20.29 11.065 ; 
+            RECT 20.43 8.415 20.69 9.59 ; 
+            RECT 24.43 6.415 24.69 11.065 ; 
+            RECT 24.83 8.015 25.09 9.59 ; 
+            RECT 26.03 8.815 26.29 11.065 ; 
+            RECT 26.43 8.015 26.69 9.59 ; 
+            RECT 27.63 7.615 27.89 11.065 ; 
+            RECT 28.03 8.415 28.29 9.59 ; 
+            RECT 29.23 6.815 29.49 11.065 ; 
+            RECT 29.63 6.415 29.89 9.59 ; 
+            RECT 38.925 2.56 39.185 7.535 ; 
+            RECT 40.935 2.56 41.195 6.335 ; 
     END 
 END comparator 
 END LIBRARY 

@@ -71,6 +71,26 @@ pub fn format_um(value: f64) -> String {
     text.to_string()
 }
 
+fn format_fine(value: f64) -> String {
+    let text = format!("{:.4}", value);
+    text.trim_end_matches('0').trim_end_matches('.').to_string()
+}
+
+/// Junction area and perimeter of one finger (ad, pd, as, ps in um and um2), averaged over the
+/// fingers as the layout draws them, so that `m` gives the drawn totals.
+pub fn junctions(mos: &Mos) -> [f64; 4] {
+    let (end, middle) = crate::layout::mos::SD_WIDTHS;
+    let fingers = mos.fingers as usize;
+    let mut totals = [0.0; 4];
+    for region in 0..=fingers {
+        let width = if region == 0 || region == fingers { end } else { middle } as f64 / 1000.0;
+        let side = if region % 2 == 1 { 0 } else { 2 };
+        totals[side] += width * mos.w;
+        totals[side + 1] += 2.0 * (width + mos.w);
+    }
+    totals.map(|t| t / fingers as f64)
+}
+
 /// The schematic netlist, as `views/comparator.spice` holds it.
 pub fn netlist(design: &Comparator) -> String {
     let mut out = String::new();
@@ -79,15 +99,22 @@ pub fn netlist(design: &Comparator) -> String {
     out.push_str(&format!(".subckt {} {}\n", CELL, PORTS.join(" ")));
     for device in design.devices() {
         let line = match &device.kind {
-            Kind::Mos(mos) => format!(
-                "X{} {} {} w={} l={} m={}",
-                device.name,
-                device.nets.join(" "),
-                mos.model.kit_name(),
-                format_um(mos.w),
-                format_um(mos.l),
-                mos.fingers
-            ),
+            Kind::Mos(mos) => {
+                let [ad, pd, area_s, ps] = junctions(mos);
+                format!(
+                    "X{} {} {} w={} l={} ad={} pd={} as={} ps={} m={}",
+                    device.name,
+                    device.nets.join(" "),
+                    mos.model.kit_name(),
+                    format_um(mos.w),
+                    format_um(mos.l),
+                    format_fine(ad),
+                    format_fine(pd),
+                    format_fine(area_s),
+                    format_fine(ps),
+                    mos.fingers
+                )
+            }
             Kind::Res(res) => format!(
                 "X{} {} {} l={}",
                 device.name,

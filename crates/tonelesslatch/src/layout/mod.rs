@@ -22,9 +22,9 @@ const SEGMENT_GAP: i64 = 1500;
 const STRAP_X: i64 = 400;
 const STRAP_CLEAR: i64 = 800;
 
-const PREAMP_ROW: [&str; 4] = ["M1", "M2", "C1", "C2"];
+const PREAMP_ROW: [&str; 2] = ["C1", "C2"];
 const PMOS_ROW: [&str; 8] = ["M15", "M13", "M11", "M10", "M12", "M14", "M19", "M17"];
-const LOWER_ROW: [&str; 9] = ["M4", "M3", "M6", "M5", "M7", "M9", "M8", "M18", "M16"];
+const LOWER_ROW: [&str; 11] = ["M4", "M3", "M1", "M2", "M6", "M5", "M7", "M9", "M8", "M18", "M16"];
 const RESISTORS: [&str; 2] = ["R1", "R2"];
 const LEFT_PORTS: [&str; 3] = ["INP", "INN", "IBIAS"];
 const RIGHT_PORTS: [&str; 3] = ["CLK", "OUTP", "OUTN"];
@@ -182,7 +182,7 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
         Kind::Mos(_) => unreachable!(),
     };
 
-    // upper row: input pair and band limit, then latch pmos; lower row: bias and latch nmos
+    // upper row: band limit, then latch pmos; lower row: bias, input pair and latch nmos
     let preamp = place_row(&devices, &PREAMP_ROW, "VSS", STRAP_X + STRAP_CLEAR, &[]);
     let taken: Vec<(i64, String)> = preamp.columns.iter().map(|c| (c.x, c.net.clone())).collect();
     let pmos = place_row(&devices, &PMOS_ROW, "VDD", preamp.tap.x1 + SEGMENT_GAP, &taken);
@@ -190,44 +190,70 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
         preamp.columns.iter().chain(&pmos.columns).map(|c| (c.x, c.net.clone())).collect();
     let latch = place_row(&devices, &LOWER_ROW, "VSS", STRAP_X + STRAP_CLEAR, &taken);
 
-    // tracks, one a net, lower-row nets at the bottom
-    let mut nets: BTreeMap<String, (i64, i64)> = BTreeMap::new();
-    let lower = latch.columns.iter().map(|c| (0, c));
-    let upper = preamp.columns.iter().chain(&pmos.columns).map(|c| (1, c));
-    for (row, column) in lower.chain(upper) {
-        let entry = nets.entry(column.net.clone()).or_insert((0, 0));
-        if row == 0 {
-            entry.0 += 1;
-        } else {
-            entry.1 += 1;
+    // loads right of the rows
+    let res_width = geometry::nm(res.model.width());
+    let rows_x1 = pmos.tap.x1.max(latch.tap.x1);
+    let res_x: Vec<i64> = (0..loads.len() as i64)
+        .map(|i| rows_x1 + RESISTOR_TO_ROWS + resistor::MARKER + i * (res_width + RESISTOR_GAP))
+        .collect();
+    let res_columns: Vec<(String, i64)> = loads
+        .iter()
+        .zip(&res_x)
+        .map(|(device, x)| (device.nets[1].to_string(), geometry::snap(x + res_width / 2)))
+        .collect();
+
+    // tracks: nets whose spans leave room share one, ports run out to their edge
+    let mut spans: BTreeMap<String, (i64, i64)> = BTreeMap::new();
+    let every = latch.columns.iter().chain(&preamp.columns).chain(&pmos.columns).map(|c| (&c.net, c.x));
+    for (net, x) in every.chain(res_columns.iter().map(|(n, x)| (n, *x))) {
+        let span = spans.entry(net.clone()).or_insert((i64::MAX, i64::MIN));
+        span.0 = span.0.min(x - REACH);
+        span.1 = span.1.max(x + REACH);
+    }
+    for (net, span) in spans.iter_mut() {
+        if LEFT_PORTS.contains(&net.as_str()) {
+            span.0 = i64::MIN;
+        }
+        if RIGHT_PORTS.contains(&net.as_str()) {
+            span.1 = i64::MAX;
         }
     }
-    let mut order: Vec<(String, (i64, i64))> = nets.into_iter().collect();
-    order.sort_by_key(|(net, (lower, upper))| ((*upper * 100) / (lower + upper).max(1), net.clone()));
+    let mut by_start: Vec<(&String, &(i64, i64))> = spans.iter().collect();
+    by_start.sort_by_key(|(net, span)| (span.0, (*net).clone()));
+    let mut track_ends: Vec<i64> = Vec::new();
+    let mut track_of: BTreeMap<String, usize> = BTreeMap::new();
+    for (net, span) in by_start {
+        let free = track_ends.iter().position(|end| *end != i64::MAX && end + 140 <= span.0);
+        let index = match free {
+            Some(index) => index,
+            None => {
+                track_ends.push(i64::MIN);
+                track_ends.len() - 1
+            }
+        };
+        track_ends[index] = span.1;
+        track_of.insert(net.clone(), index);
+    }
     let channel_y0 = latch.top + 140;
-    let track_y: BTreeMap<String, Rect> = order
+    let track_y: BTreeMap<String, Rect> = track_of
         .iter()
-        .enumerate()
-        .map(|(i, (net, _))| {
-            let y0 = channel_y0 + i as i64 * PITCH;
+        .map(|(net, index)| {
+            let y0 = channel_y0 + *index as i64 * PITCH;
             (net.clone(), Rect::new(0, y0, 0, y0 + WIRE))
         })
         .collect();
-    let channel_y1 = channel_y0 + order.len() as i64 * PITCH - PITCH + WIRE + 140;
+    let channel_y1 = channel_y0 + track_ends.len() as i64 * PITCH - PITCH + WIRE + 140;
     let preamp_top = preamp.top;
     let pmos_top = pmos.top;
     let preamp = mirror_row(preamp, channel_y1 + preamp_top);
     let pmos = mirror_row(pmos, channel_y1 + pmos_top);
 
-    // loads right of the rows, body centred on the channel
-    let res_width = geometry::nm(res.model.width());
-    let rows_x1 = pmos.tap.x1.max(latch.tap.x1);
+    // load bodies centred on the channel
     let poly_length = resistor::length(&res);
     let res_y = geometry::snap((channel_y0 + channel_y1) / 2 - poly_length / 2);
     let mut res_cells = Vec::new();
-    for (i, device) in loads.iter().enumerate() {
-        let x = rows_x1 + RESISTOR_TO_ROWS + resistor::MARKER + i as i64 * (res_width + RESISTOR_GAP);
-        let cell = resistor::draw(&res, x, res_y, device.nets[0], device.nets[1]);
+    for (device, x) in loads.iter().zip(&res_x) {
+        let cell = resistor::draw(&res, *x, res_y, device.nets[0], device.nets[1]);
         if cell.bottom.y1 + 140 > channel_y0 || cell.top.y0 - 140 < channel_y1 {
             return Err(LayoutError(format!(
                 "the routing channel ({} to {} nm) does not fit between the heads of {}",
@@ -275,9 +301,8 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
     let mut columns: Vec<Column> = latch.columns;
     columns.extend(preamp.columns);
     columns.extend(pmos.columns);
-    for (device, cell) in loads.iter().zip(&res_cells) {
-        let x = geometry::snap((cell.poly.x0 + cell.poly.x1) / 2);
-        columns.push(Column { net: device.nets[1].to_string(), x, bars: vec![cell.bottom] });
+    for ((net, x), cell) in res_columns.iter().zip(&res_cells) {
+        columns.push(Column { net: net.clone(), x: *x, bars: vec![cell.bottom] });
     }
 
     // verticals

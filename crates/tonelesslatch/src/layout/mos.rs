@@ -9,6 +9,7 @@ pub const DIFF_Y0: i64 = 1270;
 
 const SD_END: i64 = 310;
 const SD_MID: i64 = 330;
+pub const SD_WIDTHS: (i64, i64) = (SD_END, SD_MID);
 const CONTACT: i64 = 170;
 const CONTACT_PITCH: i64 = 340;
 const MCON_PITCH: i64 = 360;

@@ -29,7 +29,7 @@ On a fresh machine, from a clone of the repository:
 | committed views | `make update-views` | the built views | `views/comparator.spice`, `views/comparator.lef` |
 | sign-off | `make signoff` | views, `signoff/comparator.toml` | `build/signoff/comparator/report.json` |
 | tests and sign-off | `make check` | as above | as above |
-| quick deck | `make quick` | `views/comparator.spice` | `build/quick/` |
+| quick deck | `make quick` | `views/comparator.spice` | decision and delay at tt, printed |
 
 The committed netlist and LEF must equal the ones built from the design file, and sign-off fails when they differ. After a change to the design file or the generator, run `make update-views` and commit the views with it. GDS, waveforms and extraction output are never committed.
 
