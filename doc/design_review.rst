@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the plan's design review, one row each, and the cases of the second review (issue 6) after them. A finding is closed only where the named test or run covers it. Where the part is not built yet, the row of ``signoff/pending`` that keeps it open is named instead.
+This table follows the findings of the architecture's first design review, one row each, and the cases of the second review (issue 6) after them. A finding is closed only where the named test or run covers it. Where the part is not built yet, the row of ``signoff/pending`` that keeps it open is named instead.
 
 Findings of the first review
 ----------------------------
@@ -23,7 +23,7 @@ Findings of the first review
    * - 2
      - Offset budget ignores most of the kit's mismatch (input pair, loads, latch pair), so the total is 6 to 7.5 mV against 5 mV.
      - serious
-     - Loads of at least 11 um2 each, a preamp gain of at least 4 at the worst corner, and a latch input pair larger than the plan's first guess.
+     - Loads of at least 11 um2 each, a preamp gain of at least 4 at the worst corner, and a latch input pair larger than the architecture's first guess.
      - The loader refuses a load under 11 um2 (``load_area_just_below_minimum_is_refused``). The mismatch tables and the offset bench are not built: ``sizing:*``, ``comparator:spec:offset_sigma`` and ``comparator:spec:offset_thresholds``.
    * - 3
      - The noise bench cannot see the latch, because a transient has no device noise, and the preamp's wide band lets more noise through than its .noise figure says.
@@ -36,7 +36,7 @@ Findings of the first review
      - M8 to M11 carry a multiple of four fingers of at least 0.42 um, so the fault removes whole fingers.
      - The loader refuses a finger count that is not a multiple of four and a finger under 0.42 um (``latch_pair_fingers_must_be_multiple_of_four``, ``finger_just_below_minimum_is_refused``). The two fault entries and the test that the patched netlist simulates come with the regen bench: ``comparator:*``.
    * - 5
-     - The halved input pair is not caught, because the plan's offset and noise split leaves both figures under their limits.
+     - The halved input pair is not caught, because the architecture's first offset and noise split leaves both figures under their limits.
      - serious
      - The input pair must carry the largest share of offset and noise, and noise sources are sized from the netlist under test.
      - ``comparator:*`` (fault entries), ``sizing:*`` (predicted faulted figures).
@@ -59,7 +59,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-These cases were found by reading the plan. Each held for the plan as written. The quickest schematic run that shows a case is named where one was made.
+These cases were found by reading the architecture. Each held for the architecture as written, and case 2 holds only outside ``signoff``. The quickest schematic run that shows a case is named where one was made.
 
 .. list-table::
    :header-rows: 1
