@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use tonelesslatch::circuit;
 use tonelesslatch::design::Comparator;
-use tonelesslatch::{layout, lef};
+use tonelesslatch::{layout, lef, stage_file};
 
 #[derive(Parser)]
 #[command(name = "tonelesslatch", about = "sizes and draws a preamp-plus-StrongARM comparator on sky130")]
@@ -29,6 +29,10 @@ enum Command {
         gds: PathBuf,
         #[arg(long, default_value = "build/views/comparator.lef")]
         lef: PathBuf,
+    },
+    /// print the metastability model of a stage description
+    Model {
+        stage: PathBuf,
     },
 }
 
@@ -63,6 +67,10 @@ fn run(cli: Cli) -> Result<(), String> {
                 drawn.width(),
                 drawn.height()
             );
+        }
+        Command::Model { stage } => {
+            let description = stage_file::load(&stage)?;
+            print!("{}", stage_file::report(&description).map_err(|e| e.to_string())?);
         }
     }
     Ok(())

@@ -1,6 +1,6 @@
 # tonelesslatch
 
-tonelesslatch sizes a preamp-plus-StrongARM comparator on the SKY130 1.8 V devices for metastability studies of pipelined ADC stages. The sized cell is one typed description, `designs/comparator.toml`, from which the tool writes the schematic netlist, the layout (GDS) and the abstract (LEF). Every device of the layout is drawn by the tool's own generator from the kit's layers.
+tonelesslatch sizes a preamp-plus-StrongARM comparator on the SKY130 1.8 V devices for metastability studies of pipelined ADC stages. The sized cell is one typed description, `designs/comparator.toml`, from which the tool writes the schematic netlist, the layout (GDS) and the abstract (LEF). Every device of the layout is drawn by the tool's own generator from the kit's layers. The crate `metastability` carries the metastability model of *Analysis of Metastability in Pipelined ADCs* (`doc/metastability.rst`), and `tonelesslatch model STAGE.toml` prints it for a stage description.
 
 On a fresh machine, from a clone of the repository:
 
@@ -30,6 +30,7 @@ On a fresh machine, from a clone of the repository:
 | sign-off | `make signoff` | views, `signoff/comparator.toml` | `build/signoff/comparator/report.json` |
 | tests and sign-off | `make check` | as above | as above |
 | quick deck | `make quick` | `views/comparator.spice` | decision and delay at tt, printed |
+| metastability model | `target/release/tonelesslatch model STAGE.toml` | a stage description (`tests/cases/stage_*.toml`) | eps1, residue error and P(E > E1) tables, printed |
 
 The committed netlist and LEF must equal the ones built from the design file, and sign-off fails when they differ. After a change to the design file or the generator, run `make update-views` and commit the views with it. GDS, waveforms and extraction output are never committed.
 
@@ -39,9 +40,12 @@ CI (`.ci/run`) installs its packages, runs the tests, builds every view from sou
 
 | Path | Contents |
 |---|---|
-| `crates/tonelesslatch` | device description, netlist writer, layout generator, LEF writer, command line |
+| `crates/tonelesslatch` | device description, netlist writer, layout generator, LEF writer, stage descriptions, command line |
+| `crates/metastability` | the metastability model |
 | `designs/` | the sized comparator |
 | `views/` | committed netlist and LEF, generated |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `tests/cases/` | test inputs and the quick deck |
+| `tests/fixtures/` | inputs taken from elsewhere (Table I of the paper) |
+| `tests/faults/` | planted faults, as patches that sign-off applies to a copy |
 | `doc/` | design notes and the design review |
