@@ -11,6 +11,7 @@ $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked
 
 views: $(TOOL)
+	$(TOOL) rules
 	$(TOOL) netlist --out build/views/comparator.spice
 	$(TOOL) layout --gds build/gds/comparator.gds --lef build/views/comparator.lef
 

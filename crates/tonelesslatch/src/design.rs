@@ -185,28 +185,8 @@ impl Comparator {
             check_mos(role, mos, model)?;
         }
 
-        if self.preamp.input_pair.fingers != INPUT_PAIR_FINGERS {
-            return fail(format!(
-                "preamp.input_pair (M1, M2) has {} fingers a side; it must have {}",
-                self.preamp.input_pair.fingers, INPUT_PAIR_FINGERS
-            ));
-        }
-        if self.preamp.bias.fingers != 1 {
-            return fail(format!(
-                "preamp.bias (M4) is one unit finger; {} fingers given",
-                self.preamp.bias.fingers
-            ));
-        }
         if self.preamp.tail_copies < 1 {
             return fail("preamp.tail_copies (M3) must be at least 1".to_string());
-        }
-        for (role, mos) in [
-            ("latch.nmos_pair (M8, M9)", &self.latch.nmos_pair),
-            ("latch.pmos_pair (M10, M11)", &self.latch.pmos_pair),
-        ] {
-            if mos.fingers % 4 != 0 {
-                return fail(format!("{} has {} fingers; the count must be a multiple of 4", role, mos.fingers));
-            }
         }
 
         let load = &self.preamp.load;
@@ -223,6 +203,33 @@ impl Comparator {
                 MIN_LOAD_AREA_UM2
             ));
         }
+        Ok(())
+    }
+
+    /// Finger counts that the committed sizing must keep. They are not part of `check`,
+    /// because a planted fault draws the quartered latch, which breaks them on purpose.
+    pub fn check_finger_rules(&self) -> Result<(), DesignError> {
+        if self.preamp.input_pair.fingers != INPUT_PAIR_FINGERS {
+            return fail(format!(
+                "preamp.input_pair (M1, M2) has {} fingers a side; it must have {}",
+                self.preamp.input_pair.fingers, INPUT_PAIR_FINGERS
+            ));
+        }
+        if self.preamp.bias.fingers != 1 {
+            return fail(format!(
+                "preamp.bias (M4) is one unit finger; {} fingers given",
+                self.preamp.bias.fingers
+            ));
+        }
+        for (role, mos) in [
+            ("latch.nmos_pair (M8, M9)", &self.latch.nmos_pair),
+            ("latch.pmos_pair (M10, M11)", &self.latch.pmos_pair),
+        ] {
+            if mos.fingers % 4 != 0 {
+                return fail(format!("{} has {} fingers; the count must be a multiple of 4", role, mos.fingers));
+            }
+        }
+
         Ok(())
     }
 }

@@ -30,6 +30,11 @@ enum Command {
         #[arg(long, default_value = "build/views/comparator.lef")]
         lef: PathBuf,
     },
+    /// check the design file against the finger counts the architecture asks for
+    Rules {
+        #[arg(long, default_value = "designs/comparator.toml")]
+        design: PathBuf,
+    },
     /// print the metastability model of a stage description
     Model {
         stage: PathBuf,
@@ -67,6 +72,11 @@ fn run(cli: Cli) -> Result<(), String> {
                 drawn.width(),
                 drawn.height()
             );
+        }
+        Command::Rules { design } => {
+            let design = Comparator::load(&design).map_err(|e| e.to_string())?;
+            design.check_finger_rules().map_err(|e| e.to_string())?;
+            println!("finger counts follow the architecture");
         }
         Command::Model { stage } => {
             let description = stage_file::load(&stage)?;

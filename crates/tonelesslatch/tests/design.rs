@@ -22,8 +22,14 @@ fn check(design: &toml::Value) -> Result<Comparator, String> {
     Comparator::parse(&toml::to_string(design).expect("serialise")).map_err(|e| e.to_string())
 }
 
+fn check_rules(design: &toml::Value) -> Result<Comparator, String> {
+    let comparator = check(design)?;
+    comparator.check_finger_rules().map_err(|e| e.to_string())?;
+    Ok(comparator)
+}
+
 fn refused(design: &toml::Value, words: &str) {
-    match check(design) {
+    match check_rules(design) {
         Ok(_) => panic!("the design was accepted; expected an error naming '{}'", words),
         Err(message) => assert!(message.contains(words), "error '{}' does not name '{}'", message, words),
     }
@@ -31,7 +37,15 @@ fn refused(design: &toml::Value, words: &str) {
 
 #[test]
 fn design_file_is_accepted() {
-    check(&base()).expect("the committed design passes its own rules");
+    check_rules(&base()).expect("the committed design passes its own rules");
+}
+
+#[test]
+fn quartered_latch_is_valid_but_breaks_the_finger_rules() {
+    let mut design = base();
+    set(&mut design, &["latch", "nmos_pair", "fingers"], toml::Value::Integer(1));
+    check(&design).expect("one finger can be drawn and simulated");
+    refused(&design, "multiple of 4");
 }
 
 #[test]
@@ -78,7 +92,7 @@ fn latch_pair_fingers_must_be_multiple_of_four() {
         set(&mut design, &["latch", part, "fingers"], toml::Value::Integer(6));
         refused(&design, "multiple of 4");
         set(&mut design, &["latch", part, "fingers"], toml::Value::Integer(8));
-        check(&design).expect("eight fingers are legal");
+        check_rules(&design).expect("eight fingers are legal");
     }
 }
 

@@ -1,0 +1,102 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class BenchError(Exception):
+    pass
+
+
+def run_dir():
+    return os.environ.get("SIGNOFF_DIR", ".")
+
+
+def supply():
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        raise BenchError("SIGNOFF_VDD is missing or not a number") from error
+
+
+def load(path, names):
+    """Traces of a raw file by name; time comes back under 'time'."""
+    from spicelib import RawRead
+
+    if not os.path.isfile(path):
+        raise BenchError(f"raw file {path} is missing")
+    try:
+        raw = RawRead(path, verbose=False)
+        found = {name.lower(): name for name in raw.get_trace_names()}
+        traces = {}
+        for name in names:
+            key = found.get(name.lower())
+            if key is None:
+                raise BenchError(f"raw file {path} has no trace {name}")
+            traces[name] = np.real(np.asarray(raw.get_trace(key).get_wave(), dtype=complex))
+    except BenchError:
+        raise
+    except Exception as error:
+        raise BenchError(f"raw file {path} cannot be read: {error}") from error
+    for name, wave in traces.items():
+        if wave.size == 0 or not np.all(np.isfinite(wave)):
+            raise BenchError(f"trace {name} of {path} is empty or not finite")
+    return traces
+
+
+def crossing(t, v, level, rising, after=0.0, what="signal"):
+    """First time after `after` at which v crosses `level` in the given direction."""
+    start = np.searchsorted(t, after)
+    for i in range(max(start, 1), len(t)):
+        a, b = v[i - 1] - level, v[i] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            return t[i - 1] + (t[i] - t[i - 1]) * a / (a - b)
+    raise BenchError(f"{what} never crosses {level:.4g} V {'upwards' if rising else 'downwards'} after {after:.4g} s")
+
+
+def first_reach(t, v, level, after, what):
+    """First time after `after` at which v reaches `level` or more."""
+    mask = (t >= after) & (v >= level)
+    if not mask.any():
+        raise BenchError(f"{what} never reaches {level:.4g} after {after:.4g} s")
+    i = int(np.argmax(mask))
+    if i == 0 or t[i - 1] < after:
+        return t[i]
+    a, b = v[i - 1] - level, v[i] - level
+    return t[i - 1] + (t[i] - t[i - 1]) * a / (a - b)
+
+
+def settled_time(t, good, bad, level, start, end, what):
+    """Earliest time from which `good` stays above and `bad` below `level` until `end`."""
+    inside = (t >= start) & (t <= end)
+    if not inside.any():
+        raise BenchError(f"no samples of {what} between {start:.4g} s and {end:.4g} s")
+    times = t[inside]
+    valid = (good[inside] > level) & (bad[inside] < level)
+    if not valid[-1]:
+        raise BenchError(f"{what} is not decided by the end of the phase")
+    last_invalid = np.nonzero(~valid)[0]
+    if last_invalid.size == 0:
+        return times[0]
+    return times[last_invalid[-1] + 1]
+
+
+def worst(values, pick=max):
+    values = list(values)
+    if not values or any(v is None or not math.isfinite(v) for v in values):
+        raise BenchError(f"no worst of {values}")
+    return pick(values)
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main(compute):
+    try:
+        report(compute())
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
