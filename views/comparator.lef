@@ -1,13 +1,13 @@
 MACRO comparator ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 64.8 BY 14.45 ;
+    SIZE 67.52 BY 14.45 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
             LAYER met1 ;
-                RECT 0.25 12.775 64.55 13.065 ; 
+                RECT 8.39 12.775 59.13 13.065 ; 
         END 
     END VDD 
     PIN VSS 
@@ -15,7 +15,7 @@ MACRO comparator ;
         USE GROUND ; 
         PORT 
             LAYER met1 ;
-                RECT 2.04 0.125 62.76 0.415 ; 
+                RECT 0 0.125 67.52 0.415 ; 
         END 
     END VSS 
     PIN CLK 
@@ -23,7 +23,7 @@ MACRO comparator ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 0 7.245 64.8 7.505 ; 
+                RECT 0.795 7.245 59.38 7.505 ; 
         END 
     END CLK 
     PIN INP 
@@ -31,7 +31,7 @@ MACRO comparator ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 50.24 6.045 64.8 6.305 ; 
+                RECT 51.6 6.045 59.38 6.305 ; 
         END 
     END INP 
     PIN INN 
@@ -39,7 +39,7 @@ MACRO comparator ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 0 6.045 14.56 6.305 ; 
+                RECT 0.795 6.045 15.92 6.305 ; 
         END 
     END INN 
     PIN IBIAS 
@@ -47,7 +47,7 @@ MACRO comparator ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 0 7.645 5.36 7.905 ; 
+                RECT 0.795 6.445 3.52 6.705 ; 
         END 
     END IBIAS 
     PIN OUTP 
@@ -55,7 +55,7 @@ MACRO comparator ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 0 6.845 27.36 7.105 ; 
+                RECT 0.795 6.845 28.72 7.105 ; 
         END 
     END OUTP 
     PIN OUTN 
@@ -63,275 +63,277 @@ MACRO comparator ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 37.44 6.845 64.8 7.105 ; 
+                RECT 38.8 6.845 59.38 7.105 ; 
         END 
     END OUTN 
     OBS 
         LAYER li1 ;
-            RECT 0.2 2.24 1.61 4.4 ; 
-            RECT 0.2 12.09 1.61 14.25 ; 
-            RECT 63.19 2.24 64.6 4.4 ; 
-            RECT 63.19 12.09 64.6 14.25 ; 
-            RECT 9.75 2.475 12.46 2.645 ; 
-            RECT 9.69 0.125 9.86 2.15 ; 
-            RECT 11.02 0.125 11.19 2.15 ; 
-            RECT 12.35 0.125 12.52 2.15 ; 
-            RECT 13.8 5.635 16.17 5.805 ; 
-            RECT 13.64 0.6 13.81 5.26 ; 
-            RECT 14.27 1 14.44 5.26 ; 
-            RECT 14.9 0.6 15.07 5.26 ; 
-            RECT 15.53 1 15.7 5.26 ; 
-            RECT 16.16 0.6 16.33 5.26 ; 
-            RECT 17.59 3.135 21.32 3.305 ; 
-            RECT 17.45 0.125 17.62 2.82 ; 
-            RECT 17.93 1 18.1 2.82 ; 
-            RECT 18.41 0.125 18.58 2.82 ; 
-            RECT 18.89 1 19.06 2.82 ; 
-            RECT 19.37 0.125 19.54 2.82 ; 
-            RECT 19.85 1 20.02 2.82 ; 
-            RECT 20.33 0.125 20.5 2.82 ; 
-            RECT 20.81 1 20.98 2.82 ; 
-            RECT 21.29 0.125 21.46 2.82 ; 
-            RECT 22.32 3.135 26.05 3.305 ; 
-            RECT 22.18 0.6 22.35 2.82 ; 
-            RECT 22.66 1 22.83 2.82 ; 
-            RECT 23.14 0.6 23.31 2.82 ; 
-            RECT 23.62 1 23.79 2.82 ; 
-            RECT 24.1 0.6 24.27 2.82 ; 
-            RECT 24.58 1 24.75 2.82 ; 
-            RECT 25.06 0.6 25.23 2.82 ; 
-            RECT 25.54 1 25.71 2.82 ; 
-            RECT 26.02 0.6 26.19 2.82 ; 
-            RECT 26.94 2.475 28.97 2.645 ; 
-            RECT 26.91 0.125 27.08 2.15 ; 
-            RECT 27.39 1 27.56 2.15 ; 
-            RECT 27.87 0.125 28.04 2.15 ; 
-            RECT 28.35 1 28.52 2.15 ; 
-            RECT 28.83 0.125 29 2.15 ; 
-            RECT 29.75 2.475 31.78 2.645 ; 
-            RECT 29.72 0.6 29.89 2.15 ; 
-            RECT 30.2 1 30.37 2.15 ; 
-            RECT 30.68 0.6 30.85 2.15 ; 
-            RECT 31.16 1 31.33 2.15 ; 
-            RECT 31.64 0.6 31.81 2.15 ; 
-            RECT 52.34 2.475 55.05 2.645 ; 
-            RECT 54.94 0.125 55.11 2.15 ; 
-            RECT 53.61 0.125 53.78 2.15 ; 
-            RECT 52.28 0.125 52.45 2.15 ; 
-            RECT 48.63 5.635 51 5.805 ; 
-            RECT 50.99 0.6 51.16 5.26 ; 
-            RECT 50.36 1 50.53 5.26 ; 
-            RECT 49.73 0.6 49.9 5.26 ; 
-            RECT 49.1 1 49.27 5.26 ; 
-            RECT 48.47 0.6 48.64 5.26 ; 
-            RECT 43.48 3.135 47.21 3.305 ; 
-            RECT 47.18 0.125 47.35 2.82 ; 
-            RECT 46.7 1 46.87 2.82 ; 
-            RECT 46.22 0.125 46.39 2.82 ; 
-            RECT 45.74 1 45.91 2.82 ; 
-            RECT 45.26 0.125 45.43 2.82 ; 
-            RECT 44.78 1 44.95 2.82 ; 
-            RECT 44.3 0.125 44.47 2.82 ; 
-            RECT 43.82 1 43.99 2.82 ; 
-            RECT 43.34 0.125 43.51 2.82 ; 
-            RECT 38.75 3.135 42.48 3.305 ; 
-            RECT 42.45 0.6 42.62 2.82 ; 
-            RECT 41.97 1 42.14 2.82 ; 
-            RECT 41.49 0.6 41.66 2.82 ; 
-            RECT 41.01 1 41.18 2.82 ; 
-            RECT 40.53 0.6 40.7 2.82 ; 
-            RECT 40.05 1 40.22 2.82 ; 
-            RECT 39.57 0.6 39.74 2.82 ; 
-            RECT 39.09 1 39.26 2.82 ; 
-            RECT 38.61 0.6 38.78 2.82 ; 
-            RECT 35.83 2.475 37.86 2.645 ; 
-            RECT 37.72 0.125 37.89 2.15 ; 
-            RECT 37.24 1 37.41 2.15 ; 
-            RECT 36.76 0.125 36.93 2.15 ; 
-            RECT 36.28 1 36.45 2.15 ; 
-            RECT 35.8 0.125 35.97 2.15 ; 
-            RECT 33.02 2.475 35.05 2.645 ; 
-            RECT 34.91 0.6 35.08 2.15 ; 
-            RECT 34.43 1 34.6 2.15 ; 
-            RECT 33.95 0.6 34.12 2.15 ; 
-            RECT 33.47 1 33.64 2.15 ; 
-            RECT 32.99 0.6 33.16 2.15 ; 
-            RECT 2.935 5.635 3.605 5.805 ; 
-            RECT 2.87 0.125 3.04 5.26 ; 
-            RECT 3.5 1 3.67 5.26 ; 
-            RECT 4.475 5.635 8.885 5.805 ; 
-            RECT 4.39 0.125 4.56 5.26 ; 
-            RECT 5.02 1 5.19 5.26 ; 
-            RECT 5.65 0.125 5.82 5.26 ; 
-            RECT 6.28 1 6.45 5.26 ; 
-            RECT 6.91 0.125 7.08 5.26 ; 
-            RECT 7.54 1 7.71 5.26 ; 
-            RECT 8.17 0.125 8.34 5.26 ; 
-            RECT 8.8 1 8.97 5.26 ; 
-            RECT 2.81 0.125 55.17 0.415 ; 
-            RECT 21.58 10.545 21.91 10.715 ; 
-            RECT 21.42 11.04 21.59 13.065 ; 
-            RECT 21.9 11.04 22.07 12.19 ; 
-            RECT 22.98 10.545 23.31 10.715 ; 
-            RECT 22.82 11.04 22.99 13.065 ; 
-            RECT 23.3 11.04 23.47 12.19 ; 
-            RECT 24.88 10.545 25.89 10.715 ; 
-            RECT 24.82 11.04 24.99 13.065 ; 
-            RECT 25.3 11.04 25.47 12.19 ; 
-            RECT 25.78 11.04 25.95 13.065 ; 
-            RECT 26.81 10.545 30.54 10.715 ; 
-            RECT 26.67 11.04 26.84 13.065 ; 
-            RECT 27.15 11.04 27.32 12.19 ; 
-            RECT 27.63 11.04 27.8 13.065 ; 
-            RECT 28.11 11.04 28.28 12.19 ; 
-            RECT 28.59 11.04 28.76 13.065 ; 
-            RECT 29.07 11.04 29.24 12.19 ; 
-            RECT 29.55 11.04 29.72 13.065 ; 
-            RECT 30.03 11.04 30.2 12.19 ; 
-            RECT 30.51 11.04 30.68 13.065 ; 
-            RECT 42.89 10.545 43.22 10.715 ; 
-            RECT 43.21 11.04 43.38 13.065 ; 
-            RECT 42.73 11.04 42.9 12.19 ; 
-            RECT 41.49 10.545 41.82 10.715 ; 
-            RECT 41.81 11.04 41.98 13.065 ; 
-            RECT 41.33 11.04 41.5 12.19 ; 
-            RECT 38.91 10.545 39.92 10.715 ; 
-            RECT 39.81 11.04 39.98 13.065 ; 
-            RECT 39.33 11.04 39.5 12.19 ; 
-            RECT 38.85 11.04 39.02 13.065 ; 
-            RECT 34.26 10.545 37.99 10.715 ; 
-            RECT 37.96 11.04 38.13 13.065 ; 
-            RECT 37.48 11.04 37.65 12.19 ; 
-            RECT 37 11.04 37.17 13.065 ; 
-            RECT 36.52 11.04 36.69 12.19 ; 
-            RECT 36.04 11.04 36.21 13.065 ; 
-            RECT 35.56 11.04 35.73 12.19 ; 
-            RECT 35.08 11.04 35.25 13.065 ; 
-            RECT 34.6 11.04 34.77 12.19 ; 
-            RECT 34.12 11.04 34.29 13.065 ; 
-            RECT 21.36 12.775 43.44 13.065 ; 
+            RECT 8.34 2.24 9.75 4.4 ; 
+            RECT 8.34 12.09 9.75 14.25 ; 
+            RECT 57.77 2.24 59.18 4.4 ; 
+            RECT 57.77 12.09 59.18 14.25 ; 
+            RECT 11.07 2.475 13.78 2.645 ; 
+            RECT 11.01 0.125 11.18 2.15 ; 
+            RECT 12.34 0.125 12.51 2.15 ; 
+            RECT 13.67 0.125 13.84 2.15 ; 
+            RECT 15.12 5.635 17.49 5.805 ; 
+            RECT 14.96 0.6 15.13 5.26 ; 
+            RECT 15.59 1 15.76 5.26 ; 
+            RECT 16.22 0.6 16.39 5.26 ; 
+            RECT 16.85 1 17.02 5.26 ; 
+            RECT 17.48 0.6 17.65 5.26 ; 
+            RECT 18.91 3.135 22.64 3.305 ; 
+            RECT 18.77 0.125 18.94 2.82 ; 
+            RECT 19.25 1 19.42 2.82 ; 
+            RECT 19.73 0.125 19.9 2.82 ; 
+            RECT 20.21 1 20.38 2.82 ; 
+            RECT 20.69 0.125 20.86 2.82 ; 
+            RECT 21.17 1 21.34 2.82 ; 
+            RECT 21.65 0.125 21.82 2.82 ; 
+            RECT 22.13 1 22.3 2.82 ; 
+            RECT 22.61 0.125 22.78 2.82 ; 
+            RECT 23.64 3.135 27.37 3.305 ; 
+            RECT 23.5 0.6 23.67 2.82 ; 
+            RECT 23.98 1 24.15 2.82 ; 
+            RECT 24.46 0.6 24.63 2.82 ; 
+            RECT 24.94 1 25.11 2.82 ; 
+            RECT 25.42 0.6 25.59 2.82 ; 
+            RECT 25.9 1 26.07 2.82 ; 
+            RECT 26.38 0.6 26.55 2.82 ; 
+            RECT 26.86 1 27.03 2.82 ; 
+            RECT 27.34 0.6 27.51 2.82 ; 
+            RECT 28.26 2.475 30.29 2.645 ; 
+            RECT 28.23 0.125 28.4 2.15 ; 
+            RECT 28.71 1 28.88 2.15 ; 
+            RECT 29.19 0.125 29.36 2.15 ; 
+            RECT 29.67 1 29.84 2.15 ; 
+            RECT 30.15 0.125 30.32 2.15 ; 
+            RECT 31.07 2.475 33.1 2.645 ; 
+            RECT 31.04 0.6 31.21 2.15 ; 
+            RECT 31.52 1 31.69 2.15 ; 
+            RECT 32 0.6 32.17 2.15 ; 
+            RECT 32.48 1 32.65 2.15 ; 
+            RECT 32.96 0.6 33.13 2.15 ; 
+            RECT 53.74 2.475 56.45 2.645 ; 
+            RECT 56.34 0.125 56.51 2.15 ; 
+            RECT 55.01 0.125 55.18 2.15 ; 
+            RECT 53.68 0.125 53.85 2.15 ; 
+            RECT 50.03 5.635 52.4 5.805 ; 
+            RECT 52.39 0.6 52.56 5.26 ; 
+            RECT 51.76 1 51.93 5.26 ; 
+            RECT 51.13 0.6 51.3 5.26 ; 
+            RECT 50.5 1 50.67 5.26 ; 
+            RECT 49.87 0.6 50.04 5.26 ; 
+            RECT 44.88 3.135 48.61 3.305 ; 
+            RECT 48.58 0.125 48.75 2.82 ; 
+            RECT 48.1 1 48.27 2.82 ; 
+            RECT 47.62 0.125 47.79 2.82 ; 
+            RECT 47.14 1 47.31 2.82 ; 
+            RECT 46.66 0.125 46.83 2.82 ; 
+            RECT 46.18 1 46.35 2.82 ; 
+            RECT 45.7 0.125 45.87 2.82 ; 
+            RECT 45.22 1 45.39 2.82 ; 
+            RECT 44.74 0.125 44.91 2.82 ; 
+            RECT 40.15 3.135 43.88 3.305 ; 
+            RECT 43.85 0.6 44.02 2.82 ; 
+            RECT 43.37 1 43.54 2.82 ; 
+            RECT 42.89 0.6 43.06 2.82 ; 
+            RECT 42.41 1 42.58 2.82 ; 
+            RECT 41.93 0.6 42.1 2.82 ; 
+            RECT 41.45 1 41.62 2.82 ; 
+            RECT 40.97 0.6 41.14 2.82 ; 
+            RECT 40.49 1 40.66 2.82 ; 
+            RECT 40.01 0.6 40.18 2.82 ; 
+            RECT 37.23 2.475 39.26 2.645 ; 
+            RECT 39.12 0.125 39.29 2.15 ; 
+            RECT 38.64 1 38.81 2.15 ; 
+            RECT 38.16 0.125 38.33 2.15 ; 
+            RECT 37.68 1 37.85 2.15 ; 
+            RECT 37.2 0.125 37.37 2.15 ; 
+            RECT 34.42 2.475 36.45 2.645 ; 
+            RECT 36.31 0.6 36.48 2.15 ; 
+            RECT 35.83 1 36 2.15 ; 
+            RECT 35.35 0.6 35.52 2.15 ; 
+            RECT 34.87 1 35.04 2.15 ; 
+            RECT 34.39 0.6 34.56 2.15 ; 
+            RECT 10.95 0.125 56.57 0.415 ; 
+            RECT 1.045 5.635 1.715 5.805 ; 
+            RECT 0.98 0.125 1.15 5.26 ; 
+            RECT 1.61 1 1.78 5.26 ; 
+            RECT 2.585 5.635 6.995 5.805 ; 
+            RECT 2.5 0.125 2.67 5.26 ; 
+            RECT 3.13 1 3.3 5.26 ; 
+            RECT 3.76 0.125 3.93 5.26 ; 
+            RECT 4.39 1 4.56 5.26 ; 
+            RECT 5.02 0.125 5.19 5.26 ; 
+            RECT 5.65 1 5.82 5.26 ; 
+            RECT 6.28 0.125 6.45 5.26 ; 
+            RECT 6.91 1 7.08 5.26 ; 
+            RECT 0.92 0.125 7.14 0.415 ; 
+            RECT 22.94 10.545 23.27 10.715 ; 
+            RECT 22.78 11.04 22.95 13.065 ; 
+            RECT 23.26 11.04 23.43 12.19 ; 
+            RECT 24.34 10.545 24.67 10.715 ; 
+            RECT 24.18 11.04 24.35 13.065 ; 
+            RECT 24.66 11.04 24.83 12.19 ; 
+            RECT 26.24 10.545 27.25 10.715 ; 
+            RECT 26.18 11.04 26.35 13.065 ; 
+            RECT 26.66 11.04 26.83 12.19 ; 
+            RECT 27.14 11.04 27.31 13.065 ; 
+            RECT 28.17 10.545 31.9 10.715 ; 
+            RECT 28.03 11.04 28.2 13.065 ; 
+            RECT 28.51 11.04 28.68 12.19 ; 
+            RECT 28.99 11.04 29.16 13.065 ; 
+            RECT 29.47 11.04 29.64 12.19 ; 
+            RECT 29.95 11.04 30.12 13.065 ; 
+            RECT 30.43 11.04 30.6 12.19 ; 
+            RECT 30.91 11.04 31.08 13.065 ; 
+            RECT 31.39 11.04 31.56 12.19 ; 
+            RECT 31.87 11.04 32.04 13.065 ; 
+            RECT 44.25 10.545 44.58 10.715 ; 
+            RECT 44.57 11.04 44.74 13.065 ; 
+            RECT 44.09 11.04 44.26 12.19 ; 
+            RECT 42.85 10.545 43.18 10.715 ; 
+            RECT 43.17 11.04 43.34 13.065 ; 
+            RECT 42.69 11.04 42.86 12.19 ; 
+            RECT 40.27 10.545 41.28 10.715 ; 
+            RECT 41.17 11.04 41.34 13.065 ; 
+            RECT 40.69 11.04 40.86 12.19 ; 
+            RECT 40.21 11.04 40.38 13.065 ; 
+            RECT 35.62 10.545 39.35 10.715 ; 
+            RECT 39.32 11.04 39.49 13.065 ; 
+            RECT 38.84 11.04 39.01 12.19 ; 
+            RECT 38.36 11.04 38.53 13.065 ; 
+            RECT 37.88 11.04 38.05 12.19 ; 
+            RECT 37.4 11.04 37.57 13.065 ; 
+            RECT 36.92 11.04 37.09 12.19 ; 
+            RECT 36.44 11.04 36.61 13.065 ; 
+            RECT 35.96 11.04 36.13 12.19 ; 
+            RECT 35.48 11.04 35.65 13.065 ; 
+            RECT 22.72 12.775 44.8 13.065 ; 
         LAYER met1 ;
-            RECT 0.25 2.275 1.56 4.365 ; 
-            RECT 0.25 12.125 1.56 14.215 ; 
-            RECT 0.25 12.125 1.56 14.215 ; 
-            RECT 0.25 12.775 21.36 13.065 ; 
-            RECT 63.24 2.275 64.55 4.365 ; 
-            RECT 63.24 12.125 64.55 14.215 ; 
-            RECT 63.24 12.125 64.55 14.215 ; 
-            RECT 43.44 12.775 64.55 13.065 ; 
-            RECT 9.7 2.43 12.51 2.69 ; 
-            RECT 13.58 0.555 16.39 0.815 ; 
-            RECT 13.84 0.955 15.76 1.215 ; 
-            RECT 13.76 5.59 16.21 5.85 ; 
-            RECT 17.44 0.955 21.04 1.215 ; 
-            RECT 17.69 3.09 21.22 3.35 ; 
-            RECT 22.12 0.555 26.25 0.815 ; 
-            RECT 22.24 0.955 25.77 1.215 ; 
-            RECT 22.42 3.09 25.95 3.35 ; 
-            RECT 27.04 0.955 28.58 1.215 ; 
-            RECT 26.91 2.43 29 2.69 ; 
-            RECT 29.66 0.555 31.87 0.815 ; 
-            RECT 29.84 0.955 31.39 1.215 ; 
-            RECT 29.72 2.43 31.81 2.69 ; 
-            RECT 52.29 2.43 55.1 2.69 ; 
-            RECT 48.41 0.555 51.22 0.815 ; 
-            RECT 49.04 0.955 50.96 1.215 ; 
-            RECT 48.59 5.59 51.04 5.85 ; 
-            RECT 43.76 0.955 47.36 1.215 ; 
-            RECT 43.58 3.09 47.11 3.35 ; 
-            RECT 38.55 0.555 42.68 0.815 ; 
-            RECT 39.03 0.955 42.56 1.215 ; 
-            RECT 38.85 3.09 42.38 3.35 ; 
-            RECT 36.22 0.955 37.76 1.215 ; 
-            RECT 35.8 2.43 37.89 2.69 ; 
-            RECT 32.93 0.555 35.14 0.815 ; 
-            RECT 33.41 0.955 34.96 1.215 ; 
-            RECT 32.99 2.43 35.08 2.69 ; 
-            RECT 3.04 0.955 3.73 1.215 ; 
-            RECT 2.945 5.59 3.595 5.85 ; 
-            RECT 4.64 0.955 9.03 1.215 ; 
-            RECT 4.555 5.59 8.805 5.85 ; 
-            RECT 2.81 0.125 55.17 0.415 ; 
-            RECT 21.44 11.975 22.13 12.235 ; 
-            RECT 21.6 10.5 22.16 10.76 ; 
-            RECT 23.24 11.975 23.76 12.235 ; 
-            RECT 23 10.5 24.16 10.76 ; 
-            RECT 25.04 11.975 25.53 12.235 ; 
-            RECT 24.88 10.5 25.89 10.76 ; 
-            RECT 26.64 11.975 30.26 12.235 ; 
-            RECT 26.91 10.5 30.44 10.76 ; 
-            RECT 42.67 11.975 43.36 12.235 ; 
-            RECT 42.64 10.5 43.2 10.76 ; 
-            RECT 41.04 11.975 41.56 12.235 ; 
-            RECT 40.64 10.5 41.8 10.76 ; 
-            RECT 39.27 11.975 39.76 12.235 ; 
-            RECT 38.91 10.5 39.92 10.76 ; 
-            RECT 34.54 11.975 38.16 12.235 ; 
-            RECT 34.36 10.5 37.89 10.76 ; 
-            RECT 21.36 12.775 43.44 13.065 ; 
-            RECT 17.44 7.645 47.36 7.905 ; 
-            RECT 21.44 6.045 30.56 6.305 ; 
-            RECT 41.84 6.445 64.055 6.705 ; 
-            RECT 0.745 6.445 22.96 6.705 ; 
-            RECT 34.24 6.045 43.36 6.305 ; 
-            RECT 4.64 8.045 50.16 8.305 ; 
-            RECT 23.44 8.845 36.96 9.105 ; 
-            RECT 27.84 9.645 41.36 9.905 ; 
-            RECT 2.04 8.445 62.76 8.705 ; 
-            RECT 2.04 9.245 62.76 9.505 ; 
-            RECT 2.04 10.045 62.76 10.305 ; 
+            RECT 8.39 2.275 9.7 4.365 ; 
+            RECT 8.39 12.125 9.7 14.215 ; 
+            RECT 8.39 12.125 9.7 14.215 ; 
+            RECT 8.39 12.775 22.72 13.065 ; 
+            RECT 57.82 2.275 59.13 4.365 ; 
+            RECT 57.82 12.125 59.13 14.215 ; 
+            RECT 57.82 12.125 59.13 14.215 ; 
+            RECT 44.8 12.775 59.13 13.065 ; 
+            RECT 11.02 2.43 13.83 2.69 ; 
+            RECT 14.9 0.555 17.71 0.815 ; 
+            RECT 15.2 0.955 17.08 1.215 ; 
+            RECT 15.08 5.59 17.53 5.85 ; 
+            RECT 18.8 0.955 22.36 1.215 ; 
+            RECT 19.01 3.09 22.54 3.35 ; 
+            RECT 23.44 0.555 27.57 0.815 ; 
+            RECT 23.6 0.955 27.09 1.215 ; 
+            RECT 23.74 3.09 27.27 3.35 ; 
+            RECT 28.4 0.955 29.9 1.215 ; 
+            RECT 28.23 2.43 30.32 2.69 ; 
+            RECT 30.98 0.555 33.19 0.815 ; 
+            RECT 31.2 0.955 32.71 1.215 ; 
+            RECT 31.04 2.43 33.13 2.69 ; 
+            RECT 53.69 2.43 56.5 2.69 ; 
+            RECT 49.81 0.555 52.62 0.815 ; 
+            RECT 50.44 0.955 52.32 1.215 ; 
+            RECT 49.99 5.59 52.44 5.85 ; 
+            RECT 45.16 0.955 48.72 1.215 ; 
+            RECT 44.98 3.09 48.51 3.35 ; 
+            RECT 39.95 0.555 44.08 0.815 ; 
+            RECT 40.43 0.955 43.92 1.215 ; 
+            RECT 40.25 3.09 43.78 3.35 ; 
+            RECT 37.62 0.955 39.12 1.215 ; 
+            RECT 37.2 2.43 39.29 2.69 ; 
+            RECT 34.33 0.555 36.54 0.815 ; 
+            RECT 34.81 0.955 36.32 1.215 ; 
+            RECT 34.39 2.43 36.48 2.69 ; 
+            RECT 10.95 0.125 56.57 0.415 ; 
+            RECT 1.2 0.955 1.84 1.215 ; 
+            RECT 1.055 5.59 1.705 5.85 ; 
+            RECT 2.8 0.955 7.14 1.215 ; 
+            RECT 2.665 5.59 6.915 5.85 ; 
+            RECT 0.92 0.125 7.14 0.415 ; 
+            RECT 22.8 11.975 23.49 12.235 ; 
+            RECT 22.96 10.5 23.52 10.76 ; 
+            RECT 24.6 11.975 25.12 12.235 ; 
+            RECT 24.36 10.5 25.52 10.76 ; 
+            RECT 26.4 11.975 26.89 12.235 ; 
+            RECT 26.24 10.5 27.25 10.76 ; 
+            RECT 28 11.975 31.62 12.235 ; 
+            RECT 28.27 10.5 31.8 10.76 ; 
+            RECT 44.03 11.975 44.72 12.235 ; 
+            RECT 44 10.5 44.56 10.76 ; 
+            RECT 42.4 11.975 42.92 12.235 ; 
+            RECT 42 10.5 43.16 10.76 ; 
+            RECT 40.63 11.975 41.12 12.235 ; 
+            RECT 40.27 10.5 41.28 10.76 ; 
+            RECT 35.9 11.975 39.52 12.235 ; 
+            RECT 35.72 10.5 39.25 10.76 ; 
+            RECT 22.72 12.775 44.8 13.065 ; 
+            RECT 18.8 8.045 48.72 8.305 ; 
+            RECT 22.8 6.045 31.92 6.305 ; 
+            RECT 43.2 6.445 58.635 6.705 ; 
+            RECT 8.885 6.445 24.32 6.705 ; 
+            RECT 35.6 6.045 44.72 6.305 ; 
+            RECT 2.8 7.645 51.52 7.905 ; 
+            RECT 24.8 8.845 38.32 9.105 ; 
+            RECT 29.2 9.645 42.72 9.905 ; 
+            RECT 0 8.445 67.52 8.705 ; 
+            RECT 0 9.245 67.52 9.505 ; 
+            RECT 0 10.045 67.52 10.305 ; 
         LAYER met2 ;
-            RECT 9.87 2.4 10.13 6.735 ; 
-            RECT 13.87 0.925 14.13 6.735 ; 
-            RECT 14.27 5.56 14.53 6.335 ; 
-            RECT 14.67 0.525 14.93 8.335 ; 
-            RECT 17.47 0.925 17.73 7.935 ; 
-            RECT 17.87 3.06 18.13 7.535 ; 
-            RECT 22.27 0.925 22.53 6.335 ; 
-            RECT 22.67 3.06 22.93 6.735 ; 
-            RECT 23.07 0.525 23.33 7.935 ; 
-            RECT 27.07 0.925 27.33 7.135 ; 
-            RECT 27.47 2.4 27.73 9.935 ; 
-            RECT 29.87 0.925 30.13 9.935 ; 
-            RECT 30.27 0.525 30.53 6.335 ; 
-            RECT 30.67 2.4 30.93 9.935 ; 
-            RECT 54.67 2.4 54.93 6.735 ; 
-            RECT 50.67 0.925 50.93 6.735 ; 
-            RECT 50.27 5.56 50.53 6.335 ; 
-            RECT 49.87 0.525 50.13 8.335 ; 
-            RECT 47.07 0.925 47.33 7.935 ; 
-            RECT 46.67 3.06 46.93 7.535 ; 
-            RECT 42.27 0.925 42.53 6.335 ; 
-            RECT 41.87 3.06 42.13 6.735 ; 
-            RECT 41.47 0.525 41.73 7.935 ; 
-            RECT 37.47 0.925 37.73 7.135 ; 
-            RECT 37.07 2.4 37.33 9.935 ; 
-            RECT 34.67 0.925 34.93 9.935 ; 
-            RECT 34.27 0.525 34.53 6.335 ; 
-            RECT 33.87 2.4 34.13 9.935 ; 
-            RECT 3.07 0.925 3.33 7.935 ; 
-            RECT 4.67 0.925 4.93 8.335 ; 
-            RECT 5.07 5.56 5.33 7.935 ; 
-            RECT 21.47 6.015 21.73 12.265 ; 
-            RECT 21.87 7.215 22.13 10.79 ; 
-            RECT 23.47 8.815 23.73 12.265 ; 
-            RECT 23.87 7.215 24.13 10.79 ; 
-            RECT 25.07 6.815 25.33 12.265 ; 
-            RECT 25.47 8.815 25.73 10.79 ; 
-            RECT 26.67 8.815 26.93 12.265 ; 
-            RECT 27.87 8.815 28.13 10.79 ; 
-            RECT 43.07 6.015 43.33 12.265 ; 
-            RECT 42.67 7.215 42.93 10.79 ; 
-            RECT 41.07 8.815 41.33 12.265 ; 
-            RECT 40.67 7.215 40.93 10.79 ; 
-            RECT 39.47 6.815 39.73 12.265 ; 
-            RECT 39.07 8.815 39.33 10.79 ; 
-            RECT 37.87 8.815 38.13 12.265 ; 
-            RECT 36.67 8.815 36.93 10.79 ; 
-            RECT 0.775 3.16 1.035 6.735 ; 
-            RECT 63.765 3.16 64.025 6.735 ; 
-            RECT 2.07 0.11 2.33 10.335 ; 
-            RECT 62.47 0.11 62.73 10.335 ; 
+            RECT 11.23 2.4 11.49 6.735 ; 
+            RECT 15.23 0.925 15.49 6.735 ; 
+            RECT 15.63 5.56 15.89 6.335 ; 
+            RECT 16.03 0.525 16.29 7.935 ; 
+            RECT 18.83 0.925 19.09 8.335 ; 
+            RECT 19.23 3.06 19.49 7.535 ; 
+            RECT 23.63 0.925 23.89 6.335 ; 
+            RECT 24.03 3.06 24.29 6.735 ; 
+            RECT 24.43 0.525 24.69 8.335 ; 
+            RECT 28.43 0.925 28.69 7.135 ; 
+            RECT 28.83 2.4 29.09 9.935 ; 
+            RECT 31.23 0.925 31.49 9.935 ; 
+            RECT 31.63 0.525 31.89 6.335 ; 
+            RECT 32.03 2.4 32.29 9.935 ; 
+            RECT 56.03 2.4 56.29 6.735 ; 
+            RECT 52.03 0.925 52.29 6.735 ; 
+            RECT 51.63 5.56 51.89 6.335 ; 
+            RECT 51.23 0.525 51.49 7.935 ; 
+            RECT 48.43 0.925 48.69 8.335 ; 
+            RECT 48.03 3.06 48.29 7.535 ; 
+            RECT 43.63 0.925 43.89 6.335 ; 
+            RECT 43.23 3.06 43.49 6.735 ; 
+            RECT 42.83 0.525 43.09 8.335 ; 
+            RECT 38.83 0.925 39.09 7.135 ; 
+            RECT 38.43 2.4 38.69 9.935 ; 
+            RECT 36.03 0.925 36.29 9.935 ; 
+            RECT 35.63 0.525 35.89 6.335 ; 
+            RECT 35.23 2.4 35.49 9.935 ; 
+            RECT 1.23 0.925 1.49 6.735 ; 
+            RECT 2.83 0.925 3.09 7.935 ; 
+            RECT 3.23 5.56 3.49 6.735 ; 
+            RECT 22.83 6.015 23.09 12.265 ; 
+            RECT 23.23 7.215 23.49 10.79 ; 
+            RECT 24.83 8.815 25.09 12.265 ; 
+            RECT 25.23 7.215 25.49 10.79 ; 
+            RECT 26.43 6.815 26.69 12.265 ; 
+            RECT 26.83 8.815 27.09 10.79 ; 
+            RECT 28.03 8.815 28.29 12.265 ; 
+            RECT 29.23 8.815 29.49 10.79 ; 
+            RECT 44.43 6.015 44.69 12.265 ; 
+            RECT 44.03 7.215 44.29 10.79 ; 
+            RECT 42.43 8.815 42.69 12.265 ; 
+            RECT 42.03 7.215 42.29 10.79 ; 
+            RECT 40.83 6.815 41.09 12.265 ; 
+            RECT 40.43 8.815 40.69 10.79 ; 
+            RECT 39.23 8.815 39.49 12.265 ; 
+            RECT 38.03 8.815 38.29 10.79 ; 
+            RECT 8.915 3.16 9.175 6.735 ; 
+            RECT 58.345 3.16 58.605 6.735 ; 
+            RECT 0.03 0.11 0.29 10.335 ; 
+            RECT 67.23 0.11 67.49 10.335 ; 
     END 
 END comparator 
 END LIBRARY 

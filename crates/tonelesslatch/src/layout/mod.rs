@@ -308,19 +308,20 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
         Kind::Mos(_) => unreachable!(),
     };
     let res_width = geometry::nm(res.model.width());
-    let res_x = resistor::MARKER;
 
-    // lower row: the bias devices, the left half, then its mirror image about the axis;
-    // the axis moves right where the left half of the pmos row needs the room
-    let lower_x0 = res_x + res_width + resistor::MARKER + RESISTOR_TO_ROWS;
-    let bias = place_devices(&devices, &BIAS, "VSS", lower_x0, &[])?;
+    // lower row: the bias devices, the left load, the left half, then its mirror image
+    // about the axis; the axis moves right where the left half of the pmos row needs room
+    let lower_x0 = SHIELD_CLEAR + REACH;
+    let mut bias = place_devices(&devices, &BIAS, "VSS", lower_x0, &[])?;
+    let bias_tap = row_furniture(&mut bias, "VSS");
+    let res_x = bias_tap.x1 + RESISTOR_TO_ROWS + resistor::MARKER;
     let upper_width = {
         let trial = place_devices(&devices, &UPPER_HALF, "VDD", 0, &[])?;
         trial.end - trial.diffs.iter().map(|d| d.x0).min().unwrap_or(0)
     };
-    let mut left_start = bias.end + DEVICE_GAP;
+    let mut left_start = res_x + res_width + resistor::MARKER + RESISTOR_TO_ROWS;
     let mut left = place_devices(&devices, &LOWER_HALF, "VSS", left_start, &bias.taken())?;
-    let wanted = lower_x0 + upper_width + 2 * PITCH + AXIS_CLEAR;
+    let wanted = left_start + upper_width + 2 * PITCH + AXIS_CLEAR;
     if left.end + AXIS_CLEAR < wanted {
         left_start += (wanted - left.end - AXIS_CLEAR + PITCH - 1).div_euclid(PITCH) * PITCH;
         left = place_devices(&devices, &LOWER_HALF, "VSS", left_start, &bias.taken())?;
@@ -328,14 +329,13 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
     let axis = (left.end + AXIS_CLEAR + 199).div_euclid(200) * 200;
     let mut lower = left.clone();
     lower.extend(left.mirrored(axis));
-    lower.extend(bias);
 
     // upper row: pmos left half ending just short of the axis, then its mirror image
     let taken = lower.taken();
     let limit = axis - AXIS_CLEAR;
     let mut start = limit - upper_width;
     let mut upper_left = place_devices(&devices, &UPPER_HALF, "VDD", start, &taken)?;
-    while upper_left.end > limit && start > lower_x0 {
+    while upper_left.end > limit && start > left_start {
         start -= 200;
         upper_left = place_devices(&devices, &UPPER_HALF, "VDD", start, &taken)?;
     }
@@ -347,6 +347,7 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
 
     let lower_tap = row_furniture(&mut lower, "VSS");
     let upper_tap_local = row_furniture(&mut upper, "VDD");
+    lower.extend(bias);
 
     // loads at both edges, their lower heads reaching the channel by columns
     let res_columns: Vec<(String, i64)> = vec![

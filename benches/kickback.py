@@ -1,0 +1,54 @@
+import os
+
+import numpy as np
+
+from waves import BenchError, crossing, load, main, run_dir, supply, worst
+
+NAMES = ["time", "v(clk)", "v(track)", "v(inp)", "v(inn)"]
+RUNS = (("positive", "kickback_pos.raw"), ("negative", "kickback_neg.raw"))
+SWITCH = 0.5
+
+
+def openings(t, track):
+    """Times at which the hold switches open, from the control falling through its threshold."""
+    above = track > SWITCH
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+    return [crossing(t, track, SWITCH, False, after=t[i], what="the switch control") for i in falls]
+
+
+def hold_peak(t, clk, track, difference, opened, vdd, what):
+    """Largest change of the held difference over the high phase that follows one opening."""
+    start = crossing(t, clk, vdd / 2, True, after=opened, what=f"CLK ({what})")
+    end = crossing(t, clk, vdd / 2, False, after=start, what=f"CLK ({what})")
+    held = (t >= opened) & (t <= end)
+    if np.any(track[held] >= SWITCH):
+        raise BenchError(f"the hold switches close before the high phase ends ({what})")
+    window = (t >= start) & (t <= end)
+    if window.sum() < 3:
+        raise BenchError(f"too few samples in the high phase ({what})")
+    reference = np.interp(opened, t, difference)
+    return float(np.max(np.abs(difference[window] - reference)))
+
+
+def kickback(traces, vdd, what):
+    """Worst peak over every hold of one run."""
+    t = traces["time"]
+    times = openings(t, traces["v(track)"])
+    if not times:
+        raise BenchError(f"the hold switches never open ({what})")
+    difference = traces["v(inp)"] - traces["v(inn)"]
+    return worst(
+        hold_peak(t, traces["v(clk)"], traces["v(track)"], difference, opened, vdd, f"{what} input, hold at {opened:.4g} s")
+        for opened in times
+    )
+
+
+def compute():
+    folder = run_dir()
+    vdd = supply()
+    peaks = [kickback(load(os.path.join(folder, name), NAMES), vdd, sign) for sign, name in RUNS]
+    return {"kickback_mv": worst(peaks) * 1e3}
+
+
+if __name__ == "__main__":
+    main(compute)

@@ -1,0 +1,41 @@
+power bench: average supply current at 200 MS/s with 1 mV of alternating sign, clock chain and reference included
+.param vcm=0.9 vid=1m
+
+.subckt clock_inverter in out vdd vss fingers=1
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={fingers}
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m={fingers}
+.ends clock_inverter
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
+xfirst clock_source clock_bar vdd vss clock_inverter fingers=1
+xsecond clock_bar clk vdd vss clock_inverter fingers=4
+
+* the input flips sign in each low phase, 100 ps after the clock source falls
+vinp inp 0 pulse({vcm + vid / 2} {vcm - vid / 2} 3.6n 50p 50p 4.95n 10n)
+vinn inn 0 pulse({vcm - vid / 2} {vcm + vid / 2} 3.6n 50p 50p 4.95n 10n)
+ireference vdd ibias 10u
+
+xdut vdd vss clk inp inn ibias outp outn comparator
+cloadp outp 0 20f
+cloadn outn 0 20f
+
+.option method=gear
+
+.control
+set num_threads=1
+
+* reset state, CLK low
+op
+let static_ua = -i(vdd) * 1e6
+echo "static_ua = $&static_ua"
+
+* periods 3 to 7 of the clock source, rising edge to rising edge
+tran 1p 37n
+meas tran supply_average avg i(vdd) from=11n to=36n
+let current_ua = -supply_average * 1e6
+echo "current_ua = $&current_ua"
+.endc
+
+.end

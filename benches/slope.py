@@ -1,0 +1,67 @@
+import math
+import os
+
+import numpy as np
+
+from regen import FAR, NEAR
+from waves import BenchError, crossing, first_reach, load, main, run_dir, supply
+
+INPUTS = [1e-3, 10e-6, 31.6e-6, 100e-6, 316e-6, 3.16e-3, 10e-3]
+NAMES = ["time", "v(clk)", "v(xdut.x)", "v(xdut.y)", "v(outp)", "v(outn)"]
+
+
+def decision_delay(t, clk, outp, outn, vdd):
+    """CLK at VDD/2 to the first output at VDD/2, whichever side decides."""
+    start = crossing(t, clk, vdd / 2, True, what="CLK")
+    times = []
+    for output in (outp, outn):
+        try:
+            times.append(crossing(t, output, vdd / 2, True, after=start, what="output"))
+        except BenchError:
+            pass
+    if not times:
+        raise BenchError("neither output rises after CLK")
+    return min(times) - start
+
+
+def window_and_fit(t, clk, x, y, vdd):
+    start = crossing(t, clk, vdd / 2, True, what="CLK")
+    split = np.abs(x - y)
+    near = first_reach(t, split, NEAR, start, "X - Y")
+    far = first_reach(t, split, FAR, near, "X - Y")
+    window = (t >= near) & (t <= far)
+    slope, _ = np.polyfit(t[window], np.log(split[window]), 1)
+    return (far - near) / math.log(FAR / NEAR), 1.0 / slope
+
+
+def slope_of(inputs, delays):
+    """tau as the slope of the delay against ln(1 / input)."""
+    if len(inputs) < 3 or len(inputs) != len(delays):
+        raise BenchError("the delay slope needs three or more inputs, each with a delay")
+    slope, _ = np.polyfit(np.log(1.0 / np.asarray(inputs)), np.asarray(delays), 1)
+    if slope <= 0:
+        raise BenchError("the delay does not grow as the input falls")
+    return slope
+
+
+def compute():
+    folder = run_dir()
+    vdd = supply()
+    delays = []
+    for index, _ in enumerate(INPUTS, start=1):
+        w = load(os.path.join(folder, f"slope_{index}.raw"), NAMES)
+        delays.append(decision_delay(w["time"], w["v(clk)"], w["v(outp)"], w["v(outn)"], vdd))
+        if index == 1:
+            window, fit = window_and_fit(w["time"], w["v(clk)"], w["v(xdut.x)"], w["v(xdut.y)"], vdd)
+    tau = slope_of(INPUTS, delays)
+    return {
+        "tau_window_ps": window * 1e12,
+        "tau_fit_ps": fit * 1e12,
+        "tau_slope_ps": tau * 1e12,
+        "fit_ratio": fit / window,
+        "slope_ratio": tau / window,
+    }
+
+
+if __name__ == "__main__":
+    main(compute)
