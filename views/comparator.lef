@@ -1,13 +1,13 @@
 MACRO comparator ; 
     CLASS BLOCK  ;
     ORIGIN 0 0 ;
-    SIZE 67.52 BY 14.45 ;
+    SIZE 67.52 BY 14.25 ;
     PIN VDD 
         DIRECTION INOUT ; 
         USE POWER ; 
         PORT 
             LAYER met1 ;
-                RECT 8.39 12.775 59.13 13.065 ; 
+                RECT 8.39 12.375 59.13 12.665 ; 
         END 
     END VDD 
     PIN VSS 
@@ -55,7 +55,7 @@ MACRO comparator ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 0.795 6.845 28.72 7.105 ; 
+                RECT 0.795 6.845 29.52 7.105 ; 
         END 
     END OUTP 
     PIN OUTN 
@@ -63,15 +63,15 @@ MACRO comparator ;
         USE SIGNAL ; 
         PORT 
             LAYER met1 ;
-                RECT 38.8 6.845 59.38 7.105 ; 
+                RECT 38 6.845 59.38 7.105 ; 
         END 
     END OUTN 
     OBS 
         LAYER li1 ;
-            RECT 8.34 2.24 9.75 4.4 ; 
-            RECT 8.34 12.09 9.75 14.25 ; 
-            RECT 57.77 2.24 59.18 4.4 ; 
-            RECT 57.77 12.09 59.18 14.25 ; 
+            RECT 8.34 2.04 9.75 4.2 ; 
+            RECT 8.34 11.89 9.75 14.05 ; 
+            RECT 57.77 2.04 59.18 4.2 ; 
+            RECT 57.77 11.89 59.18 14.05 ; 
             RECT 11.07 2.475 13.78 2.645 ; 
             RECT 11.01 0.125 11.18 2.15 ; 
             RECT 12.34 0.125 12.51 2.15 ; 
@@ -170,56 +170,48 @@ MACRO comparator ;
             RECT 6.28 0.125 6.45 5.26 ; 
             RECT 6.91 1 7.08 5.26 ; 
             RECT 0.92 0.125 7.14 0.415 ; 
-            RECT 22.94 10.545 23.27 10.715 ; 
-            RECT 22.78 11.04 22.95 13.065 ; 
-            RECT 23.26 11.04 23.43 12.19 ; 
-            RECT 24.34 10.545 24.67 10.715 ; 
-            RECT 24.18 11.04 24.35 13.065 ; 
-            RECT 24.66 11.04 24.83 12.19 ; 
-            RECT 26.24 10.545 27.25 10.715 ; 
-            RECT 26.18 11.04 26.35 13.065 ; 
-            RECT 26.66 11.04 26.83 12.19 ; 
-            RECT 27.14 11.04 27.31 13.065 ; 
-            RECT 28.17 10.545 31.9 10.715 ; 
-            RECT 28.03 11.04 28.2 13.065 ; 
-            RECT 28.51 11.04 28.68 12.19 ; 
-            RECT 28.99 11.04 29.16 13.065 ; 
-            RECT 29.47 11.04 29.64 12.19 ; 
-            RECT 29.95 11.04 30.12 13.065 ; 
-            RECT 30.43 11.04 30.6 12.19 ; 
-            RECT 30.91 11.04 31.08 13.065 ; 
-            RECT 31.39 11.04 31.56 12.19 ; 
-            RECT 31.87 11.04 32.04 13.065 ; 
-            RECT 44.25 10.545 44.58 10.715 ; 
-            RECT 44.57 11.04 44.74 13.065 ; 
-            RECT 44.09 11.04 44.26 12.19 ; 
-            RECT 42.85 10.545 43.18 10.715 ; 
-            RECT 43.17 11.04 43.34 13.065 ; 
-            RECT 42.69 11.04 42.86 12.19 ; 
-            RECT 40.27 10.545 41.28 10.715 ; 
-            RECT 41.17 11.04 41.34 13.065 ; 
-            RECT 40.69 11.04 40.86 12.19 ; 
-            RECT 40.21 11.04 40.38 13.065 ; 
-            RECT 35.62 10.545 39.35 10.715 ; 
-            RECT 39.32 11.04 39.49 13.065 ; 
-            RECT 38.84 11.04 39.01 12.19 ; 
-            RECT 38.36 11.04 38.53 13.065 ; 
-            RECT 37.88 11.04 38.05 12.19 ; 
-            RECT 37.4 11.04 37.57 13.065 ; 
-            RECT 36.92 11.04 37.09 12.19 ; 
-            RECT 36.44 11.04 36.61 13.065 ; 
-            RECT 35.96 11.04 36.13 12.19 ; 
-            RECT 35.48 11.04 35.65 13.065 ; 
-            RECT 22.72 12.775 44.8 13.065 ; 
+            RECT 26.06 10.145 26.39 10.315 ; 
+            RECT 25.9 10.64 26.07 12.665 ; 
+            RECT 26.38 10.64 26.55 11.79 ; 
+            RECT 27.54 10.145 27.87 10.315 ; 
+            RECT 27.38 10.64 27.55 12.665 ; 
+            RECT 27.86 10.64 28.03 11.79 ; 
+            RECT 29.04 10.145 30.05 10.315 ; 
+            RECT 28.98 10.64 29.15 12.665 ; 
+            RECT 29.46 10.64 29.63 11.79 ; 
+            RECT 29.94 10.64 30.11 12.665 ; 
+            RECT 30.86 10.145 32.89 10.315 ; 
+            RECT 30.83 10.64 31 12.665 ; 
+            RECT 31.31 10.64 31.48 11.79 ; 
+            RECT 31.79 10.64 31.96 12.665 ; 
+            RECT 32.27 10.64 32.44 11.79 ; 
+            RECT 32.75 10.64 32.92 12.665 ; 
+            RECT 41.13 10.145 41.46 10.315 ; 
+            RECT 41.45 10.64 41.62 12.665 ; 
+            RECT 40.97 10.64 41.14 11.79 ; 
+            RECT 39.65 10.145 39.98 10.315 ; 
+            RECT 39.97 10.64 40.14 12.665 ; 
+            RECT 39.49 10.64 39.66 11.79 ; 
+            RECT 37.47 10.145 38.48 10.315 ; 
+            RECT 38.37 10.64 38.54 12.665 ; 
+            RECT 37.89 10.64 38.06 11.79 ; 
+            RECT 37.41 10.64 37.58 12.665 ; 
+            RECT 34.63 10.145 36.66 10.315 ; 
+            RECT 36.52 10.64 36.69 12.665 ; 
+            RECT 36.04 10.64 36.21 11.79 ; 
+            RECT 35.56 10.64 35.73 12.665 ; 
+            RECT 35.08 10.64 35.25 11.79 ; 
+            RECT 34.6 10.64 34.77 12.665 ; 
+            RECT 25.84 12.375 41.68 12.665 ; 
         LAYER met1 ;
-            RECT 8.39 2.275 9.7 4.365 ; 
-            RECT 8.39 12.125 9.7 14.215 ; 
-            RECT 8.39 12.125 9.7 14.215 ; 
-            RECT 8.39 12.775 22.72 13.065 ; 
-            RECT 57.82 2.275 59.13 4.365 ; 
-            RECT 57.82 12.125 59.13 14.215 ; 
-            RECT 57.82 12.125 59.13 14.215 ; 
-            RECT 44.8 12.775 59.13 13.065 ; 
+            RECT 8.39 2.075 9.7 4.165 ; 
+            RECT 8.39 11.925 9.7 14.015 ; 
+            RECT 8.39 11.925 9.7 14.015 ; 
+            RECT 8.39 12.375 25.84 12.665 ; 
+            RECT 57.82 2.075 59.13 4.165 ; 
+            RECT 57.82 11.925 59.13 14.015 ; 
+            RECT 57.82 11.925 59.13 14.015 ; 
+            RECT 41.68 12.375 59.13 12.665 ; 
             RECT 11.02 2.43 13.83 2.69 ; 
             RECT 14.9 0.555 17.71 0.815 ; 
             RECT 15.2 0.955 17.08 1.215 ; 
@@ -254,34 +246,33 @@ MACRO comparator ;
             RECT 2.8 0.955 7.14 1.215 ; 
             RECT 2.665 5.59 6.915 5.85 ; 
             RECT 0.92 0.125 7.14 0.415 ; 
-            RECT 22.8 11.975 23.49 12.235 ; 
-            RECT 22.96 10.5 23.52 10.76 ; 
-            RECT 24.6 11.975 25.12 12.235 ; 
-            RECT 24.36 10.5 25.52 10.76 ; 
-            RECT 26.4 11.975 26.89 12.235 ; 
-            RECT 26.24 10.5 27.25 10.76 ; 
-            RECT 28 11.975 31.62 12.235 ; 
-            RECT 28.27 10.5 31.8 10.76 ; 
-            RECT 44.03 11.975 44.72 12.235 ; 
-            RECT 44 10.5 44.56 10.76 ; 
-            RECT 42.4 11.975 42.92 12.235 ; 
-            RECT 42 10.5 43.16 10.76 ; 
-            RECT 40.63 11.975 41.12 12.235 ; 
-            RECT 40.27 10.5 41.28 10.76 ; 
-            RECT 35.9 11.975 39.52 12.235 ; 
-            RECT 35.72 10.5 39.25 10.76 ; 
-            RECT 22.72 12.775 44.8 13.065 ; 
+            RECT 26 11.575 26.61 11.835 ; 
+            RECT 26.08 10.1 26.72 10.36 ; 
+            RECT 27.6 11.575 28.09 11.835 ; 
+            RECT 27.56 10.1 28.32 10.36 ; 
+            RECT 29.2 11.575 29.69 11.835 ; 
+            RECT 29.04 10.1 30.05 10.36 ; 
+            RECT 30.8 11.575 32.5 11.835 ; 
+            RECT 30.83 10.1 32.92 10.36 ; 
+            RECT 40.91 11.575 41.52 11.835 ; 
+            RECT 40.8 10.1 41.44 10.36 ; 
+            RECT 39.43 11.575 39.92 11.835 ; 
+            RECT 39.2 10.1 39.96 10.36 ; 
+            RECT 37.83 11.575 38.32 11.835 ; 
+            RECT 37.47 10.1 38.48 10.36 ; 
+            RECT 35.02 11.575 36.72 11.835 ; 
+            RECT 34.6 10.1 36.69 10.36 ; 
+            RECT 25.84 12.375 41.68 12.665 ; 
             RECT 18.8 8.045 48.72 8.305 ; 
-            RECT 22.8 6.045 31.92 6.305 ; 
+            RECT 23.6 6.045 31.92 6.305 ; 
             RECT 43.2 6.445 58.635 6.705 ; 
             RECT 8.885 6.445 24.32 6.705 ; 
-            RECT 35.6 6.045 44.72 6.305 ; 
+            RECT 35.6 6.045 43.92 6.305 ; 
             RECT 2.8 7.645 51.52 7.905 ; 
-            RECT 24.8 8.845 38.32 9.105 ; 
-            RECT 29.2 9.645 42.72 9.905 ; 
+            RECT 27.6 8.845 35.52 9.105 ; 
+            RECT 32 9.245 39.92 9.505 ; 
             RECT 0 8.445 67.52 8.705 ; 
-            RECT 0 9.245 67.52 9.505 ; 
-            RECT 0 10.045 67.52 10.305 ; 
+            RECT 0 9.645 67.52 9.905 ; 
         LAYER met2 ;
             RECT 11.23 2.4 11.49 6.735 ; 
             RECT 15.23 0.925 15.49 6.735 ; 
@@ -293,10 +284,10 @@ MACRO comparator ;
             RECT 24.03 3.06 24.29 6.735 ; 
             RECT 24.43 0.525 24.69 8.335 ; 
             RECT 28.43 0.925 28.69 7.135 ; 
-            RECT 28.83 2.4 29.09 9.935 ; 
-            RECT 31.23 0.925 31.49 9.935 ; 
+            RECT 28.83 2.4 29.09 9.535 ; 
+            RECT 31.23 0.925 31.49 9.535 ; 
             RECT 31.63 0.525 31.89 6.335 ; 
-            RECT 32.03 2.4 32.29 9.935 ; 
+            RECT 32.03 2.4 32.29 9.535 ; 
             RECT 56.03 2.4 56.29 6.735 ; 
             RECT 52.03 0.925 52.29 6.735 ; 
             RECT 51.63 5.56 51.89 6.335 ; 
@@ -307,33 +298,33 @@ MACRO comparator ;
             RECT 43.23 3.06 43.49 6.735 ; 
             RECT 42.83 0.525 43.09 8.335 ; 
             RECT 38.83 0.925 39.09 7.135 ; 
-            RECT 38.43 2.4 38.69 9.935 ; 
-            RECT 36.03 0.925 36.29 9.935 ; 
+            RECT 38.43 2.4 38.69 9.535 ; 
+            RECT 36.03 0.925 36.29 9.535 ; 
             RECT 35.63 0.525 35.89 6.335 ; 
-            RECT 35.23 2.4 35.49 9.935 ; 
+            RECT 35.23 2.4 35.49 9.535 ; 
             RECT 1.23 0.925 1.49 6.735 ; 
             RECT 2.83 0.925 3.09 7.935 ; 
             RECT 3.23 5.56 3.49 6.735 ; 
-            RECT 22.83 6.015 23.09 12.265 ; 
-            RECT 23.23 7.215 23.49 10.79 ; 
-            RECT 24.83 8.815 25.09 12.265 ; 
-            RECT 25.23 7.215 25.49 10.79 ; 
-            RECT 26.43 6.815 26.69 12.265 ; 
-            RECT 26.83 8.815 27.09 10.79 ; 
-            RECT 28.03 8.815 28.29 12.265 ; 
-            RECT 29.23 8.815 29.49 10.79 ; 
-            RECT 44.43 6.015 44.69 12.265 ; 
-            RECT 44.03 7.215 44.29 10.79 ; 
-            RECT 42.43 8.815 42.69 12.265 ; 
-            RECT 42.03 7.215 42.29 10.79 ; 
-            RECT 40.83 6.815 41.09 12.265 ; 
-            RECT 40.43 8.815 40.69 10.79 ; 
-            RECT 39.23 8.815 39.49 12.265 ; 
-            RECT 38.03 8.815 38.29 10.79 ; 
-            RECT 8.915 3.16 9.175 6.735 ; 
-            RECT 58.345 3.16 58.605 6.735 ; 
-            RECT 0.03 0.11 0.29 10.335 ; 
-            RECT 67.23 0.11 67.49 10.335 ; 
+            RECT 26.03 6.015 26.29 11.865 ; 
+            RECT 26.43 7.215 26.69 10.39 ; 
+            RECT 27.63 8.815 27.89 11.865 ; 
+            RECT 28.03 7.215 28.29 10.39 ; 
+            RECT 29.23 6.815 29.49 11.865 ; 
+            RECT 29.63 8.815 29.89 10.39 ; 
+            RECT 30.83 8.815 31.09 11.865 ; 
+            RECT 32.03 8.815 32.29 10.39 ; 
+            RECT 41.23 6.015 41.49 11.865 ; 
+            RECT 40.83 7.215 41.09 10.39 ; 
+            RECT 39.63 8.815 39.89 11.865 ; 
+            RECT 39.23 7.215 39.49 10.39 ; 
+            RECT 38.03 6.815 38.29 11.865 ; 
+            RECT 37.63 8.815 37.89 10.39 ; 
+            RECT 36.43 8.815 36.69 11.865 ; 
+            RECT 35.23 8.815 35.49 10.39 ; 
+            RECT 8.915 2.96 9.175 6.735 ; 
+            RECT 58.345 2.96 58.605 6.735 ; 
+            RECT 0.03 0.11 0.29 9.935 ; 
+            RECT 67.23 0.11 67.49 9.935 ; 
     END 
 END comparator 
 END LIBRARY 

@@ -263,7 +263,7 @@ fn apart(a: (i64, i64), b: (i64, i64)) -> bool {
 /// Tracks for every net but X and Y, which take the two levels between three ground
 /// shields at the top, next to the pmos row; any other mirrored pair shares one track where its spans leave room, else it
 /// takes two neighbouring tracks; the other nets fill in above.
-fn assign_tracks(spans: &BTreeMap<String, (i64, i64)>) -> (BTreeMap<String, usize>, Vec<usize>, usize) {
+fn assign_tracks(spans: &BTreeMap<String, (i64, i64)>) -> (BTreeMap<String, usize>, Vec<usize>, (usize, usize), usize) {
     let mut tracks: Vec<Vec<(i64, i64)>> = Vec::new();
     let mut assigned = BTreeMap::new();
     let fits = |tracks: &Vec<Vec<(i64, i64)>>, index: usize, span: (i64, i64)| {
@@ -296,7 +296,7 @@ fn assign_tracks(spans: &BTreeMap<String, (i64, i64)>) -> (BTreeMap<String, usiz
         take(&mut tracks, index, net, *span);
     }
     let base = tracks.len();
-    (assigned, vec![base, base + 2, base + 4], base + 5)
+    (assigned, vec![base, base + 3], (base + 1, base + 2), base + 4)
 }
 
 pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
@@ -375,7 +375,7 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
     }
     let shield_x = (lower_x0 - SHIELD_CLEAR).div_euclid(200) * 200;
     let shield = (shield_x - REACH, 2 * axis - shield_x + REACH);
-    let (track_of, shield_levels, track_count) = assign_tracks(&spans);
+    let (track_of, shield_levels, (x_level, y_level), track_count) = assign_tracks(&spans);
     let bundle = shield_levels[0];
     let level_y0: Vec<i64> = (0..track_count)
         .map(|i| {
@@ -436,7 +436,7 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
         let y0 = channel_y0 + level_y0[index];
         Rect::new(0, y0, 0, y0 + WIRE)
     };
-    let (lower_level, upper_level) = (level(shield_levels[0] + 1), level(shield_levels[1] + 1));
+    let (lower_level, upper_level) = (level(x_level), level(y_level));
     let mut track_y = track_y;
     track_y.insert("x".to_string(), lower_level);
     track_y.insert("y".to_string(), upper_level);
@@ -498,9 +498,10 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
     }
     for x in [shield_x, 2 * axis - shield_x] {
         let (low, _) = via_at(&mut shapes, x, mid(&vss_rail));
-        via_at(&mut shapes, x, mid(&shield_tracks[0]));
-        via_at(&mut shapes, x, mid(&shield_tracks[1]));
-        let (_, high) = via_at(&mut shapes, x, mid(&shield_tracks[2]));
+        let mut high = low;
+        for track in &shield_tracks {
+            high = via_at(&mut shapes, x, mid(track)).1;
+        }
         shapes.add_net(Layer::Met2, Rect::new(x - WIRE / 2, low - VIA_END, x + WIRE / 2, high + VIA_END), "VSS");
     }
 
