@@ -2,6 +2,10 @@ CARGO ?= cargo
 TOOL := target/release/tonelesslatch
 CONFIG := signoff/comparator.toml
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
+VENV := build/venv
+
+# bench post-processing runs in the project's own environment
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all views update-views signoff test check quick clean
 
@@ -9,6 +13,11 @@ all: views signoff
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked
+
+$(VENV)/ready: benches/requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r benches/requirements.txt
+	touch $@
 
 views: $(TOOL)
 	$(TOOL) rules
@@ -19,11 +28,12 @@ views: $(TOOL)
 update-views: views
 	cp build/views/comparator.spice build/views/comparator.lef views/
 
-signoff: views
+signoff: views $(VENV)/ready
 	signoff run $(CONFIG)
 
-test:
+test: $(VENV)/ready
 	$(CARGO) test --release --locked
+	python3 -m unittest discover -s tests/benches -t .
 
 check: test views
 	signoff run $(CONFIG)

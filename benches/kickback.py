@@ -10,18 +10,18 @@ SWITCH = 0.5
 
 
 def openings(t, track):
-    """Times at which the hold switches open, from the control falling through its threshold."""
+    """Each opening of the hold switches, as its time and the first sample at which they are open."""
     above = track > SWITCH
     falls = np.nonzero(above[:-1] & ~above[1:])[0]
-    return [crossing(t, track, SWITCH, False, after=t[i], what="the switch control") for i in falls]
+    return [(crossing(t, track, SWITCH, False, after=t[i], what="the switch control"), i + 1) for i in falls]
 
 
-def hold_peak(t, clk, track, difference, opened, vdd, what):
+def hold_peak(t, clk, track, difference, opened, first, vdd, what):
     """Largest change of the held difference over the high phase that follows one opening."""
     start = crossing(t, clk, vdd / 2, True, after=opened, what=f"CLK ({what})")
     end = crossing(t, clk, vdd / 2, False, after=start, what=f"CLK ({what})")
-    held = (t >= opened) & (t <= end)
-    if np.any(track[held] >= SWITCH):
+    held = t[first:] <= end
+    if np.any(track[first:][held] > SWITCH):
         raise BenchError(f"the hold switches close before the high phase ends ({what})")
     window = (t >= start) & (t <= end)
     if window.sum() < 3:
@@ -38,8 +38,8 @@ def kickback(traces, vdd, what):
         raise BenchError(f"the hold switches never open ({what})")
     difference = traces["v(inp)"] - traces["v(inn)"]
     return worst(
-        hold_peak(t, traces["v(clk)"], traces["v(track)"], difference, opened, vdd, f"{what} input, hold at {opened:.4g} s")
-        for opened in times
+        hold_peak(t, traces["v(clk)"], traces["v(track)"], difference, opened, first, vdd, f"{what} input, hold at {opened:.4g} s")
+        for opened, first in times
     )
 
 

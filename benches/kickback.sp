@@ -28,17 +28,16 @@ xdut vdd vss clk inp inn ibias outp outn comparator
 cloadp outp 0 20f
 cloadn outn 0 20f
 
-* a few mV are measured on inputs near 1 V
-.option method=gear reltol=1e-5
+.option method=gear
 
 .control
 set num_threads=1
-tran 1p 9n
+tran 2p 9n
 write kickback_pos.raw v(clk) v(track) v(inp) v(inn)
 
 alterparam vid=-1m
 reset
-tran 1p 9n
+tran 2p 9n
 write kickback_neg.raw v(clk) v(track) v(inp) v(inn)
 .endc
 

@@ -12,9 +12,9 @@ vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
 xfirst clock_source clock_bar vdd vss clock_inverter fingers=1
 xsecond clock_bar clk vdd vss clock_inverter fingers=4
 
-* the input flips sign in each low phase, 100 ps after the clock source falls
-vinp inp 0 pulse({vcm + vid / 2} {vcm - vid / 2} 3.6n 50p 50p 4.95n 10n)
-vinn inn 0 pulse({vcm - vid / 2} {vcm + vid / 2} 3.6n 50p 50p 4.95n 10n)
+* the input sign flips 200 ps after the clock source falls, once CLK is low
+vinp inp 0 pulse({vcm + vid / 2} {vcm - vid / 2} 3.7n 50p 50p 4.95n 10n)
+vinn inn 0 pulse({vcm - vid / 2} {vcm + vid / 2} 3.7n 50p 50p 4.95n 10n)
 ireference vdd ibias 10u
 
 xdut vdd vss clk inp inn ibias outp outn comparator
@@ -26,13 +26,13 @@ cloadn outn 0 20f
 .control
 set num_threads=1
 
-* reset state, CLK low
+* static current, latch in reset
 op
 let static_ua = -i(vdd) * 1e6
 echo "static_ua = $&static_ua"
 
 * periods 3 to 7 of the clock source, rising edge to rising edge
-tran 1p 37n
+tran 5p 37n
 meas tran supply_average avg i(vdd) from=11n to=36n
 let current_ua = -supply_average * 1e6
 echo "current_ua = $&current_ua"

@@ -1,0 +1,140 @@
+import contextlib
+import io
+import os
+import shutil
+import tempfile
+import unittest
+from unittest import mock
+
+import numpy as np
+
+from .support import CASES, pulses, timeline, write_raw
+
+import kickback
+import waves
+
+VDD = 1.8
+VCM = 0.9
+HOLDS = [(0.9e-9, 3.71e-9), (5.9e-9, 8.71e-9)]
+TRACKS = [(-1e-9, 0.9e-9), (3.71e-9, 5.9e-9), (8.71e-9, 10e-9)]
+CLOCK = [(1.1e-9, 3.6e-9), (6.1e-9, 8.6e-9)]
+
+
+def held_inputs(kicks, input_volts=1e-3, width=100e-12):
+    """A held input disturbed by one Gaussian kick per high phase, 300 ps after CLK rises."""
+    t = timeline(9e-9)
+    difference = np.full_like(t, input_volts)
+    for (rise, _), kick in zip(CLOCK, kicks):
+        difference += kick * np.exp(-(((t - rise - 300e-12) / width) ** 2))
+    return {
+        "time": t,
+        "v(clk)": pulses(t, CLOCK, VDD),
+        "v(track)": pulses(t, TRACKS, 1.0, edge=10e-12),
+        "v(inp)": VCM + difference / 2,
+        "v(inn)": VCM - difference / 2,
+    }
+
+
+def peak(w):
+    return kickback.kickback(w, VDD, "test")
+
+
+class Holds(unittest.TestCase):
+    def test_switch_opens_at_each_hold(self):
+        w = held_inputs([0.0, 0.0])
+        opened = kickback.openings(w["time"], w["v(track)"])
+        self.assertEqual(len(opened), 2)
+        for (time, _), (start, _) in zip(opened, HOLDS):
+            self.assertAlmostEqual(time, start + 5e-12, delta=1e-13)
+
+    def test_peak_of_one_kick(self):
+        self.assertAlmostEqual(peak(held_inputs([1.5e-3, 0.0])), 1.5e-3, delta=1e-6)
+
+    def test_worst_hold_in_both_orders(self):
+        self.assertAlmostEqual(peak(held_inputs([-1.5e-3, 0.8e-3])), 1.5e-3, delta=1e-6)
+        self.assertAlmostEqual(peak(held_inputs([0.8e-3, -1.5e-3])), 1.5e-3, delta=1e-6)
+
+    def test_deviation_is_from_the_value_at_opening(self):
+        w = held_inputs([0.0, 0.0])
+
+        # a source step while the switch is closed is tracked, not kickback
+        w["v(inp)"] = w["v(inp)"] + 3e-3 * (w["time"] > 4.5e-9)
+        self.assertAlmostEqual(peak(w), 0.0, delta=1e-9)
+
+    def test_clock_that_never_rises(self):
+        w = held_inputs([0.0, 0.0])
+        w["v(clk)"] = np.zeros_like(w["time"])
+        with self.assertRaisesRegex(waves.BenchError, "CLK .* never crosses"):
+            peak(w)
+
+    def test_high_phase_cut_off_by_the_run(self):
+        w = held_inputs([0.0, 0.0])
+        w["v(clk)"] = pulses(w["time"], [CLOCK[0], (CLOCK[1][0], 10e-9)], VDD)
+        with self.assertRaisesRegex(waves.BenchError, "never crosses .* downwards"):
+            peak(w)
+
+    def test_switch_that_closes_during_the_high_phase(self):
+        w = held_inputs([0.0, 0.0])
+        w["v(track)"] = pulses(w["time"], [(-1e-9, 0.9e-9), (2.0e-9, 5.9e-9), (8.71e-9, 10e-9)], 1.0, edge=10e-12)
+        with self.assertRaisesRegex(waves.BenchError, "close before the high phase ends"):
+            peak(w)
+
+    def test_switch_that_never_opens(self):
+        w = held_inputs([0.0, 0.0])
+        w["v(track)"] = np.ones_like(w["time"])
+        with self.assertRaisesRegex(waves.BenchError, "never open"):
+            peak(w)
+
+
+class Compute(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.environment = mock.patch.dict(os.environ, {"SIGNOFF_DIR": self.folder, "SIGNOFF_VDD": str(VDD)})
+        self.environment.start()
+
+    def tearDown(self):
+        self.environment.stop()
+        shutil.rmtree(self.folder)
+
+    def write_run(self, positive_kick, negative_kick):
+        write_raw(os.path.join(self.folder, "kickback_pos.raw"), held_inputs([positive_kick, 0.0], 1e-3))
+        write_raw(os.path.join(self.folder, "kickback_neg.raw"), held_inputs([0.0, negative_kick], -1e-3))
+
+    def test_worst_sign_in_both_orders(self):
+        self.write_run(1.2e-3, -0.4e-3)
+        self.assertAlmostEqual(kickback.compute()["kickback_mv"], 1.2, delta=1e-3)
+        self.write_run(0.4e-3, -1.2e-3)
+        self.assertAlmostEqual(kickback.compute()["kickback_mv"], 1.2, delta=1e-3)
+
+    def test_garbled_raw_file(self):
+        self.write_run(1.2e-3, -0.4e-3)
+        shutil.copy(os.path.join(CASES, "garbled_raw.txt"), os.path.join(self.folder, "kickback_neg.raw"))
+        with self.assertRaisesRegex(waves.BenchError, "cannot be read"):
+            kickback.compute()
+
+    def test_missing_raw_file(self):
+        self.write_run(1.2e-3, -0.4e-3)
+        os.remove(os.path.join(self.folder, "kickback_pos.raw"))
+        with self.assertRaisesRegex(waves.BenchError, "missing"):
+            kickback.compute()
+
+    def test_missing_trace(self):
+        w = held_inputs([0.0, 0.0])
+        del w["v(track)"]
+        write_raw(os.path.join(self.folder, "kickback_pos.raw"), w)
+        with self.assertRaisesRegex(waves.BenchError, "no trace v\\(track\\)"):
+            kickback.compute()
+
+    def test_main_exits_without_figures(self):
+        shutil.copy(os.path.join(CASES, "garbled_raw.txt"), os.path.join(self.folder, "kickback_pos.raw"))
+        stdout, stderr = io.StringIO(), io.StringIO()
+        with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+            with self.assertRaises(SystemExit) as caught:
+                waves.main(kickback.compute)
+        self.assertEqual(caught.exception.code, 1)
+        self.assertEqual(stdout.getvalue(), "")
+        self.assertIn("cannot be read", stderr.getvalue())
+
+
+if __name__ == "__main__":
+    unittest.main()
