@@ -6,7 +6,6 @@ import numpy as np
 from waves import BenchError, crossing, first_reach, load, main, run_dir, settled_time, supply, worst
 
 INPUT = 1e-3
-SMALL = 10e-6
 NEAR = 0.02
 FAR = 0.2
 
@@ -33,10 +32,24 @@ def evaluate(t, clk, x, y, good, bad, vdd, sign):
     return result
 
 
+def early_output(t, x, y, outp, outn, start, vdd):
+    """Higher output, as a share of VDD, until X and Y part by NEAR."""
+    near = first_reach(t, np.abs(x - y), NEAR, start, "X - Y (10 uV input)")
+    window = (t >= start) & (t <= near)
+    return float(np.max(np.maximum(outp[window], outn[window]))) / vdd
+
+
 def pre_time(t, x, y, start, vdd, vtp):
     """CLK at VDD/2 to X and Y both one PMOS threshold below VDD."""
     higher = np.maximum(x, y)
     return first_reach(t, -higher, -(vdd - vtp), start, "X and Y falling by one threshold") - start
+
+
+def total_gain(results, pre):
+    """The fitted exponentials of both signs at T_pre, over the input; their geometric
+    mean cancels an offset of the cell to first order."""
+    values = [math.exp(r["intercept"] + (r["start"] + pre) / r["fit"]) for r in results]
+    return math.sqrt(values[0] * values[1]) / INPUT
 
 
 def preamp_gain(positive, negative):
@@ -61,7 +74,7 @@ def compute():
     w = load(os.path.join(folder, "regen_small.raw"), names)
     small = evaluate(w["time"], w["v(clk)"], w["v(xdut.x)"], w["v(xdut.y)"], None, None, vdd, "10 uV")
     pre = pre_time(w["time"], w["v(xdut.x)"], w["v(xdut.y)"], small["start"], vdd, vtp)
-    a_tot = math.exp(small["intercept"] + (small["start"] + pre) / small["fit"]) / SMALL
+    a_tot = total_gain(results, pre)
     return {
         "tau_reg_ps": worst(r["tau"] for r in results) * 1e12,
         "tau_fit_ps": worst(r["fit"] for r in results) * 1e12,
@@ -69,6 +82,9 @@ def compute():
         "t_pre_ps": pre * 1e12,
         "a_tot": a_tot,
         "a1": preamp_gain(op_positive, op_negative),
+        "early_output": early_output(
+            w["time"], w["v(xdut.x)"], w["v(xdut.y)"], w["v(outp)"], w["v(outn)"], small["start"], vdd
+        ),
     }
 
 

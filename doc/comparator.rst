@@ -27,7 +27,7 @@ Ports
    * - CLK
      - input
      - high evaluates, low resets
-     - gates of M7 (12 um) and of the four reset devices (3.4 um)
+     - gates of M7 (18 um) and of the four reset devices (3.4 um)
    * - INP, INN
      - input
      - differential input, common mode 0.775 V to 1.025 V
@@ -75,15 +75,15 @@ Sizes are given as fingers x width/length in um. The fingers of a device are one
    * - C1, C2
      - nfet_01v8
      - band limit of ``pre_n`` and ``pre_p``
-     - 3 x 0.84/1.0, 20.3 fF
+     - 1 x 0.84/1.0
    * - M5, M6
      - nfet_01v8
      - latch input pair
-     - 4 x 1.5/0.15
+     - 6 x 1.5/0.15
    * - M7
      - nfet_01v8
      - clocked latch tail
-     - 8 x 1.5/0.15
+     - 12 x 1.5/0.15
    * - M8, M9
      - nfet_01v8
      - cross-coupled NMOS
@@ -91,7 +91,7 @@ Sizes are given as fingers x width/length in um. The fingers of a device are one
    * - M10, M11
      - pfet_01v8
      - cross-coupled PMOS
-     - 8 x 0.84/0.15
+     - 4 x 0.84/0.15
    * - M12 to M15
      - pfet_01v8
      - reset of X, Y, P and Q
@@ -105,11 +105,11 @@ Sizes are given as fingers x width/length in um. The fingers of a device are one
      - output inverter pull-up
      - 2 x 0.84/0.15
 
-The total gate area is about 33 um2.
+The tail headroom at 0.775 V input sets the preamplifier. The input pair is fixed at four fingers a side, so its width can only grow per finger, and 4.0 um fingers are used because 2.0 um fingers leave M3 only 30 mV (fs) and 44 mV (ss_hot_low) into saturation at 0.775 V input. M4's single finger is also 4.0 um wide, so the vdsat of M3 stays between 0.06 V and 0.11 V over the corners. At 0.3 um length the copies in M3 carry about 12 % less than seven times the reference, because M3 sits at a lower drain voltage than the diode. The loads are kept close to the shortest 1p41 length that meets the 11 um2 rule (7.81 um), because a longer load raises the preamp time constant in proportion.
 
-The tail headroom at 0.775 V input sets the preamplifier. The input pair is fixed at four fingers a side, so its width can only grow per finger, and 4.0 um fingers are used because 2.0 um fingers leave M3 only 30 mV (fs) and 44 mV (ss_hot_low) into saturation at 0.775 V input. M4's single finger is also 4.0 um wide, so the vdsat of M3 stays between 0.06 V and 0.11 V over the corners. At 0.3 um length the copies in M3 carry about 12 % less than seven times the reference, because M3 sits at a lower drain voltage than the diode. Shorter fingers lose more. The loads are kept close to the shortest 1p41 length that meets the 11 um2 rule (7.81 um), because a longer load raises the preamp time constant in proportion.
+The latch was sized twice. The first hand sizing (M5, M6 at 4 x 1.5/0.15, M7 at 8 x 1.5/0.15, M10, M11 at 8 fingers, C1, C2 at 3 x 0.84/1.0) met every figure on the schematic, with tau_reg of 44 ps and a delay of 357 ps at ss_hot_low. On the extracted netlist the wiring adds about 12 fF to each of X and Y, against about 20 fF of device capacitance, and tau_reg rose by some 60 %. The latch tail and input pair were then enlarged to carry more current, the PMOS pair was halved to four fingers to take capacitance off X and Y, and C1 and C2 were cut to one finger because the wiring of ``pre_n`` and ``pre_p`` now band-limits the preamp by itself. Each step was judged with the regen, power and memory benches on the extracted netlist. The remaining misses are listed under Results.
 
-In the latch, the PMOS pair is twice as wide as the NMOS pair, which lifts the balance level of X and Y. The output inverters have twice as much NMOS as PMOS width, which puts their trip point at least 90 mV below that level, so neither output rises while the latch is undecided. The latch input pair is a compromise between latch speed and the capacitance it adds to the preamp outputs.
+The output inverters carry twice as much NMOS as PMOS width, which puts their trip point below the balance level of X and Y at every corner, so neither output rises while the latch is undecided. With the PMOS pair at four fingers the balance level fell, and the margin is now 43 mV to 52 mV, read from an operating point of the schematic with CLK high and equal inputs and from a DC sweep of a copy of one inverter (scratch decks, all five corners). The regen bench checks the effect on the extracted netlist (``early_output``).
 
 Bias at tt
 ----------
@@ -151,211 +151,161 @@ The hand calculation below uses the kit's model equation for the loads and a sin
 
 The operating point is that of ``views/comparator.spice`` at tt with 0.9 V on both inputs and CLK low. Most of the difference comes from the tail current. The drain of M4 sits at its V_GS of 0.70 V while the drain of M3 sits at 0.29 V, and M3 loses 12 % of its current to the lower drain voltage. The lower current also lowers gm and raises the output common mode.
 
-Corner figures
---------------
+Results
+-------
 
-All figures are from schematic simulations of ``views/comparator.spice`` in ngspice 45 with the kit's continuous models. No extracted netlist has been simulated. Where a figure depends on the common mode, the worst of 0.775 V, 0.9 V and 1.025 V is given. The runs named in the second column are described under Runs.
+The figures below are those of ``signoff run signoff/comparator.toml`` on the extracted netlist, the worst of the three common modes (0.775, 0.9 and 1.025 V) where a row asks for them. The specification's limits are repeated for reading only.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 10 12 11 11 11 11 10
+   :widths: 26 12 12 12 12 12 14
 
    * - Figure
-     - Run
-     - Target
      - tt
      - ss_hot_low
      - ff_cold_high
      - sf
      - fs
-   * - Preamp gain
-     - op
-     - >= 4
-     - 6.05
-     - 5.80
-     - 5.86
-     - 6.20
-     - 5.87
-   * - Preamp output common mode (V)
-     - op
-     - > 1.1
-     - 1.427
-     - 1.182
-     - 1.669
-     - 1.419
-     - 1.434
-   * - M3 margin V_DS - V_DSAT at 0.775 V (mV)
-     - op
-     - >= 50
-     - 101
-     - 88
-     - 115
-     - 135
-     - 68
-   * - Tail current at 0.9 V (uA)
-     - op
-     -
-     - 61.7
-     - 63.4
-     - 60.1
-     - 63.1
-     - 60.2
-   * - Preamp output time constant, reset / evaluation (ns)
-     - ac
-     - about 0.5
-     - 0.35 / 0.40
-     - 0.40 / 0.46
-     - 0.30 / 0.34
-     - 0.34 / 0.39
-     - 0.36 / 0.41
+     - Limit
    * - tau_reg (ps)
-     - regen
-     - <= 52
+     - 41.9
+     - 64.4
      - 26.7
-     - 44.0
-     - 16.3
-     - 27.3
-     - 26.6
-   * - Delay at 1 mV, 20 fF loads (ps)
-     - regen
-     - <= 390
-     - 238
-     - 357
-     - 167
-     - 245
-     - 236
-   * - Supply current at 200 MS/s (uA)
-     - power
-     - <= 150
-     - 119.1
-     - 116.3
-     - 123.5
-     - 119.5
-     - 118.6
-   * - Latch balance level (V)
-     - balance
-     -
-     - 0.895
-     - 0.866
-     - 0.945
-     - 0.815
-     - 0.974
-   * - Output inverter trip point (V)
-     - balance
-     - below balance
-     - 0.798
-     - 0.762
-     - 0.831
-     - 0.724
-     - 0.870
-   * - Highest output while metastable (mV)
-     - balance
-     -
-     - 53
-     - 44
-     - 61
-     - 52
-     - 55
-   * - Memory, 1 mV after 0.25 V
-     - memory
-     - correct
-     - correct
-     - correct
-     - correct
-     - correct
-     - correct
-   * - Memory, 0.7 mV after 0.25 V
-     - memory
-     -
-     - correct
-     - correct
-     - correct
-     - correct
-     - correct
+     - 42.7
+     - 41.6
+     - 60
+   * - delay at 1 mV (ps)
+     - 339.7
+     - 499.7
+     - 238.1
+     - 350.0
+     - 337.4
+     - 450
+   * - supply current (uA)
+     - 148.2
+     - 141.7
+     - 156.5
+     - 148.4
+     - 147.7
+     - 150
+   * - kickback (mV)
+     - 3.06
+     - 2.70
+     - 3.42
+     - 3.00
+     - 3.11
+     - 2 (stretch)
+   * - wrong decisions, memory
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
 
-Every regen, power and memory decision at every corner was correct. The quick deck ``tests/cases/comparator_tt.sp``, run from the repository root with ``make quick`` (``ngspice -b tests/cases/comparator_tt.sp``), prints ``decision_pos = 1``, ``decision_neg = -1`` and a delay of 237 ps for both signs at tt and 0.9 V, which agrees with the regen figure at that common mode.
+tau_reg and the delay miss at ss_hot_low, and the supply current misses at ff_cold_high. The stretch rows miss as well: kickback at every corner and the area (870.96 um2 against 600 um2). Each binding miss stands in ``signoff/pending`` with its figure.
 
-ngspice ignores the temperature coefficients of res_xhigh_po, because the body resistor's expression depends on its own voltage and ngspice turns it into a behavioural resistor that drops the ``tc1`` and ``tc2`` of its model. In the table above the loads therefore keep their 27 C value at every corner, and a sign-off run in ngspice on the same model files will see the same. The kit's coefficients lower the body resistance by 23.5 % at ss_hot_low and raise it by 16 % at ff_cold_high. The two corners were run again with the sheet resistance scaled by those factors in a copy of the kit's resistor parameter file.
+The same regen bench on the schematic (``signoff sim signoff/comparator.toml regen --corner tt --at vcm=1.025 --schematic``) gives tau_reg = 25.6 ps and a delay of 217.6 ps at tt, and 40.5 ps and 332.1 ps at ss_hot_low. The extracted figures are 41.7 ps and 64.4 ps. The difference is the wiring of X, Y, P, Q and the latch tail, so the layout is where the speed must come from. A compact latch core, with the cross-coupled devices stacked and X and Y kept within a few micrometres, is the next step for these rows.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 12 24 24
+tau_reg is measured three ways at tt and 0.9 V by the slope bench. The 20 mV to 200 mV window gives 41.7 ps, a least-squares fit of ln|X - Y| over the same window gives 41.9 ps, and the slope of the delay against ln(1/Vin) over seven inputs from 10 uV to 10 mV gives 44.3 ps (the slope bench of ``signoff run signoff/comparator.toml``). The two project rows ``tau_reg_by_fit`` and ``tau_reg_by_slope`` hold the ratios to within 0.8 to 1.25, which a factor of 2 in either method would fail. On an earlier layout, whose X and Y were not balanced, the delays stopped growing below about 100 uV and the slope read 0.61 of the window figure, because an offset of the cell then set the effective input.
 
-   * - Figure
-     - Run
-     - ss_hot_low, tempco applied
-     - ff_cold_high, tempco applied
-   * - Preamp gain
-     - op
-     - 4.55
-     - 6.71
-   * - Preamp output common mode (V)
-     - op
-     - 1.284
-     - 1.620
-   * - Preamp output time constant, reset / evaluation (ns)
-     - ac
-     - 0.32 / 0.36
-     - 0.34 / 0.39
-   * - tau_reg (ps)
-     - regen
-     - 40.3
-     - 16.5
-   * - Delay at 1 mV (ps)
-     - regen
-     - 356
-     - 165
-   * - Supply current (uA)
-     - power
-     - 117.3
-     - 123.0
-   * - Memory, 1 mV and 0.7 mV after 0.25 V
-     - memory
-     - correct
-     - correct
+The supply current at tt (148.2 uA) was checked against a hand count. The static current with CLK low is 71.7 uA (the 10 uA reference and a 61.7 uA tail, matching 2 x 0.356 V / 11.63 kOhm = 61.2 uA through the loads). The node capacitances of X and Y (30.5 fF each), P and Q (11.3 fF each), one output with its 20 fF load (31.4 fF), CLK (63.8 fF), the clock chain's inner node (15 fF), all swinging 1.8 V once a cycle, and the latch tail (34.8 fF to about 0.9 V), add 76 uA at 200 MHz, for 147.8 uA in all. These counts were made on the layout before the last change of M5 to M7, where the bench read 152.9 uA, so the hand count fell 3 % short of it.
 
-With the coefficients applied, the lowest preamp gain is 4.55 at ss_hot_low and 0.775 V, which is 14 % above the limit of 4.
-
-C1 and C2 set the memory of the preamp outputs from one decision to the next. With 3 x 1.2/1.0 (29 fF) the memory case failed at ss_hot_low, where the evaluation time constant reached 0.56 ns, so the capacitors were cut to 3 x 0.84/1.0. Their 20.3 fF was read from an AC run of one capacitor at 1.44 V gate bias at tt, against 21.2 fF from 8.4 fF/um2 times the 2.52 um2 of gate. The noise bench will tell whether the wider preamp band still meets the noise row.
+The quartered latch (``tests/faults/quartered_latch.patch``) simulates, and the regen bench reads 98 ps to 101 ps for tau_reg and 581 ps to 597 ps for the delay at tt. Because both rows already miss at ss_hot_low, sign-off cannot count the fault as caught, and both fault entries stand in ``signoff/pending``.
 
 Layout
 ------
 
-``tonelesslatch layout`` draws every device from the kit's layers and writes ``build/gds/comparator.gds`` and the LEF. The cell is one flat cell of 41.97 x 13.85 um (581 um2, from ``make views`` and the area figure of ``signoff run signoff/comparator.toml``). The lower row carries M4, M3, the input pair and the latch NMOS devices above a P+ tap strip on VSS. The upper row carries C1 and C2 under a second VSS tap strip, and the latch PMOS devices in one N-well under an N+ tap strip on VDD. The loads stand upright at the right edge, their bodies across the routing channel and their upper heads strapped to the VDD rail. The two VSS rails are joined by a met2 strap at the left edge.
+``tonelesslatch layout`` draws every device from the kit's layers and writes ``build/gds/comparator.gds`` and the LEF. The cell is one flat cell of 61.12 x 14.25 um. It is symmetric about a vertical axis: the left half is placed and routed, and the right half is its mirror image with the nets of each pair exchanged (X and Y, P and Q, ``pre_p`` and ``pre_n``, OUTP and OUTN, INN and INP). M7 is drawn as two halves of six fingers, one on each side.
 
-Every transistor has its gate contacts on the side facing the channel and its source and drain bars in met1 on the side of its tap strip. Supply terminals run straight to the tap strip in li1. Every other terminal reaches a met1 track in the channel by a met2 column, and nets whose spans do not overlap share a track. INP, INN and IBIAS run out to the left edge and CLK, OUTP and OUTN to the right edge, where they are labelled on met1. The common-centroid input pair, its dummies, the guard rings and the mirrored routing of X, Y, P and Q are not drawn yet.
+The lower row holds, from the left edge, M4 and M3 (not mirrored), R2, C2, M2, a half of M7, M5, M16 and M8 up to the axis, then the mirror image. The upper row holds the latch PMOS devices in one N-well, M14, M12, M17 and M10 up to the axis and their mirror images. The loads stand upright beside the rows, their bodies across the routing channel and their upper heads strapped to the VDD rail.
+
+Every transistor has its gate contacts on the side facing the channel and its source and drain bars in met1 on the side of its tap strip. Supply terminals run straight to the tap strip in li1. Every other terminal reaches a met1 track in the channel by a met2 column. A mirrored pair shares one track where the two spans leave room. X and Y lie at the top of the channel, next to the PMOS row, between two met1 shields tied to VSS at both ends, and each of their columns spans both of their tracks, so that X meets exactly the metal that Y meets in the mirror. The extracted capacitance of X and Y agrees to within 1 aF. INN, OUTP and IBIAS run out to the left edge, INP and OUTN to the right edge and CLK to both, where they are labelled on met1.
+
+The common-centroid input pair, its dummies and the guard rings are not drawn yet.
 
 Benches
 -------
 
-The benches on the extracted netlist are not written yet. Each of them must keep these rules, which come from the design review.
-
-* Every bench puts 20 fF on OUTP and on OUTN, drives CLK through an inverter chain on the same supply and feeds IBIAS with 10 uA from VDD.
-* The regen bench ends the delay only when the correct output is above VDD/2 and the other output stays below it until the end of the phase, and it fails when that never happens.
-* The offset bench shows that repeating a mismatch sample gives the same offset.
-* The noise bench sizes the M5 and M6 noise sources from their gm during integration (CLK high, P and Q still near VDD) and uses a time step well below the integration time.
-* The memory bench alternates a full-scale input with 1 mV of the other sign at 200 MS/s, in both orders, and counts wrong decisions.
-
-Runs
-----
-
-The runs are scratch ngspice decks kept outside the repository, written and run by a scratch driver (``python3 /tmp/sizing/lib/final.py``) that is not kept either, because the benches on the extracted netlist replace them. Each one includes ``views/comparator.spice`` and a corner header built from the kit's continuous files as the sign-off tool builds it, and uses one thread. IBIAS is fed with 10 uA from VDD in every run.
+The benches run on the extracted netlist at every corner of the specification. Every bench puts 20 fF on OUTP and on OUTN, drives CLK through an inverter chain on the same supply and feeds IBIAS with 10 uA from VDD.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 88
+   :widths: 14 56 30
 
-   * - Run
-     - Contents
-   * - op
-     - Operating point with CLK low and both inputs at the common mode, then a second operating point with 1 mV between INP and INN. The gain is the change of ``pre_p - pre_n`` divided by 1 mV. The M3 margin is ``vds - vdsat`` of the model instance ``@m.xdut.xm3.msky130_fd_pr__nfet_01v8``. The output common mode is the mean of ``pre_n`` and ``pre_p``.
-   * - ac
-     - Differential small-signal analysis of ``pre_p - pre_n`` with CLK held low (reset) and held high (evaluation). The time constant is 1/(2 pi f) at the -3 dB frequency f.
+   * - Bench
+     - Method
+     - Figures
    * - regen
-     - One evaluation with 1 mV of each sign at each common mode. CLK is driven through two inverters (1.0 um NMOS and 2.0 um PMOS, then four times that) from a 50 ps pulse, and each output carries 20 fF. tau_reg is the time from X and Y parting by 20 mV to their parting by 200 mV, divided by ln 10. The delay runs from CLK at VDD/2 to the correct output at VDD/2. Gear integration, 1 ps step.
-   * - balance
-     - Operating point with CLK high and equal inputs, where X and Y settle together at the balance level. A DC sweep of one output inverter of the same size gives the trip point, where its output equals its input. The regen deck with a 1 uV input gives the level at which X and Y rest before parting (within 3 mV of the operating point) and the highest output voltage until they part by 20 mV.
+     - 1 mV of each sign, then 10 uV. tau_reg is the time between X and Y parting by 20 mV and by 200 mV, divided by ln 10, the worse sign. The delay runs from CLK at VDD/2 until the correct output is above VDD/2 and the other below it for the rest of the phase, and the bench fails when that never happens. T_pre runs to X and Y both one PMOS threshold below VDD in the 10 uV run. A_tot is the geometric mean of the two fitted exponentials at T_pre over 1 mV, which cancels an offset of the cell to first order. A1 comes from two operating points with CLK low.
+     - ``tau_reg_ps``, ``tau_fit_ps``, ``delay_ps``, ``t_pre_ps``, ``a_tot``, ``a1``, ``early_output``
+   * - slope
+     - the delay at seven inputs from 10 uV to 10 mV, at tt only
+     - ``tau_slope_ps``, ``tau_window_ps``, ``tau_fit_ps`` and their ratios
    * - power
-     - Ten 5 ns cycles with the regen clock chain and loads, 1 mV input alternating in sign each cycle at 0.9 V. The current is the average VDD current over seven whole periods from the third rising clock edge, clock chain and reference included.
+     - 200 MHz clock, 1 mV alternating in sign every cycle, average VDD current over five whole periods
+     - ``current_ua``, ``static_ua``
+   * - kickback
+     - each input held by 200 fF after an ideal switch opens before the rising CLK edge, peak change of INP - INN over the high phase, the worse of both signs
+     - ``kickback_mv``
    * - memory
-     - Eight 5 ns cycles alternating +0.25 V and -1 mV, and again with both signs reversed, at each common mode. The input steps at the falling edge of the clock source, so the preamp settles for the whole low phase. Every decision is read at the end of its high phase. The 0.7 mV case is the same with the small input reduced.
+     - INN at the threshold, INP alternating between the ends of the stage's input range (0.4 V and 1.4 V) and 1 mV of the other sign, eight cycles, each decision read where CLK falls through 90 % of VDD
+     - ``wrong_decisions``
+
+``early_output`` is the higher output, as a share of VDD, from the rising CLK edge until X and Y part by 20 mV at 10 uV of input. The project row ``early_output`` holds it below 0.25 at every corner, and it reads 0.04 to 0.08.
+
+The offset and noise benches are not written yet. The offset bench must show that repeating a mismatch sample gives the same offset. The noise bench must size the M5 and M6 noise sources from their gm during integration (CLK high, P and Q still near VDD) and use a time step well below the integration time.
+
+Run time
+--------
+
+Each run folder that ``signoff run signoff/comparator.toml`` left in ``build/signoff/comparator/spec`` was run once more on its own, one at a time, with ``/usr/bin/time ngspice -b run.sp`` on the 8-core development machine. The figures are CPU seconds and wall seconds of ngspice alone, without the post-processing, summed over the common modes of a corner (three for regen and memory, one for the others).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench
+     - tt
+     - ss_hot_low
+     - ff_cold_high
+     - sf
+     - fs
+     - CPU minutes in all
+   * - regen
+     - 46 / 46 s
+     - 44 / 44 s
+     - 24 / 24 s
+     - 32 / 32 s
+     - 26 / 26 s
+     - 2.9
+   * - power
+     - 11 / 11 s
+     - 10 / 10 s
+     - 10 / 11 s
+     - 10 / 10 s
+     - 10 / 11 s
+     - 0.9
+   * - kickback
+     - 12 / 12 s
+     - 12 / 12 s
+     - 13 / 13 s
+     - 12 / 13 s
+     - 12 / 13 s
+     - 1.0
+   * - memory
+     - 61 / 61 s
+     - 44 / 44 s
+     - 59 / 59 s
+     - 66 / 66 s
+     - 67 / 68 s
+     - 5.0
+   * - slope
+     - 32 / 32 s
+     - not run
+     - not run
+     - not run
+     - not run
+     - 0.5
+
+The benches take 10.2 CPU minutes in all. The two quartered-latch faults each repeat the regen runs (about 2.9 CPU minutes) after a rebuild of the tool and the views in a copy of the project. The whole CI run took 287 s of wall time on the development machine, 177 s of it in ``signoff run``.

@@ -17,6 +17,7 @@ On a fresh machine, from a clone of the repository:
 | GNU make | the flow |
 | `signoff` | DRC, LVS, extraction, LEF, rebuilt views and the specification |
 | ngspice 45 and the sky130A kit under `$PDK_ROOT` | benches and the quick deck |
+| Python 3 with venv | bench post-processing with numpy, scipy and spicelib, installed from PyPI into `build/venv` at the versions of `benches/requirements.txt` |
 | Magic 8.3, Netgen, KLayout | run by `signoff` |
 
 `signoff` is the project's sign-off. Its last line gives the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, so the design is not signed off yet.
@@ -27,7 +28,8 @@ On a fresh machine, from a clone of the repository:
 |---|---|---|---|
 | views | `make views` | `designs/comparator.toml` | `build/views/comparator.spice`, `build/gds/comparator.gds`, `build/views/comparator.lef` |
 | committed views | `make update-views` | the built views | `views/comparator.spice`, `views/comparator.lef` |
-| sign-off | `make signoff` | views, `signoff/comparator.toml` | `build/signoff/comparator/report.json` |
+| sign-off | `make signoff` | views, benches, `signoff/comparator.toml` | `build/signoff/comparator/report.json` |
+| tests | `make test` | crates, `tests/` | Rust and Python test results |
 | tests and sign-off | `make check` | as above | as above |
 | quick deck | `make quick` | `views/comparator.spice` | decision and delay at tt, printed |
 | metastability model | `target/release/tonelesslatch model STAGE.toml` | a stage description (`tests/cases/stage_*.toml`) | eps1, residue error and P(E > E1) tables, printed |
@@ -45,7 +47,9 @@ CI (`.ci/run`) installs its packages, runs the tests, builds every view from sou
 | `designs/` | the sized comparator |
 | `views/` | committed netlist and LEF, generated |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
+| `benches/` | ngspice benches and their post-processing |
 | `tests/cases/` | test inputs and the quick deck |
+| `tests/benches/` | tests of the bench post-processing |
 | `tests/fixtures/` | inputs taken from elsewhere (Table I of the paper) |
 | `tests/faults/` | planted faults, as patches that sign-off applies to a copy |
 | `doc/` | design notes and the design review |
