@@ -308,4 +308,4 @@ Each run folder that ``signoff run signoff/comparator.toml`` left in ``build/sig
      - not run
      - 0.5
 
-The benches take 10.2 CPU minutes in all. The two quartered-latch faults each repeat the regen runs (about 2.9 CPU minutes) after a rebuild of the tool and the views in a copy of the project. The whole CI run took 287 s of wall time on the development machine, 177 s of it in ``signoff run``.
+The benches take 10.2 CPU minutes in all. The two quartered-latch faults each repeat the regen runs (about 2.9 CPU minutes) after a rebuild of the tool and the views in a copy of the project. The whole CI run (``bash .ci/run`` on a clean clone with an empty HOME) took 313 s of wall time on the development machine, 204 s of it in ``signoff run``.

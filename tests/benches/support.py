@@ -1,5 +1,11 @@
+import contextlib
+import io
 import os
+import shutil
 import sys
+import tempfile
+import unittest
+from unittest import mock
 
 import numpy as np
 
@@ -49,3 +55,31 @@ def write_raw(path, traces, plot="Transient Analysis"):
     with open(path, "wb") as raw:
         raw.write(("\n".join(lines) + "\n").encode("ascii"))
         raw.write(data.astype("<f8").tobytes())
+
+
+def main_fails(case, compute, words):
+    """The script's main exits with 1, prints no figure and names the cause."""
+    import waves
+
+    stdout, stderr = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
+        with case.assertRaises(SystemExit) as caught:
+            waves.main(compute)
+    case.assertEqual(caught.exception.code, 1)
+    case.assertEqual(stdout.getvalue(), "")
+    case.assertIn(words, stderr.getvalue())
+
+
+class RunFolder(unittest.TestCase):
+    """A test that runs a script's compute() in its own run folder at VDD."""
+
+    vdd = 1.8
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp()
+        self.environment = mock.patch.dict(os.environ, {"SIGNOFF_DIR": self.folder, "SIGNOFF_VDD": str(self.vdd)})
+        self.environment.start()
+
+    def tearDown(self):
+        self.environment.stop()
+        shutil.rmtree(self.folder)

@@ -1,14 +1,10 @@
-import contextlib
-import io
 import os
 import shutil
-import tempfile
 import unittest
-from unittest import mock
 
 import numpy as np
 
-from .support import CASES, pulses, timeline, write_raw
+from .support import RunFolder, main_fails, CASES, pulses, timeline, write_raw
 
 import kickback
 import waves
@@ -86,15 +82,8 @@ class Holds(unittest.TestCase):
             peak(w)
 
 
-class Compute(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.mkdtemp()
-        self.environment = mock.patch.dict(os.environ, {"SIGNOFF_DIR": self.folder, "SIGNOFF_VDD": str(VDD)})
-        self.environment.start()
-
-    def tearDown(self):
-        self.environment.stop()
-        shutil.rmtree(self.folder)
+class Compute(RunFolder):
+    vdd = VDD
 
     def write_run(self, positive_kick, negative_kick):
         write_raw(os.path.join(self.folder, "kickback_pos.raw"), held_inputs([positive_kick, 0.0], 1e-3))
@@ -127,13 +116,7 @@ class Compute(unittest.TestCase):
 
     def test_main_exits_without_figures(self):
         shutil.copy(os.path.join(CASES, "garbled_raw.txt"), os.path.join(self.folder, "kickback_pos.raw"))
-        stdout, stderr = io.StringIO(), io.StringIO()
-        with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
-            with self.assertRaises(SystemExit) as caught:
-                waves.main(kickback.compute)
-        self.assertEqual(caught.exception.code, 1)
-        self.assertEqual(stdout.getvalue(), "")
-        self.assertIn("cannot be read", stderr.getvalue())
+        main_fails(self, kickback.compute, "cannot be read")
 
 
 if __name__ == "__main__":

@@ -1,14 +1,10 @@
-import contextlib
-import io
 import os
 import shutil
-import tempfile
 import unittest
-from unittest import mock
 
 import numpy as np
 
-from .support import CASES, pulses, timeline, write_raw
+from .support import RunFolder, main_fails, CASES, pulses, timeline, write_raw
 
 import memory
 import waves
@@ -114,15 +110,8 @@ class Decisions(unittest.TestCase):
             decide(cycles(RIGHT, pattern))
 
 
-class Compute(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.mkdtemp()
-        self.environment = mock.patch.dict(os.environ, {"SIGNOFF_DIR": self.folder, "SIGNOFF_VDD": str(VDD)})
-        self.environment.start()
-
-    def tearDown(self):
-        self.environment.stop()
-        shutil.rmtree(self.folder)
+class Compute(RunFolder):
+    vdd = VDD
 
     def test_count(self):
         decided = list(RIGHT)
@@ -148,13 +137,7 @@ class Compute(unittest.TestCase):
             memory.compute()
 
     def test_main_exits_without_figures(self):
-        stdout, stderr = io.StringIO(), io.StringIO()
-        with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
-            with self.assertRaises(SystemExit) as caught:
-                waves.main(memory.compute)
-        self.assertEqual(caught.exception.code, 1)
-        self.assertEqual(stdout.getvalue(), "")
-        self.assertIn("missing", stderr.getvalue())
+        main_fails(self, memory.compute, "missing")
 
 
 if __name__ == "__main__":

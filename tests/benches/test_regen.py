@@ -1,14 +1,10 @@
-import contextlib
-import io
 import os
 import shutil
-import tempfile
 import unittest
-from unittest import mock
 
 import numpy as np
 
-from .support import CASES, pulses, timeline, write_raw
+from .support import RunFolder, main_fails, CASES, pulses, timeline, write_raw
 
 import regen
 import waves
@@ -121,15 +117,8 @@ class PreTime(unittest.TestCase):
             regen.pre_time(t, high, high, START, VDD, 0.45)
 
 
-class Compute(unittest.TestCase):
-    def setUp(self):
-        self.folder = tempfile.mkdtemp()
-        self.environment = mock.patch.dict(os.environ, {"SIGNOFF_DIR": self.folder, "SIGNOFF_VDD": str(VDD)})
-        self.environment.start()
-
-    def tearDown(self):
-        self.environment.stop()
-        shutil.rmtree(self.folder)
+class Compute(RunFolder):
+    vdd = VDD
 
     def test_worst_sign_in_both_orders(self):
         write_run(self.folder, 40e-12, 50e-12)
@@ -172,13 +161,7 @@ class Compute(unittest.TestCase):
             regen.compute()
 
     def test_main_exits_without_figures(self):
-        stdout, stderr = io.StringIO(), io.StringIO()
-        with contextlib.redirect_stdout(stdout), contextlib.redirect_stderr(stderr):
-            with self.assertRaises(SystemExit) as caught:
-                waves.main(regen.compute)
-        self.assertEqual(caught.exception.code, 1)
-        self.assertEqual(stdout.getvalue(), "")
-        self.assertIn("missing", stderr.getvalue())
+        main_fails(self, regen.compute, "missing")
 
 
 if __name__ == "__main__":
