@@ -20,7 +20,6 @@ const RESISTOR_TO_ROWS: i64 = 1000;
 const WELL: i64 = 180;
 const SHIELD_CLEAR: i64 = 600;
 const AXIS_CLEAR: i64 = 500;
-const BUNDLE_PITCH: i64 = 400;
 
 // left half of each row, outer edge first; the right half is its mirror image
 // a name ending in "/2" is drawn with half its fingers, the mirror image drawing the rest
@@ -260,9 +259,9 @@ fn apart(a: (i64, i64), b: (i64, i64)) -> bool {
     a.1 + SPACE <= b.0 || b.1 + SPACE <= a.0
 }
 
-/// Tracks for every net but X and Y, which take the two levels between three ground
-/// shields at the top, next to the pmos row; any other mirrored pair shares one track where its spans leave room, else it
-/// takes two neighbouring tracks; the other nets fill in above.
+/// Tracks for every net. A mirrored pair shares one track where its spans leave room,
+/// else it takes two neighbouring tracks, and the other nets fill in from the bottom.
+/// X and Y take two levels between two ground shields at the top, next to the pmos row.
 fn assign_tracks(spans: &BTreeMap<String, (i64, i64)>) -> (BTreeMap<String, usize>, Vec<usize>, (usize, usize), usize) {
     let mut tracks: Vec<Vec<(i64, i64)>> = Vec::new();
     let mut assigned = BTreeMap::new();
@@ -349,7 +348,7 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
     let upper_tap_local = row_furniture(&mut upper, "VDD");
     lower.extend(bias);
 
-    // loads at both edges, their lower heads reaching the channel by columns
+    // both loads, their lower heads reaching the channel by columns
     let res_columns: Vec<(String, i64)> = vec![
         (load.nets[1].to_string(), geometry::snap(res_x + res_width / 2)),
         (partner(load.nets[1]), 2 * axis - geometry::snap(res_x + res_width / 2)),
@@ -376,18 +375,7 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
     let shield_x = (lower_x0 - SHIELD_CLEAR).div_euclid(200) * 200;
     let shield = (shield_x - REACH, 2 * axis - shield_x + REACH);
     let (track_of, shield_levels, (x_level, y_level), track_count) = assign_tracks(&spans);
-    let bundle = shield_levels[0];
-    let level_y0: Vec<i64> = (0..track_count)
-        .map(|i| {
-            let i = i as i64;
-            let base = bundle as i64;
-            if i <= base {
-                i * PITCH
-            } else {
-                base * PITCH + (i - base) * BUNDLE_PITCH
-            }
-        })
-        .collect();
+    let level_y0: Vec<i64> = (0..track_count as i64).map(|i| i * PITCH).collect();
     let channel_y0 = lower.top + SPACE;
     let track_y: BTreeMap<String, Rect> = track_of
         .iter()
