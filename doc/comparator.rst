@@ -211,7 +211,7 @@ tau_reg is measured three ways at tt and 0.9 V by the slope bench. The 20 mV to 
 
 The supply current at tt (148.2 uA) was checked against a hand count. The static current with CLK low is 71.7 uA (the 10 uA reference and a 61.7 uA tail, matching 2 x 0.356 V / 11.63 kOhm = 61.2 uA through the loads). The node capacitances of X and Y (30.5 fF each), P and Q (11.3 fF each), one output with its 20 fF load (31.4 fF), CLK (63.8 fF), the clock chain's inner node (15 fF), all swinging 1.8 V once a cycle, and the latch tail (34.8 fF to about 0.9 V), add 76 uA at 200 MHz, for 147.8 uA in all. These counts were made on the layout before the last change of M5 to M7, where the bench read 152.9 uA, so the hand count fell 3 % short of it.
 
-ngspice ignores the temperature coefficients of res_xhigh_po, because the body resistor's expression depends on its own voltage and ngspice turns it into a behavioural resistor that drops the ``tc1`` and ``tc2`` of its model. A two-resistor deck at 27 C and 125 C read 11.626 kOhm and 11.602 kOhm, where the model's coefficients give about 24 % less at 125 C. Every bench, the sign-off's included, therefore keeps the loads at their 27 C value at ss_hot_low (about 13.3 kOhm instead of 10.2 kOhm) and at ff_cold_high. With the kit's coefficients applied by hand to the sheet resistance in a copy of the kit's parameter file (scratch runs of the first sizing), the preamp gain at ss_hot_low and 0.775 V fell from 5.80 to 4.55, which is 14 % above the architecture's floor of 4, and the output common mode rose from 1.18 V to 1.28 V.
+ngspice ignores the temperature coefficients of res_xhigh_po, because the body resistor's expression depends on its own voltage and ngspice turns it into a behavioural resistor that drops the ``tc1`` and ``tc2`` of its model. A deck with one 1p41 load of 7.85 um at 27 C and at 125 C read 11.626 kOhm and 11.602 kOhm, where the model's coefficients (tc1 = -2.47e-3, tc2 = 2.7e-6 about 25 C) give about 22 % less at 125 C. Every bench, the sign-off's included, therefore keeps the loads at their 27 C value at ss_hot_low (about 13.3 kOhm instead of 10.2 kOhm) and at ff_cold_high. With the kit's coefficients applied by hand to the sheet resistance in a copy of the kit's parameter file (scratch runs of the first sizing), the preamp gain at ss_hot_low and 0.775 V fell from 5.80 to 4.55, which is 14 % above the architecture's floor of 4, and the output common mode rose from 1.18 V to 1.28 V.
 
 The quartered latch (``tests/faults/quartered_latch.patch``) simulates, and the regen bench reads 98 ps to 101 ps for tau_reg and 581 ps to 597 ps for the delay at tt. Because both rows already miss at ss_hot_low, sign-off cannot count the fault as caught, and both fault entries stand in ``signoff/pending``.
 
