@@ -1,10 +1,9 @@
-import math
 import os
 
 import numpy as np
 
-from regen import FAR, NEAR
-from waves import BenchError, crossing, first_reach, load, main, run_dir, supply
+from regen import evaluate
+from waves import BenchError, crossing, load, main, run_dir, supply
 
 INPUTS = [1e-3, 10e-6, 31.6e-6, 100e-6, 316e-6, 3.16e-3, 10e-3]
 NAMES = ["time", "v(clk)", "v(xdut.x)", "v(xdut.y)", "v(outp)", "v(outn)"]
@@ -22,16 +21,6 @@ def decision_delay(t, clk, outp, outn, vdd):
     if not times:
         raise BenchError("neither output rises after CLK")
     return min(times) - start
-
-
-def window_and_fit(t, clk, x, y, vdd):
-    start = crossing(t, clk, vdd / 2, True, what="CLK")
-    split = np.abs(x - y)
-    near = first_reach(t, split, NEAR, start, "X - Y")
-    far = first_reach(t, split, FAR, near, "X - Y")
-    window = (t >= near) & (t <= far)
-    slope, _ = np.polyfit(t[window], np.log(split[window]), 1)
-    return (far - near) / math.log(FAR / NEAR), 1.0 / slope
 
 
 def slope_of(inputs, delays):
@@ -52,7 +41,8 @@ def compute():
         w = load(os.path.join(folder, f"slope_{index}.raw"), NAMES)
         delays.append(decision_delay(w["time"], w["v(clk)"], w["v(outp)"], w["v(outn)"], vdd))
         if index == 1:
-            window, fit = window_and_fit(w["time"], w["v(clk)"], w["v(xdut.x)"], w["v(xdut.y)"], vdd)
+            first = evaluate(w["time"], w["v(clk)"], w["v(xdut.x)"], w["v(xdut.y)"], None, None, vdd, "1 mV")
+            window, fit = first["tau"], first["fit"]
     tau = slope_of(INPUTS, delays)
     return {
         "tau_window_ps": window * 1e12,

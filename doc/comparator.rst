@@ -105,9 +105,9 @@ Sizes are given as fingers x width/length in um. The fingers of a device are one
      - output inverter pull-up
      - 2 x 0.84/0.15
 
-The tail headroom at 0.775 V input sets the preamplifier. The input pair is fixed at four fingers a side, so its width can only grow per finger, and 4.0 um fingers are used because 2.0 um fingers leave M3 only 30 mV (fs) and 44 mV (ss_hot_low) into saturation at 0.775 V input. M4's single finger is also 4.0 um wide, so the vdsat of M3 stays between 0.06 V and 0.11 V over the corners. At 0.3 um length the copies in M3 carry about 12 % less than seven times the reference, because M3 sits at a lower drain voltage than the diode. The loads are kept close to the shortest 1p41 length that meets the 11 um2 rule (7.81 um), because a longer load raises the preamp time constant in proportion.
+The tail headroom at 0.775 V input sets the preamplifier. The input pair is fixed at four fingers a side, so its width can only grow per finger, and 4.0 um fingers are used because 2.0 um fingers leave M3 only 30 mV (fs) and 44 mV (ss_hot_low) into saturation at 0.775 V input. M4's single finger is also 4.0 um wide, so the vdsat of M3 stays between 0.06 V and 0.11 V over the corners. These figures come from operating points of the schematic at all five corners, run by a scratch driver of the first hand sizing (``python3 /tmp/sizing/lib/final.py``) that is not kept, because the benches on the extracted netlist replace it. At 0.3 um length the copies in M3 carry about 12 % less than seven times the reference, because M3 sits at a lower drain voltage than the diode. The loads are kept close to the shortest 1p41 length that meets the 11 um2 rule (7.81 um), because a longer load raises the preamp time constant in proportion.
 
-The latch was sized twice. The first hand sizing (M5, M6 at 4 x 1.5/0.15, M7 at 8 x 1.5/0.15, M10, M11 at 8 fingers, C1, C2 at 3 x 0.84/1.0) met every figure on the schematic, with tau_reg of 44 ps and a delay of 357 ps at ss_hot_low. On the extracted netlist the wiring adds about 12 fF to each of X and Y, against about 20 fF of device capacitance, and tau_reg rose by some 60 %. The latch tail and input pair were then enlarged to carry more current, the PMOS pair was halved to four fingers to take capacitance off X and Y, and C1 and C2 were cut to one finger because the wiring of ``pre_n`` and ``pre_p`` now band-limits the preamp by itself. Each step was judged with the regen, power and memory benches on the extracted netlist. The remaining misses are listed under Results.
+The latch was sized twice. The first hand sizing (M5, M6 at 4 x 1.5/0.15, M7 at 8 x 1.5/0.15, M10, M11 at 8 fingers, C1, C2 at 3 x 0.84/1.0) met every figure on the schematic, with tau_reg of 44 ps and a delay of 357 ps at ss_hot_low (the same scratch driver). On the extracted netlist the wiring adds about 12 fF to each of X and Y, against about 20 fF of device capacitance, and tau_reg rose by some 60 %. The latch tail and input pair were then enlarged to carry more current, the PMOS pair was halved to four fingers to take capacitance off X and Y, and C1 and C2 were cut to one finger because the wiring of ``pre_n`` and ``pre_p`` now band-limits the preamp by itself. Each step was judged with the regen, power and memory benches on the extracted netlist. The remaining misses are listed under Results.
 
 The output inverters carry twice as much NMOS as PMOS width, which puts their trip point below the balance level of X and Y at every corner, so neither output rises while the latch is undecided. With the PMOS pair at four fingers the balance level fell, and the margin is now 43 mV to 52 mV, read from an operating point of the schematic with CLK high and equal inputs and from a DC sweep of a copy of one inverter (scratch decks, all five corners). The regen bench checks the effect on the extracted netlist (``early_output``).
 
@@ -209,7 +209,7 @@ The same regen bench on the schematic (``signoff sim signoff/comparator.toml reg
 
 tau_reg is measured three ways at tt and 0.9 V by the slope bench. The 20 mV to 200 mV window gives 41.7 ps, a least-squares fit of ln|X - Y| over the same window gives 41.9 ps, and the slope of the delay against ln(1/Vin) over seven inputs from 10 uV to 10 mV gives 44.3 ps (the slope bench of ``signoff run signoff/comparator.toml``). The two project rows ``tau_reg_by_fit`` and ``tau_reg_by_slope`` hold the ratios to within 0.8 to 1.25, which a factor of 2 in either method would fail. On an earlier layout, whose X and Y were not balanced, the delays stopped growing below about 100 uV and the slope read 0.61 of the window figure, because an offset of the cell then set the effective input.
 
-The supply current at tt (148.2 uA) was checked against a hand count. The static current with CLK low is 71.7 uA (the 10 uA reference and a 61.7 uA tail, matching 2 x 0.356 V / 11.63 kOhm = 61.2 uA through the loads). The node capacitances of X and Y (30.5 fF each), P and Q (11.3 fF each), one output with its 20 fF load (31.4 fF), CLK (63.8 fF), the clock chain's inner node (15 fF), all swinging 1.8 V once a cycle, and the latch tail (34.8 fF to about 0.9 V), add 76 uA at 200 MHz, for 147.8 uA in all. These counts were made on the layout before the last change of M5 to M7, where the bench read 152.9 uA, so the hand count fell 3 % short of it.
+The supply current at tt (148.2 uA) was checked against a hand count. The static current with CLK low is 71.7 uA (the 10 uA reference and a 61.7 uA tail, matching 2 x 0.356 V / 11.63 kOhm = 61.2 uA through the loads). The node capacitances of X and Y (30.5 fF each), P and Q (11.3 fF each), one output with its 20 fF load (31.4 fF), CLK (63.8 fF), the clock chain's inner node (15 fF), all swinging 1.8 V once a cycle, and the latch tail (34.8 fF to about 0.9 V), add 76 uA at 200 MHz, for 147.8 uA in all. These counts were made on the layout before the last change of M5 to M7, where the power bench read 152.9 uA (``signoff sim signoff/comparator.toml power --corner tt``), so the hand count fell 3 % short of it.
 
 ngspice ignores the temperature coefficients of res_xhigh_po, because the body resistor's expression depends on its own voltage and ngspice turns it into a behavioural resistor that drops the ``tc1`` and ``tc2`` of its model. A deck with one 1p41 load of 7.85 um at 27 C and at 125 C read 11.626 kOhm and 11.602 kOhm, where the model's coefficients (tc1 = -2.47e-3, tc2 = 2.7e-6 about 25 C) give about 22 % less at 125 C. Every bench, the sign-off's included, therefore keeps the loads at their 27 C value at ss_hot_low (about 13.3 kOhm instead of 10.2 kOhm) and at ff_cold_high. With the kit's coefficients applied by hand to the sheet resistance in a copy of the kit's parameter file (scratch runs of the first sizing), the preamp gain at ss_hot_low and 0.775 V fell from 5.80 to 4.55, which is 14 % above the architecture's floor of 4, and the output common mode rose from 1.18 V to 1.28 V.
 

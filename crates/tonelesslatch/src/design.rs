@@ -87,11 +87,6 @@ pub struct Mos {
     pub fingers: u32,
 }
 
-impl Mos {
-    pub fn total_width(&self) -> f64 {
-        self.w * self.fingers as f64
-    }
-}
 
 #[derive(Clone, Copy, Debug, PartialEq, Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -160,9 +155,6 @@ impl Comparator {
         Ok(design)
     }
 
-    pub fn to_toml(&self) -> String {
-        toml::to_string(self).expect("a comparator always serialises")
-    }
 
     pub fn check(&self) -> Result<(), DesignError> {
         if self.kit != KIT {

@@ -99,9 +99,6 @@ impl Rect {
         Rect::new(self.x0, -self.y1, self.x1, -self.y0)
     }
 
-    pub fn overlaps(&self, other: &Rect) -> bool {
-        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
-    }
 }
 
 /// A drawn rectangle, with the net it carries where that is known.
@@ -140,9 +137,6 @@ impl Shapes {
         self.0.iter().map(|s| s.rect).reduce(|a, b| a.union(&b))
     }
 
-    pub fn bbox_of(&self, layers: &[Layer]) -> Option<Rect> {
-        self.0.iter().filter(|s| layers.contains(&s.layer)).map(|s| s.rect).reduce(|a, b| a.union(&b))
-    }
 }
 
 /// Cuts of `size` at `pitch`, centred in the span from `from` to `to`.

@@ -117,10 +117,11 @@ impl Placed {
         }
     }
 
-    fn shifted_y(self, dy: i64, mirror: bool) -> Placed {
-        let move_rect = |r: &Rect| if mirror { r.mirror_y().shift(0, dy) } else { r.shift(0, dy) };
+    /// Turned upside down and raised by `dy`, as the upper row sits above the channel.
+    fn flipped_up(self, dy: i64) -> Placed {
+        let move_rect = |r: &Rect| r.mirror_y().shift(0, dy);
         Placed {
-            shapes: if mirror { self.shapes.mirrored_y().shifted(0, dy) } else { self.shapes.shifted(0, dy) },
+            shapes: self.shapes.mirrored_y().shifted(0, dy),
             columns: self
                 .columns
                 .into_iter()
@@ -386,7 +387,7 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
         .collect();
     let channel_y1 = channel_y0 + level_y0[track_count - 1] + WIRE + SPACE;
     let upper_top = upper.top;
-    let upper = upper.shifted_y(channel_y1 + upper_top, true);
+    let upper = upper.flipped_up(channel_y1 + upper_top);
     let vdd_rail = upper_tap_local.mirror_y().shift(0, channel_y1 + upper_top);
 
     // load bodies centred on the channel
