@@ -7,7 +7,7 @@ VENV := build/venv
 # bench post-processing runs in the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all views update-views signoff test check quick clean
+.PHONY: all views update-views signoff test check quick load-temperature clean
 
 all: views signoff
 
@@ -40,6 +40,10 @@ check: test views
 
 quick:
 	ngspice -b tests/cases/comparator_tt.sp
+
+# stand-in for the load temperature dependence that sign-off's models drop
+load-temperature: views $(VENV)/ready
+	python3 benches/load_temperature.py
 
 clean:
 	rm -rf build target

@@ -2,47 +2,76 @@ import os
 
 import numpy as np
 
-from waves import BenchError, crossing, load, main, run_dir, supply
+from waves import BenchError, attempt, crossing, limit, load, main, run_dir, supply
 
 NAMES = ["time", "v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
 CYCLES = 8
-READ_LEVEL = 0.9
 THRESHOLD = 1e-6
+FULL_SCALE = 0.1
+
+
+def settled(t, good, bad, level, start, end):
+    """Earliest time from which `good` stays above and `bad` below `level` until `end`, or None
+    where the phase ends undecided or decided the other way."""
+    inside = (t >= start) & (t <= end)
+    if inside.sum() < 2:
+        raise BenchError(f"too few samples between {start:.4g} s and {end:.4g} s")
+    times = t[inside]
+    valid = (good[inside] > level) & (bad[inside] < level)
+    if not valid[-1]:
+        return None
+    invalid = np.nonzero(~valid)[0]
+    return times[0] if invalid.size == 0 else times[invalid[-1] + 1]
 
 
 def decisions(t, clk, inp, inn, outp, outn, vdd, cycles=CYCLES):
-    """Expected and decided sign of each high phase, +1, -1, or 0 where neither or both outputs are high."""
+    """Input and decision delay of each high phase: (INP - INN at the rising edge, delay), where
+    the delay is None for a phase that ends undecided or with the wrong output high."""
     results = []
     after = t[0]
     for cycle in range(1, cycles + 1):
         what = f"CLK in cycle {cycle}"
         start = crossing(t, clk, vdd / 2, True, after=after, what=what)
         end = crossing(t, clk, vdd / 2, False, after=start, what=what)
-
-        # read where CLK starts to fall, before the reset devices conduct
-        read = crossing(t, clk, READ_LEVEL * vdd, False, after=start, what=what)
-        if read > end:
-            raise BenchError(f"{what} does not reach {READ_LEVEL:.0%} of VDD")
-
         difference = float(np.interp(start, t, inp - inn))
         if abs(difference) < THRESHOLD:
             raise BenchError(f"the input is within {THRESHOLD:.0e} V of the threshold in cycle {cycle}")
-        positive = np.interp(read, t, outp) > vdd / 2
-        negative = np.interp(read, t, outn) > vdd / 2
-        results.append((int(np.sign(difference)), int(positive) - int(negative)))
+        good, bad = (outp, outn) if difference > 0 else (outn, outp)
+        time = settled(t, good, bad, vdd / 2, start, end)
+        results.append((difference, None if time is None else time - start))
         after = end
     return results
 
 
-def wrong_decisions(results):
-    return sum(1 for expected, decided in results if decided != expected)
+def wrong_decisions(results, limit_s):
+    """Phases whose decision is wrong, missing, or not yet settled at the delay limit."""
+    return sum(1 for _, delay in results if delay is None or delay > limit_s)
+
+
+def delay_after_full_scale(results):
+    """Worst delay of a decision that follows a full-scale input."""
+    delays = []
+    for cycle, ((previous, _), (_, delay)) in enumerate(zip(results, results[1:]), start=2):
+        if abs(previous) < FULL_SCALE:
+            continue
+        if delay is None:
+            raise BenchError(f"cycle {cycle} follows a full-scale input and ends undecided, so its delay has no value")
+        delays.append(delay)
+    if not delays:
+        raise BenchError("no decision follows a full-scale input")
+    return max(delays)
 
 
 def compute():
     vdd = supply()
+    limit_s = limit("delay_1mv") * 1e-12
     w = load(os.path.join(run_dir(), "memory.raw"), NAMES)
     results = decisions(w["time"], w["v(clk)"], w["v(inp)"], w["v(inn)"], w["v(outp)"], w["v(outn)"], vdd)
-    return {"wrong_decisions": wrong_decisions(results)}
+    delay = attempt(delay_after_full_scale, results)
+    return {
+        "wrong_decisions": wrong_decisions(results, limit_s),
+        "full_scale_delay_ps": delay if isinstance(delay, BenchError) else delay * 1e12,
+    }
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-power bench: average supply current at 200 MS/s with 1 mV of alternating sign, clock chain and reference included
+power bench: average supply current at 200 MS/s with 1 mV of alternating sign, reference and CLK pin charge included
 .param vcm=0.9 vid=1m
 
 .subckt clock_inverter in out vdd vss fingers=1
@@ -8,9 +8,11 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m={fingers}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
+vclock_supply clock_vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
-xfirst clock_source clock_bar vdd vss clock_inverter fingers=1
-xsecond clock_bar clk vdd vss clock_inverter fingers=4
+xfirst clock_source clock_bar clock_vdd vss clock_inverter fingers=1
+xsecond clock_bar clock_drive clock_vdd vss clock_inverter fingers=4
+vclock_pin clock_drive clk 0
 
 * the input sign flips 200 ps after the clock source falls, once CLK is low
 vinp inp 0 pulse({vcm + vid / 2} {vcm - vid / 2} 3.7n 50p 50p 4.95n 10n)
@@ -31,11 +33,8 @@ op
 let static_ua = -i(vdd) * 1e6
 echo "static_ua = $&static_ua"
 
-* periods 3 to 7 of the clock source, rising edge to rising edge
 tran 5p 37n
-meas tran supply_average avg i(vdd) from=11n to=36n
-let current_ua = -supply_average * 1e6
-echo "current_ua = $&current_ua"
+write power.raw v(clk) i(vdd) i(vclock_pin)
 .endc
 
 .end

@@ -2,10 +2,11 @@ import os
 
 import numpy as np
 
-from regen import evaluate
+from regen import regenerate
 from waves import BenchError, crossing, load, main, run_dir, supply
 
 INPUTS = [1e-3, 10e-6, 31.6e-6, 100e-6, 316e-6, 3.16e-3, 10e-3]
+SMALL = 10e-6
 NAMES = ["time", "v(clk)", "v(xdut.x)", "v(xdut.y)", "v(outp)", "v(outn)"]
 
 
@@ -40,9 +41,9 @@ def compute():
     for index, _ in enumerate(INPUTS, start=1):
         w = load(os.path.join(folder, f"slope_{index}.raw"), NAMES)
         delays.append(decision_delay(w["time"], w["v(clk)"], w["v(outp)"], w["v(outn)"], vdd))
-        if index == 1:
-            first = evaluate(w["time"], w["v(clk)"], w["v(xdut.x)"], w["v(xdut.y)"], None, None, vdd, "1 mV")
-            window, fit = first["tau"], first["fit"]
+        if INPUTS[index - 1] == SMALL:
+            small = regenerate(w["time"], w["v(clk)"], w["v(xdut.x)"], w["v(xdut.y)"], w["v(outp)"], w["v(outn)"], vdd, "10 uV input")
+            window, fit = small["tau"], small["fit"]
     tau = slope_of(INPUTS, delays)
     return {
         "tau_window_ps": window * 1e12,

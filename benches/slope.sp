@@ -8,9 +8,10 @@ xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 m={fingers}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
+vclock_supply clock_vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 1n 50p 50p 2.45n 5n)
-xfirst clock_source clock_bar vdd vss clock_inverter fingers=1
-xsecond clock_bar clk vdd vss clock_inverter fingers=4
+xfirst clock_source clock_bar clock_vdd vss clock_inverter fingers=1
+xsecond clock_bar clk clock_vdd vss clock_inverter fingers=4
 
 vinp inp 0 {vcm + vid / 2}
 vinn inn 0 {vcm - vid / 2}

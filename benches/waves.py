@@ -1,8 +1,11 @@
 import math
 import os
 import sys
+import tomllib
 
 import numpy as np
+
+LIMITS = "signoff/comparator.limits.toml"
 
 
 class BenchError(Exception):
@@ -46,12 +49,18 @@ def load(path, names):
 
 
 def crossing(t, v, level, rising, after=0.0, what="signal"):
-    """First time after `after` at which v crosses `level` in the given direction."""
-    start = np.searchsorted(t, after)
-    for i in range(max(start, 1), len(t)):
-        a, b = v[i - 1] - level, v[i] - level
-        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
-            return t[i - 1] + (t[i] - t[i - 1]) * a / (a - b)
+    """First time after `after` at which v passes `level` in the given direction.
+
+    A trace that only touches the level and turns back does not cross it."""
+    side = np.sign(v - level) if rising else np.sign(level - v)
+    before = None
+    for i in range(max(int(np.searchsorted(t, after)) - 1, 0), len(t)):
+        if side[i] < 0:
+            before = i
+        elif side[i] > 0 and before is not None:
+            j = before + 1
+            a, b = v[before] - level, v[j] - level
+            return t[before] + (t[j] - t[before]) * a / (a - b)
     raise BenchError(f"{what} never crosses {level:.4g} V {'upwards' if rising else 'downwards'} after {after:.4g} s")
 
 
@@ -82,6 +91,22 @@ def settled_time(t, good, bad, level, start, end, what):
     return times[last_invalid[-1] + 1]
 
 
+def limit(row, bound="max", path=LIMITS):
+    """A bound of a row of the locked specification."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"the limits file {path} cannot be read: {error}") from error
+    for entry in rows:
+        if entry.get("name") == row:
+            value = entry.get(bound)
+            if isinstance(value, (int, float)) and not isinstance(value, bool):
+                return float(value)
+            raise BenchError(f"the row {row} of {path} has no {bound}")
+    raise BenchError(f"the limits file {path} has no row {row}")
+
+
 def worst(values, pick=max):
     values = list(values)
     if not values or any(v is None or not math.isfinite(v) for v in values):
@@ -89,9 +114,22 @@ def worst(values, pick=max):
     return pick(values)
 
 
+def attempt(function, *args, **keywords):
+    """The value of a measurement of the cell, or the BenchError that says why it has none."""
+    try:
+        return function(*args, **keywords)
+    except BenchError as error:
+        return error
+
+
 def report(figures):
+    """Each figure as `name = number`. A figure that the cell's waveforms do not give is printed
+    as a note with its reason, so that sign-off finds no value and fails its row."""
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if isinstance(value, BenchError):
+            print(f"note: {name} has no value: {value}")
+        else:
+            print(f"{name} = {value:.6g}")
 
 
 def main(compute):

@@ -95,3 +95,53 @@ These cases were found by reading the architecture. Each held for the architectu
      - serious
      - The port table gives 20 fF as the maximum load of each output, and the stage must buffer anything larger, DAC switches included. Every run of the hand sizing and the quick deck carry 20 fF on both outputs.
      - The port table in ``doc/comparator.rst``, and every bench, which puts 20 fF on each output. The stage must respect the limit (``stage:*``).
+
+Cases of the measurement review
+-------------------------------
+
+These cases were found by measuring the first extracted cell again with its own benches and scratch decks. Each is fixed in the benches or the corners, not in the circuit, so several rows now miss by the distance that the benches had hidden.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - Two corners were missing. At ss, 1.62 V and -40 C the 1 mV run took 630 ps, and at ff, 1.98 V and 125 C the cell drew the most current.
+     - serious
+     - ``ss_cold_low`` and ``ff_hot_high`` are corners of the locked limits, copied into ``signoff/comparator.limits.toml``, so every row runs at seven corners.
+     - The lock check of ``signoff run``. The results table in ``doc/comparator.rst``, where ss_cold_low is the worst corner of tau_reg, the delay and memory, and ff_hot_high that of the supply current.
+   * - 2
+     - tau_reg was fitted to the 1 mV runs, whose 20 mV to 200 mV window starts during integration, while X and Y still sit near 1.2 V.
+     - serious
+     - ``tau_reg_ps`` comes from two runs at 10 uV of each sign, the worse one. A small input that is not resolved within the high phase leaves ``tau_reg_ps`` without a value, so its row fails at that corner. The 1 mV window is kept as ``tau_1mv_ps``. The slope bench compares its fit and slope with the 10 uV window.
+     - ``Regenerate`` and ``Compute`` in ``tests/benches/test_regen.py`` (a small input that never resolves, one resolved only after CLK falls, the worse sign in both orders). The rows ``tau_reg_by_fit`` and ``tau_reg_by_slope``.
+   * - 3
+     - T_pre used the threshold of pfet_01v8 whatever the latch's PMOS, so it could not be found where X and Y balance above VDD less that threshold.
+     - moderate
+     - The regen bench measures the threshold of both pfet_01v8 and pfet_01v8_lvt, and the post-processing takes the one of the latch's PMOS model in ``designs/comparator.toml``. A T_pre that cannot be found leaves ``t_pre_ps`` and ``a_tot`` without a value, and the other figures stand.
+     - ``test_balance_above_the_regular_threshold``, ``test_threshold_of_the_latch_pmos_model`` and ``test_threshold_of_a_model_the_bench_did_not_probe``.
+   * - 4
+     - The power figure counted the bench's own clock chain.
+     - moderate
+     - The chain runs from a supply of its own. ``current_ua`` is the cell's VDD current, the reference included, plus the charge that flows into CLK, averaged over five whole cycles.
+     - ``tests/benches/test_power.py`` (a hand count of charge packets, charge returned by CLK, cycles outside the average). The hand count of switched charge at tt in ``doc/comparator.rst``.
+   * - 5
+     - The memory bench read each decision where CLK falls, so a decision that settled after the delay limit passed.
+     - moderate
+     - A decision counts only where the correct output is above VDD/2 and the other below it from no later than the delay limit (``delay_1mv`` of the locked limits, 450 ps after CLK at VDD/2) to the end of the phase. The bench prints the worst delay of a decision that follows a full-scale input (``full_scale_delay_ps``).
+     - ``test_decision_just_inside_and_just_past_the_limit``, ``test_slow_decision_that_settles_before_clk_falls_is_still_wrong`` and ``FullScaleDelay`` in ``tests/benches/test_memory.py``.
+   * - 6
+     - The loads carry no temperature dependence under ``signoff``, whose models make the res_xhigh_po body a behavioural resistor without tc1 and tc2.
+     - serious
+     - The project row ``load_temperature`` holds one load at every corner within 2 % of the kit's formula, and stands in ``signoff/pending`` as a ``tool:`` row. ``make load-temperature`` runs the regen and memory benches at both slow corners with the loads drawn to the formula's resistance, as the stand-in. The missing load noise belongs to the noise bench.
+     - ``tests/benches/test_load.py`` (the formula against a hand calculation, a dropped and a doubled dependence). The stand-in's figures in ``doc/comparator.rst``.
+   * - 7
+     - Eleven of 24 mutations of the project's code survived (seed 4417). The review named the real survivors among them, which this row covers.
+     - moderate
+     - A test for each real survivor: the drain and source junctions (``junctions_of_two_and_four_fingers``, ``junctions_are_written_to_their_own_keys``), T_pre of zero (``pre_time_of_zero_is_accepted``), the widths of the 0p69 and 2p85 loads (``load_area_of_each_width``), a finger of exactly 100 um (``finger_of_the_largest_width_is_accepted``), a tie of stages (``dominant_stage_on_a_tie_is_the_first``) and a touch of a level (``tests/benches/test_waves.py``). ``crossing`` no longer counts a touch as a crossing.
+     - Each named test. The seven Rust mutations of this row were applied once each to a copy of the crates, and each was caught by its test. The touch is a test of the corrected ``crossing``.

@@ -16,16 +16,19 @@ CLOCK = [(1.1e-9 + cycle * PERIOD, 3.6e-9 + cycle * PERIOD) for cycle in range(8
 PATTERN = [1.4, VCM - 1e-3, 0.4, VCM + 1e-3] * 2
 
 
-def cycles(decided, pattern=PATTERN, clock=CLOCK):
-    """Inputs that step 200 ps after each high phase, and outputs that rise 300 ps into it as `decided` says."""
+def cycles(decided, pattern=PATTERN, clock=CLOCK, delays=None):
+    """Inputs that step 200 ps after each high phase, and outputs that rise as `decided` says,
+    crossing VDD/2 at the given delay after CLK (325 ps unless given)."""
+    delays = delays or [325e-12] * len(clock)
     t = timeline(clock[-1][1] + 1e-9)
     inp = np.full_like(t, pattern[0])
     for cycle, level in enumerate(pattern[1:], start=1):
         inp[t >= clock[cycle - 1][1] + 200e-12] = level
     outp = np.zeros_like(t)
     outn = np.zeros_like(t)
-    for (rise, fall), sign in zip(clock, decided):
-        interval = [(rise + 300e-12, fall + 100e-12)]
+    for (rise, fall), sign, delay in zip(clock, decided, delays):
+        # the clock crosses VDD/2 half an edge after `rise`, the output half an edge after its start
+        interval = [(rise + delay, fall + 100e-12)]
         if sign in (1, 2):
             outp = np.maximum(outp, pulses(t, interval, VDD))
         if sign in (-1, 2):
@@ -45,46 +48,63 @@ def decide(w):
 
 
 RIGHT = [1, -1, -1, 1, 1, -1, -1, 1]
+LIMIT = 450e-12
 
 
 class Decisions(unittest.TestCase):
     def test_all_right(self):
         results = decide(cycles(RIGHT))
-        self.assertEqual([expected for expected, _ in results], RIGHT)
-        self.assertEqual(memory.wrong_decisions(results), 0)
+        self.assertEqual([int(np.sign(difference)) for difference, _ in results], RIGHT)
+        for _, delay in results:
+            self.assertAlmostEqual(delay, 325e-12, delta=2e-12)
+        self.assertEqual(memory.wrong_decisions(results, LIMIT), 0)
 
     def test_wrong_decision_after_full_scale(self):
         decided = list(RIGHT)
         decided[1] = 1
         results = decide(cycles(decided))
-        self.assertEqual(results[1], (-1, 1))
-        self.assertEqual(memory.wrong_decisions(results), 1)
+        self.assertIsNone(results[1][1])
+        self.assertEqual(memory.wrong_decisions(results, LIMIT), 1)
 
     def test_undecided_cycle_is_wrong(self):
         decided = list(RIGHT)
         decided[3] = 0
         results = decide(cycles(decided))
-        self.assertEqual(results[3], (1, 0))
-        self.assertEqual(memory.wrong_decisions(results), 1)
+        self.assertIsNone(results[3][1])
+        self.assertEqual(memory.wrong_decisions(results, LIMIT), 1)
 
     def test_both_outputs_high_is_wrong(self):
         decided = list(RIGHT)
         decided[7] = 2
         results = decide(cycles(decided))
-        self.assertEqual(results[7], (1, 0))
-        self.assertEqual(memory.wrong_decisions(results), 1)
+        self.assertIsNone(results[7][1])
+        self.assertEqual(memory.wrong_decisions(results, LIMIT), 1)
+
+    def test_decision_just_inside_and_just_past_the_limit(self):
+        for delay, wrong in ((LIMIT - 5e-12, 0), (LIMIT + 5e-12, 1)):
+            delays = [325e-12] * 8
+            delays[1] = delay
+            results = decide(cycles(RIGHT, delays=delays))
+            self.assertAlmostEqual(results[1][1], delay, delta=2e-12)
+            self.assertEqual(memory.wrong_decisions(results, LIMIT), wrong, delay)
+
+    def test_slow_decision_that_settles_before_clk_falls_is_still_wrong(self):
+        # the earlier bench read at the falling edge and passed this case
+        delays = [325e-12] * 8
+        delays[5] = 1.5e-9
+        self.assertEqual(memory.wrong_decisions(decide(cycles(RIGHT, delays=delays)), LIMIT), 1)
 
     def test_output_rising_once_clk_falls_is_ignored(self):
         w = cycles(RIGHT)
         fall = CLOCK[0][1]
-        w["v(outn)"] = np.maximum(w["v(outn)"], pulses(w["time"], [(fall + 20e-12, fall + 300e-12)], VDD))
-        self.assertEqual(memory.wrong_decisions(decide(w)), 0)
+        w["v(outn)"] = np.maximum(w["v(outn)"], pulses(w["time"], [(fall + 30e-12, fall + 300e-12)], VDD))
+        self.assertEqual(memory.wrong_decisions(decide(w), LIMIT), 0)
 
     def test_output_rising_late_in_the_high_phase_counts(self):
         w = cycles(RIGHT)
         fall = CLOCK[0][1]
         w["v(outn)"] = np.maximum(w["v(outn)"], pulses(w["time"], [(fall - 100e-12, fall + 300e-12)], VDD))
-        self.assertEqual(decide(w)[0], (1, 0))
+        self.assertIsNone(decide(w)[0][1])
 
     def test_run_with_fewer_cycles(self):
         with self.assertRaisesRegex(waves.BenchError, "CLK in cycle 8 never crosses"):
@@ -96,13 +116,6 @@ class Decisions(unittest.TestCase):
         with self.assertRaisesRegex(waves.BenchError, "cycle 8 never crosses .* downwards"):
             decide({name: trace[stop] for name, trace in w.items()})
 
-    def test_clock_that_stays_below_the_read_level(self):
-        w = cycles(RIGHT)
-        third = (w["time"] > CLOCK[2][0] - 100e-12) & (w["time"] < CLOCK[2][1] + 100e-12)
-        w["v(clk)"][third] *= 0.8
-        with self.assertRaisesRegex(waves.BenchError, "cycle 3 does not reach 90% of VDD"):
-            decide(w)
-
     def test_input_at_the_threshold(self):
         pattern = list(PATTERN)
         pattern[5] = VCM
@@ -110,15 +123,67 @@ class Decisions(unittest.TestCase):
             decide(cycles(RIGHT, pattern))
 
 
+class FullScaleDelay(unittest.TestCase):
+    def test_worst_delay_after_full_scale_in_both_orders(self):
+        for slow in (1, 7):
+            delays = [325e-12] * 8
+            delays[slow] = 420e-12
+            delays[8 - slow] = 380e-12
+            results = decide(cycles(RIGHT, delays=delays))
+            self.assertAlmostEqual(memory.delay_after_full_scale(results), 420e-12, delta=2e-12)
+
+    def test_delay_of_a_full_scale_decision_is_not_counted(self):
+        delays = [325e-12] * 8
+        delays[2] = 600e-12
+        results = decide(cycles(RIGHT, delays=delays))
+        self.assertAlmostEqual(memory.delay_after_full_scale(results), 325e-12, delta=2e-12)
+
+    def test_undecided_phase_after_full_scale_has_no_delay(self):
+        decided = list(RIGHT)
+        decided[3] = 0
+        with self.assertRaisesRegex(waves.BenchError, "cycle 4 follows a full-scale input and ends undecided"):
+            memory.delay_after_full_scale(decide(cycles(decided)))
+
+
+class Limit(RunFolder):
+    def write(self, text):
+        path = os.path.join(self.folder, "limits.toml")
+        with open(path, "w") as limits:
+            limits.write(text)
+        return path
+
+    def test_locked_delay_limit(self):
+        self.assertEqual(waves.limit("delay_1mv"), 450.0)
+
+    def test_missing_garbled_and_incomplete_limits(self):
+        with self.assertRaisesRegex(waves.BenchError, "cannot be read"):
+            waves.limit("delay_1mv", path=os.path.join(self.folder, "none.toml"))
+        with self.assertRaisesRegex(waves.BenchError, "cannot be read"):
+            waves.limit("delay_1mv", path=self.write("[[spec]\nname = "))
+        with self.assertRaisesRegex(waves.BenchError, "has no row delay_1mv"):
+            waves.limit("delay_1mv", path=self.write('[[spec]]\nname = "tau_reg"\nmax = 60\n'))
+        with self.assertRaisesRegex(waves.BenchError, "has no max"):
+            waves.limit("delay_1mv", path=self.write('[[spec]]\nname = "delay_1mv"\nmin = 60\n'))
+
+
 class Compute(RunFolder):
     vdd = VDD
 
-    def test_count(self):
+    def test_count_and_delay(self):
         decided = list(RIGHT)
         decided[1] = 1
-        decided[3] = -1
-        write_raw(os.path.join(self.folder, "memory.raw"), cycles(decided))
-        self.assertEqual(memory.compute(), {"wrong_decisions": 2})
+        delays = [325e-12] * 8
+        delays[3] = 500e-12
+        write_raw(os.path.join(self.folder, "memory.raw"), cycles(decided, delays=delays))
+        figures = memory.compute()
+        self.assertEqual(figures["wrong_decisions"], 2)
+        self.assertIsInstance(figures["full_scale_delay_ps"], waves.BenchError)
+        self.assertIn("cycle 2 follows a full-scale input and ends undecided", str(figures["full_scale_delay_ps"]))
+        decided[1] = -1
+        write_raw(os.path.join(self.folder, "memory.raw"), cycles(decided, delays=delays))
+        figures = memory.compute()
+        self.assertEqual(figures["wrong_decisions"], 1)
+        self.assertAlmostEqual(figures["full_scale_delay_ps"], 500.0, delta=2.0)
 
     def test_garbled_raw_file(self):
         shutil.copy(os.path.join(CASES, "garbled_raw.txt"), os.path.join(self.folder, "memory.raw"))

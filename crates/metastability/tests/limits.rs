@@ -124,3 +124,24 @@ fn error_at_and_just_below_the_floor() {
     let error = stage.window(floor * (1.0 - 1e-6)).unwrap_err().to_string();
     assert!(error.contains("below the error floor"), "{}", error);
 }
+
+#[test]
+fn pre_time_of_zero_is_accepted() {
+    let mut stage = worked_case();
+    stage.comparator.t_pre = 0.0;
+    stage.comparator.check().expect("T_pre = 0 is zero or positive");
+    stage.comparator.t_pre = -1e-15;
+    let error = stage.comparator.check().unwrap_err().to_string();
+    assert!(error.contains("zero or positive"), "{}", error);
+}
+
+#[test]
+fn dominant_stage_on_a_tie_is_the_first() {
+    // an input that never comes near a threshold gives every stage a share of zero
+    let pdf = Pdf::Uniform { low: 0.9, high: 0.95 };
+    let stage = worked_case();
+    let pipeline = Pipeline { stages: vec![stage, stage, stage] };
+    let terms = pipeline.contributions(1e-3, &pdf).unwrap();
+    assert!(terms.iter().all(|&term| term == 0.0), "{:?}", terms);
+    assert_eq!(pipeline.dominant(1e-3, &pdf).unwrap(), 0);
+}

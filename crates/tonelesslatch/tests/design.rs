@@ -138,3 +138,25 @@ fn size_off_grid_is_refused() {
     set(&mut design, &["latch", "reset", "w"], toml::Value::Float(0.843));
     refused(&design, "off the 5 nm grid");
 }
+
+#[test]
+fn load_area_of_each_width() {
+    // 0.69 x 15.94 = 10.999 and 2.85 x 3.855 = 10.987 um2 fall short; one grid step more passes
+    for (model, short, enough) in [("res_xhigh_po_0p69", 15.94, 15.945), ("res_xhigh_po_2p85", 3.855, 3.86)] {
+        let mut design = base();
+        set(&mut design, &["preamp", "load", "model"], toml::Value::String(model.into()));
+        set(&mut design, &["preamp", "load", "l"], toml::Value::Float(short));
+        refused(&design, "at least 11 um2");
+        set(&mut design, &["preamp", "load", "l"], toml::Value::Float(enough));
+        check(&design).unwrap_or_else(|e| panic!("{} of {} um: {}", model, enough, e));
+    }
+}
+
+#[test]
+fn finger_of_the_largest_width_is_accepted() {
+    let mut design = base();
+    set(&mut design, &["latch", "tail", "w"], toml::Value::Float(100.0));
+    check(&design).expect("100 um a finger is legal");
+    set(&mut design, &["latch", "tail", "w"], toml::Value::Float(100.005));
+    refused(&design, "above 100 um");
+}

@@ -97,3 +97,46 @@ fn inputs_and_outputs_are_wired_with_the_right_sense() {
     assert_eq!(nets("XM4")[0], "IBIAS");
     assert_eq!(nets("XM4")[1], "IBIAS");
 }
+
+#[test]
+fn junctions_of_two_and_four_fingers() {
+    use tonelesslatch::circuit::junctions;
+    use tonelesslatch::design::MosModel;
+
+    // sources at both ends (0.31 um) and drains inside (0.33 um), as the layout draws them
+    let two = Mos { model: MosModel::Pfet, w: 0.84, l: 0.15, fingers: 2 };
+    let four = Mos { fingers: 4, ..two };
+    let expected = [
+        (two, [0.33 * 0.84 / 2.0, 2.0 * (0.33 + 0.84) / 2.0, 2.0 * 0.31 * 0.84 / 2.0, 4.0 * (0.31 + 0.84) / 2.0]),
+        (
+            four,
+            [
+                2.0 * 0.33 * 0.84 / 4.0,
+                4.0 * (0.33 + 0.84) / 4.0,
+                (2.0 * 0.31 + 0.33) * 0.84 / 4.0,
+                (4.0 * (0.31 + 0.84) + 2.0 * (0.33 + 0.84)) / 4.0,
+            ],
+        ),
+    ];
+    for (mos, values) in expected {
+        let found = junctions(&mos);
+        for (name, (a, b)) in ["ad", "pd", "as", "ps"].iter().zip(found.iter().zip(values)) {
+            assert!((a - b).abs() < 1e-12, "{} of {} fingers: {} against {}", name, mos.fingers, a, b);
+        }
+    }
+}
+
+#[test]
+fn junctions_are_written_to_their_own_keys() {
+    use tonelesslatch::circuit::junctions;
+
+    let design = design();
+    let found = instances(&netlist(&design));
+    for (name, mos) in [("XM7", design.latch.tail), ("XM17", design.outputs.pmos), ("XM1", design.preamp.input_pair)] {
+        let params = &found[name].2;
+        let values = junctions(&mos);
+        for (key, value) in ["ad", "pd", "as", "ps"].iter().zip(values) {
+            assert!((params[*key] - value).abs() < 1e-4, "{} {} = {} against {}", name, key, params[*key], value);
+        }
+    }
+}
