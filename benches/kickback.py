@@ -30,15 +30,15 @@ def hold_peak(t, clk, track, difference, opened, first, vdd, what):
     return float(np.max(np.abs(difference[window] - reference)))
 
 
-def kickback(traces, vdd, what):
-    """Worst peak over every hold of one run."""
+def kickback(traces, vdd, what, signal=None):
+    """Worst peak over every hold of one run, of INP - INN unless `signal` is given."""
     t = traces["time"]
     times = openings(t, traces["v(track)"])
     if not times:
         raise BenchError(f"the hold switches never open ({what})")
-    difference = traces["v(inp)"] - traces["v(inn)"]
+    held = traces["v(inp)"] - traces["v(inn)"] if signal is None else signal
     return worst(
-        hold_peak(t, traces["v(clk)"], traces["v(track)"], difference, opened, first, vdd, f"{what} input, hold at {opened:.4g} s")
+        hold_peak(t, traces["v(clk)"], traces["v(track)"], held, opened, first, vdd, f"{what} input, hold at {opened:.4g} s")
         for opened, first in times
     )
 
@@ -46,8 +46,10 @@ def kickback(traces, vdd, what):
 def compute():
     folder = run_dir()
     vdd = supply()
-    peaks = [kickback(load(os.path.join(folder, name), NAMES), vdd, sign) for sign, name in RUNS]
-    return {"kickback_mv": worst(peaks) * 1e3}
+    runs = [(sign, load(os.path.join(folder, name), NAMES)) for sign, name in RUNS]
+    differential = [kickback(traces, vdd, sign) for sign, traces in runs]
+    single = [kickback(traces, vdd, sign, traces[node]) for sign, traces in runs for node in ("v(inp)", "v(inn)")]
+    return {"kickback_mv": worst(differential) * 1e3, "input_mv": worst(single) * 1e3}
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 load bench: resistance of one preamp load at the corner's temperature, for the kit's temperature formula
-.param load_l=7.85 sense=1u
+.param load_l=10.0 sense=1u
 
 * the cell at rest beside them, with CLK low
 vdd vdd 0 {vdd}

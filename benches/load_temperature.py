@@ -7,7 +7,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 CONFIG = "signoff/comparator.toml"
-CORNERS = ["ss_hot_low", "ss_cold_low"]
+CORNERS = ["ss_hot_low", "ss_cold_low", "ff_hot_high"]
 BENCHES = ["regen", "memory"]
 WORK = "build/load_temperature"
 LIMITS = "signoff/comparator.limits.toml"

@@ -5,6 +5,8 @@ import numpy as np
 from waves import BenchError, attempt, crossing, limit, load, main, run_dir, supply
 
 NAMES = ["time", "v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
+NODES = ["v(xdut.x)", "v(xdut.y)", "v(xdut.p)", "v(xdut.q)"]
+QUIET = 0.1
 CYCLES = 8
 THRESHOLD = 1e-6
 FULL_SCALE = 0.1
@@ -62,15 +64,45 @@ def delay_after_full_scale(results):
     return max(delays)
 
 
+def reset_shortfall(t, clk, nodes, vdd, cycles=CYCLES):
+    """Largest distance of X, Y, P or Q below VDD where CLK starts to rise, after the first cycle."""
+    worst_gap = 0.0
+    after = crossing(t, clk, vdd / 2, False, what="CLK in cycle 1")
+    for cycle in range(2, cycles + 1):
+        start = crossing(t, clk, vdd / 2, True, after=after, what=f"CLK in cycle {cycle}")
+        edge = crossing(t, clk, QUIET * vdd, True, after=after, what=f"CLK in cycle {cycle}")
+        worst_gap = max(worst_gap, max(vdd - float(np.interp(edge, t, node)) for node in nodes))
+        after = crossing(t, clk, vdd / 2, False, after=start, what=f"CLK in cycle {cycle}")
+    return worst_gap
+
+
+def idle_output(t, clk, outp, outn, vdd, cycles=CYCLES):
+    """Higher output, as a share of VDD, over the second half of each low phase."""
+    highest = 0.0
+    after = t[0]
+    for cycle in range(1, cycles):
+        start = crossing(t, clk, vdd / 2, True, after=after, what=f"CLK in cycle {cycle}")
+        fall = crossing(t, clk, vdd / 2, False, after=start, what=f"CLK in cycle {cycle}")
+        rise = crossing(t, clk, vdd / 2, True, after=fall, what=f"CLK in cycle {cycle + 1}")
+        window = (t >= (fall + rise) / 2) & (t <= rise)
+        if window.sum() < 2:
+            raise BenchError(f"too few samples in the low phase after cycle {cycle}")
+        highest = max(highest, float(np.max(np.maximum(outp[window], outn[window]))))
+        after = fall
+    return highest / vdd
+
+
 def compute():
     vdd = supply()
     limit_s = limit("delay_1mv") * 1e-12
-    w = load(os.path.join(run_dir(), "memory.raw"), NAMES)
+    w = load(os.path.join(run_dir(), "memory.raw"), NAMES + NODES)
     results = decisions(w["time"], w["v(clk)"], w["v(inp)"], w["v(inn)"], w["v(outp)"], w["v(outn)"], vdd)
     delay = attempt(delay_after_full_scale, results)
     return {
         "wrong_decisions": wrong_decisions(results, limit_s),
         "full_scale_delay_ps": delay if isinstance(delay, BenchError) else delay * 1e12,
+        "reset_mv": reset_shortfall(w["time"], w["v(clk)"], [w[name] for name in NODES], vdd) * 1e3,
+        "idle_output": idle_output(w["time"], w["v(clk)"], w["v(outp)"], w["v(outn)"], vdd),
     }
 
 

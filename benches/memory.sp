@@ -1,4 +1,4 @@
-memory bench: decisions at 200 MS/s when 1 mV follows a full-scale input of the opposite sign, in both orders
+memory bench: decisions at 200 MS/s when 1 mV follows a full-scale input of the opposite sign, in both orders, and the reset between them
 .param vcm=0.9 small=1m full_high=1.4 full_low=0.4
 
 .subckt clock_inverter in out vdd vss fingers=1
@@ -35,7 +35,7 @@ cloadn outn 0 20f
 .control
 set num_threads=1
 tran 2p 39n
-write memory.raw v(clk) v(inp) v(inn) v(outp) v(outn)
+write memory.raw v(clk) v(inp) v(inn) v(outp) v(outn) v(xdut.x) v(xdut.y) v(xdut.p) v(xdut.q)
 .endc
 
 .end

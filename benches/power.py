@@ -7,6 +7,8 @@ from waves import BenchError, crossing, load, main, run_dir, supply
 NAMES = ["time", "v(clk)", "i(vdd)", "i(vclock_pin)"]
 SKIP = 10e-9
 CYCLES = 5
+SETTLED = 1.5e-9
+BEFORE_FALL = 0.2e-9
 
 
 def whole_cycles(t, clk, vdd, skip=SKIP, cycles=CYCLES):
@@ -38,11 +40,34 @@ def currents(t, clk, supply_current, pin_current, vdd):
     return cell, clock
 
 
+def hold(t, clk, supply_current, static, vdd):
+    """Leakage of the decided latch: the cell's current late in each averaged high phase, once
+    the decision has settled, less the static current of the reset state."""
+    start, end = whole_cycles(t, clk, vdd)
+    held = []
+    rise = start
+    while rise < end:
+        fall = crossing(t, clk, vdd / 2, False, after=rise, what="CLK")
+        if fall - BEFORE_FALL <= rise + SETTLED:
+            raise BenchError(f"the high phase from {rise:.4g} s is too short to hold a decision")
+        held.append(average(t, -supply_current, rise + SETTLED, fall - BEFORE_FALL))
+        rise = crossing(t, clk, vdd / 2, True, after=fall, what="CLK")
+    return max(held) - static
+
+
 def compute():
     vdd = supply()
-    w = load(os.path.join(run_dir(), "power.raw"), NAMES)
+    folder = run_dir()
+    static = -float(load(os.path.join(folder, "power_op.raw"), ["i(vdd)"])["i(vdd)"][0])
+    w = load(os.path.join(folder, "power.raw"), NAMES)
     cell, clock = currents(w["time"], w["v(clk)"], w["i(vdd)"], w["i(vclock_pin)"], vdd)
-    return {"current_ua": (cell + clock) * 1e6, "cell_ua": cell * 1e6, "clock_ua": clock * 1e6}
+    return {
+        "current_ua": (cell + clock) * 1e6,
+        "cell_ua": cell * 1e6,
+        "clock_ua": clock * 1e6,
+        "static_ua": static * 1e6,
+        "hold_ua": hold(w["time"], w["v(clk)"], w["i(vdd)"], static, vdd) * 1e6,
+    }
 
 
 if __name__ == "__main__":

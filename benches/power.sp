@@ -30,8 +30,7 @@ set num_threads=1
 
 * static current, latch in reset
 op
-let static_ua = -i(vdd) * 1e6
-echo "static_ua = $&static_ua"
+write power_op.raw i(vdd)
 
 tran 5p 37n
 write power.raw v(clk) i(vdd) i(vclock_pin)

@@ -27,7 +27,7 @@ Ports
    * - CLK
      - input
      - high evaluates, low resets
-     - gates of M7 (18 um) and of the four reset devices (3.4 um)
+     - gates of M7 (5.0 um) and of the four reset devices (3.4 um)
    * - INP, INN
      - input
      - differential input, common mode 0.775 V to 1.025 V
@@ -63,7 +63,7 @@ Sizes are given as fingers x width/length in um. The fingers of a device are one
    * - M3
      - nfet_01v8
      - preamp tail, copies of M4's finger
-     - 7 x 4.0/0.3
+     - 5 x 4.0/0.3
    * - M4
      - nfet_01v8
      - bias diode fed by IBIAS
@@ -71,11 +71,11 @@ Sizes are given as fingers x width/length in um. The fingers of a device are one
    * - R1, R2
      - res_xhigh_po_1p41
      - preamp loads
-     - l = 7.85, 11.07 um2
+     - l = 10.0, 14.1 um2
    * - C1, C2
      - nfet_01v8
      - band limit of ``pre_n`` and ``pre_p``
-     - 1 x 0.84/1.0
+     - 1 x 0.42/1.0
    * - M5, M6
      - nfet_01v8
      - latch input pair
@@ -83,15 +83,15 @@ Sizes are given as fingers x width/length in um. The fingers of a device are one
    * - M7
      - nfet_01v8
      - clocked latch tail
-     - 12 x 1.5/0.15
+     - 4 x 1.26/0.15
    * - M8, M9
-     - nfet_01v8
+     - nfet_01v8_lvt
      - cross-coupled NMOS
-     - 4 x 0.84/0.15
+     - 4 x 1.26/0.15
    * - M10, M11
-     - pfet_01v8
+     - pfet_01v8_lvt
      - cross-coupled PMOS
-     - 4 x 0.84/0.15
+     - 4 x 1.05/0.35
    * - M12 to M15
      - pfet_01v8
      - reset of X, Y, P and Q
@@ -99,22 +99,143 @@ Sizes are given as fingers x width/length in um. The fingers of a device are one
    * - M16, M18
      - nfet_01v8
      - output inverter pull-down
-     - 4 x 0.84/0.15
+     - 2 x 0.84/0.15
    * - M17, M19
      - pfet_01v8
      - output inverter pull-up
-     - 2 x 0.84/0.15
+     - 4 x 0.84/0.15
 
-The tail headroom at 0.775 V input sets the preamplifier. The input pair is fixed at four fingers a side, so its width can only grow per finger, and 4.0 um fingers are used because 2.0 um fingers leave M3 only 30 mV (fs) and 44 mV (ss_hot_low) into saturation at 0.775 V input. M4's single finger is also 4.0 um wide, so the vdsat of M3 stays between 0.06 V and 0.11 V over the corners. These figures come from operating points of the schematic at all five corners, run by a scratch driver of the first hand sizing (``python3 /tmp/sizing/lib/final.py``) that is not kept, because the benches on the extracted netlist replace it. At 0.3 um length the copies in M3 carry about 12 % less than seven times the reference, because M3 sits at a lower drain voltage than the diode. The loads are kept close to the shortest 1p41 length that meets the 11 um2 rule (7.81 um), because a longer load raises the preamp time constant in proportion.
+The input pair is fixed at four fingers a side, and its 4.0 um fingers keep M3 in saturation at 0.775 V input, because 2.0 um fingers left M3 only 30 mV (fs) and 44 mV (ss_hot_low) into saturation in the first hand sizing. That sizing was judged with operating points of the schematic run by a scratch driver (``python3 /tmp/sizing/lib/final.py``), which is not kept because the benches on the extracted netlist replace it. At 0.3 um length the copies in M3 carry about 11 % less than five times the reference, because M3 sits at a lower drain voltage than the diode.
 
-The latch was sized twice. The first hand sizing (M5, M6 at 4 x 1.5/0.15, M7 at 8 x 1.5/0.15, M10, M11 at 8 fingers, C1, C2 at 3 x 0.84/1.0) met every figure on the schematic, with tau_reg of 44 ps and a delay of 357 ps at ss_hot_low (the same scratch driver). On the extracted netlist the wiring adds about 12 fF to each of X and Y, against about 20 fF of device capacitance, and tau_reg rose by some 60 %. The latch tail and input pair were then enlarged to carry more current, the PMOS pair was halved to four fingers to take capacitance off X and Y, and C1 and C2 were cut to one finger because the wiring of ``pre_n`` and ``pre_p`` now band-limits the preamp by itself. Each step was judged with the regen, power and memory benches on the extracted netlist. The remaining misses are listed under Results.
+The latch pair M8 to M11 is on the low-threshold devices. With the regular ones X and Y balance above VDD less the PMOS threshold at ss_cold_low, so the cross-coupled pair regenerated in weak inversion and the first extracted cell read 307.5 ps there (``doc/design_review.rst``). pfet_01v8_lvt has no bin shorter than 0.35 um, and the design file refuses a shorter one.
 
-The output inverters carry twice as much NMOS as PMOS width, which puts their trip point below the balance level of X and Y at every corner, so neither output rises while the latch is undecided. With the PMOS pair at four fingers the balance level fell, and the margin is now 43 mV to 52 mV, read from an operating point of the schematic with CLK high and equal inputs and from a DC sweep of a copy of one inverter (scratch decks, all five corners). The regen bench checks the effect on the extracted netlist (``early_output``).
+Sizing of the low-threshold latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The cell was sized again at the corner where each row is worst: tau_reg and the delay at ss_cold_low and ss_hot_low, the supply current at ff_hot_high, the early output at ff_hot_high, and memory at tt. Each step below was judged by ``signoff sim signoff/comparator.toml BENCH --corner CORNER --at vcm=V`` on a copy of the project that held the step's design file, on the extracted netlist, at 1.025 V for regen at the slow corners and 0.775 V for the others. A scratch driver made the copies and is not kept. Figures in parentheses were not run at that step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 10 10 10 10 8 8
+
+   * - Step
+     - tau_reg ss_cold_low (ps)
+     - delay ss_cold_low (ps)
+     - tau_reg ss_hot_low (ps)
+     - delay ss_hot_low (ps)
+     - current ff_hot_high (uA)
+     - early output ff_hot_high
+     - memory tt
+   * - 1. M8 to M11 on the low-threshold devices (4 x 0.84/0.15 and 4 x 0.84/0.35), the first cut otherwise
+     - 64.8
+     - 490.4
+     - ()
+     - ()
+     - 174.3
+     - ()
+     - ()
+   * - 2. preamp tail of 5 fingers, loads of 11.0 um
+     - 65.2
+     - 488.8
+     - ()
+     - ()
+     - 155.5
+     - ()
+     - ()
+   * - 3. output PMOS of 4 fingers
+     - 69.2
+     - 413.5
+     - ()
+     - ()
+     - 165.5
+     - 0.300
+     - ()
+   * - 4. latch tail of 6 fingers, preamp tail of 4 fingers with 13.8 um loads, output PMOS of 3 fingers
+     - 68.5
+     - 451.5
+     - ()
+     - ()
+     - 141.1
+     - 0.159
+     - ()
+   * - 5. latch pair fingers of 1.26 um, output PMOS of 4 fingers
+     - 56.2
+     - 412.3
+     - ()
+     - ()
+     - 151.4
+     - 0.199
+     - ()
+   * - 6. latch tail of 4 fingers, output NMOS of 3 fingers
+     - 55.8
+     - 426.2
+     - 59.9
+     - 463.3
+     - 143.9
+     - 0.186
+     - 4 wrong
+   * - 7. preamp tail of 5 fingers with 10.0 um loads, C1 and C2 at 0.42/1.0, output NMOS of 2 fingers
+     - 53.1
+     - 395.0
+     - 55.7
+     - 428.9
+     - 150.1
+     - 0.234
+     - 0 wrong
+   * - 8. PMOS pair fingers of 1.05 um, latch tail fingers of 1.26 um
+     - 56.5
+     - 402.0
+     - 57.7
+     - 436.9
+     - 145.6
+     - 0.228
+     - 0 wrong
+   * - 9. upper row reordered, port tracks of equal length on both sides (the design file of this commit)
+     - 56.7
+     - 412.0
+     - 57.6
+     - 447.2
+     - 148.2
+     - 0.294
+     - 0 wrong
+
+Steps 7 and 8 were drawn with the lower row reordered as well (M16 beside M2). That order put OUTP next to INN, and the kickback bench read 9.3 mV at tt against 2.9 mV with the original lower row, so only the upper row kept its new order (M17 outermost, the reset devices beside M10). With the earlier port tracks, OUTP and CLK ran over the bias devices on the left for 5 um more than OUTN and CLK on the right. The cell then had an offset between 20 and 40 uV at tt, both 10 uV runs decided the same way, and their window understated tau_reg at the metastable point. Port tracks now end at edges placed as mirror images, and the offset at tt lies within 10 uV (scratch runs at -40, -20, -10, 10, 20 and 40 uV on a copy of the regen run folder). Step 9 is measured with the corrected tracks, which raised the early output at ff_hot_high and 0.775 V from 0.209 to 0.294.
+
+Other variants were rejected on the same benches. Eight fingers in the PMOS pair cut tau_reg at ss_cold_low to 57.4 ps but cost 21 uA at ff_hot_high, because the low-threshold PMOS conducts from VDD to the latch tail while X and Y fall together. A PMOS length of 0.5 um raised tau_reg to 109 ps. Eight fingers in the NMOS pair left tau_reg at ss_cold_low unchanged, since the PMOS pair sets it there. Removing C1 and C2 lengthened T_pre and the delay, because the preamp outputs then dip further when CLK rises, while C1 and C2 of 0.84/1.0 with a preamp tail of 4 or 5 fingers made the 1 mV decision after a full-scale input wrong at tt.
+
+The output inverters carry a trip point that decides between the early output at ff_hot_high and the delay at ss_hot_low. An output PMOS of 3 fingers gives an early output of 0.207 and a delay of 468.1 ps at ss_hot_low, and an output NMOS of 3 fingers neither lowers the early output (0.259) nor keeps the current (152.7 uA). The design keeps the binding delay row and leaves ``early_output`` open.
+
+Schematic against extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The wiring of the drawn layout sets every remaining miss. At ss_cold_low the regen bench gives the following (``signoff sim signoff/comparator.toml regen --corner ss_cold_low``, with ``--schematic`` for the first row).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Netlist
+     - tau_reg at 0.775 / 0.9 / 1.025 V (ps)
+     - delay at 1.025 V (ps)
+     - T_pre at 1.025 V (ps)
+     - A_tot at 1.025 V
+   * - schematic
+     - 38.0 / 38.4 / 38.6
+     - 297.5
+     - 111.3
+     - 61.3
+   * - extracted
+     - 56.1 / 56.5 / 56.7
+     - 412.0
+     - 155.9
+     - 70.8
+
+The extracted netlist adds 13.1 fF of wiring to each of X and Y and 7.3 fF to each of P and Q (the sums of its capacitors on each net, in the netlist of ``signoff run signoff/comparator.toml``). The same holds for the other rows: on the schematic of the design of step 6 the supply current at ff_hot_high read 111.8 uA against 143.9 uA extracted, tau_reg at ss_hot_low 42.4 ps against 59.9 ps, and the memory bench at tt made no wrong decision. A compact latch core, with X, Y, P, Q, the latch tail and CLK kept within a few micrometres, and the preamp apart from it, is the next change for the speed, current and memory rows together.
 
 Bias at tt
 ----------
 
-The hand calculation below uses the kit's model equation for the loads and a single-device sweep of the lvt pair (4 x 4.0/0.3 um at V_DS = 1.16 V and V_SB = 0.29 V, tt, 27 C).
+The hand calculation below uses the kit's model equation for the loads and a gm/ID of 20 /V for the lvt pair at 25 uA a side, an estimate until the device tables exist.
 
 .. list-table::
    :header-rows: 1
@@ -125,36 +246,36 @@ The hand calculation below uses the kit's model equation for the loads and a sin
      - Hand
      - Operating point
    * - Tail current
-     - 7 x 10 uA
-     - 70 uA
-     - 61.7 uA
+     - 5 x 10 uA
+     - 50 uA
+     - 44.3 uA
    * - Load resistance
-     - 2000 x (7.85 - 0.0592)/(1.41 - 0.056) + 2 x 188.2/(1.354 + 1.41)
-     - 11.64 kOhm
-     - 11.63 kOhm
+     - 2000 x (10.0 - 0.0592)/(1.41 - 0.056) + 2 x 188.2/(1.354 + 1.41)
+     - 14.82 kOhm
+     - 14.81 kOhm
    * - gm of M1
-     - gm/ID = 19 /V at 35 uA
-     - 0.665 mS
-     - 0.600 mS
+     - 20 /V x 25 uA
+     - 0.50 mS
+     - 0.453 mS
    * - Preamp gain gm x R
-     - 0.665 mS x 11.64 kOhm
-     - 7.7
-     - 6.98
+     - 0.50 mS x 14.82 kOhm
+     - 7.4
+     - 6.71
    * - Gain with the pair's output resistance
-     - gm x (R parallel ro), ro about 105 kOhm
-     - 7.0
-     - 6.34 (1 mV DC step)
+     - gm x (R parallel ro), ro about 155 kOhm
+     - 6.8
+     - 6.11 (1 mV DC step)
    * - Output common mode
-     - 1.8 V - 35 uA x 11.64 kOhm
-     - 1.39 V
-     - 1.44 V
+     - 1.8 V - 25 uA x 14.82 kOhm
+     - 1.43 V
+     - 1.47 V
 
-The operating point is that of ``views/comparator.spice`` at tt with 0.9 V on both inputs and CLK low. Most of the difference comes from the tail current. The drain of M4 sits at its V_GS of 0.70 V while the drain of M3 sits at 0.29 V, and M3 loses 12 % of its current to the lower drain voltage. The lower current also lowers gm and raises the output common mode.
+The operating point is that of ``views/comparator.spice`` at tt with 0.9 V on both inputs and CLK low (a scratch deck that prints the device figures of M1 and M3). Most of the difference comes from the tail current. The drain of M4 sits at its V_GS of 0.70 V while the drain of M3 sits at 0.30 V, and M3 loses 11 % of its current to the lower drain voltage. The lower current also lowers gm and raises the output common mode.
 
 Results
 -------
 
-The figures below are those of ``signoff run signoff/comparator.toml`` on the extracted netlist at the commit that added the two slow and fast corners, the worst of the three common modes (0.775, 0.9 and 1.025 V) where a row asks for them. A_tot is given at 0.9 V. The specification's limits are repeated for reading only.
+The figures below are those of ``signoff run signoff/comparator.toml`` on the extracted netlist of the cell with the low-threshold latch, the worst of the three common modes (0.775, 0.9 and 1.025 V) where a row asks for them. A_tot is the largest and A1 the least of the three. The specification's limits are repeated for reading only.
 
 .. list-table::
    :header-rows: 1
@@ -170,76 +291,85 @@ The figures below are those of ``signoff run signoff/comparator.toml`` on the ex
      - fs
      - Limit
    * - tau_reg at 10 uV (ps)
-     - 46.4
-     - 70.5
-     - 307.5, and no value at 1.025 V
-     - 28.5
-     - 29.0
-     - 48.1
-     - 45.5
+     - 33.7
+     - 57.6
+     - 56.7
+     - 22.0
+     - 29.8
+     - 34.8
+     - 33.9
      - 60
    * - window at 1 mV (ps)
-     - 41.9
-     - 64.4
-     - 66.5
-     - 26.7
-     - 28.9
-     - 42.7
-     - 41.6
+     - 35.5
+     - 63.7
+     - 47.8
+     - 22.5
+     - 31.0
+     - 36.2
+     - 36.4
      -
    * - delay at 1 mV (ps)
-     - 339.7
-     - 499.7
-     - 630.5
-     - 238.1
-     - 257.6
-     - 350.0
-     - 337.4
+     - 270.5
+     - 447.2
+     - 412.0
+     - 182.9
+     - 214.2
+     - 267.8
+     - 281.0
      - 450
    * - T_pre (ps)
-     - 74.1
-     - 136.2
-     - no value
-     - 40.9
-     - 34.3
-     - 73.0
-     - 75.6
+     - 72.1
+     - 130.2
+     - 155.9
+     - 43.0
+     - 39.3
+     - 74.9
+     - 64.9
      -
    * - A_tot
-     - 22.9
-     - 28.0
-     - no value
-     - 13.4
-     - 4.7
-     - 26.8
-     - 19.8
+     - 9.8
+     - 9.9
+     - 70.8
+     - 7.1
+     - 3.1
+     - 15.2
+     - 5.5
      -
    * - A1, least
-     - 6.05
-     - 5.80
-     - 7.33
-     - 5.86
-     - 4.55
-     - 6.20
-     - 5.87
+     - 5.84
+     - 5.58
+     - 7.13
+     - 5.68
+     - 4.35
+     - 5.98
+     - 5.68
      - 4 (architecture)
    * - supply current (uA)
-     - 141.8
-     - 135.8
-     - 127.1
-     - 149.3
-     - 164.5
-     - 142.1
-     - 141.2
+     - 120.5
+     - 114.6
+     - 105.6
+     - 128.7
+     - 148.2
+     - 119.8
+     - 121.6
      - 150
    * - of which into CLK (uA)
-     - 20.1
-     - 17.8
-     - 17.8
-     - 22.4
-     - 22.5
-     - 20.2
-     - 20.0
+     - 12.8
+     - 11.4
+     - 11.7
+     - 14.0
+     - 13.9
+     - 12.8
+     - 12.8
+     -
+   * - hold leakage (uA)
+     - 1.6
+     - 2.1
+     - 1.5
+     - 1.1
+     - 5.3
+     - 1.5
+     - 2.3
      -
    * - wrong decisions, memory
      - 0
@@ -251,60 +381,81 @@ The figures below are those of ``signoff run signoff/comparator.toml`` on the ex
      - 0
      - 0
    * - delay after full scale (ps)
-     - 345.2
-     - 548.2
-     - 760.0
-     - 239.5
-     - 258.1
-     - 353.6
-     - 344.9
+     - 288.0
+     - undecided
+     - 528.5
+     - 187.3
+     - 218.7
+     - 284.3
+     - 302.5
      -
-   * - kickback (mV)
-     - 3.06
-     - 2.70
-     - 2.58
-     - 3.42
-     - 3.50
-     - 3.00
-     - 3.11
-     - 2 (stretch)
+   * - reset shortfall (mV)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 10
+   * - idle output (share of VDD)
+     - 0.022
+     - 0.025
+     - 0.018
+     - 0.018
+     - 0.023
+     - 0.020
+     - 0.023
+     - 0.1
    * - early output (share of VDD)
-     - 0.056
-     - 0.054
-     - 0.074
-     - 0.056
-     - 0.063
-     - 0.045
-     - 0.079
+     - 0.103
+     - 0.116
+     - 0.018
+     - 0.129
+     - 0.295
+     - 0.103
+     - 0.108
      - 0.25
+   * - kickback (mV)
+     - 3.93
+     - 3.46
+     - 3.41
+     - 4.39
+     - 4.47
+     - 3.90
+     - 3.94
+     - 2 (stretch)
+   * - either input alone (mV)
+     - 6.8
+     - 5.6
+     - 5.7
+     - 8.6
+     - 8.2
+     - 7.6
+     - 6.3
+     -
    * - one load against the kit's formula
      - 1.005
-     - 1.303
-     - 0.848
+     - 1.304
+     - 0.847
      - 0.862
      - 1.255
      - 1.005
      - 1.005
      - 0.98 to 1.02
 
-tau_reg, the delay and memory miss at both slow corners, and the supply current misses at ff_hot_high. The stretch rows miss as well: kickback at every corner and the area (870.96 um2 against 600 um2). Each miss stands in ``signoff/pending`` with its figure.
+tau_reg, the delay and the supply current are met at every corner and common mode, without the 15 % margin that the architecture asks of the sizing: 4 % on tau_reg at ss_hot_low, 0.6 % on the delay at ss_hot_low and 1.2 % on the current at ff_hot_high. Both quartered-latch faults are now caught: the fault run reads tau_reg up to 105.3 ps at ss_cold_low and a delay of 486.6 ps at ss_hot_low.
 
-ss_cold_low is the worst corner by far. The latch's regular-threshold pair has no headroom there, because X and Y balance at about 0.75 V, which is above VDD less the PMOS threshold of 0.87 V, so the cross-coupled pair regenerates in weak inversion. X and Y never fall by one PMOS threshold before they part, so T_pre and A_tot have no value, and at 1.025 V the 10 uV input is not resolved within the 2.5 ns phase, so tau_reg has no value there either. The 1 mV window reads only 66.5 ps at the same corner, because it measures mostly the integration phase, and the regen bench now takes tau_reg from the 10 uV runs. The low-threshold latch pair of the architecture is the next change for these rows.
+The memory row fails at both slow corners. At ss_cold_low the 1 mV decisions that follow a full-scale input settle after the 450 ps limit (464 to 528 ps). At ss_hot_low and 0.775 V or 0.9 V such a decision is wrong, because the preamp, with its tail cut to 44 uA and its loads lengthened to keep the gain, has not recovered from the full-scale input when CLK rises. The early output at ff_hot_high (0.295 of VDD) misses its row because the output inverters' trip point was set for the delay at ss_hot_low. The stretch rows miss as well: kickback at every corner and the area (820.19 um2 against 600 um2). Each miss stands in ``signoff/pending`` with its figure.
 
-The memory row fails at both slow corners because each decision is now read at the delay limit. A 1 mV decision after a full-scale input of the other sign settles 26 to 49 ps later than a static 1 mV decision at ss_hot_low, and up to 130 ps later at ss_cold_low, where the preamplifier takes longer to recover. The static 1 mV decision already misses the limit at both corners.
-
-The same regen bench on the schematic (``signoff sim signoff/comparator.toml regen --corner tt --at vcm=1.025 --schematic``) gave a 1 mV window of 25.6 ps and a delay of 217.6 ps at tt, and 40.5 ps and 332.1 ps at ss_hot_low, on the first extracted cell, when the bench still took tau_reg from that window. The extracted figures were 41.7 ps and 64.4 ps. The difference is the wiring of X, Y, P, Q and the latch tail.
-
-tau_reg is measured three ways at tt and 0.9 V by the slope bench. The 20 mV to 200 mV window of the 10 uV run gives 46.35 ps, a least-squares fit of ln|X - Y| over the same window gives 46.30 ps, and the slope of the delay against ln(1/Vin) over seven inputs from 10 uV to 10 mV gives 44.33 ps (the slope bench of ``signoff run signoff/comparator.toml``). The two project rows ``tau_reg_by_fit`` and ``tau_reg_by_slope`` hold the ratios (0.999 and 0.956) within 0.8 to 1.25, which a factor of 2 in either method would fail. On an earlier layout, whose X and Y were not balanced, the delays stopped growing below about 100 uV and the slope read 0.61 of the window figure, because an offset of the cell then set the effective input.
-
-The quartered latch (``tests/faults/quartered_latch.patch``) simulates. In the fault run of the sign-off the regen bench reads 122.7 to 122.8 ps for tau_reg and 581.0 to 597.0 ps for the delay at tt, 178.3 ps and 808.0 ps at ss_hot_low, and at ss_cold_low a delay of 1065.9 ps with no tau_reg, because the 10 uV input is not resolved within the phase. Because both rows already miss without the fault, sign-off cannot count it as caught, and both fault entries stand in ``signoff/pending``.
+tau_reg is measured three ways at tt and 0.9 V by the slope bench. The 20 mV to 200 mV window of the 10 uV run gives 33.58 ps and a least-squares fit over the same window 33.50 ps (``tau_reg_by_fit``, 0.998). The slope of the delay against ln(1/Vin) over seven inputs from 10 uV to 10 mV gives 25.59 ps, 0.762 of the window, so ``tau_reg_by_slope`` misses its lower bound of 0.8. The delays are 382.7, 361.0, 332.8, 301.9, 270.1, 239.0 and 209.9 ps from 10 uV to 10 mV. Above 100 uV they fall by 25 to 28 ps per e-fold of input, and the regeneration there starts while X and Y still fall together and their devices carry more current than at the balance level. Between 10 and 32 uV they fall by only 19 ps per e-fold, where the cell's offset of under 10 uV is a sizable part of the input. The first extracted cell, with its regular-threshold latch, read 0.956 on the same bench, so the low-threshold latch regenerates measurably faster away from its metastable point than at it.
 
 Supply current
 ~~~~~~~~~~~~~~
 
 The power bench drives CLK from an inverter chain on a supply of its own and reads the current through a 0 V source in series with the CLK pin. ``current_ua`` is the cell's VDD current, the 10 uA reference included, plus the charge that flows into CLK, each averaged over five whole clock periods. Only the charge into the pin counts, because the charge that CLK gives back on its falling edge flows to the chain's ground. The chain's own crowbar and inner nodes are not counted. With this bench the first extracted cell reads 149.3 uA at ff_cold_high, where the bench with the chain on VDD had read 156.5 uA.
 
-The figure at tt (141.8 uA) was checked against a hand count of the switched charge per cycle at 200 MHz. The node capacitances are the extracted wiring of each net plus the kit's device capacitances (``cgg`` on gates, ``cdd`` and ``capbd`` on drains, ``css`` and ``capbs`` on sources) from an operating point of the schematic with CLK low. The swings were read from the same power run with X, Y, P, Q and the latch tail written out. Both were scratch decks, not kept.
+The first extracted cell's figure at tt (141.8 uA, regular-threshold latch, 7 preamp tail fingers) was checked against a hand count of the switched charge per cycle at 200 MHz. The node capacitances are the extracted wiring of each net plus the kit's device capacitances (``cgg`` on gates, ``cdd`` and ``capbd`` on drains, ``css`` and ``capbs`` on sources) from an operating point of the schematic with CLK low. The swings were read from the same power run with X, Y, P, Q and the latch tail written out. Both were scratch decks, not kept.
 
 .. list-table::
    :header-rows: 1
@@ -345,6 +496,8 @@ The figure at tt (141.8 uA) was checked against a hand count of the switched cha
 
 The cell's count falls 10 % short of the bench, because it leaves out the current that flows through the reset devices and the latch while CLK rises and the inverters' crowbar current, and because it takes each capacitance at one bias. The CLK pin's count falls 4 % short. A factor of 2, or a count that took the falling edge's charge as well, would show at once.
 
+``hold_ua`` is the cell's current late in each high phase, once the decision has settled, less the static current of the reset state. At ff_hot_high it reads 5.3 uA for the cell of this commit. The off pfet_01v8_lvt of the latch (4 x 1.05/0.35 um) leaks about 1.09 uA per um at 1.98 V and 125 C (the single-device deck of the design review), 4.6 uA for its 4.2 um, and the off nfet_01v8_lvt on the other side adds the rest.
+
 Load temperature
 ~~~~~~~~~~~~~~~~
 
@@ -356,65 +509,74 @@ Load temperature
    head = 188.2 / (W - 0.056 + 2 polycd + 1.41) x head factor x (1 - 4.3e-4 dT - 1.3e-5 dT^2)
    R    = body + 2 x head,  dT = T - 25 C
 
-with the sheet resistance ``rs`` (2000 Ohm at typical, 2300 at high and 1700 at low), the head factor and the poly bias taken from the corner's parameter files. The load bench (``benches/load.sp``) reads these three back from the simulator as voltages, measures one load of the design's length and one of twice that length with 1 uA, and prints the load's resistance over the formula's. The project row ``load_temperature`` holds that ratio within 2 % at every corner, so a bench-side correction that is dropped or doubled fails it. Under ``signoff`` the row reads 1.005 at the 27 C corners, 1.303 at ss_hot_low, 0.848 at ss_cold_low, 0.862 at ff_cold_high and 1.255 at ff_hot_high, so it stands in ``signoff/pending`` as a ``tool:`` row. The kit's classic ngspice library keeps the dependence, but with a body tc1 of -1.47e-3 without the sheet-resistance term, so it gives 10.06 kOhm at 125 C where the combined models' formula gives 9.09 kOhm for the same typical load.
+with the sheet resistance ``rs`` (2000 Ohm at typical, 2300 at high and 1700 at low), the head factor and the poly bias taken from the corner's parameter files. The load bench (``benches/load.sp``) reads these three back from the simulator as voltages, measures one load of the design's length and one of twice that length with 1 uA, and prints the load's resistance over the formula's. The project row ``load_temperature`` holds that ratio within 2 % at every corner, so a bench-side correction that is dropped or doubled fails it. Under ``signoff`` the row reads 1.005 at the 27 C corners, 1.304 at ss_hot_low, 0.847 at ss_cold_low, 0.862 at ff_cold_high and 1.255 at ff_hot_high, so it stands in ``signoff/pending`` as a ``tool:`` row. The kit's classic ngspice library keeps the dependence, but with a body tc1 of -1.47e-3 without the sheet-resistance term, so for a 1p41 load of 7.85 um it gives 10.06 kOhm at 125 C where the combined models' formula gives 9.09 kOhm.
 
-As a stand-in, ``make load-temperature`` runs the regen and memory benches of ``signoff sim`` at ss_hot_low and ss_cold_low, copies each run folder, draws the two loads of the extracted netlist at the length for which the simulator gives the formula's resistance (from the load bench's ``scaled_length_um``), and runs ngspice and the post-processing again. The table gives the worst of the three common modes. A_tot is at 0.9 V.
+As a stand-in, ``make load-temperature`` runs the regen and memory benches of ``signoff sim`` at ss_hot_low, ss_cold_low and ff_hot_high, copies each run folder, draws the two loads of the extracted netlist at the length for which the simulator gives the formula's resistance (from the load bench's ``scaled_length_um``), and runs ngspice and the post-processing again. The table gives the worst of the three common modes for the cell of this commit (A1 the least).
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 22 13 13 13 13 13 13
 
    * - Figure
-     - ss_hot_low, drawn loads
-     - ss_hot_low, 6.019 um loads
-     - ss_cold_low, drawn loads
-     - ss_cold_low, 9.266 um loads
+     - ss_hot_low, drawn
+     - ss_hot_low, 7.664 um
+     - ss_cold_low, drawn
+     - ss_cold_low, 11.806 um
+     - ff_hot_high, drawn
+     - ff_hot_high, 7.962 um
    * - A1, least
-     - 5.80
-     - 4.55
-     - 7.33
-     - 8.47
+     - 5.58
+     - 4.36
+     - 7.13
+     - 8.25
+     - 4.35
+     - 3.51
    * - tau_reg at 10 uV (ps)
-     - 70.5
-     - 69.1
-     - 307.5, no value at 1.025 V
-     - 307.5
+     - 57.6
+     - 55.3
+     - 56.7
+     - 58.6
+     - 29.8
+     - 29.4
    * - delay at 1 mV (ps)
-     - 499.7
-     - 510.0
-     - 630.5
-     - 601.6
+     - 447.2
+     - 429.4
+     - 412.0
+     - 440.2
+     - 214.2
+     - 216.2
    * - T_pre (ps)
-     - 136.2
-     - 118.2
-     - no value
-     - no value
-   * - A_tot
-     - 28.0
-     - 17.5
-     - no value
-     - no value
+     - 130.2
+     - 117.3
+     - 155.9
+     - 180.8
+     - 39.3
+     - 38.6
    * - wrong decisions, memory
      - 4
+     - 0
      - 4
      - 4
-     - 4
+     - 0
+     - 0
    * - delay after full scale (ps)
-     - 548.2
-     - 508.5
-     - 760.0
-     - 1016.2, and undecided at 0.775 V
+     - undecided
+     - 437.9
+     - 528.5
+     - undecided
+     - 218.7
+     - 216.7
 
-At ss_hot_low the hot loads take the preamp gain down to 4.55, which is 14 % above the architecture's floor of 4, and A_tot falls by a third. At ss_cold_low the cold loads slow the preamplifier's recovery, so that a 1 mV decision after a full-scale input ends undecided at 0.775 V. Both effects are hidden from the sign-off's figures while the tool keeps the loads at their nominal resistance.
+With the loads at the kit's temperature dependence the preamp gain at ff_hot_high falls to 3.51, below the architecture's floor of 4, as the design review's third finding predicted. At ss_hot_low the hot loads are lower in resistance, so the preamp recovers in time and the memory row would pass, while at ss_cold_low the colder loads make the same decisions undecided. tau_reg and the delay stay within their limits at all three corners. These figures are hidden from the sign-off while the tool keeps the loads at their nominal resistance, and the earlier cell's figures (regular-threshold latch) are in the history of this file.
 
 Layout
 ------
 
-``tonelesslatch layout`` draws every device from the kit's layers and writes ``build/gds/comparator.gds`` and the LEF. The cell is one flat cell of 61.12 x 14.25 um. It is symmetric about a vertical axis: the left half is placed and routed, and the right half is its mirror image with the nets of each pair exchanged (X and Y, P and Q, ``pre_p`` and ``pre_n``, OUTP and OUTN, INN and INP). M7 is drawn as two halves of six fingers, one on each side.
+``tonelesslatch layout`` draws every device from the kit's layers and writes ``build/gds/comparator.gds`` and the LEF. The cell is one flat cell of 53.52 x 15.32 um. It is symmetric about a vertical axis: the left half is placed and routed, and the right half is its mirror image with the nets of each pair exchanged (X and Y, P and Q, ``pre_p`` and ``pre_n``, OUTP and OUTN, INN and INP). M7 is drawn as two halves of two fingers, one on each side. The low-threshold devices (M1, M2 and M8 to M11) each sit under their own lvtn rectangle, 0.18 um beyond the diffusion, with 1 um of spacing to their neighbours.
 
-The lower row holds, from the left edge, M4 and M3 (not mirrored), R2, C2, M2, a half of M7, M5, M16 and M8 up to the axis, then the mirror image. The upper row holds the latch PMOS devices in one N-well, M14, M12, M17 and M10 up to the axis and their mirror images. The loads stand upright beside the rows, their bodies across the routing channel and their upper heads strapped to the VDD rail.
+The lower row holds, from the left edge, M4 and M3 (not mirrored), R2, C2, M2, a half of M7, M5, M16 and M8 up to the axis, then the mirror image. The upper row holds the latch PMOS devices in one N-well, M17, M14, M12 and M10 up to the axis and their mirror images, so that the CLK gates of the reset devices sit next to the latch pair. The loads stand upright beside the rows, their bodies across the routing channel and their upper heads strapped to the VDD rail. A load too long for the rows reaches below the lower rail, with its lower head clear of the rail's metal.
 
-Every transistor has its gate contacts on the side facing the channel and its source and drain bars in met1 on the side of its tap strip. Supply terminals run straight to the tap strip in li1. Every other terminal reaches a met1 track in the channel by a met2 column. A mirrored pair shares one track where the two spans leave room. X and Y lie at the top of the channel, next to the PMOS row, between two met1 shields tied to VSS at both ends, and each of their columns spans both of their tracks, so that X meets exactly the metal that Y meets in the mirror. The extracted capacitance of X and Y agrees to within 1 aF. INN, OUTP and IBIAS run out to the left edge, INP and OUTN to the right edge and CLK to both, where they are labelled on met1.
+Every transistor has its gate contacts on the side facing the channel and its source and drain bars in met1 on the side of its tap strip. Supply terminals run straight to the tap strip in li1. Every other terminal reaches a met1 track in the channel by a met2 column. A mirrored pair shares one track where the two spans leave room. X and Y lie at the top of the channel, next to the PMOS row, between two met1 shields tied to VSS at both ends, and each of their columns spans both of their tracks, so that X meets exactly the metal that Y meets in the mirror. INN, OUTP and IBIAS run out to the left edge, INP and OUTN to the right edge and CLK to both, where they are labelled on met1. The two edges are placed as mirror images about the axis, although the bias devices sit on the left only, so that OUTP and OUTN, INN and INP and both ends of CLK have tracks of the same length. When they did not, CLK coupled 2.6 fF into OUTP and 1.9 fF into OUTN, and the cell had an offset of 20 to 40 uV at tt.
 
 The common-centroid input pair, its dummies and the guard rings are not drawn yet.
 
@@ -437,28 +599,28 @@ The benches run on the extracted netlist at every corner of the specification. E
      - the delay at seven inputs from 10 uV to 10 mV, at tt only, against the 10 uV window
      - ``tau_slope_ps``, ``tau_window_ps``, ``tau_fit_ps`` and their ratios
    * - power
-     - 200 MHz clock, 1 mV alternating in sign every cycle, the cell's VDD current and the charge into CLK, averaged over five whole periods
-     - ``current_ua``, ``cell_ua``, ``clock_ua``, ``static_ua``
+     - 200 MHz clock, 1 mV alternating in sign every cycle, the cell's VDD current and the charge into CLK, averaged over five whole periods. The hold leakage is the cell's current from 1.5 ns after CLK rises to 0.2 ns before it falls, less the static current of the reset state, the worst high phase.
+     - ``current_ua``, ``cell_ua``, ``clock_ua``, ``static_ua``, ``hold_ua``
    * - kickback
-     - each input held by 200 fF after an ideal switch opens before the rising CLK edge, peak change of INP - INN over the high phase, the worse of both signs
-     - ``kickback_mv``
+     - each input held by 200 fF after an ideal switch opens before the rising CLK edge, peak change of INP - INN over the high phase, and of either input alone, the worse of both signs
+     - ``kickback_mv``, ``input_mv``
    * - memory
-     - INN at the threshold, INP alternating between the ends of the stage's input range (0.4 V and 1.4 V) and 1 mV of the other sign, eight cycles. A decision counts where the correct output is above VDD/2 and the other below it from no later than the delay limit (450 ps after CLK at VDD/2) to the end of the phase.
-     - ``wrong_decisions``, ``full_scale_delay_ps``
+     - INN at the threshold, INP alternating between the ends of the stage's input range (0.4 V and 1.4 V) and 1 mV of the other sign, eight cycles. A decision counts where the correct output is above VDD/2 and the other below it from no later than the delay limit (450 ps after CLK at VDD/2) to the end of the phase. X, Y, P and Q are read where CLK starts to rise (10 % of VDD) after the first cycle, and both outputs over the second half of each low phase.
+     - ``wrong_decisions``, ``full_scale_delay_ps``, ``reset_mv``, ``idle_output``
    * - load
      - one preamp load and one of twice its length, each at 1 uA, and the corner's sheet resistance, head factor and poly bias read back from the models
      - ``resistance_ratio``, ``resistance_kohm``, ``formula_kohm``, ``scaled_length_um``
 
 A figure that the waveforms of a run do not give is printed as a note with its reason instead of a number, so that its row fails at that corner while the other figures of the run are still judged. A missing or unreadable raw file fails the whole run.
 
-``early_output`` is the higher output, as a share of VDD, from the rising CLK edge until X and Y part by 20 mV at 10 uV of input. The project row ``early_output`` holds it below 0.25 at every corner, and it reads 0.045 to 0.079.
+``early_output`` is the higher output, as a share of VDD, from the rising CLK edge until X and Y part by 20 mV at 10 uV of input. The project row ``early_output`` holds it below 0.25 at every corner. The project rows ``reset`` and ``idle_output`` hold X, Y, P and Q within 10 mV of VDD where CLK starts to rise and both outputs below a tenth of VDD late in each low phase, so that the reset is complete and no decision is made while CLK is low, where the low-threshold devices leak most (ff_hot_high).
 
 The offset and noise benches are not written yet. The offset bench must show that repeating a mismatch sample gives the same offset. The noise bench must size the M5 and M6 noise sources from their gm during integration (CLK high, P and Q still near VDD) and use a time step well below the integration time, and it must add the thermal noise of each load, which the kit's models lose under ngspice.
 
 Run time
 --------
 
-Each run folder that ``signoff run signoff/comparator.toml`` left in ``build/signoff/comparator/spec`` at the seven corners was run once more with ``/usr/bin/time ngspice -b run.sp``, four at a time on the 8-core development machine. The figures are CPU seconds of ngspice alone, without the post-processing, summed over the common modes of a corner (three for regen and memory, one for the others). Wall time equalled CPU time within 1 s in every run.
+The table was measured on the first extracted cell (regular-threshold latch). Each run folder that ``signoff run signoff/comparator.toml`` left in ``build/signoff/comparator/spec`` at the seven corners was run once more with ``/usr/bin/time ngspice -b run.sp``, four at a time on the 8-core development machine. The figures are CPU seconds of ngspice alone, without the post-processing, summed over the common modes of a corner (three for regen and memory, one for the others). Wall time equalled CPU time within 1 s in every run.
 
 .. list-table::
    :header-rows: 1
@@ -528,4 +690,4 @@ Each run folder that ``signoff run signoff/comparator.toml`` left in ``build/sig
      - 1 s
      - 0.1
 
-The benches take 10.6 CPU minutes in all. The two quartered-latch faults each repeat the regen runs (about 3.8 CPU minutes) after a rebuild of the tool and the views in a copy of the project. ``signoff run signoff/comparator.toml`` took 257 s of wall time and 20.1 CPU minutes on the development machine (``time signoff run``, the model loading and the post-processing included).
+The benches take 10.6 CPU minutes in all. The two quartered-latch faults each repeat the regen runs (about 3.8 CPU minutes) after a rebuild of the tool and the views in a copy of the project. ``signoff run signoff/comparator.toml`` took 257 s of wall time and 20.1 CPU minutes on the development machine (``time signoff run``, the model loading and the post-processing included). For the cell with the low-threshold latch, which adds the reset and idle-output figures to the memory bench and the hold leakage to the power bench, the same command took 208 s of wall time and 17.6 CPU minutes.

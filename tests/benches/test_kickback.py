@@ -95,6 +95,21 @@ class Compute(RunFolder):
         self.write_run(0.4e-3, -1.2e-3)
         self.assertAlmostEqual(kickback.compute()["kickback_mv"], 1.2, delta=1e-3)
 
+    def test_single_input_kick(self):
+        self.write_run(1.2e-3, -0.4e-3)
+        self.assertAlmostEqual(kickback.compute()["input_mv"], 0.6, delta=1e-3)
+
+        # a common-mode kick moves each input and leaves the difference alone
+        for name, sign in (("kickback_pos.raw", 1e-3), ("kickback_neg.raw", -1e-3)):
+            w = held_inputs([0.0, 0.0], sign)
+            bump = 3e-3 * np.exp(-(((w["time"] - CLOCK[0][0] - 300e-12) / 100e-12) ** 2))
+            w["v(inp)"] = w["v(inp)"] + bump
+            w["v(inn)"] = w["v(inn)"] + bump
+            write_raw(os.path.join(self.folder, name), w)
+        figures = kickback.compute()
+        self.assertAlmostEqual(figures["kickback_mv"], 0.0, delta=1e-6)
+        self.assertAlmostEqual(figures["input_mv"], 3.0, delta=1e-3)
+
     def test_garbled_raw_file(self):
         self.write_run(1.2e-3, -0.4e-3)
         shutil.copy(os.path.join(CASES, "garbled_raw.txt"), os.path.join(self.folder, "kickback_neg.raw"))

@@ -55,6 +55,9 @@ class Compute(RunFolder):
         super().setUp()
         self.temperature = mock.patch.dict(os.environ, {"SIGNOFF_TEMP": "125"})
         self.temperature.start()
+        self.design = os.path.join(self.folder, "design.toml")
+        with open(self.design, "w") as design:
+            design.write(f'[preamp]\nload = {{ model = "res_xhigh_po_1p41", l = {LENGTH} }}\n')
 
     def tearDown(self):
         self.temperature.stop()
@@ -63,7 +66,7 @@ class Compute(RunFolder):
     def test_resistance_without_temperature_dependence(self):
         single = hand(25.0)
         write_run(self.folder, single, 2 * single - 136.2)
-        figures = load.compute()
+        figures = load.compute(self.design)
         self.assertAlmostEqual(figures["formula_kohm"], hand(125.0) / 1e3, delta=1e-5)
         self.assertAlmostEqual(figures["resistance_ratio"], single / hand(125.0), delta=1e-6)
         self.assertGreater(figures["resistance_ratio"], 1.02)
@@ -71,20 +74,20 @@ class Compute(RunFolder):
     def test_scaled_length_gives_the_formula(self):
         per_um, heads = 1478.0, 136.2
         write_run(self.folder, heads + per_um * LENGTH, heads + per_um * 2 * LENGTH)
-        scaled = load.compute()["scaled_length_um"]
+        scaled = load.compute(self.design)["scaled_length_um"]
         self.assertAlmostEqual(heads + per_um * scaled, hand(125.0), delta=0.01)
 
     def test_bench_and_design_of_different_lengths(self):
         write_run(self.folder, 11644.0, 23150.0, length=7.9)
         with self.assertRaisesRegex(waves.BenchError, "the design a res_xhigh_po_1p41 of 7.85 um"):
-            load.compute()
+            load.compute(self.design)
 
     def test_missing_temperature(self):
         write_run(self.folder, 11644.0, 23150.0)
         with mock.patch.dict(os.environ, {}, clear=False):
             del os.environ["SIGNOFF_TEMP"]
             with self.assertRaisesRegex(waves.BenchError, "SIGNOFF_TEMP"):
-                load.compute()
+                load.compute(self.design)
 
     def test_garbled_design_file(self):
         write_run(self.folder, 11644.0, 23150.0)
@@ -95,10 +98,10 @@ class Compute(RunFolder):
         # the garbled file is a cut transient, so it lacks the operating point's traces
         shutil.copy(os.path.join(CASES, "garbled_raw.txt"), os.path.join(self.folder, "load.raw"))
         with self.assertRaisesRegex(waves.BenchError, "no trace v\\(top\\)"):
-            load.compute()
+            load.compute(self.design)
 
     def test_main_exits_without_figures(self):
-        main_fails(self, load.compute, "missing")
+        main_fails(self, lambda: load.compute(self.design), "missing")
 
 
 if __name__ == "__main__":

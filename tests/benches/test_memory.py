@@ -33,7 +33,7 @@ def cycles(decided, pattern=PATTERN, clock=CLOCK, delays=None):
             outp = np.maximum(outp, pulses(t, interval, VDD))
         if sign in (-1, 2):
             outn = np.maximum(outn, pulses(t, interval, VDD))
-    return {
+    w = {
         "time": t,
         "v(clk)": pulses(t, clock, VDD),
         "v(inp)": inp,
@@ -41,6 +41,13 @@ def cycles(decided, pattern=PATTERN, clock=CLOCK, delays=None):
         "v(outp)": outp,
         "v(outn)": outn,
     }
+    w.update({name: np.full_like(t, VDD) for name in memory.NODES})
+    return w
+
+
+def dip(w, name, depth, center, width=100e-12):
+    """A node pulled `depth` below VDD around `center`."""
+    w[name] = w[name] - depth * np.exp(-(((w["time"] - center) / width) ** 2))
 
 
 def decide(w):
@@ -143,6 +150,45 @@ class FullScaleDelay(unittest.TestCase):
         decided[3] = 0
         with self.assertRaisesRegex(waves.BenchError, "cycle 4 follows a full-scale input and ends undecided"):
             memory.delay_after_full_scale(decide(cycles(decided)))
+
+
+class Reset(unittest.TestCase):
+    def shortfall(self, w):
+        return memory.reset_shortfall(w["time"], w["v(clk)"], [w[name] for name in memory.NODES], VDD)
+
+    def test_full_reset(self):
+        self.assertAlmostEqual(self.shortfall(cycles(RIGHT)), 0.0, delta=1e-9)
+
+    def test_worst_node_and_cycle_in_both_orders(self):
+        for first, second in ((15e-3, 8e-3), (8e-3, 15e-3)):
+            w = cycles(RIGHT)
+            dip(w, "v(xdut.p)", first, CLOCK[2][0])
+            dip(w, "v(xdut.y)", second, CLOCK[5][0])
+            self.assertAlmostEqual(self.shortfall(w), 15e-3, delta=0.3e-3)
+
+    def test_shortfall_at_the_first_edge_is_not_counted(self):
+        # the run starts from an operating point, not from a reset
+        w = cycles(RIGHT)
+        dip(w, "v(xdut.q)", 50e-3, CLOCK[0][0])
+        self.assertAlmostEqual(self.shortfall(w), 0.0, delta=1e-6)
+
+
+class IdleOutput(unittest.TestCase):
+    def idle(self, w):
+        return memory.idle_output(w["time"], w["v(clk)"], w["v(outp)"], w["v(outn)"], VDD)
+
+    def test_quiet_low_phases(self):
+        self.assertAlmostEqual(self.idle(cycles(RIGHT)), 0.0, delta=1e-9)
+
+    def test_output_that_rises_late_in_a_low_phase(self):
+        w = cycles(RIGHT)
+        rise = CLOCK[4][0]
+        w["v(outn)"] = np.maximum(w["v(outn)"], pulses(w["time"], [(rise - 700e-12, rise - 400e-12)], 0.3 * VDD))
+        self.assertAlmostEqual(self.idle(w), 0.3, delta=0.01)
+
+    def test_output_falling_early_in_a_low_phase_is_not_counted(self):
+        # the decided output is still falling in the first half of the low phase
+        self.assertAlmostEqual(self.idle(cycles(RIGHT)), 0.0, delta=1e-9)
 
 
 class Limit(RunFolder):

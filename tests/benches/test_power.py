@@ -23,18 +23,25 @@ def packets(t, times, charge, width=20e-12):
     return current
 
 
-def bench(static=70e-6, supply_charge=50e-15, pin_charge=60e-15):
+def bench(static=70e-6, supply_charge=50e-15, pin_charge=60e-15, leak=0.0):
     """A cell that draws `static` and one packet of `supply_charge` at each rising CLK edge, and
-    takes `pin_charge` into CLK on each rising edge and gives it back on each falling one."""
+    takes `pin_charge` into CLK on each rising edge and gives it back on each falling one. From
+    1 ns after each rising edge to the falling one it leaks `leak` more."""
     t = timeline(CLOCK[-1][1] + 1e-9, step=2e-12)
     rises = [rise for rise, _ in CLOCK]
     falls = [fall for _, fall in CLOCK]
+    held = pulses(t, [(rise + 1e-9, fall) for rise, fall in CLOCK], leak, edge=2e-12)
     return {
         "time": t,
         "v(clk)": pulses(t, CLOCK, VDD),
-        "i(vdd)": -(static + packets(t, rises, supply_charge)),
+        "i(vdd)": -(static + held + packets(t, rises, supply_charge)),
         "i(vclock_pin)": packets(t, rises, pin_charge) - packets(t, falls, pin_charge),
     }
+
+
+def write_run(folder, w, static=70e-6):
+    write_raw(os.path.join(folder, "power_op.raw"), {"v(vdd)": [VDD], "i(vdd)": [-static]}, plot="Operating Point")
+    write_raw(os.path.join(folder, "power.raw"), w)
 
 
 class Currents(unittest.TestCase):
@@ -58,6 +65,18 @@ class Currents(unittest.TestCase):
         w["i(vdd)"] = w["i(vdd)"] - packets(w["time"], [38e-9], 1e-12)
         self.assertAlmostEqual(self.currents(w)[0], 80e-6, delta=0.05e-6)
 
+    def test_hold_leakage_of_the_decided_latch(self):
+        w = bench(leak=4e-6)
+        held = power.hold(w["time"], w["v(clk)"], w["i(vdd)"], 70e-6, VDD)
+        self.assertAlmostEqual(held, 4e-6, delta=0.01e-6)
+        self.assertAlmostEqual(power.hold(w["time"], w["v(clk)"], w["i(vdd)"], 74e-6, VDD), 0.0, delta=0.01e-6)
+
+    def test_high_phase_too_short_to_hold(self):
+        w = bench()
+        w["v(clk)"] = pulses(w["time"], [(rise, rise + 1.6e-9) for rise, _ in CLOCK], VDD)
+        with self.assertRaisesRegex(waves.BenchError, "too short to hold a decision"):
+            power.hold(w["time"], w["v(clk)"], w["i(vdd)"], 70e-6, VDD)
+
     def test_run_too_short_for_five_cycles(self):
         w = bench()
         short = w["time"] < 35e-9
@@ -69,13 +88,22 @@ class Compute(RunFolder):
     vdd = VDD
 
     def test_figures(self):
-        write_raw(os.path.join(self.folder, "power.raw"), bench())
+        write_run(self.folder, bench(leak=3e-6))
         figures = power.compute()
-        self.assertAlmostEqual(figures["current_ua"], 92.0, delta=0.1)
-        self.assertAlmostEqual(figures["cell_ua"], 80.0, delta=0.1)
+        # 1.5 ns of each 2.5 ns phase leaks 3 uA more: 0.9 uA over the period
+        self.assertAlmostEqual(figures["current_ua"], 92.9, delta=0.1)
+        self.assertAlmostEqual(figures["cell_ua"], 80.9, delta=0.1)
         self.assertAlmostEqual(figures["clock_ua"], 12.0, delta=0.1)
+        self.assertAlmostEqual(figures["static_ua"], 70.0, delta=0.01)
+        self.assertAlmostEqual(figures["hold_ua"], 3.0, delta=0.01)
+
+    def test_missing_operating_point(self):
+        write_raw(os.path.join(self.folder, "power.raw"), bench())
+        with self.assertRaisesRegex(waves.BenchError, "power_op.raw is missing"):
+            power.compute()
 
     def test_garbled_raw_file(self):
+        write_run(self.folder, bench())
         shutil.copy(os.path.join(CASES, "garbled_raw.txt"), os.path.join(self.folder, "power.raw"))
         with self.assertRaisesRegex(waves.BenchError, "cannot be read"):
             power.compute()
@@ -83,7 +111,7 @@ class Compute(RunFolder):
     def test_missing_trace(self):
         w = bench()
         del w["i(vclock_pin)"]
-        write_raw(os.path.join(self.folder, "power.raw"), w)
+        write_run(self.folder, w)
         with self.assertRaisesRegex(waves.BenchError, "no trace i\\(vclock_pin\\)"):
             power.compute()
 

@@ -1,4 +1,4 @@
-use crate::design::{Comparator, Mos, MosModel, Resistor};
+use crate::design::{Comparator, Mos, Resistor};
 
 pub const PORTS: [&str; 8] = ["VDD", "VSS", "CLK", "INP", "INN", "IBIAS", "OUTP", "OUTN"];
 pub const CELL: &str = "comparator";
@@ -24,7 +24,7 @@ impl Device {
     }
 
     pub fn is_pmos(&self) -> bool {
-        matches!(&self.kind, Kind::Mos(mos) if mos.model == MosModel::Pfet)
+        matches!(&self.kind, Kind::Mos(mos) if mos.model.is_pmos())
     }
 }
 

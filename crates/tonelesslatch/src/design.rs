@@ -7,6 +7,7 @@ pub const MIN_FINGER_UM: f64 = 0.42;
 pub const MIN_LOAD_AREA_UM2: f64 = 11.0;
 pub const INPUT_PAIR_FINGERS: u32 = 4;
 pub const MIN_LENGTH_UM: f64 = 0.15;
+pub const MIN_LVT_PMOS_LENGTH_UM: f64 = 0.35;
 pub const MAX_LENGTH_UM: f64 = 20.0;
 pub const MAX_FINGER_UM: f64 = 100.0;
 
@@ -33,6 +34,8 @@ pub enum MosModel {
     NfetLvt,
     #[serde(rename = "pfet_01v8")]
     Pfet,
+    #[serde(rename = "pfet_01v8_lvt")]
+    PfetLvt,
 }
 
 impl MosModel {
@@ -41,11 +44,24 @@ impl MosModel {
             MosModel::Nfet => "sky130_fd_pr__nfet_01v8",
             MosModel::NfetLvt => "sky130_fd_pr__nfet_01v8_lvt",
             MosModel::Pfet => "sky130_fd_pr__pfet_01v8",
+            MosModel::PfetLvt => "sky130_fd_pr__pfet_01v8_lvt",
         }
     }
 
     pub fn is_pmos(self) -> bool {
-        self == MosModel::Pfet
+        matches!(self, MosModel::Pfet | MosModel::PfetLvt)
+    }
+
+    pub fn is_lvt(self) -> bool {
+        matches!(self, MosModel::NfetLvt | MosModel::PfetLvt)
+    }
+
+    /// The shortest length the kit bins; pfet_01v8_lvt starts at 0.35 um.
+    pub fn min_length(self) -> f64 {
+        match self {
+            MosModel::PfetLvt => MIN_LVT_PMOS_LENGTH_UM,
+            _ => MIN_LENGTH_UM,
+        }
     }
 }
 
@@ -167,8 +183,8 @@ impl Comparator {
             ("preamp.band_limit (C1, C2)", &self.preamp.band_limit, MosModel::Nfet),
             ("latch.input_pair (M5, M6)", &self.latch.input_pair, MosModel::Nfet),
             ("latch.tail (M7)", &self.latch.tail, MosModel::Nfet),
-            ("latch.nmos_pair (M8, M9)", &self.latch.nmos_pair, MosModel::Nfet),
-            ("latch.pmos_pair (M10, M11)", &self.latch.pmos_pair, MosModel::Pfet),
+            ("latch.nmos_pair (M8, M9)", &self.latch.nmos_pair, MosModel::NfetLvt),
+            ("latch.pmos_pair (M10, M11)", &self.latch.pmos_pair, MosModel::PfetLvt),
             ("latch.reset (M12 to M15)", &self.latch.reset, MosModel::Pfet),
             ("outputs.nmos (M16, M18)", &self.outputs.nmos, MosModel::Nfet),
             ("outputs.pmos (M17, M19)", &self.outputs.pmos, MosModel::Pfet),
@@ -244,10 +260,15 @@ fn check_mos(role: &str, mos: &Mos, model: MosModel) -> Result<(), DesignError> 
     if mos.w > MAX_FINGER_UM {
         return fail(format!("{} finger width {} um is above {} um", role, mos.w, MAX_FINGER_UM));
     }
-    if !mos.l.is_finite() || mos.l < MIN_LENGTH_UM - 1e-9 || mos.l > MAX_LENGTH_UM {
+    let shortest = mos.model.min_length();
+    if !mos.l.is_finite() || mos.l < shortest - 1e-9 || mos.l > MAX_LENGTH_UM {
         return fail(format!(
-            "{} length {} um is outside {} to {} um",
-            role, mos.l, MIN_LENGTH_UM, MAX_LENGTH_UM
+            "{} length {} um is outside {} to {} um, the lengths that {} has",
+            role,
+            mos.l,
+            shortest,
+            MAX_LENGTH_UM,
+            mos.model.kit_name()
         ));
     }
     if mos.fingers < 1 {

@@ -124,6 +124,30 @@ fn load_area_just_below_minimum_is_refused() {
 }
 
 #[test]
+fn latch_pair_keeps_the_low_threshold_models() {
+    let mut design = base();
+    set(&mut design, &["latch", "pmos_pair", "model"], toml::Value::String("pfet_01v8".into()));
+    refused(&design, "latch.pmos_pair (M10, M11) must be sky130_fd_pr__pfet_01v8_lvt");
+    let mut design = base();
+    set(&mut design, &["latch", "nmos_pair", "model"], toml::Value::String("nfet_01v8".into()));
+    refused(&design, "latch.nmos_pair (M8, M9) must be sky130_fd_pr__nfet_01v8_lvt");
+}
+
+#[test]
+fn low_threshold_pmos_shorter_than_its_shortest_bin_is_refused() {
+    let mut design = base();
+    set(&mut design, &["latch", "pmos_pair", "l"], toml::Value::Float(0.345));
+    refused(&design, "latch.pmos_pair (M10, M11) length 0.345 um is outside 0.35 to 20 um, the lengths that sky130_fd_pr__pfet_01v8_lvt has");
+    set(&mut design, &["latch", "pmos_pair", "l"], toml::Value::Float(0.35));
+    check_rules(&design).expect("0.35 um is the shortest pfet_01v8_lvt");
+
+    // the regular devices keep their own shortest length
+    let mut design = base();
+    set(&mut design, &["latch", "reset", "l"], toml::Value::Float(0.15));
+    check_rules(&design).expect("0.15 um is legal for pfet_01v8");
+}
+
+#[test]
 fn length_outside_model_range_is_refused() {
     let mut design = base();
     set(&mut design, &["latch", "tail", "l"], toml::Value::Float(0.145));

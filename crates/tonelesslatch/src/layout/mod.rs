@@ -3,7 +3,7 @@ pub mod mos;
 pub mod resistor;
 
 use crate::circuit::{Device, Kind, CELL, PORTS};
-use crate::design::{Comparator, MosModel};
+use crate::design::Comparator;
 use geometry::{cut_row, Layer, Rect, Shape, Shapes};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -25,7 +25,7 @@ const AXIS_CLEAR: i64 = 500;
 // a name ending in "/2" is drawn with half its fingers, the mirror image drawing the rest
 const LOWER_HALF: [&str; 6] = ["C2", "M2", "M7/2", "M5", "M16", "M8"];
 const BIAS: [&str; 2] = ["M4", "M3"];
-const UPPER_HALF: [&str; 4] = ["M14", "M12", "M17", "M10"];
+const UPPER_HALF: [&str; 4] = ["M17", "M14", "M12", "M10"];
 const LEFT_LOAD: &str = "R2";
 const MIRRORED: [(&str, &str); 5] = [("x", "y"), ("p", "q"), ("pre_p", "pre_n"), ("OUTP", "OUTN"), ("INN", "INP")];
 const LEFT_PORTS: [&str; 4] = ["INN", "OUTP", "IBIAS", "CLK"];
@@ -178,7 +178,7 @@ fn place_devices(
     for name in names {
         let device = &device_or_half(devices, name)?;
         let mos = mos::mos_of(device);
-        let lvt = mos.model == MosModel::NfetLvt;
+        let lvt = mos.model.is_lvt();
         if (lvt || previous_lvt) && cursor > x_start {
             cursor += LVT_GAP - DEVICE_GAP;
         }
@@ -390,10 +390,15 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
     let upper = upper.flipped_up(channel_y1 + upper_top);
     let vdd_rail = upper_tap_local.mirror_y().shift(0, channel_y1 + upper_top);
 
-    // load bodies centred on the channel
+    // load bodies centred on the channel; a load too long for the rows reaches below the
+    // lower rail instead, with its lower head clear of the rail's metal
     let poly_length = resistor::length(&res);
-    let res_y = geometry::snap((channel_y0 + channel_y1) / 2 - poly_length / 2);
-    let cell = resistor::draw(&res, res_x, res_y, load.nets[0], load.nets[1]);
+    let mut res_y = geometry::snap((channel_y0 + channel_y1) / 2 - poly_length / 2);
+    let mut cell = resistor::draw(&res, res_x, res_y, load.nets[0], load.nets[1]);
+    if cell.bottom.y0 < lower_tap.y1 + SPACE {
+        res_y -= cell.bottom.y1 - (lower_tap.y0 - SPACE);
+        cell = resistor::draw(&res, res_x, res_y, load.nets[0], load.nets[1]);
+    }
     if cell.bottom.y1 + SPACE > channel_y0 || cell.top.y0 - SPACE < channel_y1 {
         return Err(LayoutError(format!(
             "the routing channel ({} to {} nm) does not fit between the heads of the loads",
@@ -403,7 +408,8 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
     let mut loads = Placed { shapes: cell.shapes.clone(), ..Placed::default() };
     loads.shapes.add(Layer::Urpm, resistor::marker(cell.poly));
     loads.shapes.add(Layer::Psdm, resistor::marker(cell.poly));
-    loads.shapes.add_net(Layer::Met1, Rect::new(cell.top.x0, cell.top.y0, cell.top.x1, vdd_rail.y1.max(cell.top.y1)), "VDD");
+    let strap = Rect::new(cell.top.x0, cell.top.y0.min(vdd_rail.y0), cell.top.x1, vdd_rail.y1.max(cell.top.y1));
+    loads.shapes.add_net(Layer::Met1, strap, "VDD");
     loads.shapes.add_net(Layer::Met1, Rect::new(cell.top.x0, vdd_rail.y0, vdd_rail.x0, vdd_rail.y1), "VDD");
     let loads_bottom = vec![cell.bottom, Rect::new(2 * axis - cell.bottom.x1, cell.bottom.y0, 2 * axis - cell.bottom.x0, cell.bottom.y1)];
     let mirrored_loads = loads.mirrored(axis);
@@ -455,16 +461,18 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
         span.1 = span.1.max(column.x + REACH);
     }
 
-    // tracks, ports run out to the edges
+    // tracks; ports run out to edges placed as mirror images, so that the bias devices on
+    // the left leave OUTP and OUTN, INN and INP the same length of track
     let bbox = shapes.bbox().expect("shapes");
+    let (left_end, right_end) = (bbox.x0.min(2 * axis - bbox.x1), bbox.x1.max(2 * axis - bbox.x0));
     let mut pins = Vec::new();
     for (net, track) in &track_y {
         let (mut x0, mut x1) = extent[net];
         if LEFT_PORTS.contains(&net.as_str()) {
-            x0 = bbox.x0;
+            x0 = left_end;
         }
         if RIGHT_PORTS.contains(&net.as_str()) {
-            x1 = bbox.x1;
+            x1 = right_end;
         }
         let rect = Rect::new(x0, track.y0, x1, track.y1);
         shapes.add_net(Layer::Met1, rect, net);

@@ -31,7 +31,7 @@ On a fresh machine, from a clone of the repository:
 | sign-off | `make signoff` | views, benches, `signoff/comparator.toml` | `build/signoff/comparator/report.json` |
 | tests | `make test` | crates, `tests/` | Rust and Python test results |
 | tests and sign-off | `make check` | as above | as above |
-| load temperature | `make load-temperature` | the regen and memory benches at ss_hot_low and ss_cold_low | the figures with the loads drawn to the kit's temperature formula, printed |
+| load temperature | `make load-temperature` | the regen and memory benches at ss_hot_low, ss_cold_low and ff_hot_high | the figures with the loads drawn to the kit's temperature formula, printed |
 | quick deck | `make quick` | `views/comparator.spice` | decision and delay at tt, printed |
 | metastability model | `target/release/tonelesslatch model STAGE.toml` | a stage description (`tests/cases/stage_*.toml`) | eps1, residue error and P(E > E1) tables, printed |
 
