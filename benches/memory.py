@@ -2,7 +2,7 @@ import os
 
 import numpy as np
 
-from waves import BenchError, attempt, crossing, limit, load, main, run_dir, supply
+from waves import BenchError, attempt, crossing, high_phases, limit, load, main, run_dir, settling, supply
 
 NAMES = ["time", "v(clk)", "v(inp)", "v(inn)", "v(outp)", "v(outn)"]
 NODES = ["v(xdut.x)", "v(xdut.y)", "v(xdut.p)", "v(xdut.q)"]
@@ -12,36 +12,17 @@ THRESHOLD = 1e-6
 FULL_SCALE = 0.1
 
 
-def settled(t, good, bad, level, start, end):
-    """Earliest time from which `good` stays above and `bad` below `level` until `end`, or None
-    where the phase ends undecided or decided the other way."""
-    inside = (t >= start) & (t <= end)
-    if inside.sum() < 2:
-        raise BenchError(f"too few samples between {start:.4g} s and {end:.4g} s")
-    times = t[inside]
-    valid = (good[inside] > level) & (bad[inside] < level)
-    if not valid[-1]:
-        return None
-    invalid = np.nonzero(~valid)[0]
-    return times[0] if invalid.size == 0 else times[invalid[-1] + 1]
-
-
 def decisions(t, clk, inp, inn, outp, outn, vdd, cycles=CYCLES):
     """Input and decision delay of each high phase: (INP - INN at the rising edge, delay), where
     the delay is None for a phase that ends undecided or with the wrong output high."""
     results = []
-    after = t[0]
-    for cycle in range(1, cycles + 1):
-        what = f"CLK in cycle {cycle}"
-        start = crossing(t, clk, vdd / 2, True, after=after, what=what)
-        end = crossing(t, clk, vdd / 2, False, after=start, what=what)
+    for cycle, (start, end) in enumerate(high_phases(t, clk, vdd, cycles), start=1):
         difference = float(np.interp(start, t, inp - inn))
         if abs(difference) < THRESHOLD:
             raise BenchError(f"the input is within {THRESHOLD:.0e} V of the threshold in cycle {cycle}")
         good, bad = (outp, outn) if difference > 0 else (outn, outp)
-        time = settled(t, good, bad, vdd / 2, start, end)
+        time = settling(t, good, bad, vdd / 2, start, end, f"the outputs in cycle {cycle}")
         results.append((difference, None if time is None else time - start))
-        after = end
     return results
 
 
@@ -66,29 +47,23 @@ def delay_after_full_scale(results):
 
 def reset_shortfall(t, clk, nodes, vdd, cycles=CYCLES):
     """Largest distance of X, Y, P or Q below VDD where CLK starts to rise, after the first cycle."""
+    phases = high_phases(t, clk, vdd, cycles)
     worst_gap = 0.0
-    after = crossing(t, clk, vdd / 2, False, what="CLK in cycle 1")
-    for cycle in range(2, cycles + 1):
-        start = crossing(t, clk, vdd / 2, True, after=after, what=f"CLK in cycle {cycle}")
-        edge = crossing(t, clk, QUIET * vdd, True, after=after, what=f"CLK in cycle {cycle}")
+    for cycle, (_, previous_end) in enumerate(phases[:-1], start=2):
+        edge = crossing(t, clk, QUIET * vdd, True, after=previous_end, what=f"CLK in cycle {cycle}")
         worst_gap = max(worst_gap, max(vdd - float(np.interp(edge, t, node)) for node in nodes))
-        after = crossing(t, clk, vdd / 2, False, after=start, what=f"CLK in cycle {cycle}")
     return worst_gap
 
 
 def idle_output(t, clk, outp, outn, vdd, cycles=CYCLES):
     """Higher output, as a share of VDD, over the second half of each low phase."""
+    phases = high_phases(t, clk, vdd, cycles)
     highest = 0.0
-    after = t[0]
-    for cycle in range(1, cycles):
-        start = crossing(t, clk, vdd / 2, True, after=after, what=f"CLK in cycle {cycle}")
-        fall = crossing(t, clk, vdd / 2, False, after=start, what=f"CLK in cycle {cycle}")
-        rise = crossing(t, clk, vdd / 2, True, after=fall, what=f"CLK in cycle {cycle + 1}")
+    for cycle, ((_, fall), (rise, _)) in enumerate(zip(phases, phases[1:]), start=1):
         window = (t >= (fall + rise) / 2) & (t <= rise)
         if window.sum() < 2:
             raise BenchError(f"too few samples in the low phase after cycle {cycle}")
         highest = max(highest, float(np.max(np.maximum(outp[window], outn[window]))))
-        after = fall
     return highest / vdd
 
 

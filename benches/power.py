@@ -30,20 +30,18 @@ def average(t, value, start, end):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (end - start))
 
 
-def currents(t, clk, supply_current, pin_current, vdd):
+def currents(t, supply_current, pin_current, start, end):
     """The cell's VDD current (reference included) and the charge into CLK, each as an average
     current over whole cycles. Only the charge that flows into the pin counts, because the
     charge that returns on the falling edge goes to the chain's ground."""
-    start, end = whole_cycles(t, clk, vdd)
     cell = average(t, -supply_current, start, end)
     clock = average(t, np.clip(pin_current, 0.0, None), start, end)
     return cell, clock
 
 
-def hold(t, clk, supply_current, static, vdd):
-    """Leakage of the decided latch: the cell's current late in each averaged high phase, once
-    the decision has settled, less the static current of the reset state."""
-    start, end = whole_cycles(t, clk, vdd)
+def hold(t, clk, supply_current, static, vdd, start, end):
+    """Leakage of the decided latch: the cell's current late in each high phase from `start`
+    to `end`, once the decision has settled, less the static current of the reset state."""
     held = []
     rise = start
     while rise < end:
@@ -60,13 +58,14 @@ def compute():
     folder = run_dir()
     static = -float(load(os.path.join(folder, "power_op.raw"), ["i(vdd)"])["i(vdd)"][0])
     w = load(os.path.join(folder, "power.raw"), NAMES)
-    cell, clock = currents(w["time"], w["v(clk)"], w["i(vdd)"], w["i(vclock_pin)"], vdd)
+    start, end = whole_cycles(w["time"], w["v(clk)"], vdd)
+    cell, clock = currents(w["time"], w["i(vdd)"], w["i(vclock_pin)"], start, end)
     return {
         "current_ua": (cell + clock) * 1e6,
         "cell_ua": cell * 1e6,
         "clock_ua": clock * 1e6,
         "static_ua": static * 1e6,
-        "hold_ua": hold(w["time"], w["v(clk)"], w["i(vdd)"], static, vdd) * 1e6,
+        "hold_ua": hold(w["time"], w["v(clk)"], w["i(vdd)"], static, vdd, start, end) * 1e6,
     }
 
 

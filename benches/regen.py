@@ -115,11 +115,10 @@ def compute(design=DESIGN):
     op_negative = load(os.path.join(folder, "regen_op_neg.raw"), ["v(xdut.pre_p)", "v(xdut.pre_n)"])
     vtp = float(op_positive[threshold][0])
 
-    runs = {}
+    runs, starts = {}, {}
     for name in ("regen_pos.raw", "regen_neg.raw", "regen_small_pos.raw", "regen_small_neg.raw"):
-        w = load(os.path.join(folder, name), NAMES)
-        phase(w["time"], w["v(clk)"], vdd)
-        runs[name] = w
+        runs[name] = load(os.path.join(folder, name), NAMES)
+        starts[name] = phase(runs[name]["time"], runs[name]["v(clk)"], vdd)[0]
 
     results = []
     for sign, name in (("positive", "regen_pos.raw"), ("negative", "regen_neg.raw")):
@@ -132,10 +131,9 @@ def compute(design=DESIGN):
         w = runs[name]
         t, x, y = w["time"], w["v(xdut.x)"], w["v(xdut.y)"]
         small.append(attempt(regenerate, t, w["v(clk)"], x, y, w["v(outp)"], w["v(outn)"], vdd, f"{sign} 10 uV input"))
-        pre.append(attempt(pre_time, t, x, y, phase(t, w["v(clk)"], vdd)[0], vdd, vtp))
+        pre.append(attempt(pre_time, t, x, y, starts[name], vdd, vtp))
 
     w = runs["regen_small_pos.raw"]
-    start = phase(w["time"], w["v(clk)"], vdd)[0]
     figures = {
         "tau_reg_ps": failed(*small) or worst(r["tau"] for r in small) * 1e12,
         "tau_fit_ps": failed(*small) or worst(r["fit"] for r in small) * 1e12,
@@ -145,7 +143,7 @@ def compute(design=DESIGN):
     }
     figures["a_tot"] = failed(*small, *pre) or attempt(total_gain, small, worst(pre))
     figures["a1"] = preamp_gain(op_positive, op_negative)
-    figures["early_output"] = attempt(early_output, w["time"], w["v(xdut.x)"], w["v(xdut.y)"], w["v(outp)"], w["v(outn)"], start, vdd)
+    figures["early_output"] = attempt(early_output, w["time"], w["v(xdut.x)"], w["v(xdut.y)"], w["v(outp)"], w["v(outn)"], starts["regen_small_pos.raw"], vdd)
     return figures
 
 

@@ -76,19 +76,40 @@ def first_reach(t, v, level, after, what):
     return t[i - 1] + (t[i] - t[i - 1]) * a / (a - b)
 
 
-def settled_time(t, good, bad, level, start, end, what):
-    """Earliest time from which `good` stays above and `bad` below `level` until `end`."""
+def settling(t, good, bad, level, start, end, what):
+    """Earliest time from which `good` stays above and `bad` below `level` until `end`, or None
+    where the phase ends undecided or decided the other way."""
     inside = (t >= start) & (t <= end)
     if not inside.any():
         raise BenchError(f"no samples of {what} between {start:.4g} s and {end:.4g} s")
     times = t[inside]
     valid = (good[inside] > level) & (bad[inside] < level)
     if not valid[-1]:
-        raise BenchError(f"{what} is not decided by the end of the phase")
+        return None
     last_invalid = np.nonzero(~valid)[0]
     if last_invalid.size == 0:
         return times[0]
     return times[last_invalid[-1] + 1]
+
+
+def settled_time(t, good, bad, level, start, end, what):
+    """As `settling`, but a phase that ends undecided is an error."""
+    time = settling(t, good, bad, level, start, end, what)
+    if time is None:
+        raise BenchError(f"{what} is not decided by the end of the phase")
+    return time
+
+
+def high_phases(t, clk, vdd, count):
+    """Rising and falling CLK crossings of VDD/2 of the first `count` high phases."""
+    phases = []
+    after = t[0]
+    for cycle in range(1, count + 1):
+        what = f"CLK in cycle {cycle}"
+        rise = crossing(t, clk, vdd / 2, True, after=after, what=what)
+        after = crossing(t, clk, vdd / 2, False, after=rise, what=what)
+        phases.append((rise, after))
+    return phases
 
 
 def limit(row, bound="max", path=LIMITS):

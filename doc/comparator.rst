@@ -496,7 +496,7 @@ The first extracted cell's figure at tt (141.8 uA, regular-threshold latch, 7 pr
 
 The cell's count falls 10 % short of the bench, because it leaves out the current that flows through the reset devices and the latch while CLK rises and the inverters' crowbar current, and because it takes each capacitance at one bias. The CLK pin's count falls 4 % short. A factor of 2, or a count that took the falling edge's charge as well, would show at once.
 
-``hold_ua`` is the cell's current late in each high phase, once the decision has settled, less the static current of the reset state. At ff_hot_high it reads 5.3 uA for the cell of this commit. The off pfet_01v8_lvt of the latch (4 x 1.05/0.35 um) leaks about 1.09 uA per um at 1.98 V and 125 C (the single-device deck of the design review), 4.6 uA for its 4.2 um, and the off nfet_01v8_lvt on the other side adds the rest.
+``hold_ua`` is the cell's current late in each high phase, once the decision has settled, less the static current of the reset state. At ff_hot_high it reads 5.3 uA for the cell of this commit (power bench of ``signoff run signoff/comparator.toml``). The off pfet_01v8_lvt of the latch (4 x 1.05/0.35 um) leaks about 1.09 uA per um at 1.98 V and 125 C (the single-device deck of the design review), 4.6 uA for its 4.2 um, and the off nfet_01v8_lvt on the other side adds the rest.
 
 Load temperature
 ~~~~~~~~~~~~~~~~
@@ -576,7 +576,7 @@ Layout
 
 The lower row holds, from the left edge, M4 and M3 (not mirrored), R2, C2, M2, a half of M7, M5, M16 and M8 up to the axis, then the mirror image. The upper row holds the latch PMOS devices in one N-well, M17, M14, M12 and M10 up to the axis and their mirror images, so that the CLK gates of the reset devices sit next to the latch pair. The loads stand upright beside the rows, their bodies across the routing channel and their upper heads strapped to the VDD rail. A load too long for the rows reaches below the lower rail, with its lower head clear of the rail's metal.
 
-Every transistor has its gate contacts on the side facing the channel and its source and drain bars in met1 on the side of its tap strip. Supply terminals run straight to the tap strip in li1. Every other terminal reaches a met1 track in the channel by a met2 column. A mirrored pair shares one track where the two spans leave room. X and Y lie at the top of the channel, next to the PMOS row, between two met1 shields tied to VSS at both ends, and each of their columns spans both of their tracks, so that X meets exactly the metal that Y meets in the mirror. INN, OUTP and IBIAS run out to the left edge, INP and OUTN to the right edge and CLK to both, where they are labelled on met1. The two edges are placed as mirror images about the axis, although the bias devices sit on the left only, so that OUTP and OUTN, INN and INP and both ends of CLK have tracks of the same length. When they did not, CLK coupled 2.6 fF into OUTP and 1.9 fF into OUTN, and the cell had an offset of 20 to 40 uV at tt.
+Every transistor has its gate contacts on the side facing the channel and its source and drain bars in met1 on the side of its tap strip. Supply terminals run straight to the tap strip in li1. Every other terminal reaches a met1 track in the channel by a met2 column. A mirrored pair shares one track where the two spans leave room. X and Y lie at the top of the channel, next to the PMOS row, between two met1 shields tied to VSS at both ends, and each of their columns spans both of their tracks, so that X meets exactly the metal that Y meets in the mirror. INN, OUTP and IBIAS run out to the left edge, INP and OUTN to the right edge and CLK to both, where they are labelled on met1. The two edges are placed as mirror images about the axis, although the bias devices sit on the left only, so that OUTP and OUTN, INN and INP and both ends of CLK have tracks of the same length. When they did not, CLK coupled 2.6 fF into OUTP and 1.9 fF into OUTN (capacitors of the netlist extracted by ``signoff run signoff/comparator.toml --only drc,lvs,pex``), and the cell had an offset of 20 to 40 uV at tt (the scratch offset runs of the sizing record).
 
 The common-centroid input pair, its dummies and the guard rings are not drawn yet.
 

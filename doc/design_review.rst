@@ -168,7 +168,7 @@ One reviewer read only the requirements of the change and the changed architectu
    * - 2
      - tau_reg at ss_cold_low is 55 ps with 12 fF of wiring a node, against 37 ps without it, so the first cut's 4 x 0.84 um pair leaves no margin once extracted.
      - serious
-     - The NMOS pair was widened to fingers of 1.26 um and the PMOS pair to 1.05 um, the latch tail cut to 4 x 1.26 um and the output inverters to 2 and 4 fingers, each step judged on the extracted netlist at ss_cold_low, ss_hot_low and ff_hot_high (the sizing record in ``doc/comparator.rst``). tau_reg reads 56.7 ps at ss_cold_low and 57.6 ps at ss_hot_low, so the 52 ps budget is not reached. The wiring of X and Y (13.1 fF each) accounts for the rest: the schematic reads 38.6 ps at ss_cold_low.
+     - The NMOS pair was widened to fingers of 1.26 um and the PMOS pair to 1.05 um, the latch tail cut to 4 x 1.26 um and the output inverters to 2 and 4 fingers, each step judged on the extracted netlist at ss_cold_low, ss_hot_low and ff_hot_high (the sizing record in ``doc/comparator.rst``). tau_reg reads 56.7 ps at ss_cold_low and 57.6 ps at ss_hot_low, so the 52 ps budget is not reached. The wiring of X and Y (13.1 fF each) accounts for the rest: the schematic reads 38.6 ps at ss_cold_low (``signoff sim signoff/comparator.toml regen --corner ss_cold_low --schematic``).
      - The regen bench at every corner and common mode on the extracted netlist.
    * - 3
      - With the loads' temperature coefficients restored, the preamp gain falls below 4 at the hot corners (2.6 at ff_hot_high with a 50 uA tail and 6.8 um loads), while loads long enough to hold 4 there drop the output common mode to about 1.1 V at ss_cold_low.

@@ -46,7 +46,12 @@ def write_run(folder, w, static=70e-6):
 
 class Currents(unittest.TestCase):
     def currents(self, w):
-        return power.currents(w["time"], w["v(clk)"], w["i(vdd)"], w["i(vclock_pin)"], VDD)
+        start, end = power.whole_cycles(w["time"], w["v(clk)"], VDD)
+        return power.currents(w["time"], w["i(vdd)"], w["i(vclock_pin)"], start, end)
+
+    def hold(self, w, static):
+        start, end = power.whole_cycles(w["time"], w["v(clk)"], VDD)
+        return power.hold(w["time"], w["v(clk)"], w["i(vdd)"], static, VDD, start, end)
 
     def test_hand_count(self):
         # 70 uA + 50 fC x 200 MHz from VDD, and 60 fC x 200 MHz into CLK
@@ -67,15 +72,14 @@ class Currents(unittest.TestCase):
 
     def test_hold_leakage_of_the_decided_latch(self):
         w = bench(leak=4e-6)
-        held = power.hold(w["time"], w["v(clk)"], w["i(vdd)"], 70e-6, VDD)
-        self.assertAlmostEqual(held, 4e-6, delta=0.01e-6)
-        self.assertAlmostEqual(power.hold(w["time"], w["v(clk)"], w["i(vdd)"], 74e-6, VDD), 0.0, delta=0.01e-6)
+        self.assertAlmostEqual(self.hold(w, 70e-6), 4e-6, delta=0.01e-6)
+        self.assertAlmostEqual(self.hold(w, 74e-6), 0.0, delta=0.01e-6)
 
     def test_high_phase_too_short_to_hold(self):
         w = bench()
         w["v(clk)"] = pulses(w["time"], [(rise, rise + 1.6e-9) for rise, _ in CLOCK], VDD)
         with self.assertRaisesRegex(waves.BenchError, "too short to hold a decision"):
-            power.hold(w["time"], w["v(clk)"], w["i(vdd)"], 70e-6, VDD)
+            self.hold(w, 70e-6)
 
     def test_run_too_short_for_five_cycles(self):
         w = bench()
