@@ -3,11 +3,16 @@ TOOL := target/release/tonelesslatch
 CONFIG := signoff/comparator.toml
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 VENV := build/venv
+SAMPLES ?= 200
+CORNER ?= tt
+VCM ?= 0.9
+NOISE_CORNER ?= ff_cold_high
+DRAW := build/offset_mc
 
 # bench post-processing runs in the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all views update-views signoff test check quick load-temperature clean
+.PHONY: all views update-views signoff test check quick load-temperature offset-mc offset-schematic offset-hand noise-check clean
 
 all: views signoff
 
@@ -44,6 +49,24 @@ quick:
 # stand-in for the load temperature dependence that sign-off's models drop
 load-temperature: views $(VENV)/ready
 	python3 benches/load_temperature.py
+
+# long offset draws at tt and 0.9 V; a missed row must not stop the summary, which counts the samples
+offset-mc: views $(VENV)/ready
+	-signoff sim $(CONFIG) offset --corner tt --at vcm=0.9 --samples $(SAMPLES) --out $(DRAW)/layout
+	python3 benches/offset_mc.py $(DRAW)/layout/spec/offset --samples $(SAMPLES)
+
+offset-schematic: views $(VENV)/ready
+	-signoff sim $(CONFIG) offset --corner tt --at vcm=0.9 --samples 40 --out $(DRAW)/layout
+	-signoff sim $(CONFIG) offset --corner tt --at vcm=0.9 --samples 40 --schematic --out $(DRAW)/schematic
+	python3 benches/offset_mc.py $(DRAW)/layout/spec/offset --samples 40 --against $(DRAW)/schematic/spec/offset
+
+# pelgrom offset from the kit's mismatch terms at the operating point
+offset-hand: $(VENV)/ready
+	python3 benches/offset_hand.py $(CORNER) $(VCM)
+
+# slow second methods of the noise bench at the corner of the shortest integration window
+noise-check: views $(VENV)/ready
+	python3 benches/noise_check.py $(NOISE_CORNER)
 
 clean:
 	rm -rf build target

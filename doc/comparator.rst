@@ -450,6 +450,48 @@ The memory row fails at both slow corners. At ss_cold_low the 1 mV decisions tha
 
 tau_reg is measured three ways at tt and 0.9 V by the slope bench. The 20 mV to 200 mV window of the 10 uV run gives 33.58 ps and a least-squares fit over the same window 33.50 ps (``tau_reg_by_fit``, 0.998). The slope of the delay against ln(1/Vin) over seven inputs from 10 uV to 10 mV gives 25.59 ps, 0.762 of the window, so ``tau_reg_by_slope`` misses its lower bound of 0.8. The delays are 382.7, 361.0, 332.8, 301.9, 270.1, 239.0 and 209.9 ps from 10 uV to 10 mV. Above 100 uV they fall by 25 to 28 ps per e-fold of input, and the regeneration there starts while X and Y still fall together and their devices carry more current than at the balance level. Between 10 and 32 uV they fall by only 19 ps per e-fold, where the cell's offset of under 10 uV is a sizable part of the input. The first extracted cell, with its regular-threshold latch, read 0.956 on the same bench, so the low-threshold latch regenerates measurably faster away from its metastable point than at it.
 
+Offset
+~~~~~~
+
+The offset bench finds, in each mismatch sample, the differential input at which the decisions split. The search is a bisection inside one ngspice run, because ``signoff`` keeps a sample's mismatch across ``alterparam`` and ``reset``. Every step starts from the operating point at its input, and its decision is the sign of Y - X 0.93 ns after CLK rises. The first search covers +-32 mV in 10 steps (62.5 uV). A second search of the same sample covers +-0.25 mV about the first result in 3 steps. The post-processing replays both from the recorded inputs and decisions. A sample has no value when a search never splits, when a step was made at another input, or when the two results lie more than one step apart. Without mismatch the same bench gives the systematic offset at every corner and common mode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Figure
+     - Value
+     - Run
+   * - offset sigma, 40 samples, tt, 0.9 V
+     - 3.94 mV
+     - ``signoff sim signoff/comparator.toml offset``
+   * - offset sigma, 40 samples, tt, 0.775 V and 1.025 V
+     - 3.98 and 3.91 mV
+     - the same run
+   * - offset sigma, 200 samples, tt, 0.9 V
+     - 4.04 mV (3.68 to 4.48 mV)
+     - ``make offset-mc SAMPLES=200``
+   * - the same 200 sample numbers on the schematic
+     - 3.87 mV (3.52 to 4.29 mV)
+     - ``signoff sim ... offset --corner tt --at vcm=0.9 --samples 200 --schematic``
+   * - offset sigma, 40 samples, ff_cold_high, 0.9 V
+     - 3.98 mV
+     - ``signoff sim ... offset --corner ff_cold_high --at vcm=0.9 --samples 40``
+   * - systematic offset, every corner and common mode
+     - between -62.5 uV and 0
+     - ``signoff sim signoff/comparator.toml offset``
+   * - hand figure (Pelgrom), 0.9 V
+     - 3.96 mV at tt, 4.09 mV at ff_cold_high
+     - ``make offset-hand``, ``make offset-hand CORNER=ff_cold_high``
+
+Intervals are the 95 % bounds of sigma by the chi-square law, as ``benches/offset_mc.py`` prints them. Every search split, every second search agreed with the first, and no step was short of the rails at its read time.
+
+The hand figure takes every mismatch term that the kit applies. In the combined models of sky130A only the threshold varies, by ``sw_mm_vth0`` of each device over the square root of l x w x mult. The res_xhigh_po load varies by a body term and a head term shared by both heads, 1.23 % per load. The shares at tt and 0.9 V are 3.52 mV from M1 and M2, 0.85 mV from the loads and 1.60 mV from the latch over A1 = 6.12 (M5 and M6 1.33 mV, M8 and M9 0.46 mV, M10 and M11 0.76 mV). A threshold error of M8 is referred to the latch input through the P - Q difference that M5 and M6 build while P and Q fall by one threshold of M8, and one of M10 through X and Y in turn. The 200-sample draw and the hand figure agree within 2 %.
+
+The offset row has 19 % of margin on the 200-sample sigma, more than the architecture's 15 %, so the input pair keeps four fingers of 4.0 um. The hand figure gives 3.34 mV with 6 um fingers and 2.99 mV with 8 um fingers. Those widths make the cell 2 and 4 um taller, and the wider pair loads the preamp outputs, whose recovery already limits the memory row at the slow corners.
+
+The schematic gives each multi-finger device the mismatch of its whole drawn area, because it writes ``mult`` beside ``m``. The kit divides the threshold spread by the square root of ``mult``, and a bare ``m`` copies one finger's draw to every finger, which made the schematic's preamp spread 2.2 times the extracted one. Schematic and extracted runs of the same sample number draw different numbers, since the extracted netlist has a device for every finger, so the two draws are compared by their sigma only.
+
 Supply current
 ~~~~~~~~~~~~~~
 
@@ -607,6 +649,12 @@ The benches run on the extracted netlist at every corner of the specification. E
    * - memory
      - INN at the threshold, INP alternating between the ends of the stage's input range (0.4 V and 1.4 V) and 1 mV of the other sign, eight cycles. A decision counts where the correct output is above VDD/2 and the other below it from no later than the delay limit (450 ps after CLK at VDD/2) to the end of the phase. X, Y, P and Q are read where CLK starts to rise (10 % of VDD) after the first cycle, and both outputs over the second half of each low phase.
      - ``wrong_decisions``, ``full_scale_delay_ps``, ``reset_mv``, ``idle_output``
+   * - offset
+     - the input that splits the decisions, by a bisection over +-32 mV in 10 steps and a second search of +-0.25 mV about its result in 3 steps, within one run, each decision from the operating point at its input and read 0.93 ns after CLK rises; 40 mismatch samples at tt for each common mode, and no mismatch at every corner for the systematic offset
+     - ``offset_mv``, ``offset_size_mv``, ``repeat_shift_mv``, ``undecided_steps``
+   * - noise
+     - a command bench on a flat copy of the extracted netlist with a trnoise current across the channel of every preamp and latch finger and across each load, sized from the netlist's own bias; eight input levels about the cell's noiseless offset, a fixed count of decisions at each, every decision a transient from the operating point; sigma by a maximum-likelihood probit fit
+     - ``noise_mv_rms``, ``noise_error_mv``, ``noise_centre_mv``, ``preamp_noise_mv``, ``ktc_ratio``
    * - load
      - one preamp load and one of twice its length, each at 1 uA, and the corner's sheet resistance, head factor and poly bias read back from the models
      - ``resistance_ratio``, ``resistance_kohm``, ``formula_kohm``, ``scaled_length_um``
@@ -614,8 +662,6 @@ The benches run on the extracted netlist at every corner of the specification. E
 A figure that the waveforms of a run do not give is printed as a note with its reason instead of a number, so that its row fails at that corner while the other figures of the run are still judged. A missing or unreadable raw file fails the whole run.
 
 ``early_output`` is the higher output, as a share of VDD, from the rising CLK edge until X and Y part by 20 mV at 10 uV of input. The project row ``early_output`` holds it below 0.25 at every corner. The project rows ``reset`` and ``idle_output`` hold X, Y, P and Q within 10 mV of VDD where CLK starts to rise and both outputs below a tenth of VDD late in each low phase, so that the reset is complete and no decision is made while CLK is low, where the low-threshold devices leak most (ff_hot_high).
-
-The offset and noise benches are not written yet. The offset bench must show that repeating a mismatch sample gives the same offset. The noise bench must size the M5 and M6 noise sources from their gm during integration (CLK high, P and Q still near VDD) and use a time step well below the integration time, and it must add the thermal noise of each load, which the kit's models lose under ngspice.
 
 Run time
 --------

@@ -24,12 +24,12 @@ Findings of the first review
      - Offset budget ignores most of the kit's mismatch (input pair, loads, latch pair), so the total is 6 to 7.5 mV against 5 mV.
      - serious
      - Loads of at least 11 um2 each, a preamp gain of at least 4 at the worst corner, and a latch input pair larger than the architecture's first guess.
-     - The loader refuses a load under 11 um2 (``load_area_just_below_minimum_is_refused``). The mismatch tables and the offset bench are not built: ``sizing:*``, ``comparator:spec:offset_sigma`` and ``comparator:spec:offset_thresholds``.
+     - The loader refuses a load under 11 um2 (``load_area_just_below_minimum_is_refused``). The offset bench reads 3.94 mV over the 40 samples of ``offset_sigma`` at tt and 4.04 mV over 200 samples, and ``make offset-hand`` gives 3.96 mV from the kit's mismatch terms, 3.52 mV of it from M1 and M2. The mismatch tables wait for ``sizing:*``.
    * - 3
      - The noise bench cannot see the latch, because a transient has no device noise, and the preamp's wide band lets more noise through than its .noise figure says.
      - serious
-     - C1 and C2 band-limit the preamp outputs. The noise bench with trnoise sources sized from the netlist under test is not built.
-     - ``comparator:spec:noise`` and ``comparator:spec:noise_thresholds``.
+     - C1 and C2 band-limit the preamp outputs. The noise bench puts a trnoise source across every preamp and latch finger, sized from the extracted netlist's own bias, and adds the loads' thermal noise, which the kit's behavioural resistor lacks.
+     - The rows ``noise`` and ``noise_thresholds`` at every corner and common mode. ``make noise-check`` compares the S-curve of the preamp sources alone with the .noise figure.
    * - 4
      - The quartered-latch fault crashes, because a quarter of a 1 um finger has no model bin.
      - serious
@@ -78,13 +78,13 @@ These cases were found by reading the architecture. Each held for the architectu
    * - 2
      - An offset search that changes the input with ``alterparam`` and ``reset`` draws new mismatch at every step, so sigma reads low.
      - serious
-     - ``signoff`` keeps a sample's mismatch across ``alterparam`` and ``reset``: a probe deck run by ``signoff sim`` with three mismatch samples printed the same preamp output difference before and after a reset in each sample. The offset bench must still show that repeating a sample gives the same offset.
-     - ``comparator:spec:offset_sigma`` and ``comparator:spec:offset_thresholds``, until the offset bench and its repeat test exist.
+     - ``signoff`` keeps a sample's mismatch across ``alterparam`` and ``reset``: a probe deck run by ``signoff sim`` with three mismatch samples printed the same preamp output difference before and after a reset in each sample. Every run of the offset bench searches its sample a second time about the first result and has no value when the two differ by more than one step.
+     - ``searches`` in ``benches/offset.py`` and ``test_second_search_that_moves``. Every one of the 120 samples of the sign-off rows and the 200 of ``make offset-mc`` agreed with itself.
    * - 3
      - The latch noise sources are sized at the metastable point, where M5 and M6 are in triode, although their noise acts while P and Q fall and both are saturated.
      - serious
-     - The noise bench must size the M5 and M6 sources from their gm during integration (CLK high, P and Q still near VDD) and use a time step well below the integration time.
-     - ``comparator:spec:noise`` and ``comparator:spec:noise_thresholds``.
+     - The noise bench sizes the M5 and M6 sources from their gm averaged from the rising CLK edge until P and Q have fallen by 0.35 V, and M8 to M11 from their gm at the balance level. The noise step is 10 ps against an integration window of 26 ps (ff_cold_high) to 75 ps (ss_hot_low).
+     - ``integration_window`` in ``benches/noise.py`` and its test. ``make noise-check`` at ff_hot_high, where a step five times finer moved the figure by 0.6 % over 2016 decisions each.
    * - 4
      - Nothing limits preamp memory from one 200 MS/s decision to the next, so a large C1 and C2 can repeat the previous decision.
      - serious
@@ -178,8 +178,8 @@ One reviewer read only the requirements of the change and the changed architectu
    * - 4
      - The offset has no margin: 4.9 mV at tt over 40 draws, with 12 mV at the latch input, of which the low-threshold pair gives 9 mV.
      - moderate
-     - Open until the offset bench exists. The reviewer's levers are M5 and M6 on a longer or low-threshold device.
-     - ``comparator:spec:offset_sigma`` and ``offset_thresholds``.
+     - Did not hold for the cell as drawn. The offset bench reads 3.94 mV over the 40 samples at tt and 4.04 mV over 200, and the hand figure puts 1.60 mV at the preamp input from the latch (M5 and M6 1.33 mV). The input pair and the latch were kept.
+     - The rows ``offset_sigma`` and ``offset_thresholds``, met, and the offset section of ``doc/comparator.rst``.
    * - 5
      - The switching count of the budget leaves out the current through both halves of the latch while X and Y fall together, which grows with the low-threshold PMOS and with the latch tail.
      - moderate

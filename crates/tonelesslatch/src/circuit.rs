@@ -91,7 +91,8 @@ pub fn junctions(mos: &Mos) -> [f64; 4] {
     totals.map(|t| t / fingers as f64)
 }
 
-/// The schematic netlist, as `views/comparator.spice` holds it.
+/// The schematic netlist, as `views/comparator.spice` holds it. `mult` goes with `m` because the
+/// kit scales a device's mismatch by its `mult` alone, and a bare `m` gives the mismatch of one finger.
 pub fn netlist(design: &Comparator) -> String {
     let mut out = String::new();
     out.push_str("* comparator: preamp and StrongARM latch on sky130\n");
@@ -102,7 +103,7 @@ pub fn netlist(design: &Comparator) -> String {
             Kind::Mos(mos) => {
                 let [ad, pd, area_s, ps] = junctions(mos);
                 format!(
-                    "X{} {} {} w={} l={} ad={} pd={} as={} ps={} m={}",
+                    "X{} {} {} w={} l={} ad={} pd={} as={} ps={} mult={} m={}",
                     device.name,
                     device.nets.join(" "),
                     mos.model.kit_name(),
@@ -112,6 +113,7 @@ pub fn netlist(design: &Comparator) -> String {
                     format_fine(pd),
                     format_fine(area_s),
                     format_fine(ps),
+                    mos.fingers,
                     mos.fingers
                 )
             }

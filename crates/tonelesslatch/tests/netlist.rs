@@ -140,3 +140,14 @@ fn junctions_are_written_to_their_own_keys() {
         }
     }
 }
+
+#[test]
+fn mismatch_area_follows_the_finger_count() {
+    let found = instances(&netlist(&design()));
+    for (name, (_, model, params)) in &found {
+        if model.contains("fet") {
+            assert!(params["m"] > 0.0, "{name} has no m");
+            assert_eq!(params.get("mult"), Some(&params["m"]), "{name}: mult differs from m");
+        }
+    }
+}

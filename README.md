@@ -32,6 +32,10 @@ On a fresh machine, from a clone of the repository:
 | tests | `make test` | crates, `tests/` | Rust and Python test results |
 | tests and sign-off | `make check` | as above | as above |
 | load temperature | `make load-temperature` | the regen and memory benches at ss_hot_low, ss_cold_low and ff_hot_high | the figures with the loads drawn to the kit's temperature formula, printed |
+| offset draw | `make offset-mc SAMPLES=N` | the offset bench at tt and 0.9 V, N mismatch samples through `signoff sim` | offset sigma with its 95 % interval, printed |
+| offset, schematic against extracted | `make offset-schematic` | the offset bench on both netlists, 40 samples | both sigmas, printed |
+| offset by hand | `make offset-hand CORNER=tt VCM=0.9` | the kit's mismatch terms, operating points of `views/comparator.spice` | the Pelgrom offset and its shares, printed |
+| noise second methods | `make noise-check NOISE_CORNER=ff_cold_high` | the noise bench, pooled over many runs | step, preroll and preamp-only comparisons, printed |
 | quick deck | `make quick` | `views/comparator.spice` | decision and delay at tt, printed |
 | metastability model | `target/release/tonelesslatch model STAGE.toml` | a stage description (`tests/cases/stage_*.toml`) | eps1, residue error and P(E > E1) tables, printed |
 
