@@ -33,14 +33,14 @@ BIAS_CLOCK_EDGE = 0.2e-9
 # input levels about the offset, a fixed count of decisions at each
 # levels reach 1.7 sigma at the 0.6 mV limit, where the fit matters most
 LEVELS_MV = (-1.0, -0.7, -0.4, -0.15, 0.15, 0.4, 0.7, 1.0)
-DECISIONS = 12
+DECISIONS = 18
 
 # decisions per level from the margin that the preamp's .noise figure leaves: the latch and
-# the loads add about 30 % to it (make noise-check), and the fit's relative error is about
-# 1.56 / sqrt(decisions), kept at a 3.5th of the margin so that a run rarely crosses the limit
-# by scatter alone
-LATCH_SHARE = 1.3
-ERROR_SCALE = 1.56
+# the loads add about 40 % to it at ff_hot_high (make noise-check), and the fit's relative
+# error is about 1.68 / sqrt(decisions), kept at a 3.5th of the margin so that a run rarely
+# crosses the limit by scatter alone
+LATCH_SHARE = 1.4
+ERROR_SCALE = 1.68
 MARGIN_ERRORS = 3.5
 MOST_DECISIONS = 60
 MIN_LEVELS = 4
@@ -514,6 +514,10 @@ def decisions_of(w, vdd, levels):
         raise BenchError("the decision vectors of the S-curve differ in length")
     if np.any(clocks < 0.9 * vdd):
         raise BenchError("CLK is not high where a decision is read")
+    settled = (np.abs(splits) >= vdd / 2) & (np.abs(outputs) >= vdd / 2)
+    crossed = np.nonzero(settled & (np.sign(splits) != np.sign(outputs)))[0]
+    if crossed.size:
+        raise BenchError(f"decision {crossed[0] + 1} has the outputs the other way round from Y - X")
     highs, counts = [0] * len(levels), [0] * len(levels)
     for vid, split in zip(inputs, splits):
         nearest = int(np.argmin([abs(vid - level) for level in levels]))
@@ -587,8 +591,13 @@ def ktc_ratio(folder, resistance, temperature, step=STEP):
     settle = KTC_SETTLE_TAUS * tau
     stop = settle + KTC_LENGTH
     with open(os.path.join(folder, "noise_ktc.spice"), "w") as handle:
-        handle.write(f".param resistance={resistance:.6g} capacitance={capacitance:.6g} amplitude={amplitude(density, step):.6g} step={step:g}\n")
+        handle.write(f".param resistance={resistance:.6g} capacitance={capacitance:.6g}\n")
         handle.write(f".csparam step={step:g}\n.csparam stop={stop:g}\n")
+    lines = [f"vnoise_gate noise_gate 0 pwl(0 0 {step:g} 1)"]
+    for index in range(1, 9):
+        lines += noise_current(f"k{index}", "0", f"a{index}", density, step)
+    with open(os.path.join(folder, "noise_ktc_sources.spice"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
     run(place("noise_ktc.sp", folder), folder, "noise_ktc.log")
     return ktc_variance(os.path.join(folder, "noise_ktc.raw"), settle) / (BOLTZMANN * temperature / capacitance)
 

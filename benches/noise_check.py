@@ -110,7 +110,8 @@ def main():
     parser.add_argument("--decisions", type=int, default=18, help="decisions per level of each run")
     parser.add_argument("--runs", type=int, default=8, help="runs pooled into each variant")
     parser.add_argument("--jobs", type=int, default=4, help="ngspice runs side by side")
-    parser.add_argument("--step-only", action="store_true", help="only the bench and the step five times finer")
+    parser.add_argument("--variants", default="bench,fine_step,long_preroll,preamp_only,repeat_1,repeat_2,repeat_3",
+                        help="variants to run, with commas; bench is always run")
     arguments = parser.parse_args()
     corner, runs = arguments.corner, arguments.runs
     root = os.path.join(WORK, corner)
@@ -135,8 +136,10 @@ def main():
             "repeat_2": (setup, noise.STEP, None, 1),
             "repeat_3": (setup, noise.STEP, None, 1),
         }
-        if arguments.step_only:
-            variants = {name: variants[name] for name in ("bench", "fine_step")}
+        chosen_names = {"bench", *arguments.variants.split(",")}
+        if not chosen_names <= set(variants):
+            raise CheckError(f"no variant named {', '.join(sorted(chosen_names - set(variants)))}")
+        variants = {name: value for name, value in variants.items() if name in chosen_names}
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             futures = {
                 name: [pool.submit(part, base, os.path.join(root, f"{name}_{index}"), chosen, vdd, temperature, step, arguments.decisions, only,
@@ -159,18 +162,18 @@ def main():
         print(f"  {name:12} {result['sigma']:.4g} +- {result['error']:.2g} mV rms from {result['decisions']} decisions")
 
     failed = False
-    checks = [("step five times finer", results["fine_step"], results["bench"])]
-    if not arguments.step_only:
-        checks += [
-            ("preroll twice as long", results["long_preroll"], results["bench"]),
-            ("preamp-only S-curve against .noise", results["preamp_only"], {"sigma": setup["preamp"] * 1e3, "error": 0.0}),
-        ]
+    references = {
+        "fine_step": ("step five times finer", results["bench"]),
+        "long_preroll": ("preroll twice as long", results["bench"]),
+        "preamp_only": ("preamp-only S-curve against .noise", {"sigma": setup["preamp"] * 1e3, "error": 0.0}),
+    }
+    checks = [(what, results[name], reference) for name, (what, reference) in references.items() if name in results]
     for what, measured, reference in checks:
         ratio, spread, result = verdict(measured["sigma"], measured["error"], reference["sigma"], reference["error"])
         print(f"{what}: ratio {ratio:.3f} +- {spread:.3f}: {result}")
         failed |= result != "pass"
 
-    if arguments.step_only:
+    if not all(f"repeat_{index}" in results for index in (1, 2, 3)):
         return 1 if failed else 0
     values = [results[f"repeat_{index}"]["sigma"] for index in (1, 2, 3)]
     mean = sum(values) / 3

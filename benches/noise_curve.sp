@@ -1,5 +1,6 @@
 noise S-curve bench: decisions from the reset state at fixed levels about the offset, gaussian noise currents across every preamp and latch device
 .param vcm=0.9 vid=0
+.csparam common={vcm}
 
 .include noise_header.spice
 .include noise_cell.spice
@@ -32,7 +33,8 @@ cloadn OUTN 0 20f
 set num_threads=1
 
 * every transient starts from the op, so each decision sees a fully reset latch and
-* no memory of the one before; the sources draw new samples for each transient
+* no memory of the one before; the sources draw new samples for each transient, and the
+* levels are set by alter, because a reset restarts the sources' draws from the seed
 setplot const
 let total = levels * decisions
 let inputs = vector(total) * 0
@@ -53,8 +55,10 @@ let level = 0
 while level < levels
   setplot const
   let vid = levelset[level]
-  alterparam vid = $&vid
-  reset
+  let inp_volts = common + vid / 2
+  let inn_volts = common - vid / 2
+  alter vinp dc = $&inp_volts
+  alter vinn dc = $&inn_volts
   let decision = 0
   while decision < decisions
     tran $&const.step $&const.stop

@@ -492,6 +492,73 @@ The offset row has 19 % of margin on the 200-sample sigma, more than the archite
 
 The schematic gives each multi-finger device the mismatch of its whole drawn area, because it writes ``mult`` beside ``m``. The kit divides the threshold spread by the square root of ``mult``, and a bare ``m`` copies one finger's draw to every finger, which made the schematic's preamp spread 2.2 times the extracted one. Schematic and extracted runs of the same sample number draw different numbers, since the extracted netlist has a device for every finger, so the two draws are compared by their sigma only.
 
+Noise
+~~~~~
+
+The noise bench is a command bench (``benches/noise.py``) on a flat copy of the extracted netlist. It places a noise current across the channel of every finger of M1 to M11 and across each load, finds the cell's own offset by a noiseless bisection to 16 uV, and then counts decisions at eight input levels about that offset (+-0.15, +-0.4, +-0.7 and +-1.0 mV). Every decision is a transient of its own from the operating point, so that no decision carries memory of the one before. CLK rises after two time constants of the preamp (from the -3 dB point of its .noise run), and the sign of Y - X is read 100 ps after the noiseless latch resolves 0.1 mV. sigma and the centre are fitted by maximum likelihood to a cumulative normal, and the standard error of sigma comes from the Fisher information of the fit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Source
+     - Size
+   * - M1 to M4 (pair, tail, mirror)
+     - 4kT gamma gm at the operating point with CLK low
+   * - M5 to M7 (latch input pair and tail)
+     - 4kT gamma gm, gm averaged from CLK at VDD/2 until P and Q have fallen by 0.35 V
+   * - M8 to M11 (cross-coupled pairs)
+     - 4kT gamma gm at the balance level (CLK high, X held to Y through 1 Ohm)
+   * - R1, R2
+     - 4kT/R, with R as V/I at the operating point
+   * - M12 to M19, C1, C2
+     - none (the reset switches are off during a decision, the outputs follow it)
+
+gamma is read at each group's bias from the kit's own .noise of one replica finger at 1 GHz, above the flicker corner. At tt it is 1.36 for the pair, 1.33 for M5 and M6, 1.63 for M8 and M9 and 0.85 for M10 and M11. The loads need a source of their own, because the kit's res_xhigh_po body is a behavioural resistor that carries no thermal noise in ngspice. Every run checks the source scaling on eight plain resistors, each with a capacitor of 20 noise steps of time constant, over 600 ns. The variance reads 0.975 of kT/C (``load_noise_source``).
+
+The sources are Gaussian values held for 10 ps (trrandom), drawn from the run's seed, so that a run repeats and the verdict on a given netlist does not change between CI runs. trnoise, which the architecture names, draws new values in every run. Its three runs at tt gave 0.317, 0.282 and 0.298 mV, and the halved-input-pair fault at ff_hot_high reads within one standard error of the limit, so the fault would be caught in some CI runs and not in others. Each noise current is a behavioural current gated by a source that is zero in the operating point, because a trrandom source enters the operating point of every later transient with the value it last held, and those currents moved the reset latch so far that 33 of 144 decisions at tt were unresolved. The input levels are set with ``alter`` on the input sources and not with ``alterparam`` and ``reset``, because a reset restarts the draws from the seed, which gave every level the same noise in the same order.
+
+The sources of M8 to M11 keep their balance-level size through the whole decision, also while P and Q fall and those devices carry little current, so the figure errs on the high side. In a review run at ff_hot_high (6 seeds of 128 decisions, before the levels were set by ``alter``) these four sources alone gave 0.228 mV and all the others 0.405 mV.
+
+The number of decisions is fixed for a run by its margin. The preamp's .noise figure times 1.4 (the share that the latch and the loads add at ff_hot_high) is the expected figure, and the count keeps 3.5 standard errors of the fit within the margin to 0.6 mV, with at least 18 and at most 60 decisions a level. This gives 144 decisions at most corners, 304 to 368 at ss_hot_low and 480 at ff_hot_high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Check (``make noise-check``)
+     - ff_cold_high
+     - ff_hot_high
+     - Decisions each
+   * - bench, 10 ps step
+     - 0.286 +- 0.013 mV
+     - 0.522 +- 0.025 mV
+     - 1728, 1152
+   * - step five times finer (2 ps)
+     - 0.309 +- 0.014 mV (+7.8 %)
+     - 0.464 +- 0.022 mV (-11.1 %)
+     - 1728, 1152
+   * - preroll twice as long
+     - not run
+     - 0.510 +- 0.025 mV (-2.3 %)
+     - 1152
+   * - preamp sources alone
+     - not run
+     - 0.359 +- 0.018 mV
+     - 1152
+   * - preamp .noise figure over its gain
+     - 0.219 mV
+     - 0.366 mV
+     -
+   * - three seeds of the bench
+     - not run
+     - 0.353, 0.481, 0.511 mV
+     - 144
+
+The integration window (CLK at VDD/2 until P and Q fall by 0.35 V) is shortest at ff_cold_high (26 ps) and 33 ps at ff_hot_high. A step five times finer moved the figure by +7.8 % and -11.1 %, each with a standard error near 6.5 %, so the 10 % band of the architecture is neither shown nor broken at these counts. A held source of step a over an integration window b keeps 1 - a/(3b) of the window's noise variance, 0.87 at 10 ps and 0.97 at 2 ps over 26 ps, and the latch carries about a third of the variance, so the expected move is near 2 %. At ff_hot_high the preamp sources alone give 0.98 of the .noise figure integrated over the preamp's band (standard error 0.05), and twice the preroll moves the figure by -2.3 %. The three seeds scatter by 0.084 mV against a quoted standard error of 0.062 mV. The undecided comparisons stand in ``signoff/pending`` as listed misses. The checks pool 8 runs (ff_hot_high) or 12 runs (ff_cold_high) of 144 decisions, each with a seed of its own. The latch sources alone were not compared with a kT/C estimate of P and Q.
+
+Each decision starts from a reset latch, although the cell runs at 200 MS/s. In continuous cycles with a low phase of 1.2 ns the previous decision moved the threshold by +-0.6 mV, and with 2.5 ns by about +-31 uV (scratch runs of an earlier form of the bench, not kept), so a continuous clock would measure the cell's memory and not its noise, or cost three times the simulated time.
+
 Supply current
 ~~~~~~~~~~~~~~
 
@@ -653,7 +720,7 @@ The benches run on the extracted netlist at every corner of the specification. E
      - the input that splits the decisions, by a bisection over +-32 mV in 10 steps and a second search of +-0.25 mV about its result in 3 steps, within one run, each decision from the operating point at its input and read 0.93 ns after CLK rises; 40 mismatch samples at tt for each common mode, and no mismatch at every corner for the systematic offset
      - ``offset_mv``, ``offset_size_mv``, ``repeat_shift_mv``, ``undecided_steps``
    * - noise
-     - a command bench on a flat copy of the extracted netlist with a trnoise current across the channel of every preamp and latch finger and across each load, sized from the netlist's own bias; eight input levels about the cell's noiseless offset, a fixed count of decisions at each, every decision a transient from the operating point; sigma by a maximum-likelihood probit fit
+     - a command bench on a flat copy of the extracted netlist with a noise current across the channel of every preamp and latch finger and across each load, sized from the netlist's own bias; eight input levels about the cell's noiseless offset, a fixed count of decisions at each, every decision a transient from the operating point; sigma by a maximum-likelihood probit fit
      - ``noise_mv_rms``, ``noise_error_mv``, ``noise_centre_mv``, ``preamp_noise_mv``, ``ktc_ratio``
    * - load
      - one preamp load and one of twice its length, each at 1 uA, and the corner's sheet resistance, head factor and poly bias read back from the models

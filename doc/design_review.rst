@@ -39,7 +39,7 @@ Findings of the first review
      - The halved input pair is not caught, because the architecture's first offset and noise split leaves both figures under their limits.
      - serious
      - The input pair must carry the largest share of offset and noise, and noise sources are sized from the netlist under test.
-     - ``comparator:*`` (the fault is not planted yet), ``sizing:*`` (predicted faulted figures).
+     - The fault ``tests/faults/halved_input_pair.patch`` is planted twice. ``spec:offset_sigma`` catches it at 5.34 mV over the 40 samples at tt. ``spec:noise`` does not: the halved pair reads 0.469 mV rms at ff_hot_high against 0.6 mV, and the miss stands in ``signoff/pending`` as ``comparator:faults:halved_input_pair_noise``. ``sizing:*`` for the predicted faulted figures.
    * - 6
      - CI time does not close on two cores.
      - serious

@@ -110,6 +110,13 @@ class Decisions(unittest.TestCase):
         with self.assertRaisesRegex(waves.BenchError, "no level of the S-curve"):
             noise.decisions_of(w, VDD, LEVELS)
 
+    def test_outputs_against_the_latch(self):
+        w = decision_vectors(HIGHS, 28, split=1.7)
+        self.assertEqual(noise.decisions_of(w, VDD, LEVELS)[0], HIGHS)
+        w["outputs"][3] = -w["outputs"][3]
+        with self.assertRaisesRegex(waves.BenchError, "decision 4 has the outputs the other way round"):
+            noise.decisions_of(w, VDD, LEVELS)
+
     def test_clock_low_at_the_read(self):
         w = decision_vectors(HIGHS, 28)
         w["clocks"][7] = 0.89 * VDD
@@ -313,9 +320,6 @@ class Environment(RunFolder):
                 noise.read_text("SIGNOFF_NETLIST")
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 class Count(unittest.TestCase):
     def test_count_grows_as_the_margin_shrinks(self):
@@ -332,8 +336,11 @@ class Count(unittest.TestCase):
         self.assertLess(noise.decision_count(edge * 0.7, limit), noise.MOST_DECISIONS)
 
     def test_error_stays_a_fraction_of_the_margin(self):
-        preamp, limit = 0.35, 0.6
-        total = noise.decision_count(preamp, limit) * len(noise.LEVELS_MV)
+        preamp, limit = 0.3, 0.6
+        per_level = noise.decision_count(preamp, limit)
+        self.assertLess(noise.DECISIONS, per_level)
+        self.assertLess(per_level, noise.MOST_DECISIONS)
+        total = per_level * len(noise.LEVELS_MV)
         expected = noise.LATCH_SHARE * preamp
         error = noise.ERROR_SCALE / math.sqrt(total) * expected
         self.assertLessEqual(noise.MARGIN_ERRORS * error, limit - expected)
@@ -347,3 +354,7 @@ class Count(unittest.TestCase):
         for preamp, limit in ((0.0, 0.6), (0.3, 0.0), (math.nan, 0.6)):
             with self.assertRaisesRegex(waves.BenchError, "no decision count"):
                 noise.decision_count(preamp, limit)
+
+
+if __name__ == "__main__":
+    unittest.main()
