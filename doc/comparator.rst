@@ -434,6 +434,33 @@ The figures below are those of ``signoff run signoff/comparator.toml`` on the ex
      - 7.6
      - 6.3
      -
+   * - noise (mV rms)
+     - 0.403
+     - 0.392
+     - 0.220
+     - 0.248
+     - 0.514
+     - 0.406
+     - 0.352
+     - 0.6
+   * - offset sigma, 40 samples (mV)
+     - 3.98
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - 5
+   * - systematic offset (mV)
+     - 0.031
+     - 0.031
+     - 0.031
+     - 0.031
+     - 0.031
+     - 0.031
+     - 0.031
+     - 0.5
    * - one load against the kit's formula
      - 1.005
      - 1.304
@@ -443,6 +470,8 @@ The figures below are those of ``signoff run signoff/comparator.toml`` on the ex
      - 1.005
      - 1.005
      - 0.98 to 1.02
+
+The noise and offset rows come from the clean-clone CI run of commit f33f878 (``bash .ci/run``). The noise figures are single S-curves of 144 to 480 decisions, so each carries a standard error of 7 to 15 %. The offset sigma is the worst of the three common modes, and the systematic offset is the size of the 62.5 uV bracket that holds it, between -62.5 uV and 0 at every corner.
 
 tau_reg, the delay and the supply current are met at every corner and common mode, without the 15 % margin that the architecture asks of the sizing: 4 % on tau_reg at ss_hot_low, 0.6 % on the delay at ss_hot_low and 1.2 % on the current at ff_hot_high. Both quartered-latch faults are now caught: the fault run reads tau_reg up to 105.3 ps at ss_cold_low and a delay of 486.6 ps at ss_hot_low.
 
@@ -514,7 +543,7 @@ The noise bench is a command bench (``benches/noise.py``) on a flat copy of the 
    * - M12 to M19, C1, C2
      - none (the reset switches are off during a decision, the outputs follow it)
 
-gamma is read at each group's bias from the kit's own .noise of one replica finger at 1 GHz, above the flicker corner. At tt it is 1.36 for the pair, 1.33 for M5 and M6, 1.63 for M8 and M9 and 0.85 for M10 and M11. The loads need a source of their own, because the kit's res_xhigh_po body is a behavioural resistor that carries no thermal noise in ngspice. Every run checks the source scaling on eight plain resistors, each with a capacitor of 20 noise steps of time constant, over 600 ns. The variance reads 0.975 of kT/C (``load_noise_source``).
+gamma is read at each group's bias from the kit's own .noise of one replica finger at 1 GHz, above the flicker corner. At tt it is 1.36 for the pair, 1.33 for M5 and M6, 1.63 for M8 and M9 and 0.85 for M10 and M11. The loads need a source of their own, because the kit's res_xhigh_po body is a behavioural resistor that carries no thermal noise in ngspice. Every run checks the sources, in the same gated form, on eight plain resistors, each with a capacitor of 20 noise steps of time constant, over 600 ns. The variance reads 0.975 of kT/C (``load_noise_source``), and a source scaled for a two-sided density would read 2. The check uses the same seed at every corner, so it repeats one draw, and its time constant is too long to see the held source lose density within an integration window.
 
 The sources are Gaussian values held for 10 ps (trrandom), drawn from the run's seed, so that a run repeats and the verdict on a given netlist does not change between CI runs. trnoise, which the architecture names, draws new values in every run. Its three runs at tt gave 0.317, 0.282 and 0.298 mV, and the halved-input-pair fault at ff_hot_high reads within one standard error of the limit, so the fault would be caught in some CI runs and not in others. Each noise current is a behavioural current gated by a source that is zero in the operating point, because a trrandom source enters the operating point of every later transient with the value it last held, and those currents moved the reset latch so far that 33 of 144 decisions at tt were unresolved. The input levels are set with ``alter`` on the input sources and not with ``alterparam`` and ``reset``, because a reset restarts the draws from the seed, which gave every level the same noise in the same order.
 
@@ -524,38 +553,25 @@ The number of decisions is fixed for a run by its margin. The preamp's .noise fi
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 46 27 27
 
-   * - Check (``make noise-check``)
-     - ff_cold_high
-     - ff_hot_high
-     - Decisions each
-   * - bench, 10 ps step
-     - 0.286 +- 0.013 mV
-     - 0.522 +- 0.025 mV
-     - 1728, 1152
-   * - step five times finer (2 ps)
-     - 0.309 +- 0.014 mV (+7.8 %)
-     - 0.464 +- 0.022 mV (-11.1 %)
-     - 1728, 1152
-   * - preroll twice as long
-     - not run
-     - 0.510 +- 0.025 mV (-2.3 %)
-     - 1152
-   * - preamp sources alone
-     - not run
-     - 0.359 +- 0.018 mV
-     - 1152
-   * - preamp .noise figure over its gain
-     - 0.219 mV
-     - 0.366 mV
+   * - Check (``make noise-check``) at ff_hot_high
+     - Figure
+     - Against
+   * - bench, 10 ps step, 6 seeds of 144 decisions
+     - 0.417 +- 0.024 mV
      -
-   * - three seeds of the bench
-     - not run
-     - 0.353, 0.481, 0.511 mV
-     - 144
+   * - step five times finer (2 ps), 6 seeds of 144
+     - 0.488 +- 0.027 mV
+     - 1.17 +- 0.09 of the bench
+   * - preamp sources alone, 6 seeds of 144
+     - 0.392 +- 0.023 mV
+     - 1.07 +- 0.06 of the .noise figure (0.366 mV)
+   * - sign-off figure, seed 1, 480 decisions
+     - 0.511 +- 0.038 mV
+     -
 
-The integration window (CLK at VDD/2 until P and Q fall by 0.35 V) is shortest at ff_cold_high (26 ps) and 33 ps at ff_hot_high. A step five times finer moved the figure by +7.8 % and -11.1 %, each with a standard error near 6.5 %, so the 10 % band of the architecture is neither shown nor broken at these counts. A held source of step a over an integration window b keeps 1 - a/(3b) of the window's noise variance, 0.87 at 10 ps and 0.97 at 2 ps over 26 ps, and the latch carries about a third of the variance, so the expected move is near 2 %. At ff_hot_high the preamp sources alone give 0.98 of the .noise figure integrated over the preamp's band (standard error 0.05), and twice the preroll moves the figure by -2.3 %. The three seeds scatter by 0.084 mV against a quoted standard error of 0.062 mV. The undecided comparisons stand in ``signoff/pending`` as listed misses. The checks pool 8 runs (ff_hot_high) or 12 runs (ff_cold_high) of 144 decisions, each with a seed of its own. The latch sources alone were not compared with a kT/C estimate of P and Q.
+The run was ``python3 benches/noise_check.py ff_hot_high --variants fine_step,preamp_only --runs 6`` on commit f33f878, where every level draws its own noise. The 2 ps step moved the figure by +17 % with a standard error of 9 %, so the architecture's 10 % band is neither shown nor broken at this count. A held source of step a over an integration window b keeps 1 - a/(3b) of the window's noise variance, 0.90 at 10 ps and 0.98 at 2 ps over the 33 ps window of ff_hot_high, and the latch carries about a third of the variance, so the expected move is near 2 %. Earlier checks, made while every level drew the same noise and their errors read too small, gave +7.8 % at ff_cold_high (26 ps window, 1728 decisions) and -11 % at ff_hot_high (1152 decisions), and twice the preroll moved the figure by -2.3 %. The sign-off figure and the six-seed bench differ by 2.2 standard errors. The latch sources alone were not compared with a kT/C estimate of P and Q. The undecided comparisons stand in ``signoff/pending`` as listed misses.
 
 Each decision starts from a reset latch, although the cell runs at 200 MS/s. In continuous cycles with a low phase of 1.2 ns the previous decision moved the threshold by +-0.6 mV, and with 2.5 ns by about +-31 uV (scratch runs of an earlier form of the bench, not kept), so a continuous clock would measure the cell's memory and not its noise, or cost three times the simulated time.
 
@@ -733,7 +749,7 @@ A figure that the waveforms of a run do not give is printed as a note with its r
 Run time
 --------
 
-The table was measured on the first extracted cell (regular-threshold latch). Each run folder that ``signoff run signoff/comparator.toml`` left in ``build/signoff/comparator/spec`` at the seven corners was run once more with ``/usr/bin/time ngspice -b run.sp``, four at a time on the 8-core development machine. The figures are CPU seconds of ngspice alone, without the post-processing, summed over the common modes of a corner (three for regen and memory, one for the others). Wall time equalled CPU time within 1 s in every run.
+The table gives the seconds of each bench at each corner, summed over its common modes and samples. The deck benches were timed from the file times of their run folders in ``signoff run signoff/comparator.toml -j 6`` pinned to six cores, where a run takes one core, so wall time stands for CPU time. A review's scratch runs shared four of those cores for part of the time, so these figures may read a little high. The noise figures are the CPU seconds that the noise bench prints (``cpu_s``, its ngspice runs included) in the clean-clone CI run of commit f33f878. The offset runs at tt are the 120 mismatch samples of the three common modes and the three runs without mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -749,58 +765,79 @@ The table was measured on the first extracted cell (regular-threshold latch). Ea
      - fs
      - CPU minutes in all
    * - regen
-     - 31 s
-     - 29 s
-     - 32 s
-     - 34 s
-     - 36 s
-     - 34 s
-     - 31 s
-     - 3.8
-   * - power
-     - 6 s
-     - 5 s
-     - 5 s
-     - 5 s
-     - 5 s
-     - 4 s
-     - 5 s
-     - 0.6
-   * - kickback
-     - 7 s
-     - 7 s
-     - 8 s
-     - 8 s
-     - 7 s
-     - 8 s
-     - 8 s
-     - 0.9
+     - 40
+     - 34
+     - 35
+     - 37
+     - 37
+     - 37
+     - 35
+     - 4.2
    * - memory
-     - 39 s
-     - 46 s
-     - 40 s
-     - 43 s
-     - 41 s
-     - 46 s
-     - 42 s
-     - 5.0
+     - 38
+     - 37
+     - 36
+     - 38
+     - 35
+     - 36
+     - 39
+     - 4.3
+   * - power
+     - 5
+     - 5
+     - 6
+     - 6
+     - 5
+     - 5
+     - 6
+     - 0.7
+   * - kickback
+     - 7
+     - 7
+     - 6
+     - 7
+     - 7
+     - 7
+     - 6
+     - 0.8
    * - slope
-     - 16 s
+     - 14
      - not run
      - not run
      - not run
      - not run
      - not run
      - not run
-     - 0.3
+     - 0.2
    * - load
-     - 1 s
-     - 1 s
-     - 1 s
-     - 1 s
-     - 1 s
-     - 1 s
-     - 1 s
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
      - 0.1
+   * - offset
+     - 552
+     - 11
+     - 12
+     - 15
+     - 12
+     - 12
+     - 12
+     - 10.4
+   * - noise
+     - 191
+     - 505
+     - 206
+     - 161
+     - 535
+     - 203
+     - 205
+     - 33.4
 
-The benches take 10.6 CPU minutes in all. The two quartered-latch faults each repeat the regen runs (about 3.8 CPU minutes) after a rebuild of the tool and the views in a copy of the project. ``signoff run signoff/comparator.toml`` took 257 s of wall time and 20.1 CPU minutes on the development machine (``time signoff run``, the model loading and the post-processing included). For the cell with the low-threshold latch, which adds the reset and idle-output figures to the memory bench and the hold leakage to the power bench, the same command took 208 s of wall time and 17.6 CPU minutes.
+The benches take about 54 CPU minutes, of which the noise bench takes 33 and the offset bench 10. ss_hot_low and ff_hot_high cost the most noise time because their margin asks for 304 to 480 decisions. The faults repeat the regen runs twice (quartered latch), the 40 offset samples at tt and the noise row at the seven corners (halved input pair), each after a rebuild of the tool and the views in a copy. The halved pair's noise runs took 651 CPU seconds in CI on commit a7b6aea.
+
+CI was timed on two cores by running ``bash .ci/run`` on a clean clone of commit a7b6aea under ``taskset -c 0,1`` with an empty HOME: 2366 s in all, of which ``signoff run`` took 2262 s (1348 s for the specification and 913 s for the faults). Commit f33f878 adds 8.7 CPU minutes of noise runs (2006 CPU seconds against 1480), about 4.4 minutes of wall time on two cores, so CI is expected near 45 minutes.
+

@@ -44,7 +44,7 @@ Findings of the first review
      - CI time does not close on two cores.
      - serious
      - Decisions by count, a 100 ps noise step, ``minutes`` per bench, and a time table measured on the first extracted netlist.
-     - The time table in ``doc/comparator.rst``, measured on the first extracted netlist. The offset and noise benches, which carry most of the planned time, are not built yet.
+     - The time table in ``doc/comparator.rst``. ``bash .ci/run`` on a clean clone pinned to two cores took 2366 s with the offset and noise benches and all six faults (commit a7b6aea). The noise step is 10 ps, not 100 ps, and the decisions are counted from each run's margin.
    * - 7
      - ``make`` reads a sign-off report that it never makes, and nothing measures A_tot or T_pre.
      - serious
