@@ -154,12 +154,12 @@ class Curve(RunFolder):
             noise.read_curve(self.path(), VDD, OFFSET, 28)
 
     def test_garbled_raw_file(self):
-        shutil.copy(os.path.join(CASES, "noise_garbled.raw"), self.path())
+        shutil.copy(os.path.join(CASES, "garbled_raw.txt"), self.path())
         with self.assertRaisesRegex(waves.BenchError, "cannot be read|has no trace"):
             noise.read_curve(self.path(), VDD, OFFSET, 28)
 
     def test_main_exits_without_figures(self):
-        shutil.copy(os.path.join(CASES, "noise_garbled.raw"), self.path())
+        shutil.copy(os.path.join(CASES, "garbled_raw.txt"), self.path())
         main_fails(self, lambda: {"noise_mv_rms": noise.read_curve(self.path(), VDD, OFFSET, 28)}, "raw file")
 
 
