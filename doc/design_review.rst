@@ -39,7 +39,7 @@ Findings of the first review
      - The halved input pair is not caught, because the architecture's first offset and noise split leaves both figures under their limits.
      - serious
      - The input pair must carry the largest share of offset and noise, and noise sources are sized from the netlist under test.
-     - The fault ``tests/faults/halved_input_pair.patch`` is planted twice. ``spec:offset_sigma`` catches it at 5.34 mV over the 40 samples at tt. ``spec:noise`` does not: the halved pair reads 0.469 mV rms at ff_hot_high against 0.6 mV, and the miss stands in ``signoff/pending`` as ``comparator:faults:halved_input_pair_noise``. ``sizing:*`` for the predicted faulted figures.
+     - The fault ``tests/faults/halved_input_pair.patch`` is planted twice. ``spec:offset_sigma`` catches it at 5.34 mV over the 40 samples at tt. ``spec:noise`` does not: the halved pair reads 0.564 mV rms at ff_hot_high against 0.6 mV (the faults check of the clean-clone CI run of commit f33f878), and the miss stands in ``signoff/pending`` as ``comparator:faults:halved_input_pair_noise``. ``sizing:*`` for the predicted faulted figures.
    * - 6
      - CI time does not close on two cores.
      - serious
@@ -84,7 +84,7 @@ These cases were found by reading the architecture. Each held for the architectu
      - The latch noise sources are sized at the metastable point, where M5 and M6 are in triode, although their noise acts while P and Q fall and both are saturated.
      - serious
      - The noise bench sizes the M5 and M6 sources from their gm averaged from the rising CLK edge until P and Q have fallen by 0.35 V, and M8 to M11 from their gm at the balance level. The noise step is 10 ps against an integration window of 26 ps (ff_cold_high) to 75 ps (ss_hot_low).
-     - ``integration_window`` in ``benches/noise.py`` and its test. ``make noise-check`` at ff_hot_high, where a step five times finer moved the figure by 0.6 % over 2016 decisions each.
+     - ``integration_window`` in ``benches/noise.py`` and its test. ``make noise-check`` at ff_hot_high (``benches/noise_check.py ff_hot_high --variants fine_step,preamp_only --runs 6`` on commit f33f878), where a step five times finer read 1.17 of the bench with a standard error of 0.09, undecided and listed as ``misses:noise_step_check``.
    * - 4
      - Nothing limits preamp memory from one 200 MS/s decision to the next, so a large C1 and C2 can repeat the previous decision.
      - serious
