@@ -8,13 +8,14 @@ CORNER ?= tt
 VCM ?= 0.9
 NOISE_CORNER ?= ff_cold_high
 DRAW := build/offset_mc
+JOBS ?= $(shell nproc)
 
 # bench post-processing runs in the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all views update-views signoff test check quick load-temperature offset-mc offset-schematic offset-hand noise-check clean
+.PHONY: all views update-views signoff test check quick load-temperature offset-mc offset-schematic offset-hand noise-check predict predict-check tables clean
 
-all: views signoff
+all: views signoff predict-check
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -67,6 +68,18 @@ offset-hand: $(VENV)/ready
 # slow second methods of the noise bench at the corner of the shortest integration window
 noise-check: views $(VENV)/ready
 	python3 benches/noise_check.py $(NOISE_CORNER)
+
+# predicted figures at every corner from the device tables and the drawn wiring
+predict: $(TOOL)
+	$(TOOL) predict
+
+# predictions against the last sign-off run; a tau_reg or delay miss must stand in signoff/pending
+predict-check: $(TOOL)
+	$(TOOL) predict-check
+
+# device tables from the kit's models at every corner of the limits file
+tables: $(TOOL)
+	$(TOOL) tables --jobs $(JOBS)
 
 clean:
 	rm -rf build target

@@ -1,5 +1,9 @@
 pub mod circuit;
 pub mod design;
 pub mod layout;
+pub mod limits;
 pub mod lef;
+pub mod predict;
+pub mod predict_check;
 pub mod stage_file;
+pub mod tables;

@@ -3,7 +3,9 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use tonelesslatch::circuit;
 use tonelesslatch::design::Comparator;
-use tonelesslatch::{layout, lef, stage_file};
+use tonelesslatch::limits::Limits;
+use tonelesslatch::tables::Tables;
+use tonelesslatch::{layout, lef, predict, predict_check, stage_file, tables};
 
 #[derive(Parser)]
 #[command(name = "tonelesslatch", about = "sizes and draws a preamp-plus-StrongARM comparator on sky130")]
@@ -39,6 +41,48 @@ enum Command {
     Model {
         stage: PathBuf,
     },
+    /// sweep the kit's devices at every corner and write the device tables
+    Tables {
+        #[arg(long, default_value = "tables")]
+        out: PathBuf,
+        #[arg(long, default_value = "build/tables")]
+        work: PathBuf,
+        #[arg(long, default_value = "signoff/comparator.limits.toml")]
+        limits: PathBuf,
+        /// ngspice runs side by side; 0 takes the number of cores
+        #[arg(long, default_value_t = 0)]
+        jobs: usize,
+    },
+    /// predict every figure of the cell at every corner from the device tables and the layout's wiring
+    Predict {
+        #[arg(long, default_value = "designs/comparator.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "tables")]
+        tables: PathBuf,
+        #[arg(long, default_value = "signoff/comparator.limits.toml")]
+        limits: PathBuf,
+    },
+    /// compare the predictions with the figures of the last sign-off run
+    PredictCheck {
+        #[arg(long, default_value = "designs/comparator.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "tables")]
+        tables: PathBuf,
+        #[arg(long, default_value = "signoff/comparator.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "build/signoff/comparator")]
+        report: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+    },
+    /// print the wiring capacitance of every net of the drawn cell
+    Wiring {
+        #[arg(long, default_value = "designs/comparator.toml")]
+        design: PathBuf,
+        /// an extracted netlist to set beside the estimate
+        #[arg(long)]
+        extracted: Option<PathBuf>,
+    },
 }
 
 fn write(path: &Path, text: &str) -> Result<(), String> {
@@ -48,6 +92,24 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
         }
     }
     std::fs::write(path, text).map_err(|e| format!("cannot write {}: {}", path.display(), e))
+}
+
+fn predictions(design: &Path, tables: &Path, limits: &Path) -> Result<(Comparator, Vec<predict::Prediction>), String> {
+    let design = Comparator::load(design).map_err(|e| e.to_string())?;
+    let limits = Limits::load(limits)?;
+    let tables = Tables::load(tables)?;
+    tables.check_corners(&limits.corners)?;
+    let drawn = layout::draw(&design).map_err(|e| e.to_string())?;
+    let estimate = layout::wiring::estimate(&drawn)?;
+    let nets = estimate.nets.keys().map(|net| (net.clone(), estimate.total(net).unwrap_or(f64::NAN))).collect();
+    let wiring = predict::Wiring::from_ff(&nets, estimate.pair("x", "y"));
+    let mut out = Vec::new();
+    for corner in &limits.corners {
+        for vcm in limits.common_modes("tau_reg")? {
+            out.push(predict::predict(&design, &tables, &wiring, corner, vcm)?);
+        }
+    }
+    Ok((design, out))
 }
 
 fn run(cli: Cli) -> Result<(), String> {
@@ -81,6 +143,31 @@ fn run(cli: Cli) -> Result<(), String> {
         Command::Model { stage } => {
             let description = stage_file::load(&stage)?;
             print!("{}", stage_file::report(&description).map_err(|e| e.to_string())?);
+        }
+        Command::Tables { out, work, limits, jobs } => {
+            let jobs = if jobs == 0 { std::thread::available_parallelism().map_or(1, |n| n.get()) } else { jobs };
+            let options = tables::generate::Options { out, work, limits, jobs };
+            print!("{}", tables::generate::generate(&options)?);
+        }
+        Command::Predict { design, tables, limits } => {
+            let (_, predictions) = predictions(&design, &tables, &limits)?;
+            print!("{}", predict::table(&predictions));
+            println!();
+            for p in &predictions {
+                print!("{}", predict::hand(p));
+            }
+        }
+        Command::PredictCheck { design: design_file, tables, limits, report, pending } => {
+            let (design, predictions) = predictions(&design_file, &tables, &limits)?;
+            let simulated = predict_check::read_report(&report, &design_file, &circuit::netlist(&design))?;
+            let lines = predict_check::compare(&predictions, &simulated)?;
+            let listed = std::fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {}", pending.display(), e))?;
+            print!("{}", predict_check::report(&lines, &predict_check::pending_keys(&listed))?);
+        }
+        Command::Wiring { design, extracted } => {
+            let design = Comparator::load(&design).map_err(|e| e.to_string())?;
+            let drawn = layout::draw(&design).map_err(|e| e.to_string())?;
+            print!("{}", layout::wiring::report(&drawn, extracted.as_deref())?);
         }
     }
     Ok(())

@@ -1,6 +1,7 @@
 pub mod geometry;
 pub mod mos;
 pub mod resistor;
+pub mod wiring;
 
 use crate::circuit::{Device, Kind, CELL, PORTS};
 use crate::design::Comparator;

@@ -1,0 +1,635 @@
+use crate::circuit::junctions;
+use crate::design::{Comparator, Mos};
+use crate::limits::Corner;
+use crate::tables::{Bias, Point, Tables};
+use std::collections::BTreeMap;
+
+pub const REFERENCE_A: f64 = 10e-6;
+pub const CLOCK_HZ: f64 = 200e6;
+pub const OUTPUT_LOAD_F: f64 = 20e-15;
+pub const INPUT_V: f64 = 1e-3;
+const BOLTZMANN: f64 = 1.380649e-23;
+// long-channel thermal noise factor; the tables hold no noise
+const GAMMA: f64 = 2.0 / 3.0;
+// threshold of the latch pmos as the regen bench reads it, at |vgs| = |vds| = 0.9 V
+const THRESHOLD_BIAS: f64 = 0.9;
+const STEPS: usize = 60;
+const SMALL_V: f64 = 10e-6;
+const NEAR: f64 = 0.02;
+const FAR: f64 = 0.2;
+const TRANSIENT_STEP: f64 = 0.1e-12;
+const TRANSIENT_END: f64 = 2.5e-9;
+// share of VDD between X and Y at which the latch counts as decided
+const DECIDED: f64 = 0.9;
+
+#[derive(Clone, Debug, Default)]
+struct Trace {
+    t_pre: Option<f64>,
+    near: Option<f64>,
+    far: Option<f64>,
+    delay: Option<f64>,
+    rising: f64,
+}
+
+/// Inverse of a small matrix by Gauss-Jordan elimination with partial pivoting.
+pub fn invert<const N: usize>(mut a: [[f64; N]; N]) -> Result<[[f64; N]; N], String> {
+    let mut out = [[0.0; N]; N];
+    for (i, row) in out.iter_mut().enumerate() {
+        row[i] = 1.0;
+    }
+    for column in 0..N {
+        let pivot = (column..N).max_by(|&i, &j| a[i][column].abs().partial_cmp(&a[j][column].abs()).unwrap()).unwrap();
+        if a[pivot][column].abs() < 1e-30 {
+            return Err("the capacitance matrix of the latch is singular".to_string());
+        }
+        a.swap(column, pivot);
+        out.swap(column, pivot);
+        let scale = a[column][column];
+        for k in 0..N {
+            a[column][k] /= scale;
+            out[column][k] /= scale;
+        }
+        for i in 0..N {
+            if i != column {
+                let factor = a[i][column];
+                for k in 0..N {
+                    a[i][k] -= factor * a[column][k];
+                    out[i][k] -= factor * out[column][k];
+                }
+            }
+        }
+    }
+    Ok(out)
+}
+
+/// The differential half circuit of the latch in X and P about the metastable point, in SI units.
+#[derive(Clone, Copy, Debug)]
+pub struct HalfCircuit {
+    pub gm_n: f64,
+    pub gm_p: f64,
+    pub gds_n: f64,
+    pub gds_p: f64,
+    pub gmb_n: f64,
+    pub gds_input: f64,
+    pub c_x: f64,
+    pub c_p: f64,
+    pub c_coupling: f64,
+}
+
+impl HalfCircuit {
+    /// The growth rate of X - Y: the larger root of det(A - sC) = 0, where A holds the
+    /// conductances of M8, M10 and M5 and C the capacitances of X and P and the gate-source
+    /// capacitance of M9 between them. With P held, it is (gm8 + gm10 - gds8 - gds10) / C_X.
+    pub fn rate(&self) -> Result<f64, String> {
+        let a = [
+            [self.gm_n + self.gm_p - self.gds_n - self.gds_p, self.gm_n + self.gds_n + self.gmb_n],
+            [self.gds_n - self.gm_n, -(self.gm_n + self.gds_n + self.gmb_n + self.gds_input)],
+        ];
+        let c = [[self.c_x, self.c_coupling], [self.c_coupling, self.c_p]];
+        let quadratic = c[0][0] * c[1][1] - c[0][1] * c[1][0];
+        let linear = -(a[0][0] * c[1][1] + a[1][1] * c[0][0] - a[0][1] * c[1][0] - a[1][0] * c[0][1]);
+        let constant = a[0][0] * a[1][1] - a[0][1] * a[1][0];
+        let discriminant = linear * linear - 4.0 * quadratic * constant;
+        if !(quadratic > 0.0) || discriminant < 0.0 {
+            return Err("the latch has no real growth rate at its metastable point".to_string());
+        }
+        let rate = (-linear + discriminant.sqrt()) / (2.0 * quadratic);
+        if !(rate > 0.0) {
+            return Err("the latch does not regenerate at its metastable point".to_string());
+        }
+        Ok(rate)
+    }
+}
+
+/// Wiring capacitance of the drawn nets, in farads, with the x-y coupling apart.
+#[derive(Clone, Debug, Default)]
+pub struct Wiring {
+    pub nets: BTreeMap<String, f64>,
+    pub xy: f64,
+}
+
+impl Wiring {
+    /// From the layout estimate in fF.
+    pub fn from_ff(nets: &BTreeMap<String, f64>, xy_ff: f64) -> Wiring {
+        Wiring { nets: nets.iter().map(|(n, c)| (n.clone(), c * 1e-15)).collect(), xy: xy_ff * 1e-15 }
+    }
+
+    fn net(&self, name: &str) -> Result<f64, String> {
+        match self.nets.get(name) {
+            Some(value) if value.is_finite() && *value >= 0.0 => Ok(*value),
+            Some(value) => Err(format!("the wiring of net {} reads {}", name, value)),
+            None => Err(format!("the wiring estimate has no net {}", name)),
+        }
+    }
+}
+
+/// The parts of C and gm that set tau_reg at the metastable point, per side, in SI units.
+#[derive(Clone, Debug, Default)]
+pub struct Regeneration {
+    pub v_x: f64,
+    pub v_p: f64,
+    pub v_tail: f64,
+    pub current: f64,
+    pub gm_n: f64,
+    pub gm_p: f64,
+    pub gds_n: f64,
+    pub gds_p: f64,
+    pub gmb_n: f64,
+    pub gds_input: f64,
+    /// X: drains of M8, M10 and M12, gates of M9, M11, M16 and M17, the X-Y capacitances once
+    /// more because X and Y move apart, and the wiring
+    pub c_drains: f64,
+    pub c_gates: f64,
+    pub c_cross: f64,
+    pub c_inverter: f64,
+    pub c_wiring: f64,
+    pub c_x: f64,
+    pub c_p: f64,
+    pub c_coupling: f64,
+    /// X to ground, X to Y, and the tail and output nodes, for the transient
+    pub c_ground: f64,
+    pub c_xy: f64,
+    pub c_tail: f64,
+    pub c_output: f64,
+    pub tau_simple: f64,
+    pub tau: f64,
+}
+
+#[derive(Clone, Debug, Default)]
+pub struct Prediction {
+    pub corner: String,
+    pub vcm: f64,
+    pub vdd: f64,
+    pub tail_current: f64,
+    pub v_out: f64,
+    pub v_tail: f64,
+    pub gm_input: f64,
+    pub load: f64,
+    pub a1: f64,
+    pub regeneration: Regeneration,
+    pub vtp: f64,
+    pub t_pre: f64,
+    pub tau_fit: f64,
+    pub a_tot: f64,
+    pub delay: f64,
+    pub current: f64,
+    pub offset: f64,
+    pub noise: f64,
+}
+
+/// Root of a function that falls from positive to negative over [low, high].
+fn falling_root(mut low: f64, mut high: f64, what: &str, f: impl Fn(f64) -> Result<f64, String>) -> Result<f64, String> {
+    let (at_low, at_high) = (f(low)?, f(high)?);
+    if !(at_low > 0.0 && at_high < 0.0) {
+        return Err(format!("{} has no solution between {:.3} and {:.3} V ({:.3e} and {:.3e})", what, low, high, at_low, at_high));
+    }
+    for _ in 0..STEPS {
+        let middle = 0.5 * (low + high);
+        if f(middle)? > 0.0 {
+            low = middle;
+        } else {
+            high = middle;
+        }
+    }
+    Ok(0.5 * (low + high))
+}
+
+fn bias(vgs: f64, vds: f64, vsb: f64) -> Bias {
+    Bias { vgs, vds, vsb }
+}
+
+struct Cell<'a> {
+    design: &'a Comparator,
+    tables: &'a Tables,
+    corner: &'a Corner,
+    wiring: &'a Wiring,
+}
+
+impl Cell<'_> {
+    fn at(&self, mos: &Mos, b: Bias) -> Result<Point, String> {
+        self.tables.device(mos, &self.corner.name, b)
+    }
+
+    fn tail_copy(&self) -> Mos {
+        let mut tail = self.design.preamp.bias;
+        tail.fingers = self.design.preamp.tail_copies;
+        tail
+    }
+
+    /// Drain junction of a device at its own bias, from the areas the layout draws.
+    /// The kit takes the gate edge off the drawn perimeter and gives it a capacitance of its own.
+    fn drain_junction(&self, mos: &Mos, point: &Point) -> f64 {
+        let [ad, pd, _, _] = junctions(mos);
+        mos.fingers as f64 * (ad * point.cj_area + (pd - mos.w).max(0.0) * point.cj_perimeter + mos.w * point.cj_gate_edge)
+    }
+
+    fn source_junction(&self, mos: &Mos, point: &Point) -> f64 {
+        let [_, _, area, perimeter] = junctions(mos);
+        mos.fingers as f64 * (area * point.cj_area + (perimeter - mos.w).max(0.0) * point.cj_perimeter + mos.w * point.cj_gate_edge)
+    }
+
+    fn bias_gate(&self) -> Result<f64, String> {
+        let unit = self.design.preamp.bias;
+        falling_root(0.2, 1.9, "the bias diode M4 at 10 uA", |v| Ok(REFERENCE_A - self.at(&unit, bias(v, v, 0.0))?.id))
+    }
+
+    /// Preamp at one input common mode: tail node, output common mode, A1.
+    fn preamp(&self, vcm: f64, p: &mut Prediction) -> Result<(), String> {
+        let vdd = self.corner.vdd;
+        let gate = self.bias_gate()?;
+        let tail = self.tail_copy();
+        let pair = self.design.preamp.input_pair;
+        let load = self.tables.resistance(&self.design.preamp.load, self.corner)?;
+
+        let branch = |v_tail: f64| -> Result<f64, String> {
+            falling_root(0.0, (vdd - v_tail) / load * 0.999, "the preamp branch current", |current| {
+                let v_out = vdd - current * load;
+                Ok(self.at(&pair, bias(vcm - v_tail, v_out - v_tail, v_tail))?.id - current)
+            })
+        };
+        let v_tail = falling_root(0.005, (vcm - 0.15).min(0.65), "the preamp tail node", |v| {
+            Ok(2.0 * branch(v)? - self.at(&tail, bias(gate, v, 0.0))?.id)
+        })?;
+        let current = branch(v_tail)?;
+        let v_out = vdd - current * load;
+        let input = self.at(&pair, bias(vcm - v_tail, v_out - v_tail, v_tail))?;
+
+        p.v_tail = v_tail;
+        p.tail_current = 2.0 * current;
+        p.v_out = v_out;
+        p.gm_input = input.gm;
+        p.load = load;
+        p.a1 = input.gm / (1.0 / load + input.gds);
+        Ok(())
+    }
+
+    /// The latch held at its metastable point with CLK high: the dc state in which X = Y and
+    /// P = Q, and the growth rate of X - Y about it.
+    fn regeneration(&self, v_in: f64) -> Result<Regeneration, String> {
+        let vdd = self.corner.vdd;
+        let latch = &self.design.latch;
+        let half = |v_tail: f64| -> Result<f64, String> { Ok(0.5 * self.at(&latch.tail, bias(vdd, v_tail, 0.0))?.id) };
+        // a current beyond what M5 or M10 can carry leaves P at VDD or X at ground
+        let node_p = |v_tail: f64, current: f64| -> Result<f64, String> {
+            let carried = |v: f64| -> Result<f64, String> { Ok(self.at(&latch.input_pair, bias(v_in - v_tail, v - v_tail, v_tail))?.id) };
+            if carried(vdd)? <= current {
+                return Ok(vdd);
+            }
+            falling_root(v_tail, vdd, "node P", |v| Ok(current - carried(v)?))
+        };
+        let node_x = |current: f64| -> Result<f64, String> {
+            let carried = |v: f64| -> Result<f64, String> { Ok(self.at(&latch.pmos_pair, bias(vdd - v, vdd - v, 0.0))?.id) };
+            if carried(0.0)? <= current {
+                return Ok(0.0);
+            }
+            falling_root(0.0, vdd - 0.05, "node X", |v| Ok(carried(v)? - current))
+        };
+        let residual = |v_tail: f64| -> Result<f64, String> {
+            let current = half(v_tail)?;
+            let v_p = node_p(v_tail, current)?;
+            let v_x = node_x(current)?;
+            if v_x <= v_p {
+                return Ok(-current);
+            }
+            Ok(self.at(&latch.nmos_pair, bias(v_x - v_p, v_x - v_p, v_p))?.id - current)
+        };
+        let v_tail = falling_root(0.001, (v_in - 0.2).min(0.3), "the latch tail node", residual)?;
+        let current = half(v_tail)?;
+        let v_p = node_p(v_tail, current)?;
+        let v_x = node_x(current)?;
+
+        let n = self.at(&latch.nmos_pair, bias(v_x - v_p, v_x - v_p, v_p))?;
+        let pm = self.at(&latch.pmos_pair, bias(vdd - v_x, vdd - v_x, 0.0))?;
+        let input = self.at(&latch.input_pair, bias(v_in - v_tail, v_p - v_tail, v_tail))?;
+        let reset_x = self.at(&latch.reset, bias(0.0, vdd - v_x, 0.0))?;
+        let reset_p = self.at(&latch.reset, bias(0.0, vdd - v_p, 0.0))?;
+
+        // output inverter at X: its gate capacitance, with the Miller part of cgd at the gain
+        // the inverter reaches within one time constant
+        let outputs = &self.design.outputs;
+        let v_o = falling_root(0.0, vdd, "the output inverter", |v| {
+            Ok(self.at(&outputs.pmos, bias(vdd - v_x, vdd - v, 0.0))?.id - self.at(&outputs.nmos, bias(v_x, v, 0.0))?.id)
+        })
+        .unwrap_or(0.0);
+        let inv_n = self.at(&outputs.nmos, bias(v_x, v_o.max(0.0), 0.0))?;
+        let inv_p = self.at(&outputs.pmos, bias(vdd - v_x, (vdd - v_o).max(0.0), 0.0))?;
+        let c_output = OUTPUT_LOAD_F + inv_n.cdd + self.drain_junction(&outputs.nmos, &inv_n) + inv_p.cdd
+            + self.drain_junction(&outputs.pmos, &inv_p) + self.wiring.net("OUTP")?;
+
+        let c_drains = n.cdd + self.drain_junction(&latch.nmos_pair, &n) + pm.cdd + self.drain_junction(&latch.pmos_pair, &pm)
+            + reset_x.cdd + self.drain_junction(&latch.reset, &reset_x);
+        let c_gates = n.cgg + pm.cgg;
+        // charge at X that Y moves: drains of M8, M10 through their gates, gates of M9, M11 through their drains
+        let c_cross = n.cdg + pm.cdg + n.cgd + pm.cgd;
+        let c_wiring = self.wiring.net("x")? + self.wiring.xy;
+        let c_p = n.cgs + input.cdd + self.drain_junction(&latch.input_pair, &input) + self.source_junction(&latch.nmos_pair, &input)
+            + reset_p.cdd + self.drain_junction(&latch.reset, &reset_p) + self.wiring.net("p")?;
+        let c_coupling = n.cgs;
+
+        let half = HalfCircuit { gm_n: n.gm, gm_p: pm.gm, gds_n: n.gds, gds_p: pm.gds, gmb_n: n.gmb, gds_input: input.gds, c_x: 0.0, c_p, c_coupling };
+        let growth = |c_x: f64| HalfCircuit { c_x, ..half }.rate();
+        let mut c_inverter = inv_n.cgg + inv_p.cgg;
+        let mut tau = 1.0 / growth(c_drains + c_gates + c_cross + c_inverter + c_wiring)?;
+        for _ in 0..4 {
+            let gain = (inv_n.gm + inv_p.gm) / (inv_n.gds + inv_p.gds + c_output / tau);
+            c_inverter = inv_n.cgg + inv_p.cgg + gain * (inv_n.cgd + inv_p.cgd);
+            tau = 1.0 / growth(c_drains + c_gates + c_cross + c_inverter + c_wiring)?;
+        }
+        let c_x = c_drains + c_gates + c_cross + c_inverter + c_wiring;
+        let c_xy = c_cross + self.wiring.xy;
+        let clocked = self.at(&latch.tail, bias(vdd, v_tail, 0.0))?;
+        let c_tail = self.wiring.net("ltail")? + clocked.cdd + self.drain_junction(&latch.tail, &clocked)
+            + 2.0 * (input.cgs + self.source_junction(&latch.input_pair, &input));
+
+        Ok(Regeneration {
+            v_x,
+            v_p,
+            v_tail,
+            current,
+            gm_n: n.gm,
+            gm_p: pm.gm,
+            gds_n: n.gds,
+            gds_p: pm.gds,
+            gmb_n: n.gmb,
+            gds_input: input.gds,
+            c_drains,
+            c_gates,
+            c_cross,
+            c_inverter,
+            c_wiring,
+            c_x,
+            c_p,
+            c_coupling,
+            c_ground: c_x - 2.0 * c_xy - c_coupling,
+            c_xy,
+            c_tail,
+            c_output,
+            tau_simple: c_x / (n.gm + pm.gm - n.gds - pm.gds),
+            tau,
+        })
+    }
+
+    /// A device read from its table where its source may lie above the table's highest vsb:
+    /// there the gate drive is cut by the extra threshold that a square-root body effect through
+    /// the table's own vsb steps gives. No current flows without a forward drain voltage.
+    fn drive(&self, mos: &Mos, vgs: f64, vds: f64, vsb: f64) -> Result<f64, String> {
+        if vds <= 0.0 || vgs < -0.05 {
+            return Ok(0.0);
+        }
+        let top = self.tables.top_vsb(mos, &self.corner.name)?;
+        if vsb <= top {
+            return Ok(self.at(mos, bias(vgs, vds, vsb.max(0.0)))?.id);
+        }
+        let threshold = |v: f64| -> Result<f64, String> { Ok(self.at(mos, bias(0.5, 0.3, v))?.vth) };
+        let phi: f64 = 0.8;
+        let body = (threshold(top)? - threshold(0.0)?) / ((phi + top).sqrt() - phi.sqrt());
+        let shift = body * ((phi + vsb).sqrt() - (phi + top).sqrt());
+        if vgs - shift < -0.05 {
+            return Ok(0.0);
+        }
+        Ok(self.at(mos, bias(vgs - shift, vds, top))?.id)
+    }
+
+    /// The latch and its output inverters from CLK rising at t = 0, on the currents of the
+    /// tables and the capacitances of the metastable point, for one differential input.
+    fn transient(&self, p: &Prediction, input: f64) -> Result<Trace, String> {
+        let vdd = self.corner.vdd;
+        let latch = &self.design.latch;
+        let outputs = &self.design.outputs;
+        let r = &p.regeneration;
+        let c = [
+            [r.c_ground + r.c_xy + r.c_coupling, -r.c_xy, 0.0, -r.c_coupling],
+            [-r.c_xy, r.c_ground + r.c_xy + r.c_coupling, -r.c_coupling, 0.0],
+            [0.0, -r.c_coupling, r.c_p, 0.0],
+            [-r.c_coupling, 0.0, 0.0, r.c_p],
+        ];
+        let inverse = invert(c)?;
+        let gate_p = p.v_out + p.a1 * input / 2.0;
+        let gate_n = p.v_out - p.a1 * input / 2.0;
+
+        // the tail node floats up to a threshold below the gates while CLK is low
+        let mut tail: f64 = 0.0;
+        for _ in 0..30 {
+            let threshold = self.at(&latch.input_pair, bias(0.5, 0.3, tail.min(self.tables.top_vsb(&latch.input_pair, &self.corner.name)?)))?.vth;
+            tail = (p.v_out - threshold).max(0.0);
+        }
+        let (mut x, mut y, mut node_p, mut node_q) = (vdd, vdd, vdd, vdd);
+        let (mut out_p, mut out_n) = (0.0, 0.0);
+        let mut trace = Trace::default();
+        let mut t = 0.0;
+        while t < TRANSIENT_END {
+            let i5 = self.drive(&latch.input_pair, gate_p - tail, node_p - tail, tail)?;
+            let i6 = self.drive(&latch.input_pair, gate_n - tail, node_q - tail, tail)?;
+            let i7 = self.drive(&latch.tail, vdd, tail, 0.0)?;
+            let i8 = self.drive(&latch.nmos_pair, y - node_p, x - node_p, node_p)?;
+            let i9 = self.drive(&latch.nmos_pair, x - node_q, y - node_q, node_q)?;
+            let i10 = self.drive(&latch.pmos_pair, vdd - y, vdd - x, 0.0)?;
+            let i11 = self.drive(&latch.pmos_pair, vdd - x, vdd - y, 0.0)?;
+            let rise_p = self.drive(&outputs.pmos, vdd - x, vdd - out_p, 0.0)? - self.drive(&outputs.nmos, x, out_p, 0.0)?;
+            let rise_n = self.drive(&outputs.pmos, vdd - y, vdd - out_n, 0.0)? - self.drive(&outputs.nmos, y, out_n, 0.0)?;
+
+            let into = [i10 - i8, i11 - i9, i8 - i5, i9 - i6];
+            let slope: Vec<f64> = inverse.iter().map(|row| row.iter().zip(&into).map(|(a, b)| a * b).sum()).collect();
+            x += slope[0] * TRANSIENT_STEP;
+            y += slope[1] * TRANSIENT_STEP;
+            node_p += slope[2] * TRANSIENT_STEP;
+            node_q += slope[3] * TRANSIENT_STEP;
+            tail += (i5 + i6 - i7) / r.c_tail * TRANSIENT_STEP;
+            out_p += rise_p / r.c_output * TRANSIENT_STEP;
+            out_n += rise_n / r.c_output * TRANSIENT_STEP;
+            t += TRANSIENT_STEP;
+
+            let split = (x - y).abs();
+            if trace.t_pre.is_none() && x.max(y) <= vdd - p.vtp {
+                trace.t_pre = Some(t);
+            }
+            if trace.near.is_none() && split >= NEAR {
+                trace.near = Some(t);
+            }
+            if trace.far.is_none() && split >= FAR {
+                trace.far = Some(t);
+            }
+            // as the bench reads it: from when one output stays above VDD / 2 and the other below
+            let level = vdd / 2.0;
+            let side = if out_p > level && out_n < level {
+                1.0
+            } else if out_n > level && out_p < level {
+                -1.0
+            } else {
+                0.0
+            };
+            if side == 0.0 || side != trace.rising {
+                trace.delay = if side == 0.0 { None } else { Some(t) };
+                trace.rising = side;
+            }
+            if trace.delay.is_some() && trace.far.is_some() && split >= DECIDED * vdd {
+                break;
+            }
+        }
+        Ok(trace)
+    }
+
+    /// T_pre, A_tot and the fitted growth from 10 uV as the regen bench reads them, and the
+    /// delay at 1 mV.
+    fn decisions(&self, p: &mut Prediction) -> Result<(), String> {
+        let latch = &self.design.latch;
+        p.vtp = self.at(&latch.pmos_pair, bias(THRESHOLD_BIAS, THRESHOLD_BIAS, 0.0))?.vth;
+        let small = self.transient(p, SMALL_V)?;
+        let (Some(t_pre), Some(near), Some(far)) = (small.t_pre, small.near, small.far) else {
+            return Err(format!("the latch does not part X and Y by {} V from {} V within the phase", FAR, SMALL_V));
+        };
+        let tau = (far - near) / (FAR / NEAR).ln();
+        p.t_pre = t_pre;
+        p.tau_fit = tau;
+        p.a_tot = NEAR * ((t_pre - near) / tau).exp() / SMALL_V;
+        let decided = self.transient(p, INPUT_V)?;
+        match (decided.delay, decided.rising) {
+            (Some(delay), sign) if sign > 0.0 => p.delay = delay,
+            (Some(_), _) => return Err("a positive input raises OUTN".to_string()),
+            (None, _) => return Err("no output rises to VDD / 2 within the phase".to_string()),
+        }
+        Ok(())
+    }
+
+    /// Average supply current at 200 MS/s: reference, preamp tail, the charge that VDD returns
+    /// to P, Q, one of X and Y and one output each cycle, the CLK pin charge, and the leakage of
+    /// the off devices over the high phase.
+    fn current(&self, p: &mut Prediction) -> Result<(), String> {
+        let vdd = self.corner.vdd;
+        let latch = &self.design.latch;
+        let outputs = &self.design.outputs;
+        let r = &p.regeneration;
+        let c_output = OUTPUT_LOAD_F + self.wiring.net("OUTP")?
+            + self.at(&outputs.pmos, bias(vdd, vdd / 2.0, 0.0))?.cdd
+            + self.at(&outputs.nmos, bias(0.0, vdd / 2.0, 0.0))?.cdd;
+        let charge = vdd * (2.0 * r.c_p + r.c_ground + r.c_xy + c_output) + r.c_ground * p.vtp;
+
+        let half = vdd / 2.0;
+        let c_clock = self.at(&latch.tail, bias(half, half, 0.0))?.cgg + 4.0 * self.at(&latch.reset, bias(half, half, 0.0))?.cgg
+            + self.wiring.net("CLK")?;
+
+        // decided: one pmos of the pair, two resets of P and Q, one of X, one inverter of each kind off
+        let off = |mos: &Mos| -> Result<f64, String> { Ok(self.at(mos, bias(0.0, vdd, 0.0))?.id) };
+        let held = off(&latch.pmos_pair)? + 3.0 * off(&latch.reset)? + off(&outputs.nmos)? + off(&outputs.pmos)?;
+        let reset = 2.0 * off(&outputs.pmos)?;
+
+        p.current = REFERENCE_A + p.tail_current + CLOCK_HZ * (charge + c_clock * vdd) + 0.5 * (held + reset);
+        Ok(())
+    }
+
+    /// Offset sigma from the table's mismatch: the input pair and loads, and the latch pairs
+    /// divided by A1; the cross-coupled pairs are referred to M5 by their gm at balance.
+    fn offset(&self, p: &mut Prediction) -> Result<(), String> {
+        let spread = |mos: &Mos, gm_id: f64| -> Result<f64, String> {
+            let (vt, beta) = self.tables.mismatch(mos)?;
+            Ok(vt * vt + (beta / gm_id).powi(2))
+        };
+        let pre = &self.design.preamp;
+        let latch = &self.design.latch;
+        let gm_id_input = p.gm_input / (p.tail_current / 2.0);
+        let load = self.tables.resistor_mismatch(&pre.load)? / gm_id_input;
+        let preamp = 2.0 * spread(&pre.input_pair, gm_id_input)? + 2.0 * load * load;
+
+        let vdd = self.corner.vdd;
+        let v_tail = p.regeneration.v_tail;
+        let input = self.at(&latch.input_pair, bias(p.v_out - v_tail, vdd - v_tail, v_tail))?;
+        let r = &p.regeneration;
+        let gm5 = input.gm;
+        let latch_part = 2.0 * spread(&latch.input_pair, input.gm / input.id)?
+            + 2.0 * (r.gm_n / gm5).powi(2) * spread(&latch.nmos_pair, r.gm_n / r.current)?
+            + 2.0 * (r.gm_p / gm5).powi(2) * spread(&latch.pmos_pair, r.gm_p / r.current)?;
+        p.offset = (preamp + latch_part / (p.a1 * p.a1)).sqrt();
+        Ok(())
+    }
+
+    /// Thermal noise of the preamp over its output pole, and kT/C of X over the latch gain.
+    fn noise(&self, p: &mut Prediction) -> Result<(), String> {
+        let vdd = self.corner.vdd;
+        let kt = BOLTZMANN * (self.corner.temp + 273.15);
+        let pre = &self.design.preamp;
+        let latch = &self.design.latch;
+        let input = self.at(&pre.input_pair, bias(p.vcm - p.v_tail, p.v_out - p.v_tail, p.v_tail))?;
+        let cap = self.at(&pre.band_limit, bias(p.v_out, 0.0, 0.0))?;
+        let next = self.at(&latch.input_pair, bias(p.v_out - p.regeneration.v_tail, vdd / 2.0, 0.0))?;
+        let c_out = cap.cgg + next.cgg + input.cdd + self.drain_junction(&pre.input_pair, &input) + self.wiring.net("pre_p")?;
+        let density = 2.0 * 4.0 * kt * (GAMMA / p.gm_input + 1.0 / (p.gm_input * p.gm_input * p.load));
+        let preamp = density / (4.0 * p.load * c_out);
+        let latch_part = 2.0 * GAMMA * kt / p.regeneration.c_x / (p.a_tot * p.a_tot);
+        p.noise = (preamp + latch_part).sqrt();
+        Ok(())
+    }
+}
+
+/// Every figure at one corner and input common mode.
+pub fn predict(design: &Comparator, tables: &Tables, wiring: &Wiring, corner: &Corner, vcm: f64) -> Result<Prediction, String> {
+    let cell = Cell { design, tables, corner, wiring };
+    let mut p = Prediction { corner: corner.name.clone(), vcm, vdd: corner.vdd, ..Default::default() };
+    let context = |e: String| format!("{} at {} V: {}", corner.name, vcm, e);
+    cell.preamp(vcm, &mut p).map_err(context)?;
+    p.regeneration = cell.regeneration(p.v_out).map_err(context)?;
+    cell.decisions(&mut p).map_err(context)?;
+    cell.current(&mut p).map_err(context)?;
+    cell.offset(&mut p).map_err(context)?;
+    cell.noise(&mut p).map_err(context)?;
+    Ok(p)
+}
+
+pub fn table(predictions: &[Prediction]) -> String {
+    let mut out = String::from(
+        "| Corner | VCM (V) | Tail (uA) | Output CM (V) | A1 | tau_reg (ps) | T_pre (ps) | A_tot | Delay at 1 mV (ps) | Current (uA) | Offset (mV) | Noise (mV rms) |\n|---|---|---|---|---|---|---|---|---|---|---|---|\n",
+    );
+    for p in predictions {
+        out.push_str(&format!(
+            "| {} | {} | {:.1} | {:.3} | {:.2} | {:.1} | {:.1} | {:.2} | {:.1} | {:.1} | {:.2} | {:.3} |\n",
+            p.corner,
+            p.vcm,
+            p.tail_current * 1e6,
+            p.v_out,
+            p.a1,
+            p.regeneration.tau * 1e12,
+            p.t_pre * 1e12,
+            p.a_tot,
+            p.delay * 1e12,
+            p.current * 1e6,
+            p.offset * 1e3,
+            p.noise * 1e3
+        ));
+    }
+    out
+}
+
+/// The terms of tau_reg at one point, written out for a hand calculation.
+pub fn hand(p: &Prediction) -> String {
+    let r = &p.regeneration;
+    let ff = |c: f64| c * 1e15;
+    let us = |g: f64| g * 1e6;
+    format!(
+        "{} at {} V: X = Y = {:.3} V, P = Q = {:.3} V, {:.1} uA a side\n\
+         C of X: drains {:.2} fF, gates {:.2} fF, X-Y again {:.2} fF, output inverter {:.2} fF, wiring {:.2} fF, total {:.2} fF\n\
+         gm: M8 {:.1} uS, M10 {:.1} uS, gds M8 {:.2} uS, M10 {:.2} uS, M5 {:.1} uS; C of P {:.2} fF\n\
+         C / (gm8 + gm10 - gds8 - gds10) = {:.1} ps; with P free to move, tau_reg = {:.1} ps\n\
+         the transient from 10 uV parts X and Y from {} to {} mV at a rate of {:.1} ps\n",
+        p.corner,
+        p.vcm,
+        r.v_x,
+        r.v_p,
+        us(r.current),
+        ff(r.c_drains),
+        ff(r.c_gates),
+        ff(r.c_cross),
+        ff(r.c_inverter),
+        ff(r.c_wiring),
+        ff(r.c_x),
+        us(r.gm_n),
+        us(r.gm_p),
+        us(r.gds_n),
+        us(r.gds_p),
+        us(r.gds_input),
+        ff(r.c_p),
+        r.tau_simple * 1e12,
+        r.tau * 1e12,
+        NEAR * 1e3,
+        FAR * 1e3,
+        p.tau_fit * 1e12
+    )
+}

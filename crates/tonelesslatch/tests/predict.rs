@@ -1,0 +1,130 @@
+use std::path::{Path, PathBuf};
+use tonelesslatch::design::Comparator;
+use tonelesslatch::layout;
+use tonelesslatch::limits::Limits;
+use tonelesslatch::predict::{invert, predict, HalfCircuit, Prediction, Wiring};
+use tonelesslatch::tables::Tables;
+
+fn root() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../..")
+}
+
+fn wiring(design: &Comparator) -> Wiring {
+    let estimate = layout::wiring::estimate(&layout::draw(design).unwrap()).unwrap();
+    let nets = estimate.nets.keys().map(|net| (net.clone(), estimate.total(net).unwrap())).collect();
+    Wiring::from_ff(&nets, estimate.pair("x", "y"))
+}
+
+fn committed() -> (Comparator, Tables, Limits) {
+    let design = Comparator::load(&root().join("designs/comparator.toml")).unwrap();
+    let tables = Tables::load(&root().join("tables")).unwrap();
+    let limits = Limits::load(&root().join("signoff/comparator.limits.toml")).unwrap();
+    (design, tables, limits)
+}
+
+fn at(design: &Comparator, tables: &Tables, limits: &Limits, corner: &str, vcm: f64) -> Prediction {
+    let corner = limits.corners.iter().find(|c| c.name == corner).unwrap();
+    predict(design, tables, &wiring(design), corner, vcm).unwrap()
+}
+
+fn half() -> HalfCircuit {
+    HalfCircuit {
+        gm_n: 800e-6,
+        gm_p: 250e-6,
+        gds_n: 40e-6,
+        gds_p: 25e-6,
+        gmb_n: 150e-6,
+        gds_input: 1e3,
+        c_x: 45e-15,
+        c_p: 25e-15,
+        c_coupling: 0.0,
+    }
+}
+
+#[test]
+fn with_p_held_the_rate_is_gm_over_c() {
+    let h = half();
+    let hand = (800e-6 + 250e-6 - 40e-6 - 25e-6) / 45e-15;
+    assert!((h.rate().unwrap() / hand - 1.0).abs() < 1e-6);
+}
+
+#[test]
+fn a_free_p_node_slows_the_latch() {
+    let held = half().rate().unwrap();
+    let free = HalfCircuit { gds_input: 4e-3, ..half() }.rate().unwrap();
+    assert!(free < 0.95 * held, "{} against {}", free, held);
+}
+
+#[test]
+fn a_pair_without_gain_does_not_regenerate() {
+    assert!(HalfCircuit { gm_n: 20e-6, gm_p: 20e-6, ..half() }.rate().is_err());
+}
+
+#[test]
+fn small_matrices_invert() {
+    let inverse = invert([[2.0, 1.0], [1.0, 3.0]]).unwrap();
+    let expected = [[0.6, -0.2], [-0.2, 0.4]];
+    for i in 0..2 {
+        for j in 0..2 {
+            assert!((inverse[i][j] - expected[i][j]).abs() < 1e-12);
+        }
+    }
+    assert!(invert([[1.0, 2.0], [2.0, 4.0]]).is_err());
+}
+
+#[test]
+fn every_corner_and_common_mode_is_predicted() {
+    let (design, tables, limits) = committed();
+    tables.check_corners(&limits.corners).unwrap();
+    let w = wiring(&design);
+    for corner in &limits.corners {
+        for vcm in limits.common_modes("tau_reg").unwrap() {
+            let p = predict(&design, &tables, &w, corner, vcm).unwrap();
+            for value in [p.a1, p.regeneration.tau, p.t_pre, p.delay, p.current, p.offset, p.noise] {
+                assert!(value.is_finite() && value > 0.0, "{} {} V: {:?}", corner.name, vcm, p);
+            }
+            assert!(p.delay > p.t_pre);
+        }
+    }
+}
+
+#[test]
+fn the_gain_is_gm_times_the_load_and_output_resistance() {
+    let (design, tables, limits) = committed();
+    let p = at(&design, &tables, &limits, "tt", 0.9);
+    assert!(p.a1 > 0.9 * p.gm_input * p.load && p.a1 < p.gm_input * p.load);
+    let drop = p.tail_current / 2.0 * p.load;
+    assert!((p.vdd - drop - p.v_out).abs() < 1e-3, "{} against {}", p.v_out, p.vdd - drop);
+}
+
+#[test]
+fn the_quartered_latch_is_slower_at_every_corner() {
+    let (design, tables, limits) = committed();
+    let mut quartered = design.clone();
+    quartered.latch.nmos_pair.fingers /= 4;
+    quartered.latch.pmos_pair.fingers /= 4;
+    for corner in &limits.corners {
+        let nominal = at(&design, &tables, &limits, &corner.name, 0.9);
+        let fault = at(&quartered, &tables, &limits, &corner.name, 0.9);
+        assert!(fault.regeneration.tau > 1.5 * nominal.regeneration.tau, "{}", corner.name);
+    }
+}
+
+#[test]
+fn the_halved_input_pair_raises_the_offset() {
+    let (design, tables, limits) = committed();
+    let mut halved = design.clone();
+    halved.preamp.input_pair.w /= 2.0;
+    let nominal = at(&design, &tables, &limits, "tt", 0.9);
+    let fault = at(&halved, &tables, &limits, "tt", 0.9);
+    assert!(fault.offset > 1.2 * nominal.offset, "{} against {}", fault.offset, nominal.offset);
+}
+
+#[test]
+fn a_net_missing_from_the_wiring_fails() {
+    let (design, tables, limits) = committed();
+    let mut w = wiring(&design);
+    w.nets.remove("x");
+    let error = predict(&design, &tables, &w, &limits.corners[0], 0.9).unwrap_err();
+    assert!(error.contains("no net x"), "{}", error);
+}

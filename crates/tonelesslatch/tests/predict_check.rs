@@ -1,0 +1,165 @@
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::time::{Duration, SystemTime};
+use tonelesslatch::predict::Prediction;
+use tonelesslatch::predict_check::{compare, matches, parse_values, read_report, report, worst, Line, Simulated};
+
+fn cases() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases")
+}
+
+fn prediction(corner: &str, tau_ps: f64, delay_ps: f64) -> Prediction {
+    let mut p = Prediction { corner: corner.to_string(), vcm: 0.9, ..Default::default() };
+    p.regeneration.tau = tau_ps * 1e-12;
+    p.delay = delay_ps * 1e-12;
+    p.current = 100e-6;
+    p.offset = 4e-3;
+    p
+}
+
+fn line(row: &str, corner: &str, predicted: f64, simulated: f64) -> Line {
+    Line {
+        row: row.to_string(),
+        corner: corner.to_string(),
+        vcm: 0.9,
+        predicted,
+        simulated,
+        error: (predicted - simulated) / simulated,
+    }
+}
+
+/// A report folder in the temporary directory, with the case files and a design file dated
+/// `design_age` seconds before the report (negative: after it).
+fn folder(name: &str, report: &str, values: &str, design_age: i64) -> (PathBuf, PathBuf) {
+    let root = std::env::temp_dir().join(format!("predict_check_{}_{}", name, std::process::id()));
+    let _ = fs::remove_dir_all(&root);
+    fs::create_dir_all(root.join("spec")).unwrap();
+    fs::copy(cases().join(report), root.join("report.json")).unwrap();
+    fs::copy(cases().join(values), root.join("spec/values.csv")).unwrap();
+    let design = root.join("comparator.toml");
+    fs::write(&design, "kit = \"sky130\"\n").unwrap();
+    let now = SystemTime::now();
+    let design_time = if design_age >= 0 {
+        now - Duration::from_secs(design_age as u64)
+    } else {
+        now + Duration::from_secs((-design_age) as u64)
+    };
+    fs::File::options().write(true).open(&design).unwrap().set_modified(design_time).unwrap();
+    fs::File::options().write(true).open(root.join("report.json")).unwrap().set_modified(now).unwrap();
+    (root, design)
+}
+
+fn netlist() -> String {
+    fs::read_to_string(cases().join("predict_check_netlist.spice")).unwrap()
+}
+
+#[test]
+fn an_error_just_past_the_limit_is_listed_in_either_direction() {
+    let lines = [
+        line("tau_reg", "tt", 130.1, 100.0),
+        line("tau_reg", "sf", 69.9, 100.0),
+        line("delay_1mv", "tt", 129.9, 100.0),
+        line("delay_1mv", "sf", 70.1, 100.0),
+    ];
+    let missed: Vec<String> = lines.iter().filter(|l| l.missed()).map(|l| l.corner.clone() + &l.row).collect();
+    assert_eq!(missed, ["tttau_reg", "sftau_reg"]);
+}
+
+#[test]
+fn other_rows_are_compared_but_never_listed() {
+    assert!(!line("supply_current", "tt", 200.0, 100.0).missed());
+}
+
+#[test]
+fn the_worst_error_is_picked_in_both_orders() {
+    let small = line("tau_reg", "tt", 110.0, 100.0);
+    let large = line("tau_reg", "ss_cold_low", 80.0, 100.0);
+    assert_eq!(worst(&[small.clone(), large.clone()], "tau_reg").unwrap().corner, "ss_cold_low");
+    assert_eq!(worst(&[large, small], "tau_reg").unwrap().corner, "ss_cold_low");
+}
+
+#[test]
+fn a_miss_must_stand_in_the_pending_list() {
+    let lines = [line("tau_reg", "tt", 140.0, 100.0), line("delay_1mv", "tt", 100.0, 100.0)];
+    let error = report(&lines, &["comparator:spec:memory".to_string()]).unwrap_err();
+    assert!(error.contains("sizing:prediction:tau_reg_tt_0.9"), "{}", error);
+    report(&lines, &["sizing:prediction:tau_reg_tt_0.9".to_string()]).unwrap();
+    report(&lines, &["sizing:*".to_string()]).unwrap();
+}
+
+#[test]
+fn a_pending_prediction_row_that_no_longer_misses_fails() {
+    let lines = [line("tau_reg", "tt", 110.0, 100.0)];
+    let error = report(&lines, &["sizing:prediction:tau_reg_tt_0.9".to_string()]).unwrap_err();
+    assert!(error.contains("no prediction misses"), "{}", error);
+}
+
+#[test]
+fn pending_keys_match_with_a_star() {
+    assert!(matches("sizing:*", "sizing:prediction:tau_reg_tt_0.9"));
+    assert!(matches("sizing:prediction:*_ss_cold_low_*", "sizing:prediction:delay_1mv_ss_cold_low_0.775"));
+    assert!(!matches("sizing:prediction:tau_reg_*", "sizing:prediction:delay_1mv_tt_0.9"));
+}
+
+#[test]
+fn the_report_is_read_with_its_values() {
+    let (root, design) = folder("good", "predict_check_report.json", "predict_check_values.csv", 60);
+    let values = read_report(&root, &design, &netlist()).unwrap();
+    assert_eq!(values.len(), 8);
+    let threshold = values.iter().find(|v| v.row == "offset_thresholds").unwrap();
+    assert_eq!((threshold.corner.as_str(), threshold.vcm), ("tt", Some(0.775)));
+    let offset = values.iter().find(|v| v.row == "offset_sigma").unwrap();
+    assert_eq!((offset.corner.as_str(), offset.vcm, offset.value), ("tt", None, 4.0));
+}
+
+#[test]
+fn a_missing_report_fails() {
+    let (root, design) = folder("missing", "predict_check_report.json", "predict_check_values.csv", 60);
+    fs::remove_file(root.join("report.json")).unwrap();
+    let error = read_report(&root, &design, &netlist()).unwrap_err();
+    assert!(error.contains("no sign-off report"), "{}", error);
+}
+
+#[test]
+fn a_garbled_report_fails() {
+    let (root, design) = folder("garbled", "predict_check_garbled.json", "predict_check_values.csv", 60);
+    let error = read_report(&root, &design, &netlist()).unwrap_err();
+    assert!(error.contains("not a sign-off report"), "{}", error);
+}
+
+#[test]
+fn a_report_older_than_the_design_fails() {
+    let (root, design) = folder("stale", "predict_check_report.json", "predict_check_values.csv", -60);
+    let error = read_report(&root, &design, &netlist()).unwrap_err();
+    assert!(error.contains("older than"), "{}", error);
+}
+
+#[test]
+fn a_report_of_another_netlist_fails() {
+    let (root, design) = folder("other", "predict_check_report.json", "predict_check_values.csv", 60);
+    let error = read_report(&root, &design, "* another netlist\n").unwrap_err();
+    assert!(error.contains("another"), "{}", error);
+}
+
+#[test]
+fn garbled_values_fail() {
+    let (root, design) = folder("values", "predict_check_report.json", "predict_check_values_garbled.csv", 60);
+    let error = read_report(&root, &design, &netlist()).unwrap_err();
+    assert!(error.contains("not a number"), "{}", error);
+    assert!(parse_values("row,where\n").is_err());
+    assert!(parse_values("row,where,value,unit,netlist\ntau_reg,\"tt vcm=0.9,40,ps,layout\n").is_err());
+}
+
+#[test]
+fn a_corner_without_a_signed_off_figure_fails() {
+    let simulated = parse_values(&fs::read_to_string(cases().join("predict_check_values.csv")).unwrap()).unwrap();
+    let predictions = [prediction("tt", 40.0, 300.0), prediction("ss_cold_low", 50.0, 400.0)];
+    let lines = compare(&predictions, &simulated).unwrap();
+    assert_eq!(lines.iter().filter(|l| l.gated()).count(), 4);
+    let more = [prediction("tt", 40.0, 300.0), prediction("ss_cold_low", 50.0, 400.0), prediction("fs", 40.0, 300.0)];
+    assert!(compare(&more, &simulated).unwrap_err().contains("no tau_reg at fs"));
+    let fewer = [prediction("tt", 40.0, 300.0)];
+    assert!(compare(&fewer, &simulated).unwrap_err().contains("nothing was predicted"));
+    let zero = [Simulated { row: "tau_reg".into(), corner: "tt".into(), vcm: Some(0.9), value: 0.0 }];
+    assert!(compare(&fewer, &zero).is_err());
+}

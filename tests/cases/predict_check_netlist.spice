@@ -1,0 +1,3 @@
+* case netlist
+.subckt comparator VDD VSS
+.ends comparator
