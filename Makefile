@@ -15,7 +15,10 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all views update-views signoff test check quick load-temperature offset-mc offset-schematic offset-hand noise-check predict predict-check tables clean
 
-all: views signoff predict-check
+# the prediction check reads the report that sign-off has just written
+all: views
+	$(MAKE) signoff
+	$(MAKE) predict-check
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked

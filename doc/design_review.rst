@@ -19,12 +19,12 @@ Findings of the first review
      - Preamp tail in triode at 0.9 V input with a regular-threshold input pair, and worse at the 0.775 V threshold, so the preamp gain falls to 2.6 at the slow cold corner.
      - serious
      - Input pair on nfet_01v8_lvt with four fingers a side. M3 is built only from copies of M4's unit finger. The sizing keeps M3 at least 50 mV into saturation at 0.775 V input at every corner.
-     - ``tonelesslatch rules`` refuses another finger count for M1 and M2, and the loader another model (``input_pair_keeps_its_model_and_four_fingers``). The regen bench runs at 0.775, 0.9 and 1.025 V on the extracted netlist, where A1 reads 4.35 (ff_hot_high) to 7.8 (ss_cold_low). The saturation rule waits for the sizing loop (``sizing:*``).
+     - ``tonelesslatch rules`` refuses another finger count for M1 and M2, and the loader another model (``input_pair_keeps_its_model_and_four_fingers``). The regen bench runs at 0.775, 0.9 and 1.025 V on the extracted netlist, where A1 reads 4.35 (ff_hot_high) to 7.8 (ss_cold_low). ``tonelesslatch predict`` solves the tail node of M3 at every corner and common mode from the device tables. The saturation rule waits for the sizing loop (``sizing:loop``).
    * - 2
      - Offset budget ignores most of the kit's mismatch (input pair, loads, latch pair), so the total is 6 to 7.5 mV against 5 mV.
      - serious
      - Loads of at least 11 um2 each, a preamp gain of at least 4 at the worst corner, and a latch input pair larger than the architecture's first guess.
-     - The loader refuses a load under 11 um2 (``load_area_just_below_minimum_is_refused``). The offset bench reads 3.94 mV over the 40 samples of ``offset_sigma`` at tt and 4.04 mV over 200 samples, and ``make offset-hand`` gives 3.96 mV from the kit's mismatch terms, 3.52 mV of it from M1 and M2. The mismatch tables wait for ``sizing:*``.
+     - The loader refuses a load under 11 um2 (``load_area_just_below_minimum_is_refused``). The offset bench reads 3.94 mV over the 40 samples of ``offset_sigma`` at tt and 4.04 mV over 200 samples, and ``make offset-hand`` gives 3.96 mV from the kit's mismatch terms, 3.52 mV of it from M1 and M2. The mismatch table of ``make tables`` gives the nfet_01v8_lvt input pair's device 5.045 mV at 4.0 x 0.3 um against 4.981 mV from the kit's expression (``tests/benches/test_tables_mismatch.py``), and ``tonelesslatch predict`` gives 3.93 mV at tt against 3.94 mV signed off (``doc/sizing.rst``).
    * - 3
      - The noise bench cannot see the latch, because a transient has no device noise, and the preamp's wide band lets more noise through than its .noise figure says.
      - serious
@@ -39,7 +39,7 @@ Findings of the first review
      - The halved input pair is not caught, because the architecture's first offset and noise split leaves both figures under their limits.
      - serious
      - The input pair must carry the largest share of offset and noise, and noise sources are sized from the netlist under test.
-     - The fault ``tests/faults/halved_input_pair.patch`` is planted twice. ``spec:offset_sigma`` catches it at 5.34 mV over the 40 samples at tt. ``spec:noise`` does not: the halved pair reads 0.564 mV rms at ff_hot_high against 0.6 mV (the faults check of the clean-clone CI run of commit f33f878), and the miss stands in ``signoff/pending`` as ``comparator:faults:halved_input_pair_noise``. ``sizing:*`` for the predicted faulted figures.
+     - The fault ``tests/faults/halved_input_pair.patch`` is planted twice. ``spec:offset_sigma`` catches it at 5.34 mV over the 40 samples at tt. ``spec:noise`` does not: the halved pair reads 0.564 mV rms at ff_hot_high against 0.6 mV (the faults check of the clean-clone CI run of commit f33f878), and the miss stands in ``signoff/pending`` as ``comparator:faults:halved_input_pair_noise``. The predictor raises the offset of the halved pair by more than 20 % at tt (``the_halved_input_pair_raises_the_offset``). The loop's print of the faulted figures waits for ``sizing:loop``.
    * - 6
      - CI time does not close on two cores.
      - serious
@@ -54,7 +54,7 @@ Findings of the first review
      - tau_reg margin taken at the typical corner, where the slow corner is 1.77 times slower.
      - moderate
      - The sizing is judged at ss_hot_low, the slowest corner, on the extracted netlist. The sizing loop will size there.
-     - The sizing record and results table in ``doc/comparator.rst``, sized at ss_cold_low and ss_hot_low for speed and ff_hot_high for current. ``sizing:*`` for the loop.
+     - The sizing record and results table in ``doc/comparator.rst``, sized at ss_cold_low and ss_hot_low for speed and ff_hot_high for current. ``sizing:loop`` for the loop.
 
 Cases of the second review
 --------------------------
@@ -174,7 +174,7 @@ One reviewer read only the requirements of the change and the changed architectu
      - With the loads' temperature coefficients restored, the preamp gain falls below 4 at the hot corners (2.6 at ff_hot_high with a 50 uA tail and 6.8 um loads), while loads long enough to hold 4 there drop the output common mode to about 1.1 V at ss_cold_low.
      - serious
      - Open. The sign-off's models keep the loads at their nominal resistance (``comparator:spec:load_temperature``), so the gain floor is judged by the stand-in, ``make load-temperature``, which now runs ff_hot_high too. A tail that tracks the loads, such as one derived from a res_xhigh_po replica, needs a change of the architecture.
-     - ``make load-temperature`` (A1 at ss_hot_low, ss_cold_low and ff_hot_high with the loads drawn to the kit's formula), and ``sizing:*`` for the gain floor.
+     - ``make load-temperature`` (A1 at ss_hot_low, ss_cold_low and ff_hot_high with the loads drawn to the kit's formula), and ``sizing:loop`` for the gain floor.
    * - 4
      - The offset has no margin: 4.9 mV at tt over 40 draws, with 12 mV at the latch input, of which the low-threshold pair gives 9 mV.
      - moderate
@@ -193,5 +193,5 @@ One reviewer read only the requirements of the change and the changed architectu
    * - 7
      - The threshold that sets T_pre is ill-defined for pfet_01v8_lvt at ff_hot_high: the model's own vth reads about 0.04 V, a constant-current threshold at 100 nA x W/L is negative because the off device leaks more, and the extrapolated one is about 0.3 V.
      - minor
-     - The regen bench keeps the threshold that the latch PMOS model itself gives, so T_pre at ff_hot_high is the time for X and Y to fall by some 40 mV. The datasheet must state the definition. The device tables are to give the extrapolated threshold beside it.
-     - ``test_threshold_of_the_latch_pmos_model``. ``sizing:*`` for the device tables.
+     - The regen bench keeps the threshold that the latch PMOS model itself gives, so T_pre at ff_hot_high is the time for X and Y to fall by some 40 mV. The datasheet must state the definition. The device tables give the model's threshold at every bias, not an extrapolated one.
+     - ``test_threshold_of_the_latch_pmos_model``. The ``vth`` column of ``tables/pfet_01v8_lvt.csv``. ``views:*`` for the datasheet's definition. The extrapolated threshold is not tabulated.

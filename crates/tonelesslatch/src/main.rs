@@ -159,7 +159,9 @@ fn run(cli: Cli) -> Result<(), String> {
         }
         Command::PredictCheck { design: design_file, tables, limits, report, pending } => {
             let (design, predictions) = predictions(&design_file, &tables, &limits)?;
-            let simulated = predict_check::read_report(&report, &design_file, &circuit::netlist(&design))?;
+            let drawn = layout::draw(&design).map_err(|e| e.to_string())?;
+            let views = [("views/comparator.spice", circuit::netlist(&design)), ("views/comparator.lef", lef::write(&drawn)?)];
+            let simulated = predict_check::read_report(&report, &design_file, &views)?;
             let lines = predict_check::compare(&predictions, &simulated)?;
             let listed = std::fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {}", pending.display(), e))?;
             print!("{}", predict_check::report(&lines, &predict_check::pending_keys(&listed))?);

@@ -11,7 +11,7 @@ pub const INPUT_V: f64 = 1e-3;
 const BOLTZMANN: f64 = 1.380649e-23;
 // long-channel thermal noise factor; the tables hold no noise
 const GAMMA: f64 = 2.0 / 3.0;
-// threshold of the latch pmos as the regen bench reads it, at |vgs| = |vds| = 0.9 V
+// threshold of the latch pmos at |vgs| = |vds| = 0.9 V, where the regen bench reads it on a 0.84 um device
 const THRESHOLD_BIAS: f64 = 0.9;
 const STEPS: usize = 60;
 const SMALL_V: f64 = 10e-6;
@@ -309,8 +309,7 @@ impl Cell<'_> {
         let outputs = &self.design.outputs;
         let v_o = falling_root(0.0, vdd, "the output inverter", |v| {
             Ok(self.at(&outputs.pmos, bias(vdd - v_x, vdd - v, 0.0))?.id - self.at(&outputs.nmos, bias(v_x, v, 0.0))?.id)
-        })
-        .unwrap_or(0.0);
+        })?;
         let inv_n = self.at(&outputs.nmos, bias(v_x, v_o.max(0.0), 0.0))?;
         let inv_p = self.at(&outputs.pmos, bias(vdd - v_x, (vdd - v_o).max(0.0), 0.0))?;
         let c_output = OUTPUT_LOAD_F + inv_n.cdd + self.drain_junction(&outputs.nmos, &inv_n) + inv_p.cdd
@@ -322,7 +321,11 @@ impl Cell<'_> {
         // charge at X that Y moves: drains of M8, M10 through their gates, gates of M9, M11 through their drains
         let c_cross = n.cdg + pm.cdg + n.cgd + pm.cgd;
         let c_wiring = self.wiring.net("x")? + self.wiring.xy;
-        let c_p = n.cgs + input.cdd + self.drain_junction(&latch.input_pair, &input) + self.source_junction(&latch.nmos_pair, &input)
+        // a source junction is read where the table's drain junction sits at the source's voltage
+        let source_of = |mos: &Mos, vgs: f64, v: f64| self.at(mos, bias(vgs, v.min(0.05), (v - 0.05).max(0.0)));
+        let n_source = source_of(&latch.nmos_pair, v_x - v_p, v_p)?;
+        let input_source = source_of(&latch.input_pair, v_in - v_tail, v_tail)?;
+        let c_p = n.cgs + input.cdd + self.drain_junction(&latch.input_pair, &input) + self.source_junction(&latch.nmos_pair, &n_source)
             + reset_p.cdd + self.drain_junction(&latch.reset, &reset_p) + self.wiring.net("p")?;
         let c_coupling = n.cgs;
 
@@ -339,7 +342,7 @@ impl Cell<'_> {
         let c_xy = c_cross + self.wiring.xy;
         let clocked = self.at(&latch.tail, bias(vdd, v_tail, 0.0))?;
         let c_tail = self.wiring.net("ltail")? + clocked.cdd + self.drain_junction(&latch.tail, &clocked)
-            + 2.0 * (input.cgs + self.source_junction(&latch.input_pair, &input));
+            + 2.0 * (input.cgs + self.source_junction(&latch.input_pair, &input_source));
 
         Ok(Regeneration {
             v_x,
@@ -604,13 +607,21 @@ pub fn hand(p: &Prediction) -> String {
     let ff = |c: f64| c * 1e15;
     let us = |g: f64| g * 1e6;
     format!(
-        "{} at {} V: X = Y = {:.3} V, P = Q = {:.3} V, {:.1} uA a side\n\
+        "{} at {} V: preamp tail {:.1} uA on a tail node at {:.3} V, gm1 {:.1} uS ({:.1} /V), load {:.2} kOhm, A1 {:.2}, output {:.3} V\n\
+         X = Y = {:.3} V, P = Q = {:.3} V, {:.1} uA a side\n\
          C of X: drains {:.2} fF, gates {:.2} fF, X-Y again {:.2} fF, output inverter {:.2} fF, wiring {:.2} fF, total {:.2} fF\n\
          gm: M8 {:.1} uS, M10 {:.1} uS, gds M8 {:.2} uS, M10 {:.2} uS, M5 {:.1} uS; C of P {:.2} fF\n\
          C / (gm8 + gm10 - gds8 - gds10) = {:.1} ps; with P free to move, tau_reg = {:.1} ps\n\
          the transient from 10 uV parts X and Y from {} to {} mV at a rate of {:.1} ps\n",
         p.corner,
         p.vcm,
+        p.tail_current * 1e6,
+        p.v_tail,
+        p.gm_input * 1e6,
+        p.gm_input / (p.tail_current / 2.0),
+        p.load * 1e-3,
+        p.a1,
+        p.v_out,
         r.v_x,
         r.v_p,
         us(r.current),

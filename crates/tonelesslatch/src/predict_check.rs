@@ -5,7 +5,8 @@ use std::path::Path;
 /// A prediction may miss a signed-off tau_reg or delay by this share before it is listed.
 pub const LIMIT: f64 = 0.30;
 pub const GATED: [&str; 2] = ["tau_reg", "delay_1mv"];
-const NETLIST: &str = "views/comparator.spice";
+// rows held at one point run at the benches' own common mode
+const BENCH_VCM: f64 = 0.9;
 
 /// A signed-off figure at one corner and common mode (vcm is None for rows held at one point).
 #[derive(Clone, Debug, PartialEq)]
@@ -14,6 +15,7 @@ pub struct Simulated {
     pub corner: String,
     pub vcm: Option<f64>,
     pub value: f64,
+    pub netlist: String,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -45,8 +47,9 @@ fn sha256(bytes: &[u8]) -> String {
 }
 
 /// The figures of the last sign-off run: report.json for the verdict, the inputs and the
-/// freshness, and the per-point table that sign-off writes beside it (spec/values.csv).
-pub fn read_report(folder: &Path, design_file: &Path, netlist: &str) -> Result<Vec<Simulated>, String> {
+/// freshness, and the per-point table that sign-off writes beside it (spec/values.csv). `views`
+/// pairs each committed view that the report hashes with the text the design file writes now.
+pub fn read_report(folder: &Path, design_file: &Path, views: &[(&str, String)]) -> Result<Vec<Simulated>, String> {
     let report = folder.join("report.json");
     let text = std::fs::read_to_string(&report)
         .map_err(|e| format!("no sign-off report at {} ({}); run `signoff run signoff/comparator.toml` first", report.display(), e))?;
@@ -57,33 +60,37 @@ pub fn read_report(folder: &Path, design_file: &Path, netlist: &str) -> Result<V
         return Err(format!("{} holds no verdict or no specification check", report.display()));
     }
 
+    let values = folder.join("spec").join("values.csv");
     let modified = |path: &Path| {
         std::fs::metadata(path)
             .and_then(|m| m.modified())
             .map_err(|e| format!("cannot read the time of {}: {}", path.display(), e))
     };
-    if modified(&report)? < modified(design_file)? {
-        return Err(format!(
-            "{} is older than {}; run sign-off again on the current design",
-            report.display(),
-            design_file.display()
-        ));
-    }
-    let signed = json.pointer(&format!("/inputs/{}", NETLIST.replace('/', "~1"))).and_then(|v| v.as_str());
-    match signed {
-        Some(hash) if hash == sha256(netlist.as_bytes()) => {}
-        Some(_) => {
+    let design_time = modified(design_file)?;
+    for path in [&report, &values] {
+        if modified(path)? < design_time {
             return Err(format!(
-                "{} signed off another {} than {} writes; run sign-off again",
-                report.display(),
-                NETLIST,
+                "{} is older than {}; run sign-off again on the current design",
+                path.display(),
                 design_file.display()
-            ))
+            ));
         }
-        None => return Err(format!("{} does not name the hash of {}", report.display(), NETLIST)),
+    }
+    for (view, written) in views {
+        match json.pointer(&format!("/inputs/{}", view.replace('/', "~1"))).and_then(|v| v.as_str()) {
+            Some(hash) if hash == sha256(written.as_bytes()) => {}
+            Some(_) => {
+                return Err(format!(
+                    "{} signed off another {} than {} gives now; run sign-off again",
+                    report.display(),
+                    view,
+                    design_file.display()
+                ))
+            }
+            None => return Err(format!("{} does not name the hash of {}", report.display(), view)),
+        }
     }
 
-    let values = folder.join("spec").join("values.csv");
     let text = std::fs::read_to_string(&values).map_err(|e| format!("cannot read {}: {}", values.display(), e))?;
     parse_values(&text).map_err(|e| format!("{}: {}", values.display(), e))
 }
@@ -131,7 +138,7 @@ pub fn parse_values(text: &str) -> Result<Vec<Simulated>, String> {
         if !value.is_finite() {
             return Err(format!("line {}: the value {} is not finite", index + 2, value));
         }
-        out.push(Simulated { row: fields[0].to_string(), corner, vcm, value });
+        out.push(Simulated { row: fields[0].to_string(), corner, vcm, value, netlist: fields[4].trim().to_string() });
     }
     Ok(out)
 }
@@ -141,8 +148,8 @@ fn predicted(row: &str, p: &Prediction) -> Option<f64> {
         "tau_reg" => p.regeneration.tau * 1e12,
         "delay_1mv" => p.delay * 1e12,
         "supply_current" => p.current * 1e6,
-        "noise" | "noise_thresholds" => p.noise * 1e3,
-        "offset_sigma" | "offset_thresholds" => p.offset * 1e3,
+        "noise" => p.noise * 1e3,
+        "offset_sigma" => p.offset * 1e3,
         _ => return None,
     })
 }
@@ -155,12 +162,18 @@ const COMPARED: [&str; 5] = ["tau_reg", "delay_1mv", "supply_current", "noise", 
 pub fn compare(predictions: &[Prediction], simulated: &[Simulated]) -> Result<Vec<Line>, String> {
     let mut lines = Vec::new();
     for s in simulated.iter().filter(|s| COMPARED.contains(&s.row.as_str())) {
-        let vcm = s.vcm.unwrap_or(0.9);
+        let vcm = s.vcm.unwrap_or(BENCH_VCM);
+        if s.netlist != "layout" {
+            return Err(format!("sign-off's {} at {} ran on the {} netlist; predictions hold the drawn wiring", s.row, s.corner, s.netlist));
+        }
         let p = predictions
             .iter()
             .find(|p| p.corner == s.corner && (p.vcm - vcm).abs() < 1e-6)
             .ok_or_else(|| format!("sign-off has {} at {} {} V, where nothing was predicted", s.row, s.corner, vcm))?;
         let value = predicted(&s.row, p).expect("a compared row");
+        if !value.is_finite() {
+            return Err(format!("the prediction of {} at {} {} V is {}", s.row, s.corner, vcm, value));
+        }
         if s.value == 0.0 {
             return Err(format!("sign-off reads {} = 0 at {} {} V, so no error can be formed", s.row, s.corner, vcm));
         }

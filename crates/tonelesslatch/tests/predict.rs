@@ -49,6 +49,25 @@ fn with_p_held_the_rate_is_gm_over_c() {
 }
 
 #[test]
+fn the_coupling_of_x_and_p_enters_with_its_sign() {
+    // larger root of det(A - sC) = 0 for these values, solved apart with scipy.linalg.eigvals
+    let h = HalfCircuit {
+        gm_n: 1e-3,
+        gm_p: 0.2e-3,
+        gds_n: 0.05e-3,
+        gds_p: 0.02e-3,
+        gmb_n: 0.1e-3,
+        gds_input: 2e-3,
+        c_x: 40e-15,
+        c_p: 20e-15,
+        c_coupling: 5e-15,
+    };
+    assert!((h.rate().unwrap() / 2.0508123362e10 - 1.0).abs() < 1e-6);
+    let flipped = HalfCircuit { c_coupling: -5e-15, ..h };
+    assert!((flipped.rate().unwrap() / 2.0508123362e10 - 1.0).abs() > 1e-3);
+}
+
+#[test]
 fn a_free_p_node_slows_the_latch() {
     let held = half().rate().unwrap();
     let free = HalfCircuit { gds_input: 4e-3, ..half() }.rate().unwrap();

@@ -53,6 +53,10 @@ fn netlist() -> String {
     fs::read_to_string(cases().join("predict_check_netlist.spice")).unwrap()
 }
 
+fn views() -> Vec<(&'static str, String)> {
+    vec![("views/comparator.spice", netlist())]
+}
+
 #[test]
 fn an_error_just_past_the_limit_is_listed_in_either_direction() {
     let lines = [
@@ -76,6 +80,14 @@ fn the_worst_error_is_picked_in_both_orders() {
     let large = line("tau_reg", "ss_cold_low", 80.0, 100.0);
     assert_eq!(worst(&[small.clone(), large.clone()], "tau_reg").unwrap().corner, "ss_cold_low");
     assert_eq!(worst(&[large, small], "tau_reg").unwrap().corner, "ss_cold_low");
+}
+
+#[test]
+fn the_worst_error_is_the_largest_of_either_sign() {
+    let over = line("delay_1mv", "tt", 125.0, 100.0);
+    let under = line("delay_1mv", "ss_cold_low", 80.0, 100.0);
+    assert_eq!(worst(&[over.clone(), under.clone()], "delay_1mv").unwrap().corner, "tt");
+    assert_eq!(worst(&[under, over], "delay_1mv").unwrap().corner, "tt");
 }
 
 #[test]
@@ -104,7 +116,7 @@ fn pending_keys_match_with_a_star() {
 #[test]
 fn the_report_is_read_with_its_values() {
     let (root, design) = folder("good", "predict_check_report.json", "predict_check_values.csv", 60);
-    let values = read_report(&root, &design, &netlist()).unwrap();
+    let values = read_report(&root, &design, &views()).unwrap();
     assert_eq!(values.len(), 8);
     let threshold = values.iter().find(|v| v.row == "offset_thresholds").unwrap();
     assert_eq!((threshold.corner.as_str(), threshold.vcm), ("tt", Some(0.775)));
@@ -116,35 +128,35 @@ fn the_report_is_read_with_its_values() {
 fn a_missing_report_fails() {
     let (root, design) = folder("missing", "predict_check_report.json", "predict_check_values.csv", 60);
     fs::remove_file(root.join("report.json")).unwrap();
-    let error = read_report(&root, &design, &netlist()).unwrap_err();
+    let error = read_report(&root, &design, &views()).unwrap_err();
     assert!(error.contains("no sign-off report"), "{}", error);
 }
 
 #[test]
 fn a_garbled_report_fails() {
     let (root, design) = folder("garbled", "predict_check_garbled.json", "predict_check_values.csv", 60);
-    let error = read_report(&root, &design, &netlist()).unwrap_err();
+    let error = read_report(&root, &design, &views()).unwrap_err();
     assert!(error.contains("not a sign-off report"), "{}", error);
 }
 
 #[test]
 fn a_report_older_than_the_design_fails() {
     let (root, design) = folder("stale", "predict_check_report.json", "predict_check_values.csv", -60);
-    let error = read_report(&root, &design, &netlist()).unwrap_err();
+    let error = read_report(&root, &design, &views()).unwrap_err();
     assert!(error.contains("older than"), "{}", error);
 }
 
 #[test]
 fn a_report_of_another_netlist_fails() {
     let (root, design) = folder("other", "predict_check_report.json", "predict_check_values.csv", 60);
-    let error = read_report(&root, &design, "* another netlist\n").unwrap_err();
+    let error = read_report(&root, &design, &[("views/comparator.spice", "* another netlist\n".to_string())]).unwrap_err();
     assert!(error.contains("another"), "{}", error);
 }
 
 #[test]
 fn garbled_values_fail() {
     let (root, design) = folder("values", "predict_check_report.json", "predict_check_values_garbled.csv", 60);
-    let error = read_report(&root, &design, &netlist()).unwrap_err();
+    let error = read_report(&root, &design, &views()).unwrap_err();
     assert!(error.contains("not a number"), "{}", error);
     assert!(parse_values("row,where\n").is_err());
     assert!(parse_values("row,where,value,unit,netlist\ntau_reg,\"tt vcm=0.9,40,ps,layout\n").is_err());
@@ -160,6 +172,42 @@ fn a_corner_without_a_signed_off_figure_fails() {
     assert!(compare(&more, &simulated).unwrap_err().contains("no tau_reg at fs"));
     let fewer = [prediction("tt", 40.0, 300.0)];
     assert!(compare(&fewer, &simulated).unwrap_err().contains("nothing was predicted"));
-    let zero = [Simulated { row: "tau_reg".into(), corner: "tt".into(), vcm: Some(0.9), value: 0.0 }];
+    let zero = [Simulated { row: "tau_reg".into(), corner: "tt".into(), vcm: Some(0.9), value: 0.0, netlist: "layout".into() }];
     assert!(compare(&fewer, &zero).is_err());
+}
+
+#[test]
+fn a_report_without_its_value_table_fails() {
+    let (root, design) = folder("novalues", "predict_check_report.json", "predict_check_values.csv", 60);
+    fs::remove_file(root.join("spec/values.csv")).unwrap();
+    let error = read_report(&root, &design, &views()).unwrap_err();
+    assert!(error.contains("values.csv"), "{}", error);
+}
+
+#[test]
+fn a_report_without_the_netlist_hash_or_a_verdict_fails() {
+    let (root, design) = folder("nohash", "predict_check_no_hash.json", "predict_check_values.csv", 60);
+    assert!(read_report(&root, &design, &views()).unwrap_err().contains("does not name the hash"));
+    let (root, design) = folder("noverdict", "predict_check_no_verdict.json", "predict_check_values.csv", 60);
+    assert!(read_report(&root, &design, &views()).unwrap_err().contains("no verdict"));
+}
+
+#[test]
+fn a_value_table_older_than_the_design_fails() {
+    let (root, design) = folder("oldvalues", "predict_check_report.json", "predict_check_values.csv", 60);
+    let old = SystemTime::now() - Duration::from_secs(120);
+    fs::File::options().write(true).open(root.join("spec/values.csv")).unwrap().set_modified(old).unwrap();
+    let error = read_report(&root, &design, &views()).unwrap_err();
+    assert!(error.contains("values.csv is older than"), "{}", error);
+}
+
+#[test]
+fn a_schematic_figure_or_a_broken_prediction_fails() {
+    let simulated = parse_values(&fs::read_to_string(cases().join("predict_check_values.csv")).unwrap()).unwrap();
+    let mut schematic = simulated.clone();
+    schematic[0].netlist = "schematic".into();
+    let predictions = [prediction("tt", 40.0, 300.0), prediction("ss_cold_low", 50.0, 400.0)];
+    assert!(compare(&predictions, &schematic).unwrap_err().contains("schematic netlist"));
+    let broken = [prediction("tt", f64::NAN, 300.0), prediction("ss_cold_low", 50.0, 400.0)];
+    assert!(compare(&broken, &simulated).unwrap_err().contains("NaN"));
 }

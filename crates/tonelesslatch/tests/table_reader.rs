@@ -93,16 +93,18 @@ fn below_the_first_drain_voltage_the_device_is_a_resistor() {
 #[test]
 fn a_bias_far_outside_the_grid_fails() {
     let table = MosTable::load(&folder("outside", &["tt"]).join("nfet_01v8.csv")).unwrap();
+    // the grid runs 0.5 to 1.0 V in vgs, 0.1 to 0.5 V in vds and 0 to 0.4 V in vsb
     for bias in [
-        Bias { vgs: 1.2, vds: 0.3, vsb: 0.0 },
-        Bias { vgs: 0.15, vds: 0.3, vsb: 0.0 },
-        Bias { vgs: 0.8, vds: 0.8, vsb: 0.0 },
-        Bias { vgs: 0.8, vds: 0.3, vsb: 0.8 },
-        Bias { vgs: 0.8, vds: -0.1, vsb: 0.0 },
+        Bias { vgs: 1.11, vds: 0.3, vsb: 0.0 },
+        Bias { vgs: 0.19, vds: 0.3, vsb: 0.0 },
+        Bias { vgs: 0.8, vds: 0.71, vsb: 0.0 },
+        Bias { vgs: 0.8, vds: 0.3, vsb: 0.71 },
+        Bias { vgs: 0.8, vds: -0.01, vsb: 0.0 },
     ] {
         assert!(table.point("tt", 1.0, 0.15, 1, bias).is_err(), "{:?} was read", bias);
     }
     assert!(table.point("tt", 1.0, 0.15, 1, Bias { vgs: 1.09, vds: 0.69, vsb: 0.69 }).is_ok());
+    assert!(table.point("tt", 1.0, 0.15, 1, Bias { vgs: 0.21, vds: 0.0, vsb: 0.0 }).is_ok());
     assert!(table.point("tt", 2.0, 0.15, 1, Bias { vgs: 0.8, vds: 0.3, vsb: 0.0 }).unwrap_err().contains("no table of w=2"));
 }
 
@@ -188,6 +190,10 @@ fn load_resistance_is_interpolated_in_length() {
     assert!((tables.resistance(&load, &limits.corners[0]).unwrap() - 13500.0).abs() < 1e-6);
     let hot = Limits::parse("kit = \"sky130\"\n[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 125\n").unwrap();
     assert!(tables.resistance(&load, &hot.corners[0]).is_err());
+    for l in [4.9, 10.1] {
+        let outside = Resistor { model: ResModel::XhighPo1p41, l };
+        assert!(tables.resistance(&outside, &limits.corners[0]).unwrap_err().contains("outside"));
+    }
 }
 
 #[test]

@@ -378,6 +378,10 @@ impl Tables {
         if points.len() < 2 {
             return Err(format!("the resistor table has no lengths of w={} at res {} and {} C", w, corner.res_setting(), corner.temp));
         }
+        let (shortest, longest) = (points[0].0, points[points.len() - 1].0);
+        if load.l < shortest - 1e-9 || load.l > longest + 1e-9 {
+            return Err(format!("a load of {} um lies outside the swept lengths, {} to {} um", load.l, shortest, longest));
+        }
         let upper = points.iter().position(|p| p.0 >= load.l).unwrap_or(points.len() - 1).max(1);
         let (a, b) = (points[upper - 1], points[upper]);
         Ok(a.1 + (b.1 - a.1) * (load.l - a.0) / (b.0 - a.0))

@@ -1,0 +1,170 @@
+Sizing
+======
+
+The sizing of the comparator stands on three parts of the tool. The device tables hold what ngspice gives for each device of the kit at every corner. The wiring estimate gives the capacitance of every net that the layout generator draws. The predictor combines both into the figures of the specification at every corner and common mode, without a simulation of the cell. ``make predict-check`` holds the predictions against the figures of the last sign-off run. The sizing loop, ``tonelesslatch size``, is not built yet and stands in ``signoff/pending`` as ``sizing:loop``.
+
+Device tables
+-------------
+
+``make tables`` runs ``tonelesslatch tables``, which writes one deck per device and corner and the mismatch and resistor decks, runs them side by side with one ngspice thread and one run folder (``build/tables/NAME``) each, and writes the files below. Every deck loads the kit's combined continuous models with the header that sign-off writes for the same corner, so the tables and the sign-off benches read the same models. The corners are those of ``signoff/comparator.limits.toml``. A rerun writes the same bytes.
+
+=============================  ======  =========  ================================================================
+File                           Rows    Bytes      Contents
+=============================  ======  =========  ================================================================
+``nfet_01v8.csv``              14700   1684649    sweeps at every corner
+``nfet_01v8_lvt.csv``          13230   1507837    sweeps at every corner
+``pfet_01v8.csv``              1470    173337     sweeps at every corner
+``pfet_01v8_lvt.csv``          1470    170392     sweeps at every corner
+``mismatch.csv``               28      2638       threshold and current-factor mismatch at tt
+``res_xhigh_po.csv``           36      1564       load resistance against length, resistor corner and temperature
+``res_xhigh_po_mismatch.csv``  3       203        load mismatch at tt
+=============================  ======  =========  ================================================================
+
+The files hold 3,540,620 bytes in all. ``make tables JOBS=4`` made them from 72 ngspice runs in 11.8 s of wall time and 43.5 s of CPU time (37.5 s user, 6.1 s system), measured with ``/usr/bin/time`` on the generator of commit deb0c3a. The first line of each file says that it is generated and by which command. ``crates/tonelesslatch/tests/tables.rs`` runs the smallest deck of one fixed row of each file again and compares it with the committed row within 0.2 %.
+
+Sweeps
+~~~~~~
+
+Each size is swept in V_GS from 0.25 V to 1.95 V in 50 mV steps, at V_DS of 0.05, 0.15, 0.3, 0.6, 1.0 and 1.8 V. The sizes are the finger widths and lengths of ``designs/comparator.toml`` and of the two planted faults, and a test keeps every device of the design file in the grid.
+
+=================  ==============  ====================  ==========
+Model              Length (um)     Finger width (um)     V_SB (V)
+=================  ==============  ====================  ==========
+nfet_01v8          0.15            0.84, 1.26, 1.5       0, 0.4
+nfet_01v8          0.3             4.0                   0, 0.4
+nfet_01v8          1.0             0.42                  0, 0.4
+nfet_01v8_lvt      0.15            1.26                  0, 0.2, 0.4
+nfet_01v8_lvt      0.3             2.0, 4.0              0, 0.2, 0.4
+pfet_01v8          0.15            0.84                  0
+pfet_01v8_lvt      0.35            1.05                  0
+=================  ==============  ====================  ==========
+
+The V_SB steps serve the devices whose source sits above ground: the input pair on the preamp tail node, M5 and M6 on the latch tail node, and M8 and M9 on P and Q. For the pfets every voltage and the current are magnitudes, so that one reader serves all four files. Every value has four significant digits.
+
+================  ==========  ====================================================================================
+Column            Unit        Meaning
+================  ==========  ====================================================================================
+id                uA/um       drain current per um of width
+gm_id             1/V         gm/ID
+gm_gds                        gm/gds
+gmb_gm                        gmbs/gm
+cgg, cgd, cgs     fF/um       gate capacitances, intrinsic and overlap, as positive values
+cdg               fF/um       drain charge that the gate moves, intrinsic and overlap
+cdd               fF/um       drain capacitance, intrinsic and overlap, without junction
+cjd_area          fF/um2      drain junction per area at the bias
+cjd_perimeter     fF/um       drain junction per um of the perimeter away from the gate
+cjd_gate_edge     fF/um       drain junction per um of the gate edge, which the kit keeps when ad and pd are zero
+vth               V           the model's threshold at the bias
+================  ==========  ====================================================================================
+
+The kit's charge model is not reciprocal. In saturation the drain charge that the gate moves (cdg) is well above the gate charge that the drain moves (cgd): at the metastable point of M8 at ss_hot_low the two are 2.22 fF and 1.14 fF, and for M10 3.06 fF and 0.09 fF. The predictor counts each on its own side.
+
+Mismatch
+~~~~~~~~
+
+Each device is drawn at widths of 0.42, 0.84, 2.0 and 4.0 um at each of its lengths, 200 single-finger instances of a size in one deck at tt with the kit's mismatch switch on and seed 1. Every instance has its own drain source, at 0.9 V, so its current is read. The gate goes to two voltages, where the nominal device has a gm/ID of 15 /V and of 5 /V. Each instance's relative current error at the two biases is solved for a threshold error and a current-factor error (dI/I = -gm/ID x dV_T + dbeta/beta), and the file holds their standard deviations and the same scaled to one square micrometre (A_VT and A_beta). The combined models vary only the threshold (``sw_mm_vth0`` of each device over the square root of l x w x mult), so the current-factor column carries what the first-order solve leaves. It is 0.1 to 0.3 % on the large devices and 15 % on the 0.42 x 0.15 um nfet_01v8. With one seed, every size of a device draws the same 200 numbers, so the sampling error is shared across its rows.
+
+``tests/benches/test_tables_mismatch.py`` compares the nfet_01v8_lvt row at 4.0 x 0.3 um with the kit's own expression for one device as ``benches/offset_hand.py`` evaluates it: 5.045 mV against 4.981 mV, within the 15 % that 200 samples allow.
+
+Load resistor
+~~~~~~~~~~~~~
+
+The load is swept at 5, 10, 15 and 20 um of the 1.41 um wide res_xhigh_po, at each resistor corner (typical, high, low) and at -40, 27 and 125 C. ``r_ohm`` is what ngspice gives with the combined models that sign-off loads, ``r_sheet_ohm`` and ``r_end_ohm`` its straight-line fit over the four lengths, and ``r_formula_ohm`` the kit's formula with its tc1 and tc2 (the terms and numbers of ``benches/load.py``). The combined models give this resistor no temperature coefficient, so ``r_ohm`` moves by only 0.3 % from -40 to 125 C, while the formula moves by +17 % and -22 % about 27 C. The predictor uses ``r_ohm``, because it predicts the figures of sign-off. The difference is the open row ``comparator:spec:load_temperature``. The load mismatch at tt is 1.19 % for 10 um (A = 4.47 % um).
+
+Wiring estimate
+---------------
+
+``tonelesslatch wiring`` draws the cell, gives every conducting shape its net through the cuts that join the layers, and takes the union of each net's shapes on each layer. Diffusion and the gate poly over it belong to the device models, and the body of each load to its resistor, so neither counts as wiring, although both shield what lies above them. The capacitance of each part of a net goes to the nearest conductor below it. Above nothing it is the area capacitance to substrate, above another net the overlap capacitance, counted on both nets. Each edge adds fringe capacitance, shared between substrate and the conductors near it and cut off by the nearest shape on its own layer, and facing edges of two nets on one layer couple through their sidewalls. The numbers are the kit's documented capacitances per layer, which Magic's extraction deck for sky130A also carries.
+
+=======  ==================  =================  ==================================
+Layer    Area (aF/um2)       Fringe (aF/um)     Overlap (aF/um2)
+=======  ==================  =================  ==================================
+poly     106.13              55.27
+li       36.99               40.70              94.16 over poly
+met1     25.78               40.57              114.20 over li, 44.81 over poly
+met2     17.5                37.76              133.86 over met1, 37.56 over li
+=======  ==================  =================  ==================================
+
+The fringe falls off with distance as Magic's extraction takes it (a share of 2/pi x atan(0.02 x C x d) within 8 um). Against the extracted netlist of ``signoff run signoff/comparator.toml`` (the sum of every capacitor on the net), the estimate of each signal net reads as follows (``tonelesslatch wiring --extracted build/signoff/comparator/netlists/comparator.spice`` on the clean-clone CI run of commit deb0c3a).
+
+=============  =================  ==================  ======
+Net            Estimate (fF)      Extracted (fF)      Ratio
+=============  =================  ==================  ======
+x, y           12.88              13.13               0.981
+p, q           7.27               7.26                1.000
+pre_p, pre_n   9.37, 9.39         9.05, 9.06          1.035
+tail           18.35              18.29               1.003
+ltail          15.15              15.13               1.001
+OUTP, OUTN     7.76, 7.55         7.75, 7.54          1.000
+CLK            18.42              18.57               0.992
+IBIAS          4.52               4.60                0.983
+=============  =================  ==================  ======
+
+The X-Y coupling reads 2.16 fF against 2.17 fF. VDD and VSS read 0.56 and 0.59 of the extracted figure, because the extraction also holds the n-well junction and lumps every net's substrate capacitance on VSS. The predictor uses no supply net.
+
+Predictor
+---------
+
+``tonelesslatch predict`` prints the predicted figures at every corner and at the three common modes of the ``tau_reg`` row, then the terms of tau_reg at each point. Every device figure is read from the tables at the device's bias, with ln(ID) interpolated so that weak inversion reads right. The steps are these.
+
+1. The diode M4 carries the 10 uA reference, which sets the gate of the tail M3.
+2. The preamp tail node is solved so that M3 carries the current of M1 and M2 at their gate, drain and body voltages, with each output at VDD less the branch current times the load. A1 is gm1 times the load in parallel with the drain resistance of M1.
+3. The metastable point is the dc state of the latch with CLK high and both preamp outputs at their common mode: X = Y and P = Q, with M10, M8, M5 and half of M7 carrying one current.
+4. tau_reg is the inverse of the growth rate of the differential half circuit in X and P about that point. With P held it is C_X / (gm8 + gm10 - gds8 - gds10). P is free to move, through the drain resistance of M5, so the rate is the larger root of a quadratic in the conductances of M8, M10 and M5 and the capacitances of X and P. C_X holds the drains of M8, M10 and M12, the gates of M9, M11 and the output inverter, the charge that Y moves at X through cdg of M8 and M10 and cgd of M9 and M11, and the wiring of X with the X-Y coupling once more. The inverter's gate-drain capacitance counts with the gain that the inverter reaches within one time constant against its 20 fF load.
+5. A transient of the latch and its output inverters on the table currents, with the capacitances of step 4 held, starts at CLK rising (a step at t = 0) from the reset state. From 10 uV it gives T_pre (X and Y one threshold of the latch PMOS below VDD, as the regen bench reads it), the growth of X - Y between 20 and 200 mV, and A_tot extrapolated from that growth to T_pre. From 1 mV it gives the delay, the time from which one output stays above VDD / 2 and the other below.
+6. The supply current adds the reference, the preamp tail, the charge that VDD returns each cycle to P, Q, one of X and Y and one output with its 20 fF, the CLK pin charge at 200 MHz, and the leakage of the off devices over the high phase.
+7. The offset sigma adds the input pair and the loads, and the latch pairs over A1. Each device's threshold and current-factor spread is scaled by area from the mismatch row of its model and length nearest in width, and is referred to the gate by its gm/ID. M8 to M11 are referred to M5 by their gm at the metastable point.
+8. The noise adds the preamp's thermal noise over its output pole and kT/C of X over A_tot, both with a noise factor of 2/3. It leaves out the noise of M5 and M6 while P and Q fall, and the tables hold no noise factor, so this is an estimate.
+
+Predicted against signed off
+----------------------------
+
+The figures below set the predictions of ``tonelesslatch predict``, with the code of the commit that adds this page and the committed tables, against the sign-off figures of ``signoff run signoff/comparator.toml`` on the extracted netlist in the clean-clone CI run of commit deb0c3a, at 0.9 V. The design file, the views and the tables are the same in both commits. A1, T_pre and A_tot come from the regen bench's post-processing log of that run. Each cell gives predicted / extracted.
+
+=============  ===========  ===========  =============  ===========  ============  =============  ============
+Corner         A1           tau_reg      T_pre (ps)     A_tot        Delay (ps)    Current (uA)   Noise (mV)
+                            (ps)
+=============  ===========  ===========  =============  ===========  ============  =============  ============
+tt             6.12 / 6.11  30.9 / 33.6  50.3 / 71.6    15.8 / 9.5   228 / 270     108 / 120      0.18 / 0.37
+ss_hot_low     5.79 / 5.82  53.9 / 57.3  90.9 / 128.4   16.8 / 9.8   366 / 444     104 / 115      0.21 / 0.39
+ss_cold_low    7.48 / 7.53  53.5 / 56.5  109.6 / 151.9  129 / 69     322 / 408     101 / 106      0.14 / 0.22
+ff_cold_high   5.95 / 5.95  20.0 / 21.9  29.9 / 42.9    9.8 / 6.9    158 / 183     111 / 129      0.16 / 0.25
+ff_hot_high    4.50 / 4.53  28.1 / 29.8  12.5 / 39.2    2.1 / 3.0    192 / 213     119 / 148      0.31 / 0.51
+sf             6.19 / 6.23  32.0 / 34.7  54.5 / 74.3    20.6 / 14.7  228 / 268     108 / 120      0.18 / 0.41
+fs             5.95 / 5.99  31.1 / 33.8  31.1 / 64.3    6.5 / 5.4    235 / 281     108 / 122      0.19 / 0.35
+=============  ===========  ===========  =============  ===========  ============  =============  ============
+
+Over all 21 points the tau_reg predictions lie 5 to 9 % low (the worst -8.7 % at ff_cold_high and 1.025 V) and the delay predictions 10 to 22 % low (the worst -21.5 % at ss_cold_low and 1.025 V), so all 42 lie within 30 % and none is listed. The offset sigma at tt reads 3.93 mV against 3.94 mV over 40 samples. The supply current lies 4 to 20 % low, the worst at ff_hot_high.
+
+The delay and T_pre err the same way at every corner. The prediction takes CLK as a step at its VDD / 2 crossing, while the regen bench's CLK, driven by its two-inverter chain, is still 0.17 V below VDD 40 ps later at tt. The latch tail current therefore rises later than predicted, and T_pre reads 13 to 42 ps short. A_tot is defined by an extrapolation back to T_pre, so it follows any error in T_pre and is off by up to a factor of 1.9 (ss_cold_low). The noise prediction lies 34 to 56 % below the S-curve figure. The noise bench sizes the sources of M8 to M11 at the metastable point and keeps them through the whole decision, which errs high, and the predictor's kT/C term at X errs low. Neither noise nor current is held to the 30 % rule.
+
+Hand calculation of tau_reg
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss_hot_low and 1.025 V, where sign-off reads the largest tau_reg (57.62 ps), the metastable point of the tables and an ngspice operating point of ``views/comparator.spice`` at the same point (CLK held at VDD and both inputs at 1.025 V, the ss_hot_low header of sign-off, a scratch deck that is not kept) agree as follows.
+
+===================  ==========  ==================
+Quantity             Tables      ngspice op
+===================  ==========  ==================
+X = Y                0.810 V     0.811 V
+P = Q                0.061 V     0.061 V
+current a side       75.5 uA     76.4 uA
+gm8                  844.6 uS    853.1 uS
+gm10                 244.2 uS    249.7 uS
+gds8                 42.9 uS     42.6 uS
+gds10                25.4 uS     23.7 uS
+gds5                 3853 uS     4224 uS
+===================  ==========  ==================
+
+C_X is 47.09 fF: 4.55 fF of drains (M8, M10, M12 with their junctions), 14.94 fF of gates (M9, M11), 6.52 fF of charge moved by Y (cdg of M8 and M10, cgd of M9 and M11), 6.05 fF of output inverter, and 15.04 fF of wiring (12.88 fF on X and the 2.16 fF X-Y coupling once more). Then
+
+C_X / (gm8 + gm10 - gds8 - gds10) = 47.09 fF / 1020.5 uS = 46.1 ps.
+
+With P free to move (C_P = 26.82 fF, gds5 = 3853 uS) the half circuit gives 54.1 ps, which ``tonelesslatch predict`` prints, and the transient's growth between 20 and 200 mV gives 55.5 ps. Sign-off reads 57.62 ps, 6.5 % above the prediction.
+
+Prediction check
+----------------
+
+``make predict-check`` runs ``tonelesslatch predict-check``. It reads ``build/signoff/comparator/report.json`` and the table of every point that sign-off writes beside it (``spec/values.csv``), and compares tau_reg, the delay, the supply current, the noise and the offset sigma with the predictions at the same corner and common mode. The error is (predicted - signed off) / signed off. A tau_reg or delay prediction that misses by more than 30 % is printed as a row ``sizing:prediction:ROW_CORNER_VCM`` with both figures, and the check fails unless that row stands in ``signoff/pending``. A pending ``sizing:prediction:`` row under which nothing misses fails as well.
+
+The check refuses a report that is missing, is not JSON, or holds no verdict or no specification check. It refuses a report or value table older than ``designs/comparator.toml``, and a report whose ``views/comparator.spice`` or ``views/comparator.lef`` differs from what the design file and the layout generator write now, by the SHA-256 that the report records. It also refuses a value table with a garbled line, a figure of the schematic netlist, a signed-off point that was not predicted, a prediction that is not a number, and a corner that has no tau_reg or delay. CI runs it after ``signoff run``, and ``make`` runs it after sign-off.
