@@ -111,8 +111,8 @@ Predictor
 2. The preamp tail node is solved so that M3 carries the current of M1 and M2 at their gate, drain and body voltages, with each output at VDD less the branch current times the load. A1 is gm1 times the load in parallel with the drain resistance of M1.
 3. The metastable point is the dc state of the latch with CLK high and both preamp outputs at their common mode: X = Y and P = Q, with M10, M8, M5 and half of M7 carrying one current.
 4. tau_reg is the inverse of the growth rate of the differential half circuit in X and P about that point. With P held it is C_X / (gm8 + gm10 - gds8 - gds10). P is free to move, through the drain resistance of M5, so the rate is the larger root of a quadratic in the conductances of M8, M10 and M5 and the capacitances of X and P. C_X holds the drains of M8, M10 and M12, the gates of M9, M11 and the output inverter, the charge that Y moves at X through cdg of M8 and M10 and cgd of M9 and M11, and the wiring of X with the X-Y coupling once more. The inverter's gate-drain capacitance counts with the gain that the inverter reaches within one time constant against its 20 fF load.
-5. A transient of the latch and its output inverters on the table currents, with the capacitances of step 4 held, starts at CLK rising (a step at t = 0) from the reset state. From 10 uV it gives T_pre (X and Y one threshold of the latch PMOS below VDD, as the regen bench reads it), the growth of X - Y between 20 and 200 mV, and A_tot extrapolated from that growth to T_pre. From 1 mV it gives the delay, the time from which one output stays above VDD / 2 and the other below.
-6. The supply current adds the reference, the preamp tail, the charge that VDD returns each cycle to P, Q, one of X and Y and one output with its 20 fF, the CLK pin charge at 200 MHz, and the leakage of the off devices over the high phase.
+5. A transient of the latch, its reset devices and its output inverters runs on the table currents, with the capacitances of step 4 held. CLK rises from ground on the benches' clock driver, whose PMOS (four fingers of pfet_01v8 at 2/0.15 um) is read from the table's 0.84 um finger scaled by width and charges the CLK pin's gate charge and wiring. Time counts from CLK crossing VDD / 2, as the regen bench counts it. From 10 uV the transient gives T_pre (X and Y one threshold of the latch PMOS below VDD), the growth of X - Y between 20 and 200 mV, and A_tot extrapolated from that growth to T_pre. From 1 mV it gives the delay, the time from which one output stays above VDD / 2 and the other below.
+6. The supply current adds the reference and the preamp tail, the charge that the latch PMOS, the reset devices and the output inverters draw from VDD over a whole high phase of the 1 mV transient (the decision, the crossover current while X and Y fall, and the hold leakage), the charge that the reset returns to X, Y, P, Q and the latch tail from where the high phase leaves them, the CLK pin charge, and the leakage of the output PMOS in reset.
 7. The offset sigma adds the input pair and the loads, and the latch pairs over A1. Each device's threshold and current-factor spread is scaled by area from the mismatch row of its model and length nearest in width, and is referred to the gate by its gm/ID. M8 to M11 are referred to M5 by their gm at the metastable point.
 8. The noise adds the preamp's thermal noise over its output pole and kT/C of X over A_tot, both with a noise factor of 2/3. It leaves out the noise of M5 and M6 while P and Q fall, and the tables hold no noise factor, so this is an estimate.
 
@@ -125,18 +125,18 @@ The figures below set the predictions of ``tonelesslatch predict``, with the cod
 Corner         A1           tau_reg      T_pre (ps)     A_tot        Delay (ps)    Current (uA)   Noise (mV)
                             (ps)
 =============  ===========  ===========  =============  ===========  ============  =============  ============
-tt             6.12 / 6.11  30.9 / 33.6  50.3 / 71.6    15.8 / 9.5   228 / 270     108 / 120      0.18 / 0.37
-ss_hot_low     5.79 / 5.82  53.9 / 57.3  90.9 / 128.4   16.8 / 9.8   366 / 444     104 / 115      0.21 / 0.39
-ss_cold_low    7.48 / 7.53  53.5 / 56.5  109.6 / 151.9  129 / 69     322 / 408     101 / 106      0.14 / 0.22
-ff_cold_high   5.95 / 5.95  20.0 / 21.9  29.9 / 42.9    9.8 / 6.9    158 / 183     111 / 129      0.16 / 0.25
-ff_hot_high    4.50 / 4.53  28.1 / 29.8  12.5 / 39.2    2.1 / 3.0    192 / 213     119 / 148      0.31 / 0.51
-sf             6.19 / 6.23  32.0 / 34.7  54.5 / 74.3    20.6 / 14.7  228 / 268     108 / 120      0.18 / 0.41
-fs             5.95 / 5.99  31.1 / 33.8  31.1 / 64.3    6.5 / 5.4    235 / 281     108 / 122      0.19 / 0.35
+tt             6.12 / 6.11  30.9 / 33.6  64.8 / 71.6    18.1 / 9.5   240 / 270     118 / 120      0.18 / 0.37
+ss_hot_low     5.79 / 5.82  53.9 / 57.3  108.4 / 128.4  17.9 / 9.8   381 / 444     112 / 115      0.21 / 0.39
+ss_cold_low    7.48 / 7.53  53.5 / 56.5  133.8 / 151.9  142 / 69     342 / 408     103 / 106      0.14 / 0.22
+ff_cold_high   5.95 / 5.95  20.0 / 21.9  41.0 / 42.9    12.1 / 6.9   166 / 183     125 / 129      0.16 / 0.25
+ff_hot_high    4.50 / 4.53  28.1 / 29.8  20.2 / 39.2    2.2 / 3.0    200 / 213     145 / 148      0.30 / 0.51
+sf             6.19 / 6.23  32.0 / 34.7  70.0 / 74.3    24.2 / 14.7  239 / 268     117 / 120      0.18 / 0.41
+fs             5.95 / 5.99  31.1 / 33.8  44.6 / 64.3    6.9 / 5.4    246 / 281     119 / 122      0.18 / 0.35
 =============  ===========  ===========  =============  ===========  ============  =============  ============
 
-Over all 21 points the tau_reg predictions lie 5 to 9 % low (the worst -8.7 % at ff_cold_high and 1.025 V) and the delay predictions 10 to 22 % low (the worst -21.5 % at ss_cold_low and 1.025 V), so all 42 lie within 30 % and none is listed. The offset sigma at tt reads 3.93 mV against 3.94 mV over 40 samples. The supply current lies 4 to 20 % low, the worst at ff_hot_high.
+Over all 21 points the tau_reg predictions lie 5 to 9 % low (the worst -8.7 % at ff_cold_high and 1.025 V) and the delay predictions 6 to 17 % low (the worst -16.6 % at ss_cold_low and 1.025 V), so all 42 lie within 30 % and none is listed. The supply current lies 2.0 to 2.7 % low at every corner, and the offset sigma at tt reads 3.93 mV against 3.94 mV over 40 samples.
 
-The delay and T_pre err the same way at every corner. The prediction takes CLK as a step at its VDD / 2 crossing, while the regen bench's CLK, driven by its two-inverter chain, is still 0.17 V below VDD 40 ps later at tt. The latch tail current therefore rises later than predicted, and T_pre reads 13 to 42 ps short. A_tot is defined by an extrapolation back to T_pre, so it follows any error in T_pre and is off by up to a factor of 1.9 (ss_cold_low). The noise prediction lies 34 to 56 % below the S-curve figure. The noise bench sizes the sources of M8 to M11 at the metastable point and keeps them through the whole decision, which errs high, and the predictor's kT/C term at X errs low. Neither noise nor current is held to the 30 % rule.
+The delay error is about twice the tau_reg error, because the time from T_pre to a decision is some six time constants, and T_pre itself reads 4 to 48 % short (the most at ff_hot_high, where the latch PMOS threshold is 0.03 V and T_pre is the time for X and Y to fall by that much). A_tot is defined by an extrapolation back to T_pre, so it follows any error in T_pre and is off by up to a factor of 2.1 (ss_cold_low). The transient holds every capacitance at its value at the metastable point, while P, Q and the tail node swing through their whole range. The noise prediction lies 35 to 56 % below the S-curve figure. The noise bench sizes the sources of M8 to M11 at the metastable point and keeps them through the whole decision, which errs high, and the predictor leaves out M5 and M6, which errs low. Neither noise nor current is held to the 30 % rule.
 
 Hand calculation of tau_reg
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

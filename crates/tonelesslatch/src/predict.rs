@@ -1,5 +1,5 @@
 use crate::circuit::junctions;
-use crate::design::{Comparator, Mos};
+use crate::design::{Comparator, Mos, MosModel};
 use crate::limits::Corner;
 use crate::tables::{Bias, Point, Tables};
 use std::collections::BTreeMap;
@@ -17,7 +17,7 @@ const STEPS: usize = 60;
 const SMALL_V: f64 = 10e-6;
 const NEAR: f64 = 0.02;
 const FAR: f64 = 0.2;
-const TRANSIENT_STEP: f64 = 0.1e-12;
+const TRANSIENT_STEP: f64 = 0.2e-12;
 const TRANSIENT_END: f64 = 2.5e-9;
 // share of VDD between X and Y at which the latch counts as decided
 const DECIDED: f64 = 0.9;
@@ -29,6 +29,30 @@ struct Trace {
     far: Option<f64>,
     delay: Option<f64>,
     rising: f64,
+    /// charge drawn from VDD by the latch pmos and the output inverters, and the node voltages
+    /// where the run ends
+    supply_charge: f64,
+    end: [f64; 5],
+    tail_start: f64,
+}
+
+/// The regen and power benches drive CLK from an inverter whose pmos is four fingers of
+/// pfet_01v8 at 2/0.15 um; it is read from the table's 0.84 um finger, scaled by width.
+const CLOCK_DRIVER_UM: f64 = 8.0;
+
+struct Clock {
+    driver: Mos,
+    scale: f64,
+    load: f64,
+    crossing: f64,
+}
+
+impl Clock {
+    /// dV/dt of CLK at `clk`, with the driver's gate held at ground.
+    fn pull(&self, cell: &Cell, clk: f64) -> Result<f64, String> {
+        let vdd = cell.corner.vdd;
+        Ok(cell.drive(&self.driver, vdd, vdd - clk, 0.0)? * self.scale / self.load)
+    }
 }
 
 /// Inverse of a small matrix by Gauss-Jordan elimination with partial pivoting.
@@ -379,6 +403,9 @@ impl Cell<'_> {
         if vds <= 0.0 || vgs < -0.05 {
             return Ok(0.0);
         }
+        // a node coupled above the rail is read at the rail
+        let vds = vds.min(self.corner.vdd);
+        let vgs = vgs.min(self.corner.vdd);
         let top = self.tables.top_vsb(mos, &self.corner.name)?;
         if vsb <= top {
             return Ok(self.at(mos, bias(vgs, vds, vsb.max(0.0)))?.id);
@@ -393,9 +420,32 @@ impl Cell<'_> {
         Ok(self.at(mos, bias(vgs - shift, vds, top))?.id)
     }
 
+    /// The CLK pin's load (gate charge of M7 and the resets over VDD, and the wiring) on the
+    /// bench's driver, and the time it takes to pull CLK from ground to VDD / 2.
+    fn clock(&self, _p: &Prediction) -> Result<Clock, String> {
+        let vdd = self.corner.vdd;
+        let latch = &self.design.latch;
+        let driver = Mos { model: MosModel::Pfet, w: 0.84, l: 0.15, fingers: 1 };
+        let gate_charge = |mos: &Mos| -> Result<f64, String> {
+            let at = |v: f64| -> Result<f64, String> { Ok(self.at(mos, bias(v, vdd / 2.0, 0.0))?.cgg) };
+            Ok(vdd * (at(0.0)? + 4.0 * at(vdd / 2.0)? + at(vdd)?) / 6.0)
+        };
+        let load = (gate_charge(&latch.tail)? + 4.0 * gate_charge(&latch.reset)?) / vdd + self.wiring.net("CLK")?;
+        let mut clock = Clock { driver, scale: CLOCK_DRIVER_UM / 0.84, load, crossing: 0.0 };
+        let mut clk = 0.0;
+        while clk < vdd / 2.0 {
+            clk += clock.pull(self, clk)? * TRANSIENT_STEP;
+            clock.crossing += TRANSIENT_STEP;
+            if clock.crossing > TRANSIENT_END {
+                return Err("the bench's driver does not pull CLK to VDD / 2".to_string());
+            }
+        }
+        Ok(clock)
+    }
+
     /// The latch and its output inverters from CLK rising at t = 0, on the currents of the
     /// tables and the capacitances of the metastable point, for one differential input.
-    fn transient(&self, p: &Prediction, input: f64) -> Result<Trace, String> {
+    fn transient(&self, p: &Prediction, input: f64, whole_phase: bool) -> Result<Trace, String> {
         let vdd = self.corner.vdd;
         let latch = &self.design.latch;
         let outputs = &self.design.outputs;
@@ -418,20 +468,33 @@ impl Cell<'_> {
         }
         let (mut x, mut y, mut node_p, mut node_q) = (vdd, vdd, vdd, vdd);
         let (mut out_p, mut out_n) = (0.0, 0.0);
-        let mut trace = Trace::default();
-        let mut t = 0.0;
-        while t < TRANSIENT_END {
+        let mut trace = Trace { tail_start: tail, ..Default::default() };
+        let end = if whole_phase { 0.5 / CLOCK_HZ } else { TRANSIENT_END };
+        // the whole-phase run covers half a period from the start of the CLK edge
+
+        // CLK rises from ground on the bench's driver and t = 0 where it crosses VDD / 2
+        let clock = self.clock(p)?;
+        let end = if whole_phase { end - clock.crossing } else { end };
+        let mut clk = 0.0;
+        let mut t = -clock.crossing;
+        while t < end {
+            let drive_clock = clock.pull(self, clk)?;
             let i5 = self.drive(&latch.input_pair, gate_p - tail, node_p - tail, tail)?;
             let i6 = self.drive(&latch.input_pair, gate_n - tail, node_q - tail, tail)?;
-            let i7 = self.drive(&latch.tail, vdd, tail, 0.0)?;
+            let i7 = self.drive(&latch.tail, clk, tail, 0.0)?;
+            let reset = |node: f64| self.drive(&latch.reset, vdd - clk, vdd - node, 0.0);
+            let (r_x, r_y, r_p, r_q) = (reset(x)?, reset(y)?, reset(node_p)?, reset(node_q)?);
             let i8 = self.drive(&latch.nmos_pair, y - node_p, x - node_p, node_p)?;
             let i9 = self.drive(&latch.nmos_pair, x - node_q, y - node_q, node_q)?;
             let i10 = self.drive(&latch.pmos_pair, vdd - y, vdd - x, 0.0)?;
             let i11 = self.drive(&latch.pmos_pair, vdd - x, vdd - y, 0.0)?;
-            let rise_p = self.drive(&outputs.pmos, vdd - x, vdd - out_p, 0.0)? - self.drive(&outputs.nmos, x, out_p, 0.0)?;
-            let rise_n = self.drive(&outputs.pmos, vdd - y, vdd - out_n, 0.0)? - self.drive(&outputs.nmos, y, out_n, 0.0)?;
+            let pull_p = self.drive(&outputs.pmos, vdd - x, vdd - out_p, 0.0)?;
+            let pull_n = self.drive(&outputs.pmos, vdd - y, vdd - out_n, 0.0)?;
+            let rise_p = pull_p - self.drive(&outputs.nmos, x, out_p, 0.0)?;
+            let rise_n = pull_n - self.drive(&outputs.nmos, y, out_n, 0.0)?;
+            trace.supply_charge += (i10 + i11 + r_x + r_y + r_p + r_q + pull_p + pull_n) * TRANSIENT_STEP;
 
-            let into = [i10 - i8, i11 - i9, i8 - i5, i9 - i6];
+            let into = [i10 + r_x - i8, i11 + r_y - i9, i8 + r_p - i5, i9 + r_q - i6];
             let slope: Vec<f64> = inverse.iter().map(|row| row.iter().zip(&into).map(|(a, b)| a * b).sum()).collect();
             x += slope[0] * TRANSIENT_STEP;
             y += slope[1] * TRANSIENT_STEP;
@@ -440,7 +503,11 @@ impl Cell<'_> {
             tail += (i5 + i6 - i7) / r.c_tail * TRANSIENT_STEP;
             out_p += rise_p / r.c_output * TRANSIENT_STEP;
             out_n += rise_n / r.c_output * TRANSIENT_STEP;
+            clk += drive_clock * TRANSIENT_STEP;
             t += TRANSIENT_STEP;
+            if t <= 0.0 {
+                continue;
+            }
 
             let split = (x - y).abs();
             if trace.t_pre.is_none() && x.max(y) <= vdd - p.vtp {
@@ -465,10 +532,11 @@ impl Cell<'_> {
                 trace.delay = if side == 0.0 { None } else { Some(t) };
                 trace.rising = side;
             }
-            if trace.delay.is_some() && trace.far.is_some() && split >= DECIDED * vdd {
+            if !whole_phase && trace.delay.is_some() && trace.far.is_some() && split >= DECIDED * vdd {
                 break;
             }
         }
+        trace.end = [x, y, node_p, node_q, tail];
         Ok(trace)
     }
 
@@ -477,7 +545,7 @@ impl Cell<'_> {
     fn decisions(&self, p: &mut Prediction) -> Result<(), String> {
         let latch = &self.design.latch;
         p.vtp = self.at(&latch.pmos_pair, bias(THRESHOLD_BIAS, THRESHOLD_BIAS, 0.0))?.vth;
-        let small = self.transient(p, SMALL_V)?;
+        let small = self.transient(p, SMALL_V, false)?;
         let (Some(t_pre), Some(near), Some(far)) = (small.t_pre, small.near, small.far) else {
             return Err(format!("the latch does not part X and Y by {} V from {} V within the phase", FAR, SMALL_V));
         };
@@ -485,7 +553,7 @@ impl Cell<'_> {
         p.t_pre = t_pre;
         p.tau_fit = tau;
         p.a_tot = NEAR * ((t_pre - near) / tau).exp() / SMALL_V;
-        let decided = self.transient(p, INPUT_V)?;
+        let decided = self.transient(p, INPUT_V, false)?;
         match (decided.delay, decided.rising) {
             (Some(delay), sign) if sign > 0.0 => p.delay = delay,
             (Some(_), _) => return Err("a positive input raises OUTN".to_string()),
@@ -494,29 +562,32 @@ impl Cell<'_> {
         Ok(())
     }
 
-    /// Average supply current at 200 MS/s: reference, preamp tail, the charge that VDD returns
-    /// to P, Q, one of X and Y and one output each cycle, the CLK pin charge, and the leakage of
-    /// the off devices over the high phase.
+    /// Average supply current at 200 MS/s with 1 mV of input: the reference and the preamp
+    /// tail, the charge that the latch pmos and the output inverters draw over a whole high phase
+    /// of the transient (decision, crossover and hold leakage), the charge that the reset returns
+    /// to X, Y, P, Q and the latch tail, the CLK pin charge, and the leakage in reset.
     fn current(&self, p: &mut Prediction) -> Result<(), String> {
         let vdd = self.corner.vdd;
-        let latch = &self.design.latch;
         let outputs = &self.design.outputs;
         let r = &p.regeneration;
-        let c_output = OUTPUT_LOAD_F + self.wiring.net("OUTP")?
-            + self.at(&outputs.pmos, bias(vdd, vdd / 2.0, 0.0))?.cdd
-            + self.at(&outputs.nmos, bias(0.0, vdd / 2.0, 0.0))?.cdd;
-        let charge = vdd * (2.0 * r.c_p + r.c_ground + r.c_xy + c_output) + r.c_ground * p.vtp;
+        let high = self.transient(p, INPUT_V, true)?;
 
-        let half = vdd / 2.0;
-        let c_clock = self.at(&latch.tail, bias(half, half, 0.0))?.cgg + 4.0 * self.at(&latch.reset, bias(half, half, 0.0))?.cgg
-            + self.wiring.net("CLK")?;
+        let c = [
+            [r.c_ground + r.c_xy + r.c_coupling, -r.c_xy, 0.0, -r.c_coupling],
+            [-r.c_xy, r.c_ground + r.c_xy + r.c_coupling, -r.c_coupling, 0.0],
+            [0.0, -r.c_coupling, r.c_p, 0.0],
+            [-r.c_coupling, 0.0, 0.0, r.c_p],
+        ];
+        let rise: Vec<f64> = high.end[..4].iter().map(|v| vdd - v).collect();
+        let restored: f64 = c.iter().map(|row| row.iter().zip(&rise).map(|(a, b)| a * b).sum::<f64>()).sum();
+        let restored = restored + r.c_tail * (high.tail_start - high.end[4]).max(0.0);
 
-        // decided: one pmos of the pair, two resets of P and Q, one of X, one inverter of each kind off
+        let clock = self.clock(p)?.load * vdd;
+
         let off = |mos: &Mos| -> Result<f64, String> { Ok(self.at(mos, bias(0.0, vdd, 0.0))?.id) };
-        let held = off(&latch.pmos_pair)? + 3.0 * off(&latch.reset)? + off(&outputs.nmos)? + off(&outputs.pmos)?;
-        let reset = 2.0 * off(&outputs.pmos)?;
+        let reset_leakage = 2.0 * off(&outputs.pmos)?;
 
-        p.current = REFERENCE_A + p.tail_current + CLOCK_HZ * (charge + c_clock * vdd) + 0.5 * (held + reset);
+        p.current = REFERENCE_A + p.tail_current + CLOCK_HZ * (high.supply_charge + restored + clock) + 0.5 * reset_leakage;
         Ok(())
     }
 
