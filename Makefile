@@ -72,6 +72,10 @@ offset-hand: $(VENV)/ready
 noise-check: views $(VENV)/ready
 	python3 benches/noise_check.py $(NOISE_CORNER)
 
+# the design file is written only when every binding row keeps the margin at its worst corner
+size: $(TOOL)
+	$(TOOL) size
+
 # predicted figures at every corner from the device tables and the drawn wiring
 predict: $(TOOL)
 	$(TOOL) predict

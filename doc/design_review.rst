@@ -19,7 +19,7 @@ Findings of the first review
      - Preamp tail in triode at 0.9 V input with a regular-threshold input pair, and worse at the 0.775 V threshold, so the preamp gain falls to 2.6 at the slow cold corner.
      - serious
      - Input pair on nfet_01v8_lvt with four fingers a side. M3 is built only from copies of M4's unit finger. The sizing keeps M3 at least 50 mV into saturation at 0.775 V input at every corner.
-     - ``tonelesslatch rules`` refuses another finger count for M1 and M2, and the loader another model (``input_pair_keeps_its_model_and_four_fingers``). The regen bench runs at 0.775, 0.9 and 1.025 V on the extracted netlist, where A1 reads 4.35 (ff_hot_high) to 7.8 (ss_cold_low). ``tonelesslatch predict`` solves the tail node of M3 at every corner and common mode from the device tables. The saturation rule waits for the sizing loop (``sizing:loop``).
+     - ``tonelesslatch rules`` refuses another finger count for M1 and M2, and the loader another model (``input_pair_keeps_its_model_and_four_fingers``). The regen bench runs at 0.775, 0.9 and 1.025 V on the extracted netlist, where A1 reads 4.35 (ff_hot_high) to 7.8 (ss_cold_low). ``tonelesslatch predict`` solves the tail node of M3 at every corner and common mode from the device tables. ``make size`` holds M3 50 mV into saturation at 0.775 V as a rule of every candidate (``each_rule_breaks_just_past_its_limit``). The loop has not yet written the design (``sizing:loop``).
    * - 2
      - Offset budget ignores most of the kit's mismatch (input pair, loads, latch pair), so the total is 6 to 7.5 mV against 5 mV.
      - serious
@@ -39,7 +39,7 @@ Findings of the first review
      - The halved input pair is not caught, because the architecture's first offset and noise split leaves both figures under their limits.
      - serious
      - The input pair must carry the largest share of offset and noise, and noise sources are sized from the netlist under test.
-     - The fault ``tests/faults/halved_input_pair.patch`` is planted twice. ``spec:offset_sigma`` catches it at 5.34 mV over the 40 samples at tt. ``spec:noise`` does not: the halved pair reads 0.564 mV rms at ff_hot_high against 0.6 mV (the faults check of the clean-clone CI run of commit f33f878), and the miss stands in ``signoff/pending`` as ``comparator:faults:halved_input_pair_noise``. The predictor raises the offset of the halved pair by more than 20 % at tt (``the_halved_input_pair_raises_the_offset``). The loop's print of the faulted figures waits for ``sizing:loop``.
+     - The fault ``tests/faults/halved_input_pair.patch`` is planted twice. ``spec:offset_sigma`` catches it at 5.34 mV over the 40 samples at tt. ``spec:noise`` does not: the halved pair reads 0.564 mV rms at ff_hot_high against 0.6 mV (the faults check of the clean-clone CI run of commit f33f878), and the miss stands in ``signoff/pending`` as ``comparator:faults:halved_input_pair_noise``. The predictor raises the offset of the halved pair by more than 20 % at tt (``the_halved_input_pair_raises_the_offset``). ``make size`` prints the faulted figures beside the nominal ones: on its best candidate the halved pair reads 5.20 mV of offset and the quartered latch 80.5 ps of tau_reg, and the quartered latch would stay under the delay limit (``doc/sizing.rst``).
    * - 6
      - CI time does not close on two cores.
      - serious
@@ -54,7 +54,7 @@ Findings of the first review
      - tau_reg margin taken at the typical corner, where the slow corner is 1.77 times slower.
      - moderate
      - The sizing is judged at ss_hot_low, the slowest corner, on the extracted netlist. The sizing loop will size there.
-     - The sizing record and results table in ``doc/comparator.rst``, sized at ss_cold_low and ss_hot_low for speed and ff_hot_high for current. ``sizing:loop`` for the loop.
+     - The sizing record and results table in ``doc/comparator.rst``, sized at ss_cold_low and ss_hot_low for speed and ff_hot_high for current. ``make size`` sizes at each row's worst corner and keeps the margin there (``the_margin_is_taken_at_the_worst_corner``); it does not yet reach the margin (``sizing:loop``).
 
 Cases of the second review
 --------------------------
@@ -174,7 +174,7 @@ One reviewer read only the requirements of the change and the changed architectu
      - With the loads' temperature coefficients restored, the preamp gain falls below 4 at the hot corners (2.6 at ff_hot_high with a 50 uA tail and 6.8 um loads), while loads long enough to hold 4 there drop the output common mode to about 1.1 V at ss_cold_low.
      - serious
      - Open. The sign-off's models keep the loads at their nominal resistance (``comparator:spec:load_temperature``), so the gain floor is judged by the stand-in, ``make load-temperature``, which now runs ff_hot_high too. A tail that tracks the loads, such as one derived from a res_xhigh_po replica, needs a change of the architecture.
-     - ``make load-temperature`` (A1 at ss_hot_low, ss_cold_low and ff_hot_high with the loads drawn to the kit's formula), and ``sizing:loop`` for the gain floor.
+     - ``make load-temperature`` (A1 at ss_hot_low, ss_cold_low and ff_hot_high with the loads drawn to the kit's formula), and the gain floor as a rule of every ``make size`` candidate, on the sign-off models' loads.
    * - 4
      - The offset has no margin: 4.9 mV at tt over 40 draws, with 12 mV at the latch input, of which the low-threshold pair gives 9 mV.
      - moderate

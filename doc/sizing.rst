@@ -1,7 +1,7 @@
 Sizing
 ======
 
-The sizing of the comparator stands on three parts of the tool. The device tables hold what ngspice gives for each device of the kit at every corner. The wiring estimate gives the capacitance of every net that the layout generator draws. The predictor combines both into the figures of the specification at every corner and common mode, without a simulation of the cell. ``make predict-check`` holds the predictions against the figures of the last sign-off run. The sizing loop, ``tonelesslatch size``, is not built yet and stands in ``signoff/pending`` as ``sizing:loop``.
+The sizing of the comparator stands on three parts of the tool. The device tables hold what ngspice gives for each device of the kit at every corner. The wiring estimate gives the capacitance of every net that the layout generator draws. The predictor combines both into the figures of the specification at every corner and common mode, without a simulation of the cell. ``make predict-check`` holds the predictions against the figures of the last sign-off run. The sizing loop, ``tonelesslatch size``, searches the sizes of the cell on the predictor. It does not yet find a cell that keeps the architecture's margin on every binding row, so ``designs/comparator.toml`` is still the hand-sized design, and the loop stands open in ``signoff/pending`` as ``sizing:loop``.
 
 Device tables
 -------------
@@ -168,3 +168,70 @@ Prediction check
 ``make predict-check`` runs ``tonelesslatch predict-check``. It reads ``build/signoff/comparator/report.json`` and the table of every point that sign-off writes beside it (``spec/values.csv``), and compares tau_reg, the delay, the supply current, the noise and the offset sigma with the predictions at the same corner and common mode. The error is (predicted - signed off) / signed off. A tau_reg or delay prediction that misses by more than 30 % is printed as a row ``sizing:prediction:ROW_CORNER_VCM`` with both figures, and the check fails unless that row stands in ``signoff/pending``. A pending ``sizing:prediction:`` row under which nothing misses fails as well.
 
 The check refuses a report that is missing, is not JSON, or holds no verdict or no specification check. It refuses a report or value table older than ``designs/comparator.toml``, and a report whose ``views/comparator.spice`` or ``views/comparator.lef`` differs from what the design file and the layout generator write now, by the SHA-256 that the report records. It also refuses a value table with a garbled line, a figure of the schematic netlist, a signed-off point that was not predicted, a prediction that is not a number, and a corner that has no tau_reg or delay. CI runs it after ``signoff run``, and ``make`` runs it after sign-off.
+
+Sizing loop
+-----------
+
+``make size`` runs ``tonelesslatch size``. It reads the locked limits, the device tables and the starting design, whose fixed parts it keeps, and searches the choices below. It writes ``designs/comparator.toml`` only when the best cell keeps every rule of the architecture and leaves at least 15 % of each binding limit free at that row's worst corner and common mode. Otherwise it ends with an error that names the row with the least margin and its best figure, and the design file is left as it is. A limits file without one of the binding rows, or a table without one of its corners, ends the command before the search. The written file begins with a line that names the command.
+
+Every candidate is drawn by the layout generator, and its wiring estimate enters its predictions. No ngspice run is made.
+
+==================  ========================================================================
+Binding row         Where the search reads it
+==================  ========================================================================
+tau_reg             every corner and common mode
+delay_1mv           the two points of the largest tau_reg
+supply_current      the two corners of the highest supply, at 0.9 V
+offset_sigma        tt at 0.9 V
+noise               only in the last check, every corner at 0.9 V
+==================  ========================================================================
+
+The last check predicts every row at every point. The noise waits for it, because it needs the 10 uV transient, and its prediction is an estimate.
+
+=============================================  ====================================
+Rule                                           Held at
+=============================================  ====================================
+preamp gain A1 of at least 4                   every corner and common mode
+preamp output common mode above 1.1 V          every corner and common mode
+M3 at least 50 mV into saturation              every corner at 0.775 V
+output inverter trip point below X = Y         every corner and common mode
+=============================================  ====================================
+
+==========================  =====================================
+Choice                      Options
+==========================  =====================================
+M1, M2 finger width         2.0, 4.0 um (four fingers of 0.3 um)
+M3 copies of M4             3 to 6
+R1, R2 length               8.0 to 20.0 um in 0.5 um steps
+M5, M6 finger width         0.84, 1.26, 1.5 um
+M5, M6 fingers              2, 4, 6, 8
+M7 finger width             0.84, 1.26, 1.5 um
+M7 fingers                  2 to 6
+M8, M9 fingers              4, 8 (1.26/0.15 um)
+M10, M11 fingers            4, 8 (1.05/0.35 um)
+M12 to M15 fingers          1, 2
+M16, M18 fingers            1, 2, 3
+M17, M19 fingers            2 to 6
+==========================  =====================================
+
+M4, C1 and C2 and every length stay as the starting design has them. The predictor has no figure for the memory row, which C1 and C2 and the preamp's recovery set, and its noise is an estimate, so the loop does not size C1 and C2.
+
+The search is a coordinate descent. Each pass tries every option of every choice with the others held and keeps the best. It runs once from the middle option of every choice and once from the options nearest the starting design, and keeps the better end. A candidate ranks by the least margin of its binding rows, less one and the excess for each broken rule, so that a candidate that keeps every rule ranks above every one that does not. A thousandth of the mean margin parts candidates with the same least margin. The command prints the number of candidates it evaluated against the size of the plain grid over the same choices, the predictions of the best cell at every point, and the figures of the two planted faults beside the nominal ones.
+
+Result on main
+~~~~~~~~~~~~~~
+
+``make size`` with the locked limits evaluated 294 candidates, against a plain grid of 4,320,000, in 7.5 minutes on one core, and refused with "no candidate reaches supply_current with the 15 % margin". Its best cell keeps every rule. It takes a preamp tail of three copies, 18.5 um loads, M5 and M6 at 8 x 1.5 um, and eight fingers in M10 and M11, which lift the balance level of X and Y above the output inverters' trip point. The committed hand-sized design breaks the trip-point rule at six corners, by up to 0.11 V at ff_hot_high, which is the cell's early output at that corner (``comparator:spec:early_output``).
+
+==============  =======  =========================  =========================  ========================
+Row             Limit    Best candidate             Committed design           Quartered latch / halved
+                                                                               input pair of the best
+==============  =======  =========================  =========================  ========================
+tau_reg         60 ps    56.4 (6.1 %)               54.1 (9.8 %)               80.5 / 56.3
+delay_1mv       450 ps   439.6 (2.3 %)              382.0 (15.1 %)             443.0 / 442.0
+supply_current  150 uA   146.6 (2.3 %)              145.2 (3.2 %)              124.8 / 146.9
+offset_sigma    5 mV     3.77 (24.6 %)              3.93 (21.4 %)              3.76 / 5.20
+noise           0.6 mV   0.24 (59.7 %)              0.30 (49.8 %)              0.24 / 0.27
+==============  =======  =========================  =========================  ========================
+
+Each figure is the worst predicted over the corners, with its margin in parentheses. The supply current binds. At ff_hot_high about 90 uA of it is the charge of the switched nodes and the crossover while X and Y fall, and the wiring of the drawn latch is a large part of that charge (15 fF on X, 7 fF on P). Cutting the tail or the latch lowers the current but costs tau_reg and the delay, and the wider PMOS pair that keeps the trip point below the balance level costs current and delay as well. The sizes alone cannot give 15 % on all three, so the next step is the compact latch layout that ``doc/comparator.rst`` names. The quartered latch of the best cell would stay under the delay limit (443.0 ps), although tau_reg still catches it (80.5 ps). Because the predictions of tau_reg and the delay lie 5 to 17 % below sign-off, a cell that keeps 15 % on the predictor keeps only a few percent after extraction.

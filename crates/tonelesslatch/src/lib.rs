@@ -5,5 +5,6 @@ pub mod limits;
 pub mod lef;
 pub mod predict;
 pub mod predict_check;
+pub mod size;
 pub mod stage_file;
 pub mod tables;

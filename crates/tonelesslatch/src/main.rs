@@ -5,7 +5,7 @@ use tonelesslatch::circuit;
 use tonelesslatch::design::Comparator;
 use tonelesslatch::limits::Limits;
 use tonelesslatch::tables::Tables;
-use tonelesslatch::{layout, lef, predict, predict_check, stage_file, tables};
+use tonelesslatch::{layout, lef, predict, predict_check, size, stage_file, tables};
 
 #[derive(Parser)]
 #[command(name = "tonelesslatch", about = "sizes and draws a preamp-plus-StrongARM comparator on sky130")]
@@ -74,6 +74,18 @@ enum Command {
         report: PathBuf,
         #[arg(long, default_value = "signoff/pending")]
         pending: PathBuf,
+    },
+    /// size the comparator from the specification and the device tables, and write the design file
+    Size {
+        #[arg(long, default_value = "signoff/comparator.limits.toml")]
+        limits: PathBuf,
+        #[arg(long, default_value = "tables")]
+        tables: PathBuf,
+        /// the design whose fixed parts the loop keeps
+        #[arg(long, default_value = "designs/comparator.toml")]
+        start: PathBuf,
+        #[arg(long, default_value = "designs/comparator.toml")]
+        out: PathBuf,
     },
     /// print the wiring capacitance of every net of the drawn cell
     Wiring {
@@ -165,6 +177,9 @@ fn run(cli: Cli) -> Result<(), String> {
             let lines = predict_check::compare(&predictions, &simulated)?;
             let listed = std::fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {}", pending.display(), e))?;
             print!("{}", predict_check::report(&lines, &predict_check::pending_keys(&listed))?);
+        }
+        Command::Size { limits, tables, start, out } => {
+            print!("{}", size::run(&limits, &tables, &start, &out, &size::space())?);
         }
         Command::Wiring { design, extracted } => {
             let design = Comparator::load(&design).map_err(|e| e.to_string())?;

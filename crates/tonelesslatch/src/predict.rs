@@ -8,6 +8,8 @@ pub const REFERENCE_A: f64 = 10e-6;
 pub const CLOCK_HZ: f64 = 200e6;
 pub const OUTPUT_LOAD_F: f64 = 20e-15;
 pub const INPUT_V: f64 = 1e-3;
+/// The benches' own common mode, where the rows held at one point run.
+pub const BENCH_VCM: f64 = 0.9;
 const BOLTZMANN: f64 = 1.380649e-23;
 // long-channel thermal noise factor; the tables hold no noise
 const GAMMA: f64 = 2.0 / 3.0;
@@ -190,6 +192,9 @@ pub struct Prediction {
     pub gm_input: f64,
     pub load: f64,
     pub a1: f64,
+    /// M3's drain voltage above its saturation voltage
+    pub tail_headroom: f64,
+    pub v_trip: f64,
     pub regeneration: Regeneration,
     pub vtp: f64,
     pub t_pre: f64,
@@ -284,6 +289,8 @@ impl Cell<'_> {
         p.gm_input = input.gm;
         p.load = load;
         p.a1 = input.gm / (1.0 / load + input.gds);
+        let threshold = self.at(&tail, bias(gate, v_tail, 0.0))?.vth;
+        p.tail_headroom = v_tail - (gate - threshold);
         Ok(())
     }
 
@@ -393,6 +400,15 @@ impl Cell<'_> {
             c_output,
             tau_simple: c_x / (n.gm + pm.gm - n.gds - pm.gds),
             tau,
+        })
+    }
+
+    /// Input voltage at which the output inverter's devices carry equal current.
+    fn trip(&self) -> Result<f64, String> {
+        let vdd = self.corner.vdd;
+        let outputs = &self.design.outputs;
+        falling_root(0.05, vdd - 0.05, "the output inverter trip point", |v| {
+            Ok(self.at(&outputs.pmos, bias(vdd - v, vdd - v, 0.0))?.id - self.at(&outputs.nmos, bias(v, v, 0.0))?.id)
         })
     }
 
@@ -540,9 +556,8 @@ impl Cell<'_> {
         Ok(trace)
     }
 
-    /// T_pre, A_tot and the fitted growth from 10 uV as the regen bench reads them, and the
-    /// delay at 1 mV.
-    fn decisions(&self, p: &mut Prediction) -> Result<(), String> {
+    /// T_pre, A_tot and the fitted growth from 10 uV as the regen bench reads them.
+    fn small_input(&self, p: &mut Prediction) -> Result<(), String> {
         let latch = &self.design.latch;
         p.vtp = self.at(&latch.pmos_pair, bias(THRESHOLD_BIAS, THRESHOLD_BIAS, 0.0))?.vth;
         let small = self.transient(p, SMALL_V, false)?;
@@ -553,6 +568,11 @@ impl Cell<'_> {
         p.t_pre = t_pre;
         p.tau_fit = tau;
         p.a_tot = NEAR * ((t_pre - near) / tau).exp() / SMALL_V;
+        Ok(())
+    }
+
+    /// The delay at 1 mV.
+    fn delay(&self, p: &mut Prediction) -> Result<(), String> {
         let decided = self.transient(p, INPUT_V, false)?;
         match (decided.delay, decided.rising) {
             (Some(delay), sign) if sign > 0.0 => p.delay = delay,
@@ -634,17 +654,42 @@ impl Cell<'_> {
     }
 }
 
+/// The parts of a prediction that need a transient; the rest (preamp, metastable point,
+/// tau_reg, offset, the output inverter's trip point) is always made.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Parts {
+    /// the 1 mV decision
+    pub delay: bool,
+    /// the 10 uV decision, for T_pre, A_tot and the noise
+    pub small: bool,
+    pub current: bool,
+}
+
+pub const EVERY_PART: Parts = Parts { delay: true, small: true, current: true };
+
 /// Every figure at one corner and input common mode.
 pub fn predict(design: &Comparator, tables: &Tables, wiring: &Wiring, corner: &Corner, vcm: f64) -> Result<Prediction, String> {
+    predict_parts(design, tables, wiring, corner, vcm, EVERY_PART)
+}
+
+pub fn predict_parts(design: &Comparator, tables: &Tables, wiring: &Wiring, corner: &Corner, vcm: f64, parts: Parts) -> Result<Prediction, String> {
     let cell = Cell { design, tables, corner, wiring };
     let mut p = Prediction { corner: corner.name.clone(), vcm, vdd: corner.vdd, ..Default::default() };
     let context = |e: String| format!("{} at {} V: {}", corner.name, vcm, e);
     cell.preamp(vcm, &mut p).map_err(context)?;
     p.regeneration = cell.regeneration(p.v_out).map_err(context)?;
-    cell.decisions(&mut p).map_err(context)?;
-    cell.current(&mut p).map_err(context)?;
+    p.v_trip = cell.trip().map_err(context)?;
     cell.offset(&mut p).map_err(context)?;
-    cell.noise(&mut p).map_err(context)?;
+    if parts.small {
+        cell.small_input(&mut p).map_err(context)?;
+        cell.noise(&mut p).map_err(context)?;
+    }
+    if parts.delay {
+        cell.delay(&mut p).map_err(context)?;
+    }
+    if parts.current {
+        cell.current(&mut p).map_err(context)?;
+    }
     Ok(p)
 }
 
@@ -679,7 +724,7 @@ pub fn hand(p: &Prediction) -> String {
     let us = |g: f64| g * 1e6;
     format!(
         "{} at {} V: preamp tail {:.1} uA on a tail node at {:.3} V, gm1 {:.1} uS ({:.1} /V), load {:.2} kOhm, A1 {:.2}, output {:.3} V\n\
-         X = Y = {:.3} V, P = Q = {:.3} V, {:.1} uA a side\n\
+         X = Y = {:.3} V (output inverter trip {:.3} V), P = Q = {:.3} V, {:.1} uA a side\n\
          C of X: drains {:.2} fF, gates {:.2} fF, X-Y again {:.2} fF, output inverter {:.2} fF, wiring {:.2} fF, total {:.2} fF\n\
          gm: M8 {:.1} uS, M10 {:.1} uS, gds M8 {:.2} uS, M10 {:.2} uS, M5 {:.1} uS; C of P {:.2} fF\n\
          C / (gm8 + gm10 - gds8 - gds10) = {:.1} ps; with P free to move, tau_reg = {:.1} ps\n\
@@ -694,6 +739,7 @@ pub fn hand(p: &Prediction) -> String {
         p.a1,
         p.v_out,
         r.v_x,
+        p.v_trip,
         r.v_p,
         us(r.current),
         ff(r.c_drains),

@@ -1,12 +1,10 @@
-use crate::predict::Prediction;
+use crate::predict::{Prediction, BENCH_VCM};
 use sha2::{Digest, Sha256};
 use std::path::Path;
 
 /// A prediction may miss a signed-off tau_reg or delay by this share before it is listed.
 pub const LIMIT: f64 = 0.30;
 pub const GATED: [&str; 2] = ["tau_reg", "delay_1mv"];
-// rows held at one point run at the benches' own common mode
-const BENCH_VCM: f64 = 0.9;
 
 /// A signed-off figure at one corner and common mode (vcm is None for rows held at one point).
 #[derive(Clone, Debug, PartialEq)]

@@ -203,3 +203,19 @@ fn a_limits_file_of_another_kit_or_without_corners_fails() {
         .contains("kit 'nokit'"));
     assert!(Limits::parse("kit = \"sky130\"\n").unwrap_err().contains("no [[corner]]"));
 }
+
+#[test]
+fn a_garbled_column_that_no_figure_uses_fails() {
+    let root = folder("unused", &["tt"]);
+    edit(&root, "mismatch.csv", |mut lines| {
+        lines[2] = lines[2].replacen(",200,1,", ",200,one,", 1);
+        lines
+    });
+    assert!(Tables::load(&root).unwrap_err().contains("seed 'one'"));
+    let root = folder("unused_res", &["tt"]);
+    edit(&root, "res_xhigh_po.csv", |mut lines| {
+        lines[2] = lines[2].replacen(",2000,", ",-,", 1);
+        lines
+    });
+    assert!(Tables::load(&root).unwrap_err().contains("r_sheet_ohm"));
+}

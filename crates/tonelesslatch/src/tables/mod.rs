@@ -150,6 +150,14 @@ fn number(path: &Path, row: &[String], column: usize, name: &str) -> Result<f64,
     }
 }
 
+/// Every column from `first` on must hold a number, used or not.
+fn every_number(path: &Path, row: &[String], columns: &[&str], first: usize) -> Result<(), String> {
+    for (column, name) in columns.iter().enumerate().skip(first) {
+        number(path, row, column, name)?;
+    }
+    Ok(())
+}
+
 fn sorted_unique(mut values: Vec<f64>) -> Vec<f64> {
     values.sort_by(|a, b| a.partial_cmp(b).unwrap());
     values.dedup_by(|a, b| (*a - *b).abs() < 1e-9);
@@ -316,6 +324,7 @@ impl Tables {
         let path = folder.join("mismatch.csv");
         let mut mismatch = Vec::new();
         for row in rows(&path, &MISMATCH_COLUMNS)? {
+            every_number(&path, &row, &MISMATCH_COLUMNS, 1)?;
             let value = |column: usize| number(&path, &row, column, MISMATCH_COLUMNS[column]);
             mismatch.push(MismatchRow {
                 device: row[0].clone(),
@@ -329,6 +338,7 @@ impl Tables {
         let path = folder.join("res_xhigh_po.csv");
         let mut res = Vec::new();
         for row in rows(&path, &RES_COLUMNS)? {
+            every_number(&path, &row, &RES_COLUMNS, 1)?;
             let value = |column: usize| number(&path, &row, column, RES_COLUMNS[column]);
             res.push(ResRow { res: row[0].clone(), temp: value(1)?, w: value(2)?, l: value(3)?, r_ohm: value(4)? });
         }
@@ -336,6 +346,7 @@ impl Tables {
         let path = folder.join("res_xhigh_po_mismatch.csv");
         let mut res_mismatch = Vec::new();
         for row in rows(&path, &RES_MISMATCH_COLUMNS)? {
+            every_number(&path, &row, &RES_MISMATCH_COLUMNS, 0)?;
             let value = |column: usize| number(&path, &row, column, RES_MISMATCH_COLUMNS[column]);
             res_mismatch.push(ResMismatchRow { w: value(0)?, l: value(1)?, sigma_r_pct: value(4)? });
         }
