@@ -111,15 +111,15 @@ Predictor
 2. The preamp tail node is solved so that M3 carries the current of M1 and M2 at their gate, drain and body voltages, with each output at VDD less the branch current times the load. A1 is gm1 times the load in parallel with the drain resistance of M1.
 3. The metastable point is the dc state of the latch with CLK high and both preamp outputs at their common mode: X = Y and P = Q, with M10, M8, M5 and half of M7 carrying one current.
 4. tau_reg is the inverse of the growth rate of the differential half circuit in X and P about that point. With P held it is C_X / (gm8 + gm10 - gds8 - gds10). P is free to move, through the drain resistance of M5, so the rate is the larger root of a quadratic in the conductances of M8, M10 and M5 and the capacitances of X and P. C_X holds the drains of M8, M10 and M12, the gates of M9, M11 and the output inverter, the charge that Y moves at X through cdg of M8 and M10 and cgd of M9 and M11, and the wiring of X with the X-Y coupling once more. The inverter's gate-drain capacitance counts with the gain that the inverter reaches within one time constant against its 20 fF load.
-5. A transient of the latch, its reset devices and its output inverters runs on the table currents, with the capacitances of step 4 held. CLK rises from ground on the benches' clock driver, whose PMOS (four fingers of pfet_01v8 at 2/0.15 um) is read from the table's 0.84 um finger scaled by width and charges the CLK pin's gate charge and wiring. Time counts from CLK crossing VDD / 2, as the regen bench counts it. From 10 uV the transient gives T_pre (X and Y one threshold of the latch PMOS below VDD), the growth of X - Y between 20 and 200 mV, and A_tot extrapolated from that growth to T_pre. From 1 mV it gives the delay, the time from which one output stays above VDD / 2 and the other below.
-6. The supply current adds the reference and the preamp tail, the charge that the latch PMOS, the reset devices and the output inverters draw from VDD over a whole high phase of the 1 mV transient (the decision, the crossover current while X and Y fall, and the hold leakage), the charge that the reset returns to X, Y, P, Q and the latch tail from where the high phase leaves them, the CLK pin charge, and the leakage of the output PMOS in reset.
+5. A transient of the latch, its reset devices and its output inverters runs on the table currents, with the capacitances of step 4 held. CLK rises from ground on the benches' clock driver, whose PMOS (four fingers of pfet_01v8 at 2/0.15 um) is read from the table's 0.84 um finger scaled by width and charges the CLK pin's gate charge and wiring. Time counts from CLK crossing VDD / 2, as the regen bench counts it. The driver's gate is taken as a step to ground, so the bench's first inverter, the driver's NMOS and its drain capacitance on CLK are left out, and the predicted edge is faster than the bench's. From 10 uV the transient gives T_pre (X and Y one threshold of the latch PMOS below VDD), the growth of X - Y between 20 and 200 mV, and A_tot extrapolated from that growth to T_pre. From 1 mV it gives the delay, the time from which one output stays above VDD / 2 and the other below.
+6. The supply current adds the reference and the preamp tail, the charge that the latch PMOS, the reset devices and the output inverters draw from VDD over a whole high phase of the 1 mV transient (the decision, the crossover current while X and Y fall, and the hold leakage), the charge that the reset returns to X, Y, P, Q and the latch tail from where the high phase leaves them, the CLK pin charge, and the leakage of the output PMOS in reset. The CLK falling edge is not simulated, so the current that flows from the resets through P, M5 and M7 while CLK falls, the crossover of the output inverters in reset and the leakage of M7 are left out.
 7. The offset sigma adds the input pair and the loads, and the latch pairs over A1. Each device's threshold and current-factor spread is scaled by area from the mismatch row of its model and length nearest in width, and is referred to the gate by its gm/ID. M8 to M11 are referred to M5 by their gm at the metastable point.
 8. The noise adds the preamp's thermal noise over its output pole and kT/C of X over A_tot, both with a noise factor of 2/3. It leaves out the noise of M5 and M6 while P and Q fall, and the tables hold no noise factor, so this is an estimate.
 
 Predicted against signed off
 ----------------------------
 
-The figures below set the predictions of ``tonelesslatch predict``, with the code of the commit that adds this page and the committed tables, against the sign-off figures of ``signoff run signoff/comparator.toml`` on the extracted netlist in the clean-clone CI run of commit deb0c3a, at 0.9 V. The design file, the views and the tables are the same in both commits. A1, T_pre and A_tot come from the regen bench's post-processing log of that run. Each cell gives predicted / extracted.
+The figures below set the predictions of ``tonelesslatch predict``, with the code of commit 7db91d3 and the committed tables, against the sign-off figures of ``signoff run signoff/comparator.toml`` on the extracted netlist in the clean-clone CI run of commit deb0c3a, at 0.9 V. The design file, the views and the tables are the same in both commits. A1, T_pre and A_tot come from the regen bench's post-processing log of that run. Each cell gives predicted / extracted.
 
 =============  ===========  ===========  =============  ===========  ============  =============  ============
 Corner         A1           tau_reg      T_pre (ps)     A_tot        Delay (ps)    Current (uA)   Noise (mV)
@@ -136,7 +136,7 @@ fs             5.95 / 5.99  31.1 / 33.8  44.6 / 64.3    6.9 / 5.4    246 / 281  
 
 Over all 21 points the tau_reg predictions lie 5 to 9 % low (the worst -8.7 % at ff_cold_high and 1.025 V) and the delay predictions 6 to 17 % low (the worst -16.6 % at ss_cold_low and 1.025 V), so all 42 lie within 30 % and none is listed. The supply current lies 2.0 to 2.7 % low at every corner, and the offset sigma at tt reads 3.93 mV against 3.94 mV over 40 samples.
 
-The delay error is about twice the tau_reg error, because the time from T_pre to a decision is some six time constants, and T_pre itself reads 4 to 48 % short (the most at ff_hot_high, where the latch PMOS threshold is 0.03 V and T_pre is the time for X and Y to fall by that much). A_tot is defined by an extrapolation back to T_pre, so it follows any error in T_pre and is off by up to a factor of 2.1 (ss_cold_low). The transient holds every capacitance at its value at the metastable point, while P, Q and the tail node swing through their whole range. The noise prediction lies 35 to 56 % below the S-curve figure. The noise bench sizes the sources of M8 to M11 at the metastable point and keeps them through the whole decision, which errs high, and the predictor leaves out M5 and M6, which errs low. Neither noise nor current is held to the 30 % rule.
+The delay error is 1.1 to 3 times the tau_reg error, because the time from T_pre to a decision is some six time constants, and T_pre itself reads 4 to 48 % short (the most at ff_hot_high, where the latch PMOS threshold is 0.03 V and T_pre is the time for X and Y to fall by that much). A_tot is defined by an extrapolation back to T_pre, so it follows any error in T_pre and is off by up to a factor of 2.1 (ss_cold_low). The transient holds every capacitance at its value at the metastable point, while P, Q and the tail node swing through their whole range. The noise prediction lies 35 to 56 % below the S-curve figure. The noise bench sizes the sources of M8 to M11 at the metastable point and keeps them through the whole decision, which errs high, and the predictor leaves out M5 and M6, which errs low. Neither noise nor current is held to the 30 % rule.
 
 Hand calculation of tau_reg
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -180,13 +180,13 @@ Every candidate is drawn by the layout generator, and its wiring estimate enters
 Binding row         Where the search reads it
 ==================  ========================================================================
 tau_reg             every corner and common mode
-delay_1mv           the two points of the largest tau_reg
+delay_1mv           every point of the corners of the lowest supply, and the two points of the largest tau_reg
 supply_current      the two corners of the highest supply, at 0.9 V
 offset_sigma        tt at 0.9 V
 noise               only in the last check, every corner at 0.9 V
 ==================  ========================================================================
 
-The last check predicts every row at every point. The noise waits for it, because it needs the 10 uV transient, and its prediction is an estimate.
+The last check predicts every row at every point. The noise waits for it, because it needs the 10 uV transient, and its prediction is an estimate. A screened row can read better than the last check, never worse, so the search can rank two candidates in the wrong order. The two ends of the search are therefore ranked again on the last check. The saturation rule is predicted at 0.775 V even when no row is held there.
 
 =============================================  ====================================
 Rule                                           Held at
@@ -206,7 +206,7 @@ R1, R2 length               8.0 to 20.0 um in 0.5 um steps
 M5, M6 finger width         0.84, 1.26, 1.5 um
 M5, M6 fingers              2, 4, 6, 8
 M7 finger width             0.84, 1.26, 1.5 um
-M7 fingers                  2 to 6
+M7 fingers                  2, 4, 6 (split about the axis)
 M8, M9 fingers              4, 8 (1.26/0.15 um)
 M10, M11 fingers            4, 8 (1.05/0.35 um)
 M12 to M15 fingers          1, 2
@@ -216,12 +216,12 @@ M17, M19 fingers            2 to 6
 
 M4, C1 and C2 and every length stay as the starting design has them. The predictor has no figure for the memory row, which C1 and C2 and the preamp's recovery set, and its noise is an estimate, so the loop does not size C1 and C2.
 
-The search is a coordinate descent. Each pass tries every option of every choice with the others held and keeps the best. It runs once from the middle option of every choice and once from the options nearest the starting design, and keeps the better end. A candidate ranks by the least margin of its binding rows, less one and the excess for each broken rule, so that a candidate that keeps every rule ranks above every one that does not. A thousandth of the mean margin parts candidates with the same least margin. The command prints the number of candidates it evaluated against the size of the plain grid over the same choices, the predictions of the best cell at every point, and the figures of the two planted faults beside the nominal ones.
+The search is a coordinate descent. Each pass tries every option of every choice with the others held and keeps the best. It runs once from the middle option of every choice and once from the options nearest the starting design, and keeps the end that ranks better on the last check. A candidate that the generator cannot draw or the predictor cannot serve ranks last, and the report counts such candidates with the first reason. A candidate ranks by the least margin of its binding rows, less one and the excess for each broken rule, so that a candidate that keeps every rule ranks above every one that does not. A thousandth of the mean margin parts candidates with the same least margin. The command prints the value of every choice in the best cell, the worst figure and margin of each binding row, the number of candidates it evaluated against the size of the plain grid over the same choices, the predictions of the best cell at every point, and the figures of the two planted faults beside the nominal ones.
 
 Result on main
 ~~~~~~~~~~~~~~
 
-``make size`` with the locked limits evaluated 294 candidates, against a plain grid of 4,320,000, in 7.5 minutes on one core, and refused with "no candidate reaches supply_current with the 15 % margin". Its best cell keeps every rule. It takes a preamp tail of three copies, 18.5 um loads, M5 and M6 at 8 x 1.5 um, and eight fingers in M10 and M11, which lift the balance level of X and Y above the output inverters' trip point. The committed hand-sized design breaks the trip-point rule at six corners, by up to 0.11 V at ff_hot_high, which is the cell's early output at that corner (``comparator:spec:early_output``).
+``make size`` with the locked limits and the committed tables evaluated 282 candidates, against a plain grid of 2,592,000, in 9.1 minutes on one core, and every one of them could be predicted. It refused with "the best of 282 candidates searched misses the 15 % margin on supply_current". The best cell keeps every rule. It takes a preamp tail of three copies, 18.5 um loads, M5 and M6 at 8 x 1.5 um, and eight fingers in M10 and M11, which lift the balance level of X and Y above the output inverters' trip point. The other choices are those of the committed design. The committed hand-sized design breaks the trip-point rule at six corners, by up to 0.11 V at ff_hot_high, which is the cell's early output at that corner (``comparator:spec:early_output``).
 
 ==============  =======  =========================  =========================  ========================
 Row             Limit    Best candidate             Committed design           Quartered latch / halved
@@ -234,4 +234,4 @@ offset_sigma    5 mV     3.77 (24.6 %)              3.93 (21.4 %)              3
 noise           0.6 mV   0.24 (59.7 %)              0.30 (49.8 %)              0.24 / 0.27
 ==============  =======  =========================  =========================  ========================
 
-Each figure is the worst predicted over the corners, with its margin in parentheses. The supply current binds. At ff_hot_high about 90 uA of it is the charge of the switched nodes and the crossover while X and Y fall, and the wiring of the drawn latch is a large part of that charge (15 fF on X, 7 fF on P). Cutting the tail or the latch lowers the current but costs tau_reg and the delay, and the wider PMOS pair that keeps the trip point below the balance level costs current and delay as well. The sizes alone cannot give 15 % on all three, so the next step is the compact latch layout that ``doc/comparator.rst`` names. The quartered latch of the best cell would stay under the delay limit (443.0 ps), although tau_reg still catches it (80.5 ps). Because the predictions of tau_reg and the delay lie 5 to 17 % below sign-off, a cell that keeps 15 % on the predictor keeps only a few percent after extraction.
+Each figure is the worst predicted over the corners, with its margin in parentheses. The supply current binds. At ff_hot_high about 90 uA of it is the charge of the switched nodes and the crossover while X and Y fall, and the wiring of the drawn latch is a large part of that charge (15 fF on X, 7 fF on P). Cutting the tail or the latch lowers the current but costs tau_reg and the delay, and the wider PMOS pair that keeps the trip point below the balance level costs current and delay as well. The search found no cell that keeps 15 % on all three. It is a local search over 282 of 2,592,000 sizes, so it does not show that none exists, but every step that it tried traded one of the three rows against another, and the compact latch layout that ``doc/comparator.rst`` names would lower the switched charge of all of them. The quartered latch of the best cell would stay under the delay limit (443.0 ps), although tau_reg still catches it (80.5 ps). The predictions of tau_reg and the delay lie 5 to 17 % below sign-off, so a cell that keeps 15 % of the delay limit on the predictor can still miss the limit after extraction by up to 2 %.

@@ -313,7 +313,7 @@ impl Cell<'_> {
             if carried(0.0)? <= current {
                 return Ok(0.0);
             }
-            falling_root(0.0, vdd - 0.05, "node X", |v| Ok(carried(v)? - current))
+            falling_root(0.0, vdd, "node X", |v| Ok(carried(v)? - current))
         };
         let residual = |v_tail: f64| -> Result<f64, String> {
             let current = half(v_tail)?;
@@ -322,7 +322,8 @@ impl Cell<'_> {
             if v_x <= v_p {
                 return Ok(-current);
             }
-            Ok(self.at(&latch.nmos_pair, bias(v_x - v_p, v_x - v_p, v_p))?.id - current)
+            // on the way to the root P can sit above the table's highest vsb
+            Ok(self.drive(&latch.nmos_pair, v_x - v_p, v_x - v_p, v_p)? - current)
         };
         let v_tail = falling_root(0.001, (v_in - 0.2).min(0.3), "the latch tail node", residual)?;
         let current = half(v_tail)?;
@@ -419,7 +420,7 @@ impl Cell<'_> {
         if vds <= 0.0 || vgs < -0.05 {
             return Ok(0.0);
         }
-        // a node coupled above the rail is read at the rail
+        // a node coupled beyond a rail is read at the rail
         let vds = vds.min(self.corner.vdd);
         let vgs = vgs.min(self.corner.vdd);
         let top = self.tables.top_vsb(mos, &self.corner.name)?;
@@ -438,7 +439,7 @@ impl Cell<'_> {
 
     /// The CLK pin's load (gate charge of M7 and the resets over VDD, and the wiring) on the
     /// bench's driver, and the time it takes to pull CLK from ground to VDD / 2.
-    fn clock(&self, _p: &Prediction) -> Result<Clock, String> {
+    fn clock(&self) -> Result<Clock, String> {
         let vdd = self.corner.vdd;
         let latch = &self.design.latch;
         let driver = Mos { model: MosModel::Pfet, w: 0.84, l: 0.15, fingers: 1 };
@@ -485,11 +486,11 @@ impl Cell<'_> {
         let (mut x, mut y, mut node_p, mut node_q) = (vdd, vdd, vdd, vdd);
         let (mut out_p, mut out_n) = (0.0, 0.0);
         let mut trace = Trace { tail_start: tail, ..Default::default() };
-        let end = if whole_phase { 0.5 / CLOCK_HZ } else { TRANSIENT_END };
         // the whole-phase run covers half a period from the start of the CLK edge
+        let end = if whole_phase { 0.5 / CLOCK_HZ } else { TRANSIENT_END };
 
         // CLK rises from ground on the bench's driver and t = 0 where it crosses VDD / 2
-        let clock = self.clock(p)?;
+        let clock = self.clock()?;
         let end = if whole_phase { end - clock.crossing } else { end };
         let mut clk = 0.0;
         let mut t = -clock.crossing;
@@ -602,7 +603,7 @@ impl Cell<'_> {
         let restored: f64 = c.iter().map(|row| row.iter().zip(&rise).map(|(a, b)| a * b).sum::<f64>()).sum();
         let restored = restored + r.c_tail * (high.tail_start - high.end[4]).max(0.0);
 
-        let clock = self.clock(p)?.load * vdd;
+        let clock = self.clock()?.load * vdd;
 
         let off = |mos: &Mos| -> Result<f64, String> { Ok(self.at(mos, bias(0.0, vdd, 0.0))?.id) };
         let reset_leakage = 2.0 * off(&outputs.pmos)?;

@@ -39,7 +39,8 @@ pub fn space() -> Vec<Choice> {
         Choice { name: "latch.input_pair.w", options: vec![0.84, 1.26, 1.5] },
         Choice { name: "latch.input_pair.fingers", options: vec![2.0, 4.0, 6.0, 8.0] },
         Choice { name: "latch.tail.w", options: vec![0.84, 1.26, 1.5] },
-        Choice { name: "latch.tail.fingers", options: vec![2.0, 3.0, 4.0, 5.0, 6.0] },
+        // the layout splits M7 about the axis, so its finger count is even
+        Choice { name: "latch.tail.fingers", options: vec![2.0, 4.0, 6.0] },
         Choice { name: "latch.nmos_pair.fingers", options: vec![4.0, 8.0] },
         Choice { name: "latch.pmos_pair.fingers", options: vec![4.0, 8.0] },
         Choice { name: "latch.reset.fingers", options: vec![1.0, 2.0] },
@@ -201,46 +202,65 @@ impl Problem<'_> {
         self.evaluate_with(design, true)
     }
 
-    /// With `whole` false, the transients run only where each row is worst: the delay at the
-    /// two points of the largest tau_reg and the current at the two corners of the highest
-    /// supply. The noise, which needs the 10 uV decision, is left to the whole evaluation.
+    /// With `whole` false the candidate is screened: the delay runs at every point of the
+    /// corners of the lowest supply and at the two points of the largest tau_reg, the current at
+    /// the two corners of the highest supply, and the noise, which needs the 10 uV decision, not
+    /// at all. A screened row can read better than the whole evaluation, never worse.
     pub fn evaluate_with(&self, design: &Comparator, whole: bool) -> Result<Evaluation, String> {
         design.check().map_err(|e| e.to_string())?;
         let wiring = wiring_of(design)?;
         let static_parts = Parts { delay: false, small: false, current: false };
+
+        // the tail's saturation is predicted at 0.775 V even where no row is held there
+        let mut modes = self.common_modes.clone();
+        if !modes.iter().any(|v| (v - HEADROOM_VCM).abs() < 1e-9) {
+            modes.push(HEADROOM_VCM);
+        }
+        let held_mode = |vcm: f64| self.common_modes.iter().any(|v| (v - vcm).abs() < 1e-9);
         let mut predictions = Vec::new();
         for corner in self.corners {
-            for vcm in &self.common_modes {
-                predictions.push(predict_parts(design, self.tables, &wiring, corner, *vcm, if whole { EVERY_PART } else { static_parts })?);
+            for vcm in &modes {
+                let parts = if whole && held_mode(*vcm) { EVERY_PART } else { static_parts };
+                predictions.push(predict_parts(design, self.tables, &wiring, corner, *vcm, parts)?);
             }
         }
 
         if !whole {
-            let mut by_tau: Vec<usize> = (0..predictions.len()).collect();
+            let lowest = self.corners.iter().map(|c| c.vdd).fold(f64::INFINITY, f64::min);
+            let mut by_tau: Vec<usize> = (0..predictions.len()).filter(|i| held_mode(predictions[*i].vcm)).collect();
             by_tau.sort_by(|a, b| predictions[*b].regeneration.tau.partial_cmp(&predictions[*a].regeneration.tau).unwrap());
             let mut by_supply: Vec<usize> = (0..predictions.len()).filter(|i| (predictions[*i].vcm - BENCH_VCM).abs() < 1e-9).collect();
             by_supply.sort_by(|a, b| predictions[*b].vdd.partial_cmp(&predictions[*a].vdd).unwrap());
-            for index in by_tau.iter().take(2).chain(by_supply.iter().take(2)) {
-                let p = &predictions[*index];
-                let corner = self.corners.iter().find(|c| c.name == p.corner).expect("a corner of the problem");
-                let current = by_supply.iter().take(2).any(|i| i == index);
-                predictions[*index] = predict_parts(design, self.tables, &wiring, corner, p.vcm, Parts { delay: true, small: false, current })?;
+            let mut delayed: Vec<usize> = (0..predictions.len())
+                .filter(|i| held_mode(predictions[*i].vcm) && (predictions[*i].vdd - lowest).abs() < 1e-9)
+                .collect();
+            delayed.extend(by_tau.iter().take(2));
+            let drawn: Vec<usize> = by_supply.iter().take(2).copied().collect();
+            for index in 0..predictions.len() {
+                let (delay, current) = (delayed.contains(&index), drawn.contains(&index));
+                if delay || current {
+                    let p = &predictions[index];
+                    let corner = self.corners.iter().find(|c| c.name == p.corner).expect("a corner of the problem");
+                    predictions[index] = predict_parts(design, self.tables, &wiring, corner, p.vcm, Parts { delay, small: false, current })?;
+                }
             }
         }
 
         let held = |row: &str, p: &Prediction| -> bool {
             let middle = (p.vcm - BENCH_VCM).abs() < 1e-9;
-            match row {
-                "delay_1mv" => p.delay > 0.0,
-                "noise" => p.noise > 0.0 && middle,
-                "supply_current" => p.current > 0.0 && middle,
-                "offset_sigma" => p.corner == "tt" && middle,
-                _ => true,
-            }
+            held_mode(p.vcm)
+                && match row {
+                    "delay_1mv" => p.delay > 0.0,
+                    "noise" => p.noise > 0.0 && middle,
+                    "supply_current" => p.current > 0.0 && middle,
+                    "offset_sigma" => p.corner == "tt" && middle,
+                    _ => true,
+                }
         };
         let rows: Vec<Binding> = self.rows.iter().filter(|r| whole || r.name != "noise").cloned().collect();
         let worst = worst_of(&rows, &predictions, held)?;
-        Ok(Evaluation { worst, broken: broken_rules(&predictions), predictions })
+        let shown = predictions.iter().filter(|p| held_mode(p.vcm)).cloned().collect();
+        Ok(Evaluation { worst, broken: broken_rules(&predictions), predictions: shown })
     }
 }
 
@@ -249,6 +269,8 @@ pub struct Sized {
     pub design: Comparator,
     pub evaluation: Evaluation,
     pub candidates: usize,
+    /// why the candidates that could not be predicted failed
+    pub failed: Vec<String>,
     pub grid: f64,
 }
 
@@ -267,14 +289,18 @@ pub fn search(problem: &Problem, choices: &[Choice], start: &Comparator) -> Resu
         .collect();
 
     let mut seen: BTreeMap<Vec<usize>, f64> = BTreeMap::new();
+    let mut failed: Vec<String> = Vec::new();
     let mut score_of = |picks: &Vec<usize>| -> Result<f64, String> {
         if let Some(score) = seen.get(picks) {
             return Ok(*score);
         }
-        // a size that the tables or the generator cannot serve ranks last
+        // a size that the tables or the generator cannot serve ranks last, and is counted
         let score = match problem.evaluate_with(&pick(start, choices, picks)?, false) {
             Ok(evaluation) => evaluation.score(),
-            Err(_) => f64::NEG_INFINITY,
+            Err(error) => {
+                failed.push(error);
+                f64::NEG_INFINITY
+            }
         };
         seen.insert(picks.clone(), score);
         Ok(score)
@@ -304,15 +330,24 @@ pub fn search(problem: &Problem, choices: &[Choice], start: &Comparator) -> Resu
         }
         ends.push((best, chosen));
     }
-    let (_, chosen) = ends.into_iter().fold((f64::NEG_INFINITY, Vec::new()), |a, b| if b.0 > a.0 { b } else { a });
-    if chosen.is_empty() {
-        return Err("no candidate could be evaluated".to_string());
+    drop(score_of);
+    if seen.values().all(|score| *score == f64::NEG_INFINITY) {
+        return Err(format!("no candidate could be evaluated: {}", failed.first().map_or("no candidate was tried", |e| e.as_str())));
     }
 
-    let design = pick(start, choices, &chosen)?;
-    let evaluation = problem.evaluate(&design)?;
+    // the ends are ranked again on the whole evaluation, because screening reads rows at fewer points
+    let mut best: Option<(f64, Comparator, Evaluation)> = None;
+    for (_, end) in ends {
+        let design = pick(start, choices, &end)?;
+        let evaluation = problem.evaluate(&design)?;
+        let score = evaluation.score();
+        if best.as_ref().is_none_or(|(b, _, _)| score > *b) {
+            best = Some((score, design, evaluation));
+        }
+    }
+    let (_, design, evaluation) = best.expect("two ends");
     let grid = choices.iter().map(|c| c.options.len() as f64).product();
-    Ok(Sized { design, evaluation, candidates: seen.len(), grid })
+    Ok(Sized { design, evaluation, candidates: seen.len(), failed, grid })
 }
 
 fn pick(start: &Comparator, choices: &[Choice], picks: &[usize]) -> Result<Comparator, String> {
@@ -342,10 +377,13 @@ pub fn current_value(design: &Comparator, name: &str) -> f64 {
 }
 
 /// A sized cell must keep every rule and keep the margin on every binding row at its worst
-/// corner; otherwise the row with the least margin is named with the best figure reached.
+/// corner; otherwise the rule broken furthest, or the row with the least margin, is named with
+/// the best figure that the search found.
 pub fn accept(sized: &Sized) -> Result<(), String> {
-    if let Some((rule, by)) = sized.evaluation.broken.first() {
-        return Err(format!("no candidate keeps the rule '{}' (the best misses it by {:.1} %)", rule, by * 100.0));
+    let searched = format!("the best of {} candidates searched", sized.candidates);
+    let furthest = sized.evaluation.broken.iter().max_by(|a, b| a.1.partial_cmp(&b.1).unwrap());
+    if let Some((rule, by)) = furthest {
+        return Err(format!("{} breaks the rule '{}' by {:.1} %", searched, rule, by * 100.0));
     }
     let least = sized
         .evaluation
@@ -355,9 +393,10 @@ pub fn accept(sized: &Sized) -> Result<(), String> {
         .ok_or("the sized cell has no binding row")?;
     if least.margin() < MARGIN {
         return Err(format!(
-            "no candidate reaches {} with the {:.0} % margin: the best reads {:.4} against {} at {} {} V ({:.1} % margin)",
-            least.row,
+            "{} misses the {:.0} % margin on {}: it reads {:.4} against {} at {} {} V ({:.1} % margin)",
+            searched,
             MARGIN * 100.0,
+            least.row,
             least.value,
             least.limit,
             least.corner,
@@ -393,8 +432,12 @@ pub fn faults(problem: &Problem, sized: &Sized) -> Result<String, String> {
     Ok(out)
 }
 
-pub fn report(sized: &Sized) -> String {
-    let mut out = String::from("| Row | Limit | Worst | Where | Margin |\n|---|---|---|---|---|\n");
+pub fn report(sized: &Sized, choices: &[Choice]) -> String {
+    let mut out = String::from("| Choice | Value |\n|---|---|\n");
+    for choice in choices {
+        out.push_str(&format!("| {} | {} |\n", choice.name, current_value(&sized.design, choice.name)));
+    }
+    out.push_str("\n| Row | Limit | Worst | Where | Margin |\n|---|---|---|---|---|\n");
     for w in &sized.evaluation.worst {
         out.push_str(&format!(
             "| {} | {} | {:.4} | {} {} V | {:.1} %{} |\n",
@@ -411,6 +454,9 @@ pub fn report(sized: &Sized) -> String {
         "\n{} candidates evaluated, each at every corner on the tables and its own layout's wiring, with no ngspice run; a plain grid over the same choices holds {:.0}\n",
         sized.candidates, sized.grid
     ));
+    if let Some(first) = sized.failed.first() {
+        out.push_str(&format!("{} of them could not be predicted, the first because {}\n", sized.failed.len(), first));
+    }
     out
 }
 
@@ -424,7 +470,7 @@ pub fn run(limits: &Path, tables: &Path, start: &Path, out: &Path, choices: &[Ch
     let start = Comparator::load(start).map_err(|e| e.to_string())?;
     let problem = Problem { tables: &tables, corners: &limits.corners, common_modes: limits.common_modes("tau_reg")?, rows };
     let sized = search(&problem, choices, &start)?;
-    let mut text = report(&sized);
+    let mut text = report(&sized, choices);
     text.push('\n');
     text.push_str(&crate::predict::table(&sized.evaluation.predictions));
     text.push('\n');

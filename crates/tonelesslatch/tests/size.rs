@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use tonelesslatch::design::Comparator;
 use tonelesslatch::limits::Limits;
 use tonelesslatch::predict::Prediction;
-use tonelesslatch::size::{accept, binding_rows, broken_rules, run, search, worst_of, Binding, Choice, Problem};
+use tonelesslatch::size::{accept, binding_rows, broken_rules, run, search, worst_of, Binding, Choice, Evaluation, Problem, Sized};
 use tonelesslatch::tables::Tables;
 
 fn root() -> PathBuf {
@@ -93,9 +93,21 @@ fn a_garbled_table_fails() {
 
 #[test]
 fn a_specification_past_the_tables_is_refused() {
+    let limits = Limits::load(&case("size_reachable.limits.toml")).unwrap();
+    let tables = Tables::load(&root().join("tables")).unwrap();
+    let problem = Problem { tables: &tables, corners: &limits.corners, common_modes: vec![0.9], rows: rows(60.0, 1e6) };
+    let best = search(&problem, &latch_pairs(), &low_trip()).unwrap().evaluation.row("tau_reg").unwrap().value;
+
+    // a tau_reg limit just under the best that the two choices reach
+    let text = fs::read_to_string(case("size_reachable.limits.toml")).unwrap().replace("max = 70\n", &format!("max = {}\n", best * 0.99));
+    let tight = std::env::temp_dir().join(format!("size_past_{}.limits.toml", std::process::id()));
+    fs::write(&tight, text).unwrap();
+    let start = std::env::temp_dir().join(format!("size_past_start_{}.toml", std::process::id()));
+    fs::write(&start, tonelesslatch::size::design_text(&low_trip()).unwrap()).unwrap();
     let out = sentinel("past");
-    let error = run(&case("size_tau_past_tables.limits.toml"), &root().join("tables"), &root().join("designs/comparator.toml"), &out, &latch_pairs()).unwrap_err();
-    assert!(error.contains("no candidate reaches tau_reg with the 15 % margin: the best reads"), "{}", error);
+    let error = run(&tight, &root().join("tables"), &start, &out, &latch_pairs()).unwrap_err();
+    assert!(error.contains("misses the 15 % margin on tau_reg"), "{}", error);
+    assert!(error.contains(&format!("{:.4}", best)), "{}", error);
     assert_eq!(fs::read_to_string(&out).unwrap(), "untouched\n");
 }
 
@@ -131,13 +143,32 @@ fn a_tighter_tau_reg_gives_a_faster_latch_and_a_looser_one_a_smaller() {
 fn the_margin_is_taken_at_the_worst_corner() {
     let limits = Limits::load(&case("size_reachable.limits.toml")).unwrap();
     let tables = Tables::load(&root().join("tables")).unwrap();
-    let problem = Problem { tables: &tables, corners: &limits.corners, common_modes: vec![0.9], rows: rows(60.0, 150.0) };
-    let evaluation = problem.evaluate_with(&committed(), false).unwrap();
-    let tau = evaluation.row("tau_reg").unwrap();
-    assert_eq!(tau.corner, "ss_cold_low");
-    let typical = evaluation.predictions.iter().find(|p| p.corner == "tt").unwrap().regeneration.tau * 1e12;
-    assert!(tau.value > 1.5 * typical);
-    assert!((tau.margin() - (60.0 - tau.value) / 60.0).abs() < 1e-12);
+    let fixed = vec![Choice { name: "latch.nmos_pair.fingers", options: vec![4.0] }];
+    let sized = |tau: f64| {
+        let problem = Problem { tables: &tables, corners: &limits.corners, common_modes: vec![0.9], rows: rows(tau, 1e6) };
+        search(&problem, &fixed, &low_trip()).unwrap()
+    };
+    let probe = sized(60.0);
+    let worst = probe.evaluation.row("tau_reg").unwrap().clone();
+    let typical = probe.evaluation.predictions.iter().find(|p| p.corner == "tt").unwrap().regeneration.tau * 1e12;
+    assert_eq!(worst.corner, "ss_cold_low");
+    assert!(worst.value > 1.5 * typical);
+
+    // a limit where tt keeps the margin and ss_cold_low does not, then one where both do
+    let error = accept(&sized(worst.value / 0.9)).unwrap_err();
+    assert!(error.contains("tau_reg") && error.contains("ss_cold_low"), "{}", error);
+    accept(&sized(worst.value / 0.8)).unwrap();
+}
+
+#[test]
+fn the_rule_broken_furthest_is_named_in_both_orders() {
+    let evaluation = |broken: Vec<(String, f64)>| Evaluation { worst: Vec::new(), broken, predictions: Vec::new() };
+    let gain = ("preamp gain of at least 4".to_string(), 0.02);
+    let trip = ("inverter trip point below the balance level".to_string(), 0.08);
+    for broken in [vec![gain.clone(), trip.clone()], vec![trip.clone(), gain.clone()]] {
+        let sized = Sized { design: committed(), evaluation: evaluation(broken), candidates: 1, failed: Vec::new(), grid: 1.0 };
+        assert!(accept(&sized).unwrap_err().contains("inverter trip point"));
+    }
 }
 
 #[test]
