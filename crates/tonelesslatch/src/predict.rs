@@ -89,7 +89,7 @@ pub fn invert<const N: usize>(mut a: [[f64; N]; N]) -> Result<[[f64; N]; N], Str
 }
 
 /// The differential half circuit of the latch in X and P about the metastable point, in SI units.
-#[derive(Clone, Copy, Debug)]
+#[derive(Clone, Copy, Debug, Default)]
 pub struct HalfCircuit {
     pub gm_n: f64,
     pub gm_p: f64,
@@ -156,12 +156,7 @@ pub struct Regeneration {
     pub v_p: f64,
     pub v_tail: f64,
     pub current: f64,
-    pub gm_n: f64,
-    pub gm_p: f64,
-    pub gds_n: f64,
-    pub gds_p: f64,
-    pub gmb_n: f64,
-    pub gds_input: f64,
+    pub half: HalfCircuit,
     /// X: drains of M8, M10 and M12, gates of M9, M11, M16 and M17, the X-Y capacitances once
     /// more because X and Y move apart, and the wiring
     pub c_drains: f64,
@@ -169,9 +164,6 @@ pub struct Regeneration {
     pub c_cross: f64,
     pub c_inverter: f64,
     pub c_wiring: f64,
-    pub c_x: f64,
-    pub c_p: f64,
-    pub c_coupling: f64,
     /// X to ground, X to Y, and the tail and output nodes, for the transient
     pub c_ground: f64,
     pub c_xy: f64,
@@ -179,6 +171,19 @@ pub struct Regeneration {
     pub c_output: f64,
     pub tau_simple: f64,
     pub tau: f64,
+}
+
+impl Regeneration {
+    /// Charge at X, Y, P and Q for a unit step of each, in that order.
+    fn capacitance(&self) -> [[f64; 4]; 4] {
+        let h = &self.half;
+        [
+            [self.c_ground + self.c_xy + h.c_coupling, -self.c_xy, 0.0, -h.c_coupling],
+            [-self.c_xy, self.c_ground + self.c_xy + h.c_coupling, -h.c_coupling, 0.0],
+            [0.0, -h.c_coupling, h.c_p, 0.0],
+            [-h.c_coupling, 0.0, 0.0, h.c_p],
+        ]
+    }
 }
 
 #[derive(Clone, Debug, Default)]
@@ -381,20 +386,12 @@ impl Cell<'_> {
             v_p,
             v_tail,
             current,
-            gm_n: n.gm,
-            gm_p: pm.gm,
-            gds_n: n.gds,
-            gds_p: pm.gds,
-            gmb_n: n.gmb,
-            gds_input: input.gds,
+            half: HalfCircuit { c_x, ..half },
             c_drains,
             c_gates,
             c_cross,
             c_inverter,
             c_wiring,
-            c_x,
-            c_p,
-            c_coupling,
             c_ground: c_x - 2.0 * c_xy - c_coupling,
             c_xy,
             c_tail,
@@ -467,12 +464,7 @@ impl Cell<'_> {
         let latch = &self.design.latch;
         let outputs = &self.design.outputs;
         let r = &p.regeneration;
-        let c = [
-            [r.c_ground + r.c_xy + r.c_coupling, -r.c_xy, 0.0, -r.c_coupling],
-            [-r.c_xy, r.c_ground + r.c_xy + r.c_coupling, -r.c_coupling, 0.0],
-            [0.0, -r.c_coupling, r.c_p, 0.0],
-            [-r.c_coupling, 0.0, 0.0, r.c_p],
-        ];
+        let c = r.capacitance();
         let inverse = invert(c)?;
         let gate_p = p.v_out + p.a1 * input / 2.0;
         let gate_n = p.v_out - p.a1 * input / 2.0;
@@ -593,12 +585,7 @@ impl Cell<'_> {
         let r = &p.regeneration;
         let high = self.transient(p, INPUT_V, true)?;
 
-        let c = [
-            [r.c_ground + r.c_xy + r.c_coupling, -r.c_xy, 0.0, -r.c_coupling],
-            [-r.c_xy, r.c_ground + r.c_xy + r.c_coupling, -r.c_coupling, 0.0],
-            [0.0, -r.c_coupling, r.c_p, 0.0],
-            [-r.c_coupling, 0.0, 0.0, r.c_p],
-        ];
+        let c = r.capacitance();
         let rise: Vec<f64> = high.end[..4].iter().map(|v| vdd - v).collect();
         let restored: f64 = c.iter().map(|row| row.iter().zip(&rise).map(|(a, b)| a * b).sum::<f64>()).sum();
         let restored = restored + r.c_tail * (high.tail_start - high.end[4]).max(0.0);
@@ -631,8 +618,8 @@ impl Cell<'_> {
         let r = &p.regeneration;
         let gm5 = input.gm;
         let latch_part = 2.0 * spread(&latch.input_pair, input.gm / input.id)?
-            + 2.0 * (r.gm_n / gm5).powi(2) * spread(&latch.nmos_pair, r.gm_n / r.current)?
-            + 2.0 * (r.gm_p / gm5).powi(2) * spread(&latch.pmos_pair, r.gm_p / r.current)?;
+            + 2.0 * (r.half.gm_n / gm5).powi(2) * spread(&latch.nmos_pair, r.half.gm_n / r.current)?
+            + 2.0 * (r.half.gm_p / gm5).powi(2) * spread(&latch.pmos_pair, r.half.gm_p / r.current)?;
         p.offset = (preamp + latch_part / (p.a1 * p.a1)).sqrt();
         Ok(())
     }
@@ -649,7 +636,7 @@ impl Cell<'_> {
         let c_out = cap.cgg + next.cgg + input.cdd + self.drain_junction(&pre.input_pair, &input) + self.wiring.net("pre_p")?;
         let density = 2.0 * 4.0 * kt * (GAMMA / p.gm_input + 1.0 / (p.gm_input * p.gm_input * p.load));
         let preamp = density / (4.0 * p.load * c_out);
-        let latch_part = 2.0 * GAMMA * kt / p.regeneration.c_x / (p.a_tot * p.a_tot);
+        let latch_part = 2.0 * GAMMA * kt / p.regeneration.half.c_x / (p.a_tot * p.a_tot);
         p.noise = (preamp + latch_part).sqrt();
         Ok(())
     }
@@ -748,13 +735,13 @@ pub fn hand(p: &Prediction) -> String {
         ff(r.c_cross),
         ff(r.c_inverter),
         ff(r.c_wiring),
-        ff(r.c_x),
-        us(r.gm_n),
-        us(r.gm_p),
-        us(r.gds_n),
-        us(r.gds_p),
-        us(r.gds_input),
-        ff(r.c_p),
+        ff(r.half.c_x),
+        us(r.half.gm_n),
+        us(r.half.gm_p),
+        us(r.half.gds_n),
+        us(r.half.gds_p),
+        us(r.half.gds_input),
+        ff(r.half.c_p),
         r.tau_simple * 1e12,
         r.tau * 1e12,
         NEAR * 1e3,
