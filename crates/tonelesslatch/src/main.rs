@@ -1,4 +1,4 @@
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use tonelesslatch::circuit;
@@ -12,6 +12,17 @@ use tonelesslatch::{layout, lef, predict, predict_check, size, stage_file, table
 struct Cli {
     #[command(subcommand)]
     command: Command,
+}
+
+/// what a prediction reads
+#[derive(Args)]
+struct Inputs {
+    #[arg(long, default_value = "designs/comparator.toml")]
+    design: PathBuf,
+    #[arg(long, default_value = "tables")]
+    tables: PathBuf,
+    #[arg(long, default_value = "signoff/comparator.limits.toml")]
+    limits: PathBuf,
 }
 
 #[derive(Subcommand)]
@@ -55,21 +66,13 @@ enum Command {
     },
     /// predict every figure of the cell at every corner from the device tables and the layout's wiring
     Predict {
-        #[arg(long, default_value = "designs/comparator.toml")]
-        design: PathBuf,
-        #[arg(long, default_value = "tables")]
-        tables: PathBuf,
-        #[arg(long, default_value = "signoff/comparator.limits.toml")]
-        limits: PathBuf,
+        #[command(flatten)]
+        inputs: Inputs,
     },
     /// compare the predictions with the figures of the last sign-off run
     PredictCheck {
-        #[arg(long, default_value = "designs/comparator.toml")]
-        design: PathBuf,
-        #[arg(long, default_value = "tables")]
-        tables: PathBuf,
-        #[arg(long, default_value = "signoff/comparator.limits.toml")]
-        limits: PathBuf,
+        #[command(flatten)]
+        inputs: Inputs,
         #[arg(long, default_value = "build/signoff/comparator")]
         report: PathBuf,
         #[arg(long, default_value = "signoff/pending")]
@@ -106,15 +109,13 @@ fn write(path: &Path, text: &str) -> Result<(), String> {
     std::fs::write(path, text).map_err(|e| format!("cannot write {}: {}", path.display(), e))
 }
 
-fn predictions(design: &Path, tables: &Path, limits: &Path) -> Result<(Comparator, Vec<predict::Prediction>), String> {
+fn predictions(inputs: &Inputs) -> Result<(Comparator, Vec<predict::Prediction>), String> {
+    let Inputs { design, tables, limits } = inputs;
     let design = Comparator::load(design).map_err(|e| e.to_string())?;
     let limits = Limits::load(limits)?;
     let tables = Tables::load(tables)?;
     tables.check_corners(&limits.corners)?;
-    let drawn = layout::draw(&design).map_err(|e| e.to_string())?;
-    let estimate = layout::wiring::estimate(&drawn)?;
-    let nets = estimate.nets.keys().map(|net| (net.clone(), estimate.total(net).unwrap_or(f64::NAN))).collect();
-    let wiring = predict::Wiring::from_ff(&nets, estimate.pair("x", "y"));
+    let wiring = size::wiring_of(&design)?;
     let mut out = Vec::new();
     for corner in &limits.corners {
         for vcm in limits.common_modes("tau_reg")? {
@@ -161,19 +162,20 @@ fn run(cli: Cli) -> Result<(), String> {
             let options = tables::generate::Options { out, work, limits, jobs };
             print!("{}", tables::generate::generate(&options)?);
         }
-        Command::Predict { design, tables, limits } => {
-            let (_, predictions) = predictions(&design, &tables, &limits)?;
+        Command::Predict { inputs } => {
+            let (_, predictions) = predictions(&inputs)?;
             print!("{}", predict::table(&predictions));
             println!();
             for p in &predictions {
                 print!("{}", predict::hand(p));
             }
         }
-        Command::PredictCheck { design: design_file, tables, limits, report, pending } => {
-            let (design, predictions) = predictions(&design_file, &tables, &limits)?;
+        Command::PredictCheck { inputs, report, pending } => {
+            let (design, predictions) = predictions(&inputs)?;
+            let design_file = &inputs.design;
             let drawn = layout::draw(&design).map_err(|e| e.to_string())?;
             let views = [("views/comparator.spice", circuit::netlist(&design)), ("views/comparator.lef", lef::write(&drawn)?)];
-            let simulated = predict_check::read_report(&report, &design_file, &views)?;
+            let simulated = predict_check::read_report(&report, design_file, &views)?;
             let lines = predict_check::compare(&predictions, &simulated)?;
             let listed = std::fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {}", pending.display(), e))?;
             print!("{}", predict_check::report(&lines, &predict_check::pending_keys(&listed))?);

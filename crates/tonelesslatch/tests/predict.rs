@@ -1,6 +1,5 @@
 use std::path::{Path, PathBuf};
 use tonelesslatch::design::Comparator;
-use tonelesslatch::layout;
 use tonelesslatch::limits::Limits;
 use tonelesslatch::predict::{invert, predict, HalfCircuit, Prediction, Wiring};
 use tonelesslatch::tables::Tables;
@@ -10,9 +9,7 @@ fn root() -> PathBuf {
 }
 
 fn wiring(design: &Comparator) -> Wiring {
-    let estimate = layout::wiring::estimate(&layout::draw(design).unwrap()).unwrap();
-    let nets = estimate.nets.keys().map(|net| (net.clone(), estimate.total(net).unwrap())).collect();
-    Wiring::from_ff(&nets, estimate.pair("x", "y"))
+    tonelesslatch::size::wiring_of(design).unwrap()
 }
 
 fn committed() -> (Comparator, Tables, Limits) {
