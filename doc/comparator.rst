@@ -235,7 +235,7 @@ The extracted netlist adds 13.1 fF of wiring to each of X and Y and 7.3 fF to ea
 Bias at tt
 ----------
 
-The hand calculation below uses the kit's model equation for the loads and a gm/ID of 20 /V for the lvt pair at 25 uA a side. The device tables give 20.4 /V at the pair's actual bias, and ``tonelesslatch predict`` reads 44.4 uA of tail current, a gm of 0.453 mS, A1 = 6.12 and an output common mode of 1.471 V at tt and 0.9 V, each within 1 % of the operating point (``doc/sizing.rst``).
+The hand calculation below uses the kit's model equation for the loads and a gm/ID of 20 /V for the lvt pair at 25 uA a side. The device tables give 20.4 /V at the pair's actual bias, and ``tonelesslatch predict`` at commit 7db91d3 reads 44.4 uA of tail current, a gm of 0.453 mS, A1 = 6.12 and an output common mode of 1.471 V at tt and 0.9 V, each within 1 % of the operating point (``doc/sizing.rst``).
 
 .. list-table::
    :header-rows: 1

@@ -221,7 +221,7 @@ The search is a coordinate descent. Each pass tries every option of every choice
 Result on main
 ~~~~~~~~~~~~~~
 
-``make size`` with the locked limits and the committed tables evaluated 282 candidates, against a plain grid of 2,592,000, in 9.1 minutes on one core, and every one of them could be predicted. It refused with "the best of 282 candidates searched misses the 15 % margin on supply_current". The best cell keeps every rule. It takes a preamp tail of three copies, 18.5 um loads, M5 and M6 at 8 x 1.5 um, and eight fingers in M10 and M11, which lift the balance level of X and Y above the output inverters' trip point. The other choices are those of the committed design. The committed hand-sized design breaks the trip-point rule at six corners, by up to 0.11 V at ff_hot_high, which is the cell's early output at that corner (``comparator:spec:early_output``).
+``tonelesslatch size`` with the locked limits and the committed tables, built from commit adcca38, evaluated 282 candidates, against a plain grid of 2,592,000, in 9.1 minutes on one core, and every one of them could be predicted. It refused with "the best of 282 candidates searched misses the 15 % margin on supply_current". The best cell keeps every rule. It takes a preamp tail of three copies, 18.5 um loads, M5 and M6 at 8 x 1.5 um, and eight fingers in M10 and M11, which lift the balance level of X and Y above the output inverters' trip point. The other choices are those of the committed design. The committed hand-sized design breaks the trip-point rule at six corners, by up to 0.11 V at ff_hot_high, which is the cell's early output at that corner (``comparator:spec:early_output``).
 
 ==============  =======  =========================  =========================  ========================
 Row             Limit    Best candidate             Committed design           Quartered latch / halved
