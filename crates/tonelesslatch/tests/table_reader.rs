@@ -17,7 +17,7 @@ fn mos_rows(corners: &[&str]) -> Vec<String> {
                     let current = if vgs == 0.5 { 1.0 } else { 10.0 } * (1.0 + vds) * (1.0 - vsb * 1.25);
                     let gm_id = if vgs == 0.5 { 20 } else { 5 };
                     rows.push(format!(
-                        "{},1,0.15,{},{},{},{},{},50,0.2,{},0.3,0.6,0.5,0.4,1,0.1,0.2,{}",
+                        "{},1,0.15,{},{},{},{},{},50,0.2,{},0.3,0.6,0.5,0.4,1,0.1,0.2,{},{}",
                         corner,
                         vsb,
                         vds,
@@ -25,7 +25,8 @@ fn mos_rows(corners: &[&str]) -> Vec<String> {
                         current,
                         gm_id,
                         1.0 + vgs,
-                        0.45 + vsb / 4.0
+                        0.45 + vsb / 4.0,
+                        1.0 + vds
                     ));
                 }
             }
@@ -72,6 +73,17 @@ fn grid_points_are_read_back() {
     assert!((point.gm - 5.0 * point.id).abs() < 1e-12);
     assert!((point.gds - point.gm / 50.0).abs() < 1e-12);
     assert!((point.cgg - 2.0 * 2.0e-15).abs() < 1e-24);
+}
+
+#[test]
+fn the_noise_factor_is_read_between_drain_voltages_and_above_the_highest_vsb() {
+    let tables = Tables::load(&folder("gamma", &["tt"])).unwrap();
+    let device = nmos(1.0, 3);
+    let inside = tables.gamma(&device, "tt", Bias { vgs: 0.8, vds: 0.3, vsb: 0.2 }).unwrap();
+    assert!((inside - 1.3).abs() < 1e-9, "{}", inside);
+    let above = tables.gamma(&device, "tt", Bias { vgs: 0.8, vds: 0.5, vsb: 0.55 }).unwrap();
+    assert!((above - 1.5).abs() < 1e-9, "{}", above);
+    assert!(tables.gamma(&device, "ss", Bias { vgs: 0.8, vds: 0.3, vsb: 0.0 }).is_err());
 }
 
 #[test]

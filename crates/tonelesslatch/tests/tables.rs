@@ -125,6 +125,32 @@ fn load_mismatch_row_repeats() {
 }
 
 #[test]
+fn a_short_duplicated_or_garbled_noise_output_is_refused() {
+    let device = &DEVICES[3];
+    let corner = limits_corner("tt");
+    let sweep = MosSweep { model: device.model, sizes: vec![device.sizes[0]], vsb: vec![0.0], vds: vec![0.6] };
+    let folder = scratch("noise_outputs");
+    run_job(&folder, &sweep.deck(&kit_folder().unwrap(), &corner).unwrap()).unwrap();
+    assert!(sweep.rows(&corner, &folder).is_ok());
+    let path = folder.join("noise.txt");
+    let good = std::fs::read_to_string(&path).unwrap();
+    let lines: Vec<&str> = good.lines().collect();
+    let first_fields: Vec<&str> = lines[0].split_whitespace().collect();
+    let garbled = format!("{} {} {} {} {} 1.2.3\n", first_fields[0], first_fields[1], first_fields[2], first_fields[3], first_fields[4]);
+    for (text, says) in [
+        (lines[1..].join("\n"), "noise points, not"),
+        (format!("{}\n{}", good.trim_end(), lines[0]), "given twice"),
+        (format!("{}{}", garbled, lines[1..].join("\n")), "is not a grid point"),
+    ] {
+        std::fs::write(&path, text).unwrap();
+        let error = sweep.rows(&corner, &folder).unwrap_err();
+        assert!(error.contains(says), "{}", error);
+    }
+    std::fs::remove_file(&path).unwrap();
+    assert!(sweep.rows(&corner, &folder).unwrap_err().contains("cannot read"));
+}
+
+#[test]
 fn failed_run_is_refused() {
     let deck = "* run with a missing cell\nvg g 0 0.5\nx1 g g 0 0 nosuch_cell w=1 l=1\n.control\nop\n.endc\n.end\n";
     let error = run_job(&scratch("failed_run"), deck).unwrap_err();

@@ -1,5 +1,6 @@
 use crate::design::{MosModel, ResModel};
 use crate::tables::{FIRST_LINE, MISMATCH_COLUMNS, MOS_COLUMNS, RES_COLUMNS, RES_MISMATCH_COLUMNS};
+use std::collections::BTreeMap;
 use std::fmt::Write as _;
 use std::fs::File;
 use std::path::{Path, PathBuf};
@@ -82,6 +83,11 @@ pub const RES_MISMATCH_LENGTHS: [f64; 3] = [5.0, 10.0, 20.0];
 const SENSE_UA: f64 = 1.0;
 
 const NOMINAL_TEMP: f64 = 27.0;
+
+// drain noise is read above every flicker corner of these devices
+const NOISE_HZ: f64 = 1e9;
+const NOISE_FILE: &str = "noise.txt";
+const BOLTZMANN: f64 = 1.380649e-23;
 const RUN_LIMIT: Duration = Duration::from_secs(600);
 
 pub const MISMATCH_FILE: &str = "mismatch.csv";
@@ -405,11 +411,14 @@ impl MosSweep {
         let polarity = sign(self.model);
         let kit_name = self.model.kit_name();
         let mut deck = header(kit, corner, false)?;
-        deck += "vg g 0 0\nvd d 0 0\nvb b 0 0\n";
+        deck += "vg g 0 dc 0 ac 1\nvd d 0 0\nvb b 0 0\n";
         for (index, size) in self.sizes.iter().enumerate() {
             let index = index + 1;
             let geometry = format!("{} w={} l={}", kit_name, size.w, size.l);
-            writeln!(deck, "xdevice{} d g 0 b {} ad=0 as=0 pd=0 ps=0", index, geometry).unwrap();
+            // the drain current is read through a sense source for the noise analysis
+            writeln!(deck, "vsense{} d drain{} 0", index, index).unwrap();
+            writeln!(deck, "hsense{} sensed{} 0 vsense{} 1", index, index, index).unwrap();
+            writeln!(deck, "xdevice{} drain{} g 0 b {} ad=0 as=0 pd=0 ps=0", index, index, geometry).unwrap();
             writeln!(deck, "xarea{} d g 0 b {} ad={} as=0 pd=0 ps=0", index, geometry, JUNCTION_AREA_UM2).unwrap();
             for (probe, perimeter) in ["xside", "xlongside"].iter().zip(JUNCTION_PERIMETERS_UM) {
                 writeln!(deck, "{}{} d g 0 b {} ad=0 as=0 pd={} ps=0", probe, index, geometry, perimeter).unwrap();
@@ -433,7 +442,68 @@ impl MosSweep {
                 writeln!(body, "wrdata {} {}", MosSweep::file(vsb_index, vds_index), vectors).unwrap();
             }
         }
+
+        // drain current noise at each grid point, one analysis a size
+        body += "save all\n";
+        for (vsb_index, vsb) in self.vsb.iter().enumerate() {
+            writeln!(body, "alter vb dc={}", volts(-polarity * vsb)).unwrap();
+            for (vds_index, vds) in self.vds.iter().enumerate() {
+                writeln!(body, "alter vd dc={}", polarity * vds).unwrap();
+                for (vgs_index, vgs) in vgs_grid().iter().enumerate() {
+                    writeln!(body, "alter vg dc={}", volts(polarity * vgs)).unwrap();
+                    for size in 1..=self.sizes.len() {
+                        writeln!(body, "noise v(sensed{}) vg lin 1 {} {}", size, NOISE_HZ, NOISE_HZ).unwrap();
+                        writeln!(
+                            body,
+                            "echo \"{} {} {} {} $&{} $&onoise_spectrum\" >> {}",
+                            size,
+                            vsb_index + 1,
+                            vds_index + 1,
+                            vgs_index + 1,
+                            operating_point(&format!("xdevice{}", size), self.model, "gm"),
+                            NOISE_FILE
+                        )
+                        .unwrap();
+                        body += "destroy all\n";
+                    }
+                }
+            }
+        }
         Ok(deck + &control(&body))
+    }
+
+    /// Drain current noise over 4kT gm at every point of the grid, keyed by the one-based
+    /// indices of size, vsb, vds and vgs.
+    fn noise_factors(&self, corner: &Corner, folder: &Path) -> Result<BTreeMap<[usize; 4], f64>, String> {
+        let path = folder.join(NOISE_FILE);
+        let text = std::fs::read_to_string(&path).map_err(|error| format!("cannot read {}: {}", path.display(), error))?;
+        let kt4 = 4.0 * BOLTZMANN * (corner.temp + 273.15);
+        let mut factors = BTreeMap::new();
+        for (index, line) in text.lines().enumerate() {
+            let fields: Vec<&str> = line.split_whitespace().collect();
+            let bad = || format!("{} line {}: '{}' is not a grid point, gm and a noise density", path.display(), index + 1, line);
+            if fields.len() != 6 {
+                return Err(bad());
+            }
+            let mut key = [0usize; 4];
+            for (slot, field) in key.iter_mut().zip(&fields[..4]) {
+                *slot = field.parse().map_err(|_| bad())?;
+            }
+            let gm: f64 = fields[4].parse().map_err(|_| bad())?;
+            let density: f64 = fields[5].parse().map_err(|_| bad())?;
+            let factor = density * density / (kt4 * gm.abs());
+            if !(gm.abs() > 0.0 && factor.is_finite() && factor > 0.0) {
+                return Err(format!("{} line {}: no noise factor from gm {} and density {}", path.display(), index + 1, gm, density));
+            }
+            if factors.insert(key, factor).is_some() {
+                return Err(format!("{} line {}: the point {:?} is given twice", path.display(), index + 1, key));
+            }
+        }
+        let expected = self.sizes.len() * self.vsb.len() * self.vds.len() * vgs_grid().len();
+        if factors.len() != expected {
+            return Err(format!("{} holds {} noise points, not {}", path.display(), factors.len(), expected));
+        }
+        Ok(factors)
     }
 
     pub fn rows(&self, corner: &Corner, folder: &Path) -> Result<Vec<String>, String> {
@@ -443,6 +513,7 @@ impl MosSweep {
         let signed: Vec<f64> = grid.iter().map(|vgs| polarity * vgs).collect();
         let per_size = DEVICE_VALUES.len() + 3;
 
+        let factors = self.noise_factors(corner, folder)?;
         let mut sweeps = Vec::new();
         for vsb in 0..self.vsb.len() {
             for vds in 0..self.vds.len() {
@@ -472,7 +543,8 @@ impl MosSweep {
                             vds,
                             vgs
                         );
-                        let figures = mos_figures(*size, &values).map_err(|error| format!("{}: {}", what, error))?;
+                        let mut figures = mos_figures(*size, &values).map_err(|error| format!("{}: {}", what, error))?;
+                        figures.push(factors[&[size_index + 1, vsb_index + 1, vds_index + 1, point + 1]]);
                         let mut row = vec![corner.name.clone()];
                         row.extend([size.w, size.l, *vsb, *vds, *vgs].iter().map(|value| significant(*value)));
                         row.extend(figures.iter().map(|value| significant(*value)));
