@@ -11,21 +11,21 @@ Device tables
 =============================  ======  =========  ================================================================
 File                           Rows    Bytes      Contents
 =============================  ======  =========  ================================================================
-``nfet_01v8.csv``              14700   1684649    sweeps at every corner
-``nfet_01v8_lvt.csv``          13230   1507837    sweeps at every corner
-``pfet_01v8.csv``              1470    173337     sweeps at every corner
-``pfet_01v8_lvt.csv``          1470    170392     sweeps at every corner
+``nfet_01v8.csv``              14700   1771183    sweeps at every corner
+``nfet_01v8_lvt.csv``          13230   1585710    sweeps at every corner
+``pfet_01v8.csv``              1470    182305     sweeps at every corner
+``pfet_01v8_lvt.csv``          1470    179672     sweeps at every corner
 ``mismatch.csv``               28      2638       threshold and current-factor mismatch at tt
 ``res_xhigh_po.csv``           36      1564       load resistance against length, resistor corner and temperature
 ``res_xhigh_po_mismatch.csv``  3       203        load mismatch at tt
 =============================  ======  =========  ================================================================
 
-The files hold 3,540,620 bytes in all. ``make tables JOBS=4`` made them from 72 ngspice runs in 11.8 s of wall time and 43.5 s of CPU time (37.5 s user, 6.1 s system), measured with ``/usr/bin/time`` on the generator of commit deb0c3a. The first line of each file says that it is generated and by which command. ``crates/tonelesslatch/tests/tables.rs`` runs the smallest deck of one fixed row of each file again and compares it with the committed row within 0.2 %.
+The files hold 3,723,275 bytes in all. ``make tables JOBS=4`` made them from 72 ngspice runs in 41.0 s of wall time and 105 s of CPU time (94.6 s user, 10.5 s system), measured with the shell's ``time`` on the generator that added the gamma column, while other runs shared the machine. The noise analyses, one for each size at each point of the grid, take most of it. The first line of each file says that it is generated and by which command. ``crates/tonelesslatch/tests/tables.rs`` runs the smallest deck of one fixed row of each file again and compares it with the committed row within 0.2 %.
 
 Sweeps
 ~~~~~~
 
-Each size is swept in V_GS from 0.25 V to 1.95 V in 50 mV steps, at V_DS of 0.05, 0.15, 0.3, 0.6, 1.0 and 1.8 V. The sizes are the finger widths and lengths of ``designs/comparator.toml`` and of the two planted faults, and a test keeps every device of the design file in the grid.
+Each size is swept in V_GS from 0.25 V to 1.95 V in 50 mV steps, at V_DS of 0.05, 0.15, 0.3, 0.6, 1.0 and 1.8 V. The same deck then runs a .noise analysis at 1 GHz at every point of that grid, with the drain current read through a sense source, for the noise factor. The sizes are the finger widths and lengths of ``designs/comparator.toml`` and of the two planted faults, and a test keeps every device of the design file in the grid.
 
 =================  ==============  ====================  ==========
 Model              Length (um)     Finger width (um)     V_SB (V)
@@ -55,6 +55,7 @@ cjd_area          fF/um2      drain junction per area at the bias
 cjd_perimeter     fF/um       drain junction per um of the perimeter away from the gate
 cjd_gate_edge     fF/um       drain junction per um of the gate edge, which the kit keeps when ad and pd are zero
 vth               V           the model's threshold at the bias
+gamma                         drain current noise at 1 GHz over 4kT gm, from the kit's own .noise at the bias
 ================  ==========  ====================================================================================
 
 The kit's charge model is not reciprocal. In saturation the drain charge that the gate moves (cdg) is well above the gate charge that the drain moves (cgd): at the metastable point of M8 at ss_hot_low the two are 2.22 fF and 1.14 fF, and for M10 3.06 fF and 0.09 fF. The predictor counts each on its own side.
@@ -111,10 +112,10 @@ Predictor
 2. The preamp tail node is solved so that M3 carries the current of M1 and M2 at their gate, drain and body voltages, with each output at VDD less the branch current times the load. A1 is gm1 times the load in parallel with the drain resistance of M1.
 3. The metastable point is the dc state of the latch with CLK high and both preamp outputs at their common mode: X = Y and P = Q, with M10, M8, M5 and half of M7 carrying one current.
 4. tau_reg is the inverse of the growth rate of the differential half circuit in X and P about that point. With P held it is C_X / (gm8 + gm10 - gds8 - gds10). P is free to move, through the drain resistance of M5, so the rate is the larger root of a quadratic in the conductances of M8, M10 and M5 and the capacitances of X and P. C_X holds the drains of M8, M10 and M12, the gates of M9, M11 and the output inverter, the charge that Y moves at X through cdg of M8 and M10 and cgd of M9 and M11, and the wiring of X with the X-Y coupling once more. The inverter's gate-drain capacitance counts with the gain that the inverter reaches within one time constant against its 20 fF load.
-5. A transient of the latch, its reset devices and its output inverters runs on the table currents, with the capacitances of step 4 held. CLK rises from ground on the benches' clock driver, whose PMOS (four fingers of pfet_01v8 at 2/0.15 um) is read from the table's 0.84 um finger scaled by width and charges the CLK pin's gate charge and wiring. Time counts from CLK crossing VDD / 2, as the regen bench counts it. The driver's gate is taken as a step to ground, so the bench's first inverter, the driver's NMOS and its drain capacitance on CLK are left out, and the predicted edge is faster than the bench's. From 10 uV the transient gives T_pre (X and Y one threshold of the latch PMOS below VDD), the growth of X - Y between 20 and 200 mV, and A_tot extrapolated from that growth to T_pre. From 1 mV it gives the delay, the time from which one output stays above VDD / 2 and the other below.
+5. A transient of the latch, its reset devices and its output inverters runs on the table currents, with the capacitances of step 4 held. While CLK is low the latch tail node floats up until the leakage of M5 and M6 meets that of M7 (1.28 V at tt, against 1.19 V in the regen bench), and the transient starts from there. CLK rises from ground on the benches' clock driver, whose PMOS (four fingers of pfet_01v8 at 2/0.15 um) is read from the table's 0.84 um finger scaled by width and charges the CLK pin's gate charge and wiring. Time counts from CLK crossing VDD / 2, as the regen bench counts it. The driver's gate is taken as a step to ground, so the bench's first inverter, the driver's NMOS and its drain capacitance on CLK are left out, and the predicted edge is faster than the bench's. From 10 uV the transient gives T_pre (X and Y one threshold of the latch PMOS below VDD), the growth of X - Y between 20 and 200 mV, and A_tot extrapolated from that growth to T_pre. From 1 mV it gives the delay, the time from which one output stays above VDD / 2 and the other below.
 6. The supply current adds the reference and the preamp tail, the charge that the latch PMOS, the reset devices and the output inverters draw from VDD over a whole high phase of the 1 mV transient (the decision, the crossover current while X and Y fall, and the hold leakage), the charge that the reset returns to X, Y, P, Q and the latch tail from where the high phase leaves them, the CLK pin charge, and the leakage of the output PMOS in reset. The CLK falling edge is not simulated, so the current that flows from the resets through P, M5 and M7 while CLK falls, the crossover of the output inverters in reset and the leakage of M7 are left out.
 7. The offset sigma adds the input pair and the loads, and the latch pairs over A1. Each device's threshold and current-factor spread is scaled by area from the mismatch row of its model and length nearest in width, and is referred to the gate by its gm/ID. M8 to M11 are referred to M5 by their gm at the metastable point.
-8. The noise adds the preamp's thermal noise over its output pole and kT/C of X over A_tot, both with a noise factor of 2/3. It leaves out the noise of M5 and M6 while P and Q fall, and the tables hold no noise factor, so this is an estimate.
+8. The noise is built from the sources that the noise bench places. The preamp's share is the thermal noise of M1, M2 and the two loads over the output pole, 2 (4kT gamma gm1 + 4kT / R) / (gm1^2 x 4 R_out C_out), where R_out is the load in parallel with the drain resistance of M1 and C_out holds C1, the gate of M5, the drain of M1 and the wiring. The latch's share carries the bench's noise currents across M5, M8 and M10 of each side through the differential half circuit in X and P, linearised at every step of a transient at zero input: the covariance S of X and P follows dS/dt = J S + S J^T + Q, where J is the half circuit's conductance matrix over its capacitance matrix at that step and Q holds a quarter of each source's one-sided density, because the difference of the two halves carries half of each side's noise. The same path's response to a dc input (A1 x gm5 into P) is the signal, and the latch's input-referred variance is S_XX over the square of that response, read where X and Y part by 200 mV in the 10 uV transient, past which the ratio no longer moves. The sources are sized as the bench sizes them: M5 from its gm averaged over the window in which P falls by 0.35 V from CLK at VDD / 2, M8 and M10 from their gm at the metastable point, and all held at that size for the whole run, with the steady spread of CLK low as the start. Each noise factor gamma is read from the tables at the device's bias (M5 where its gm is nearest the window's mean, as the bench does).
 
 Predicted against signed off
 ----------------------------

@@ -11,8 +11,10 @@ pub const INPUT_V: f64 = 1e-3;
 /// The benches' own common mode, where the rows held at one point run.
 pub const BENCH_VCM: f64 = 0.9;
 const BOLTZMANN: f64 = 1.380649e-23;
-// long-channel thermal noise factor; the tables hold no noise
-const GAMMA: f64 = 2.0 / 3.0;
+// the noise bench's integration window ends where P and Q have fallen this far
+const INTEGRATION_SWING: f64 = 0.35;
+// CLK-low steps over which the latch noise must settle before the edge
+const HOLD_STEPS: usize = 20000;
 // threshold of the latch pmos at |vgs| = |vds| = 0.9 V, where the regen bench reads it on a 0.84 um device
 const THRESHOLD_BIAS: f64 = 0.9;
 const STEPS: usize = 60;
@@ -23,6 +25,85 @@ const TRANSIENT_STEP: f64 = 0.2e-12;
 const TRANSIENT_END: f64 = 2.5e-9;
 // share of VDD between X and Y at which the latch counts as decided
 const DECIDED: f64 = 0.9;
+
+/// Node voltages of the latch at one step of the transient; `gate` is the mean of the latch
+/// input pair's gates.
+pub struct Nodes {
+    pub t: f64,
+    pub clk: f64,
+    pub x: f64,
+    pub y: f64,
+    pub p: f64,
+    pub q: f64,
+    pub tail: f64,
+    pub gate: f64,
+}
+
+/// The differential half circuit in X and P at one step of the path: conductances into X and P
+/// per volt of X and P, and M5's transconductance.
+struct Linear {
+    a: [[f64; 2]; 2],
+    gm_input: f64,
+}
+
+/// Slope of a device current in one of its voltages; one-sided where the lower step would cross
+/// zero, because the tables hold no reverse bias.
+fn slope(current: impl Fn(f64) -> Result<f64, String>, v: f64) -> Result<f64, String> {
+    const STEP_V: f64 = 2e-3;
+    if v - STEP_V <= 0.0 {
+        Ok((current(v + STEP_V)? - current(v)?) / STEP_V)
+    } else {
+        Ok((current(v + STEP_V)? - current(v - STEP_V)?) / (2.0 * STEP_V))
+    }
+}
+
+fn product(a: &[[f64; 2]; 2], b: &[[f64; 2]; 2]) -> [[f64; 2]; 2] {
+    let mut out = [[0.0; 2]; 2];
+    for i in 0..2 {
+        for j in 0..2 {
+            out[i][j] = a[i][0] * b[0][j] + a[i][1] * b[1][j];
+        }
+    }
+    out
+}
+
+/// One step of dS/dt = J S + S J^T + Q.
+pub fn spread_step(s: &mut [[f64; 2]; 2], j: &[[f64; 2]; 2], q: &[[f64; 2]; 2], dt: f64) {
+    let js = product(j, s);
+    let next = [
+        [s[0][0] + dt * (2.0 * js[0][0] + q[0][0]), s[0][1] + dt * (js[0][1] + js[1][0] + q[0][1])],
+        [0.0, s[1][1] + dt * (2.0 * js[1][1] + q[1][1])],
+    ];
+    *s = [[next[0][0], next[0][1]], [next[0][1], next[1][1]]];
+}
+
+/// Noise sources of the latch, per side, in the order of `LATCH_SOURCES`.
+pub const LATCH_SOURCES: [&str; 3] = ["latch input pair M5", "cross nmos M8", "cross pmos M10"];
+
+/// The preamp's share of the input-referred noise, in SI units.
+#[derive(Clone, Debug, Default)]
+pub struct PreampNoise {
+    pub gamma: f64,
+    pub r_out: f64,
+    pub c_out: f64,
+    pub value: f64,
+}
+
+/// The latch's share of the input-referred noise and what it is made of, in SI units.
+#[derive(Clone, Debug, Default)]
+pub struct LatchNoise {
+    /// variance at the input from each source
+    pub shares: [f64; 3],
+    /// one-sided current noise density of each source, per side
+    pub densities: [f64; 3],
+    pub gamma: [f64; 3],
+    /// M5's gm averaged over the integration window, and the window
+    pub gm_input: f64,
+    pub window: f64,
+    /// X - Y per volt of input where the run is read, and the read time
+    pub gain: f64,
+    pub read: f64,
+}
 
 #[derive(Clone, Debug, Default)]
 struct Trace {
@@ -190,6 +271,7 @@ impl Regeneration {
 pub struct Prediction {
     pub corner: String,
     pub vcm: f64,
+    pub loads: Loads,
     pub vdd: f64,
     pub tail_current: f64,
     pub v_out: f64,
@@ -209,6 +291,8 @@ pub struct Prediction {
     pub current: f64,
     pub offset: f64,
     pub noise: f64,
+    pub preamp_noise: PreampNoise,
+    pub latch_noise: LatchNoise,
 }
 
 /// Root of a function that falls from positive to negative over [low, high].
@@ -237,6 +321,7 @@ struct Cell<'a> {
     tables: &'a Tables,
     corner: &'a Corner,
     wiring: &'a Wiring,
+    loads: Loads,
 }
 
 impl Cell<'_> {
@@ -273,7 +358,10 @@ impl Cell<'_> {
         let gate = self.bias_gate()?;
         let tail = self.tail_copy();
         let pair = self.design.preamp.input_pair;
-        let load = self.tables.resistance(&self.design.preamp.load, self.corner)?;
+        let load = match self.loads {
+            Loads::Simulator => self.tables.resistance(&self.design.preamp.load, self.corner)?,
+            Loads::Formula => self.tables.formula_resistance(&self.design.preamp.load, self.corner)?,
+        };
 
         let branch = |v_tail: f64| -> Result<f64, String> {
             falling_root(0.0, (vdd - v_tail) / load * 0.999, "the preamp branch current", |current| {
@@ -460,6 +548,18 @@ impl Cell<'_> {
     /// The latch and its output inverters from CLK rising at t = 0, on the currents of the
     /// tables and the capacitances of the metastable point, for one differential input.
     fn transient(&self, p: &Prediction, input: f64, whole_phase: bool) -> Result<Trace, String> {
+        self.observed_transient(p, input, whole_phase, &mut |_| Ok(false))
+    }
+
+    /// As `transient`, with `observe` called on the nodes after every step; it ends the run by
+    /// returning true.
+    fn observed_transient(
+        &self,
+        p: &Prediction,
+        input: f64,
+        whole_phase: bool,
+        observe: &mut dyn FnMut(&Nodes) -> Result<bool, String>,
+    ) -> Result<Trace, String> {
         let vdd = self.corner.vdd;
         let latch = &self.design.latch;
         let outputs = &self.design.outputs;
@@ -469,12 +569,11 @@ impl Cell<'_> {
         let gate_p = p.v_out + p.a1 * input / 2.0;
         let gate_n = p.v_out - p.a1 * input / 2.0;
 
-        // the tail node floats up to a threshold below the gates while CLK is low
-        let mut tail: f64 = 0.0;
-        for _ in 0..30 {
-            let threshold = self.at(&latch.input_pair, bias(0.5, 0.3, tail.min(self.tables.top_vsb(&latch.input_pair, &self.corner.name)?)))?.vth;
-            tail = (p.v_out - threshold).max(0.0);
-        }
+        // while CLK is low the tail node floats up until the input pair's leakage meets M7's
+        let mut tail: f64 = falling_root(0.0, p.v_out, "the latch tail node with CLK low", |v| {
+            Ok(self.drive(&latch.input_pair, gate_p - v, vdd - v, v)? + self.drive(&latch.input_pair, gate_n - v, vdd - v, v)?
+                - self.drive(&latch.tail, 0.0, v, 0.0)?)
+        })?;
         let (mut x, mut y, mut node_p, mut node_q) = (vdd, vdd, vdd, vdd);
         let (mut out_p, mut out_n) = (0.0, 0.0);
         let mut trace = Trace { tail_start: tail, ..Default::default() };
@@ -514,6 +613,9 @@ impl Cell<'_> {
             out_n += rise_n / r.c_output * TRANSIENT_STEP;
             clk += drive_clock * TRANSIENT_STEP;
             t += TRANSIENT_STEP;
+            if observe(&Nodes { t, clk, x, y, p: node_p, q: node_q, tail, gate: 0.5 * (gate_p + gate_n) })? {
+                break;
+            }
             if t <= 0.0 {
                 continue;
             }
@@ -549,8 +651,9 @@ impl Cell<'_> {
         Ok(trace)
     }
 
-    /// T_pre, A_tot and the fitted growth from 10 uV as the regen bench reads them.
-    fn small_input(&self, p: &mut Prediction) -> Result<(), String> {
+    /// T_pre, A_tot and the fitted growth from 10 uV as the regen bench reads them; the time at
+    /// which X and Y part by FAR, where the noise is read.
+    fn small_input(&self, p: &mut Prediction) -> Result<f64, String> {
         let latch = &self.design.latch;
         p.vtp = self.at(&latch.pmos_pair, bias(THRESHOLD_BIAS, THRESHOLD_BIAS, 0.0))?.vth;
         let small = self.transient(p, SMALL_V, false)?;
@@ -561,7 +664,7 @@ impl Cell<'_> {
         p.t_pre = t_pre;
         p.tau_fit = tau;
         p.a_tot = NEAR * ((t_pre - near) / tau).exp() / SMALL_V;
-        Ok(())
+        Ok(far)
     }
 
     /// The delay at 1 mV.
@@ -624,22 +727,159 @@ impl Cell<'_> {
         Ok(())
     }
 
-    /// Thermal noise of the preamp over its output pole, and kT/C of X over the latch gain.
-    fn noise(&self, p: &mut Prediction) -> Result<(), String> {
+    /// Thermal noise factor of a device at its bias.
+    fn gamma(&self, mos: &Mos, b: Bias) -> Result<f64, String> {
+        self.tables.gamma(mos, &self.corner.name, b)
+    }
+
+    /// The latch at one step of a symmetric path, linearised for the difference of its halves.
+    fn linearise(&self, n: &Nodes) -> Result<Linear, String> {
+        let vdd = self.corner.vdd;
+        let latch = &self.design.latch;
+        let m10_gate = slope(|v| self.drive(&latch.pmos_pair, v, vdd - n.x, 0.0), vdd - n.y)?;
+        let m10_drain = slope(|v| self.drive(&latch.pmos_pair, vdd - n.y, v, 0.0), vdd - n.x)?;
+        let (vgs8, vds8) = (n.y - n.p, n.x - n.p);
+        let m8_gate = slope(|v| self.drive(&latch.nmos_pair, v, vds8, n.p), vgs8)?;
+        let m8_drain = slope(|v| self.drive(&latch.nmos_pair, vgs8, v, n.p), vds8)?;
+        let m8_body = slope(|v| self.drive(&latch.nmos_pair, vgs8, vds8, v), n.p)?;
+        let (vgs5, vds5) = (n.gate - n.tail, n.p - n.tail);
+        let m5_gate = slope(|v| self.drive(&latch.input_pair, v, vds5, n.tail), vgs5)?;
+        let m5_drain = slope(|v| self.drive(&latch.input_pair, vgs5, v, n.tail), vds5)?;
+        let reset = |node: f64| slope(|v| self.drive(&latch.reset, vdd - n.clk, v, 0.0), vdd - node);
+        let (reset_x, reset_p) = (reset(n.x)?, reset(n.p)?);
+
+        // Y and Q move against X and P; current into X and into P
+        let m8_source = m8_body - m8_gate - m8_drain;
+        Ok(Linear {
+            a: [
+                [m10_gate - m10_drain - reset_x + m8_gate - m8_drain, -m8_source],
+                [m8_drain - m8_gate, m8_source - reset_p - m5_drain],
+            ],
+            gm_input: m5_gate,
+        })
+    }
+
+    /// The noise currents that the noise bench places across M5, M8 and M10 of each side, carried
+    /// through the differential half circuit linearised along the noiseless path at zero input,
+    /// and read against the same path's response to a dc input at `read`. The bench sizes M5's
+    /// source from its gm over the integration window and M8's and M10's from the metastable
+    /// point, and holds each at that size for the whole run, so each is carried here at unit
+    /// density and scaled once the path is known.
+    fn latch_noise(&self, p: &Prediction, read: f64) -> Result<LatchNoise, String> {
+        let vdd = self.corner.vdd;
+        let kt = BOLTZMANN * (self.corner.temp + 273.15);
+        let latch = &self.design.latch;
+        let r = &p.regeneration;
+        let h = &r.half;
+        let inverse = invert([[h.c_x, h.c_coupling], [h.c_coupling, h.c_p]])?;
+        let into = |current: [f64; 2]| [inverse[0][0] * current[0] + inverse[0][1] * current[1], inverse[1][0] * current[0] + inverse[1][1] * current[1]];
+        // per side, the difference of the halves carries a quarter of the one-sided density
+        let injected: Vec<[[f64; 2]; 2]> = [[0.0, -1.0], [-1.0, 1.0], [1.0, 0.0]]
+            .iter()
+            .map(|b| {
+                let g = into(*b);
+                [[g[0] * g[0] / 4.0, g[0] * g[1] / 4.0], [g[1] * g[0] / 4.0, g[1] * g[1] / 4.0]]
+            })
+            .collect();
+
+        let mut spreads = [[[0.0; 2]; 2]; 3];
+        let mut signal = [0.0; 2];
+        let mut started = false;
+        let (mut window_gm, mut window) = (0.0, 0.0);
+        let mut samples: Vec<(f64, Bias)> = Vec::new();
+        let mut failure = None;
+        let mut step = |n: &Nodes| -> Result<bool, String> {
+            let linear = self.linearise(n)?;
+            let j = product(&inverse, &linear.a);
+            // the sources have run with CLK low long before the edge, so the spread starts settled
+            if !started {
+                for (spread, q) in spreads.iter_mut().zip(&injected) {
+                    let mut settled = false;
+                    for _ in 0..HOLD_STEPS {
+                        let before = spread[0][0];
+                        spread_step(spread, &j, q, TRANSIENT_STEP);
+                        if spread[0][0] > 0.0 && (spread[0][0] - before).abs() <= 1e-9 * spread[0][0] {
+                            settled = true;
+                            break;
+                        }
+                    }
+                    if !settled {
+                        failure = Some("the latch noise does not settle while CLK is low".to_string());
+                        return Ok(true);
+                    }
+                }
+                started = true;
+            }
+            for (spread, q) in spreads.iter_mut().zip(&injected) {
+                spread_step(spread, &j, q, TRANSIENT_STEP);
+            }
+            let drive = into([0.0, -linear.gm_input * p.a1 / 2.0]);
+            signal = [
+                signal[0] + TRANSIENT_STEP * (j[0][0] * signal[0] + j[0][1] * signal[1] + drive[0]),
+                signal[1] + TRANSIENT_STEP * (j[1][0] * signal[0] + j[1][1] * signal[1] + drive[1]),
+            ];
+            if n.t >= 0.0 && n.p > vdd - INTEGRATION_SWING {
+                window_gm += linear.gm_input * TRANSIENT_STEP;
+                window += TRANSIENT_STEP;
+                samples.push((linear.gm_input, bias(n.gate - n.tail, n.p - n.tail, n.tail)));
+            }
+            Ok(n.t >= read)
+        };
+        self.observed_transient(p, 0.0, false, &mut step)?;
+        if let Some(failure) = failure {
+            return Err(failure);
+        }
+        if samples.is_empty() || !(window > 0.0) {
+            return Err(format!("P does not fall by {} V before the read at {:.0} ps", INTEGRATION_SWING, read * 1e12));
+        }
+        let gm_input = window_gm / window;
+        // as the bench does, M5's noise factor is read where its gm is nearest the window's mean
+        let nearest = samples.iter().min_by(|a, b| (a.0 - gm_input).abs().total_cmp(&(b.0 - gm_input).abs())).unwrap().1;
+        let balance_n = bias(r.v_x - r.v_p, r.v_x - r.v_p, r.v_p);
+        let balance_p = bias(vdd - r.v_x, vdd - r.v_x, 0.0);
+        let gamma = [self.gamma(&latch.input_pair, nearest)?, self.gamma(&latch.nmos_pair, balance_n)?, self.gamma(&latch.pmos_pair, balance_p)?];
+        let gm = [gm_input, h.gm_n, h.gm_p];
+        if !(signal[0].abs() > 0.0) {
+            return Err("the latch does not respond to its input before the read".to_string());
+        }
+        let mut out = LatchNoise { gamma, gm_input, window, gain: 2.0 * signal[0], read, ..Default::default() };
+        for k in 0..3 {
+            out.densities[k] = 4.0 * kt * gamma[k] * gm[k];
+            out.shares[k] = out.densities[k] * spreads[k][0][0] / (signal[0] * signal[0]);
+        }
+        Ok(out)
+    }
+
+    /// Input-referred noise as the noise bench places it: the preamp pair and loads over the
+    /// preamp's output pole, and the latch's sources through its own path.
+    fn noise(&self, p: &mut Prediction, read: f64) -> Result<(), String> {
         let vdd = self.corner.vdd;
         let kt = BOLTZMANN * (self.corner.temp + 273.15);
         let pre = &self.design.preamp;
         let latch = &self.design.latch;
-        let input = self.at(&pre.input_pair, bias(p.vcm - p.v_tail, p.v_out - p.v_tail, p.v_tail))?;
+        let pair_bias = bias(p.vcm - p.v_tail, p.v_out - p.v_tail, p.v_tail);
+        let input = self.at(&pre.input_pair, pair_bias)?;
         let cap = self.at(&pre.band_limit, bias(p.v_out, 0.0, 0.0))?;
         let next = self.at(&latch.input_pair, bias(p.v_out - p.regeneration.v_tail, vdd / 2.0, 0.0))?;
         let c_out = cap.cgg + next.cgg + input.cdd + self.drain_junction(&pre.input_pair, &input) + self.wiring.net("pre_p")?;
-        let density = 2.0 * 4.0 * kt * (GAMMA / p.gm_input + 1.0 / (p.gm_input * p.gm_input * p.load));
-        let preamp = density / (4.0 * p.load * c_out);
-        let latch_part = 2.0 * GAMMA * kt / p.regeneration.half.c_x / (p.a_tot * p.a_tot);
-        p.noise = (preamp + latch_part).sqrt();
+        let r_out = 1.0 / (1.0 / p.load + input.gds);
+        let gamma = self.gamma(&pre.input_pair, pair_bias)?;
+        let density = 2.0 * 4.0 * kt * (gamma * p.gm_input + 1.0 / p.load);
+        let value = (density / (4.0 * p.gm_input * p.gm_input * r_out * c_out)).sqrt();
+        p.preamp_noise = PreampNoise { gamma, r_out, c_out, value };
+        p.latch_noise = self.latch_noise(p, read)?;
+        p.noise = (value * value + p.latch_noise.shares.iter().sum::<f64>()).sqrt();
         Ok(())
     }
+}
+
+/// The preamp loads as sign-off simulates them, at their 27 C value at every corner, or as the
+/// kit's formula gives them with the corner's temperature.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub enum Loads {
+    #[default]
+    Simulator,
+    Formula,
 }
 
 /// The parts of a prediction that need a transient; the rest (preamp, metastable point,
@@ -651,9 +891,11 @@ pub struct Parts {
     /// the 10 uV decision, for T_pre, A_tot and the noise
     pub small: bool,
     pub current: bool,
+    pub loads: Loads,
 }
 
-pub const EVERY_PART: Parts = Parts { delay: true, small: true, current: true };
+pub const EVERY_PART: Parts = Parts { delay: true, small: true, current: true, loads: Loads::Simulator };
+pub const STATIC_PART: Parts = Parts { delay: false, small: false, current: false, loads: Loads::Simulator };
 
 /// Every figure at one corner and input common mode.
 pub fn predict(design: &Comparator, tables: &Tables, wiring: &Wiring, corner: &Corner, vcm: f64) -> Result<Prediction, String> {
@@ -661,16 +903,16 @@ pub fn predict(design: &Comparator, tables: &Tables, wiring: &Wiring, corner: &C
 }
 
 pub fn predict_parts(design: &Comparator, tables: &Tables, wiring: &Wiring, corner: &Corner, vcm: f64, parts: Parts) -> Result<Prediction, String> {
-    let cell = Cell { design, tables, corner, wiring };
-    let mut p = Prediction { corner: corner.name.clone(), vcm, vdd: corner.vdd, ..Default::default() };
+    let cell = Cell { design, tables, corner, wiring, loads: parts.loads };
+    let mut p = Prediction { corner: corner.name.clone(), vcm, vdd: corner.vdd, loads: parts.loads, ..Default::default() };
     let context = |e: String| format!("{} at {} V: {}", corner.name, vcm, e);
     cell.preamp(vcm, &mut p).map_err(context)?;
     p.regeneration = cell.regeneration(p.v_out).map_err(context)?;
     p.v_trip = cell.trip().map_err(context)?;
     cell.offset(&mut p).map_err(context)?;
     if parts.small {
-        cell.small_input(&mut p).map_err(context)?;
-        cell.noise(&mut p).map_err(context)?;
+        let read = cell.small_input(&mut p).map_err(context)?;
+        cell.noise(&mut p, read).map_err(context)?;
     }
     if parts.delay {
         cell.delay(&mut p).map_err(context)?;
@@ -716,7 +958,10 @@ pub fn hand(p: &Prediction) -> String {
          C of X: drains {:.2} fF, gates {:.2} fF, X-Y again {:.2} fF, output inverter {:.2} fF, wiring {:.2} fF, total {:.2} fF\n\
          gm: M8 {:.1} uS, M10 {:.1} uS, gds M8 {:.2} uS, M10 {:.2} uS, M5 {:.1} uS; C of P {:.2} fF\n\
          C / (gm8 + gm10 - gds8 - gds10) = {:.1} ps; with P free to move, tau_reg = {:.1} ps\n\
-         the transient from 10 uV parts X and Y from {} to {} mV at a rate of {:.1} ps\n",
+         the transient from 10 uV parts X and Y from {} to {} mV at a rate of {:.1} ps\n\
+         noise of the preamp: gamma {:.3}, output {:.2} kOhm and {:.2} fF, {:.1} uV rms at the input\n\
+         noise of the latch, gm of M5 {:.1} uS over a window of {:.1} ps, read at {:.0} ps: \
+         {} gamma {:.3}, {:.1} uV; {} gamma {:.3}, {:.1} uV; {} gamma {:.3}, {:.1} uV; total {:.1} uV rms\n",
         p.corner,
         p.vcm,
         p.tail_current * 1e6,
@@ -746,6 +991,23 @@ pub fn hand(p: &Prediction) -> String {
         r.tau * 1e12,
         NEAR * 1e3,
         FAR * 1e3,
-        p.tau_fit * 1e12
+        p.tau_fit * 1e12,
+        p.preamp_noise.gamma,
+        p.preamp_noise.r_out * 1e-3,
+        ff(p.preamp_noise.c_out),
+        p.preamp_noise.value * 1e6,
+        us(p.latch_noise.gm_input),
+        p.latch_noise.window * 1e12,
+        p.latch_noise.read * 1e12,
+        LATCH_SOURCES[0],
+        p.latch_noise.gamma[0],
+        p.latch_noise.shares[0].sqrt() * 1e6,
+        LATCH_SOURCES[1],
+        p.latch_noise.gamma[1],
+        p.latch_noise.shares[1].sqrt() * 1e6,
+        LATCH_SOURCES[2],
+        p.latch_noise.gamma[2],
+        p.latch_noise.shares[2].sqrt() * 1e6,
+        p.noise * 1e6
     )
 }

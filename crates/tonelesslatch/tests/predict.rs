@@ -1,7 +1,7 @@
 use std::path::{Path, PathBuf};
 use tonelesslatch::design::Comparator;
 use tonelesslatch::limits::Limits;
-use tonelesslatch::predict::{invert, predict, HalfCircuit, Prediction, Wiring};
+use tonelesslatch::predict::{invert, predict, spread_step, HalfCircuit, Prediction, Wiring};
 use tonelesslatch::tables::Tables;
 
 fn root() -> PathBuf {
@@ -143,4 +143,49 @@ fn a_net_missing_from_the_wiring_fails() {
     w.nets.remove("x");
     let error = predict(&design, &tables, &w, &limits.corners[0], 0.9).unwrap_err();
     assert!(error.contains("no net x"), "{}", error);
+}
+
+#[test]
+fn a_node_on_a_resistor_settles_at_half_the_noise_over_its_rate() {
+    // dS/dt = 2 J S + Q on a node that decays at 1 / tau settles at Q tau / 2
+    let tau = 20e-12;
+    let j = [[-1.0 / tau, 0.0], [0.0, -2.0 / tau]];
+    let q = [[3.0, 1.0], [1.0, 0.0]];
+    let mut s = [[0.0; 2]; 2];
+    for _ in 0..20000 {
+        spread_step(&mut s, &j, &q, 0.01e-12);
+    }
+    assert!((s[0][0] / (3.0 * tau / 2.0) - 1.0).abs() < 1e-3, "{:?}", s);
+    assert!((s[0][1] / (tau / 3.0) - 1.0).abs() < 1e-3, "{:?}", s);
+    assert_eq!(s[0][1], s[1][0]);
+    assert!(s[1][1].abs() < 1e-30);
+}
+
+#[test]
+fn the_noise_is_the_preamp_and_latch_shares_together() {
+    let (design, tables, limits) = committed();
+    let p = at(&design, &tables, &limits, "ff_hot_high", 0.775);
+    let shares: f64 = p.latch_noise.shares.iter().sum();
+    assert!((p.noise * p.noise - p.preamp_noise.value.powi(2) - shares).abs() < 1e-6 * p.noise * p.noise);
+    // the preamp share is 2 (4kT gamma gm + 4kT / R) over gm^2 and the 4 R C of the output pole
+    let kt = 1.380649e-23 * (125.0 + 273.15);
+    let n = &p.preamp_noise;
+    let hand = 2.0 * 4.0 * kt * (n.gamma * p.gm_input + 1.0 / p.load) / (p.gm_input * p.gm_input * 4.0 * n.r_out * n.c_out);
+    assert!((n.value / hand.sqrt() - 1.0).abs() < 1e-9);
+    assert!(p.latch_noise.shares.iter().all(|share| *share > 0.0));
+    for gamma in [n.gamma, p.latch_noise.gamma[0], p.latch_noise.gamma[1], p.latch_noise.gamma[2]] {
+        assert!((0.5..3.0).contains(&gamma), "{}", gamma);
+    }
+}
+
+#[test]
+fn the_halved_input_pair_raises_the_noise_and_the_latch_share_falls_with_the_gain() {
+    let (design, tables, limits) = committed();
+    let mut halved = design.clone();
+    halved.preamp.input_pair.w /= 2.0;
+    let nominal = at(&design, &tables, &limits, "ff_hot_high", 0.775);
+    let fault = at(&halved, &tables, &limits, "ff_hot_high", 0.775);
+    assert!(fault.noise > nominal.noise, "{} against {}", fault.noise, nominal.noise);
+    let latch = |p: &Prediction| p.latch_noise.shares.iter().sum::<f64>().sqrt() * p.a1;
+    assert!((latch(&fault) / latch(&nominal) - 1.0).abs() < 0.1, "{} against {}", latch(&fault), latch(&nominal));
 }
