@@ -2,9 +2,8 @@ use crate::predict::{Prediction, BENCH_VCM};
 use sha2::{Digest, Sha256};
 use std::path::Path;
 
-/// A prediction may miss a signed-off tau_reg or delay by this share before it is listed.
+/// A prediction may miss a signed-off figure by this share before it is listed.
 pub const LIMIT: f64 = 0.30;
-pub const GATED: [&str; 2] = ["tau_reg", "delay_1mv"];
 
 /// A signed-off figure at one corner and common mode (vcm is None for rows held at one point).
 #[derive(Clone, Debug, PartialEq)]
@@ -27,12 +26,8 @@ pub struct Line {
 }
 
 impl Line {
-    pub fn gated(&self) -> bool {
-        GATED.contains(&self.row.as_str())
-    }
-
     pub fn missed(&self) -> bool {
-        self.gated() && self.error.abs() > LIMIT
+        self.error.abs() > LIMIT
     }
 
     pub fn key(&self) -> String {
@@ -146,17 +141,30 @@ fn predicted(row: &str, p: &Prediction) -> Option<f64> {
         "tau_reg" => p.regeneration.tau * 1e12,
         "delay_1mv" => p.delay * 1e12,
         "supply_current" => p.current * 1e6,
-        "noise" => p.noise * 1e3,
-        "offset_sigma" => p.offset * 1e3,
+        "noise" | "noise_thresholds" => p.noise * 1e3,
+        "offset_sigma" | "offset_thresholds" | "offset_sigma_least_gain" => p.offset * 1e3,
         _ => return None,
     })
 }
 
-const COMPARED: [&str; 5] = ["tau_reg", "delay_1mv", "supply_current", "noise", "offset_sigma"];
+pub const COMPARED: [&str; 8] = [
+    "tau_reg",
+    "delay_1mv",
+    "supply_current",
+    "noise",
+    "noise_thresholds",
+    "offset_sigma",
+    "offset_thresholds",
+    "offset_sigma_least_gain",
+];
+
+/// Rows that together must cover every predicted corner and common mode.
+const EVERY_POINT: [&[&str]; 3] = [&["tau_reg"], &["delay_1mv"], &["noise", "noise_thresholds"]];
 
 /// Each compared figure of sign-off against the prediction at its corner and common mode.
-/// A signed-off point without a prediction, or a gated row with no signed-off point at a
-/// predicted corner, fails.
+/// A signed-off point without a prediction fails, as does a predicted point that tau_reg, the
+/// delay or the noise leaves out, a predicted corner without a supply current, and a report
+/// without any offset.
 pub fn compare(predictions: &[Prediction], simulated: &[Simulated]) -> Result<Vec<Line>, String> {
     let mut lines = Vec::new();
     for s in simulated.iter().filter(|s| COMPARED.contains(&s.row.as_str())) {
@@ -184,12 +192,20 @@ pub fn compare(predictions: &[Prediction], simulated: &[Simulated]) -> Result<Ve
             error: (value - s.value) / s.value,
         });
     }
-    for row in GATED {
+    for rows in EVERY_POINT {
         for p in predictions {
-            if !lines.iter().any(|l| l.row == row && l.corner == p.corner && (l.vcm - p.vcm).abs() < 1e-6) {
-                return Err(format!("sign-off has no {} at {} {} V", row, p.corner, p.vcm));
+            if !lines.iter().any(|l| rows.contains(&l.row.as_str()) && l.corner == p.corner && (l.vcm - p.vcm).abs() < 1e-6) {
+                return Err(format!("sign-off has no {} at {} {} V", rows.join(" or "), p.corner, p.vcm));
             }
         }
+    }
+    for p in predictions {
+        if !lines.iter().any(|l| l.row == "supply_current" && l.corner == p.corner) {
+            return Err(format!("sign-off has no supply_current at {}", p.corner));
+        }
+    }
+    if !lines.iter().any(|l| l.row.starts_with("offset")) {
+        return Err("sign-off has no offset sigma".to_string());
     }
     Ok(lines)
 }
@@ -261,9 +277,9 @@ pub fn report(lines: &[Line], pending: &[String]) -> Result<String, String> {
         .filter(|p| p.starts_with("sizing:prediction:") && !missed.iter().any(|l| matches(p, &l.key())))
         .collect();
     out.push_str(&format!(
-        "{} of {} tau_reg and delay predictions within {:.0} %\n",
-        lines.iter().filter(|l| l.gated() && !l.missed()).count(),
-        lines.iter().filter(|l| l.gated()).count(),
+        "{} of {} predictions within {:.0} %\n",
+        lines.iter().filter(|l| !l.missed()).count(),
+        lines.len(),
         LIMIT * 100.0
     ));
     if !unlisted.is_empty() {

@@ -9,12 +9,22 @@ fn cases() -> PathBuf {
 }
 
 fn prediction(corner: &str, tau_ps: f64, delay_ps: f64) -> Prediction {
-    let mut p = Prediction { corner: corner.to_string(), vcm: 0.9, ..Default::default() };
+    at(corner, 0.9, tau_ps, delay_ps)
+}
+
+fn at(corner: &str, vcm: f64, tau_ps: f64, delay_ps: f64) -> Prediction {
+    let mut p = Prediction { corner: corner.to_string(), vcm, ..Default::default() };
     p.regeneration.tau = tau_ps * 1e-12;
     p.delay = delay_ps * 1e-12;
     p.current = 100e-6;
     p.offset = 4e-3;
+    p.noise = 0.35e-3;
     p
+}
+
+/// The points of the case value table.
+fn case_points() -> Vec<Prediction> {
+    vec![at("tt", 0.775, 40.0, 300.0), prediction("tt", 40.0, 300.0), prediction("ss_cold_low", 50.0, 400.0)]
 }
 
 fn line(row: &str, corner: &str, predicted: f64, simulated: f64) -> Line {
@@ -70,8 +80,24 @@ fn an_error_just_past_the_limit_is_listed_in_either_direction() {
 }
 
 #[test]
-fn other_rows_are_compared_but_never_listed() {
-    assert!(!line("supply_current", "tt", 200.0, 100.0).missed());
+fn every_compared_row_is_listed_past_the_limit() {
+    for row in ["supply_current", "noise", "noise_thresholds", "offset_sigma", "offset_sigma_least_gain"] {
+        assert!(line(row, "ff_hot_high", 69.9, 100.0).missed(), "{}", row);
+        assert!(!line(row, "ff_hot_high", 70.1, 100.0).missed(), "{}", row);
+    }
+}
+
+#[test]
+fn noise_offset_and_current_are_compared_in_their_units() {
+    let simulated = parse_values(&fs::read_to_string(cases().join("predict_check_values.csv")).unwrap()).unwrap();
+    let lines = compare(&case_points(), &simulated).unwrap();
+    let find = |row: &str, corner: &str, vcm: f64| lines.iter().find(|l| l.row == row && l.corner == corner && (l.vcm - vcm).abs() < 1e-9).unwrap();
+    let noise = find("noise", "ss_cold_low", 0.9);
+    assert!((noise.predicted - 0.35).abs() < 1e-9 && (noise.error - (0.35 - 0.3) / 0.3).abs() < 1e-9, "{:?}", noise);
+    assert!((find("noise_thresholds", "tt", 0.775).error + 0.125).abs() < 1e-9);
+    assert!((find("supply_current", "tt", 0.9).error - (100.0 - 120.0) / 120.0).abs() < 1e-9);
+    assert!((find("offset_thresholds", "tt", 0.775).predicted - 4.0).abs() < 1e-9);
+    assert_eq!(lines.len(), 13);
 }
 
 #[test]
@@ -117,7 +143,7 @@ fn pending_keys_match_with_a_star() {
 fn the_report_is_read_with_its_values() {
     let (root, design) = folder("good", "predict_check_report.json", "predict_check_values.csv", 60);
     let values = read_report(&root, &design, &views()).unwrap();
-    assert_eq!(values.len(), 8);
+    assert_eq!(values.len(), 14);
     let threshold = values.iter().find(|v| v.row == "offset_thresholds").unwrap();
     assert_eq!((threshold.corner.as_str(), threshold.vcm), ("tt", Some(0.775)));
     let offset = values.iter().find(|v| v.row == "offset_sigma").unwrap();
@@ -165,13 +191,16 @@ fn garbled_values_fail() {
 #[test]
 fn a_corner_without_a_signed_off_figure_fails() {
     let simulated = parse_values(&fs::read_to_string(cases().join("predict_check_values.csv")).unwrap()).unwrap();
-    let predictions = [prediction("tt", 40.0, 300.0), prediction("ss_cold_low", 50.0, 400.0)];
-    let lines = compare(&predictions, &simulated).unwrap();
-    assert_eq!(lines.iter().filter(|l| l.gated()).count(), 4);
-    let more = [prediction("tt", 40.0, 300.0), prediction("ss_cold_low", 50.0, 400.0), prediction("fs", 40.0, 300.0)];
+    assert_eq!(compare(&case_points(), &simulated).unwrap().len(), 13);
+    let mut more = case_points();
+    more.push(prediction("fs", 40.0, 300.0));
     assert!(compare(&more, &simulated).unwrap_err().contains("no tau_reg at fs"));
     let fewer = [prediction("tt", 40.0, 300.0)];
     assert!(compare(&fewer, &simulated).unwrap_err().contains("nothing was predicted"));
+    for (row, says) in [("noise", "no noise or noise_thresholds at ss_cold_low"), ("supply_current", "no supply_current at ss_cold_low"), ("offset", "no offset")] {
+        let without: Vec<Simulated> = simulated.iter().filter(|s| !(s.row.starts_with(row) && (row == "offset" || s.corner == "ss_cold_low"))).cloned().collect();
+        assert!(compare(&case_points(), &without).unwrap_err().contains(says), "{}", row);
+    }
     let zero = [Simulated { row: "tau_reg".into(), corner: "tt".into(), vcm: Some(0.9), value: 0.0, netlist: "layout".into() }];
     assert!(compare(&fewer, &zero).is_err());
 }
@@ -206,8 +235,29 @@ fn a_schematic_figure_or_a_broken_prediction_fails() {
     let simulated = parse_values(&fs::read_to_string(cases().join("predict_check_values.csv")).unwrap()).unwrap();
     let mut schematic = simulated.clone();
     schematic[0].netlist = "schematic".into();
-    let predictions = [prediction("tt", 40.0, 300.0), prediction("ss_cold_low", 50.0, 400.0)];
-    assert!(compare(&predictions, &schematic).unwrap_err().contains("schematic netlist"));
-    let broken = [prediction("tt", f64::NAN, 300.0), prediction("ss_cold_low", 50.0, 400.0)];
+    assert!(compare(&case_points(), &schematic).unwrap_err().contains("schematic netlist"));
+    let mut broken = case_points();
+    broken[0].regeneration.tau = f64::NAN;
     assert!(compare(&broken, &simulated).unwrap_err().contains("NaN"));
+}
+
+#[test]
+fn the_predicted_tau_reg_is_in_ps_with_a_signed_error() {
+    let point = |row: &str, value: f64| Simulated { row: row.into(), corner: "tt".into(), vcm: Some(0.9), value, netlist: "layout".into() };
+    let simulated = [point("tau_reg", 50.0), point("delay_1mv", 300.0), point("noise", 0.4), point("supply_current", 100.0), point("offset_sigma", 4.0)];
+    for (tau, error) in [(55.0, 0.10), (45.0, -0.10)] {
+        let lines = compare(&[prediction("tt", tau, 300.0)], &simulated).unwrap();
+        let line = lines.iter().find(|l| l.row == "tau_reg").unwrap();
+        assert!((line.predicted - tau).abs() < 1e-9, "{:?}", line);
+        assert!((line.error - error).abs() < 1e-9, "{:?}", line);
+    }
+}
+
+#[test]
+fn a_garbled_value_names_its_line_in_the_file() {
+    let text = "row,where,value,unit,netlist\n\
+                tau_reg,tt vcm=0.9,40,ps,layout\n\
+                delay_1mv,tt vcm=0.9,300,ps,layout\n\
+                supply_current,tt,12O,uA,layout\n";
+    assert_eq!(parse_values(text).unwrap_err(), "line 4: '12O' is not a number");
 }
