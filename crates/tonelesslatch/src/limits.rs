@@ -78,6 +78,10 @@ pub struct Row {
     pub min: Option<f64>,
     #[serde(default)]
     pub at: Option<At>,
+    #[serde(default)]
+    pub corners: Option<Vec<String>>,
+    #[serde(default)]
+    pub samples: Option<u32>,
 }
 
 #[derive(Clone, Debug, PartialEq, Deserialize)]
@@ -128,6 +132,37 @@ impl Limits {
 
     pub fn row(&self, name: &str) -> Result<&Row, String> {
         self.rows.iter().find(|r| r.name == name).ok_or_else(|| format!("the limits file has no row '{}'", name))
+    }
+
+    /// Every corner and common mode at which a row of this figure is held, and the least upper
+    /// limit among those rows. A row of mismatch samples without corners is drawn at tt.
+    pub fn points_of(&self, figure: &str) -> Result<(Vec<(String, f64)>, f64), String> {
+        let mut points: Vec<(String, f64)> = Vec::new();
+        let mut limit = f64::INFINITY;
+        for row in self.rows.iter().filter(|r| r.figure == figure) {
+            let corners: Vec<String> = match (&row.corners, row.samples) {
+                (Some(names), _) => names.clone(),
+                (None, Some(_)) => vec!["tt".to_string()],
+                (None, None) => self.corners.iter().map(|c| c.name.clone()).collect(),
+            };
+            for corner in corners {
+                if !self.corners.iter().any(|c| c.name == corner) {
+                    return Err(format!("the row {} names the corner {}, which the limits file does not hold", row.name, corner));
+                }
+                for vcm in self.common_modes(&row.name)? {
+                    if !points.iter().any(|(c, v)| *c == corner && (v - vcm).abs() < 1e-9) {
+                        points.push((corner.clone(), vcm));
+                    }
+                }
+            }
+            if let Some(max) = row.max {
+                limit = limit.min(max);
+            }
+        }
+        if points.is_empty() || !limit.is_finite() {
+            return Err(format!("the limits file has no row of {} with an upper limit", figure));
+        }
+        Ok((points, limit))
     }
 
     /// The common modes at which a row is held; a row without any is held at 0.9 V.

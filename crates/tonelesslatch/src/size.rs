@@ -1,7 +1,7 @@
 use crate::design::Comparator;
 use crate::layout;
 use crate::limits::{Corner, Limits};
-use crate::predict::{predict_parts, Parts, Prediction, Wiring, BENCH_VCM, EVERY_PART};
+use crate::predict::{predict_parts, Loads, Parts, Prediction, Wiring, BENCH_VCM, EVERY_PART, STATIC_PART};
 use crate::tables::Tables;
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -108,6 +108,15 @@ pub struct Worst {
     pub value: f64,
     pub corner: String,
     pub vcm: f64,
+    pub loads: Loads,
+}
+
+impl Worst {
+    /// Corner and common mode, and the loads where they are the formula's.
+    pub fn place(&self) -> String {
+        let loads = if self.loads == Loads::Formula { " with the formula's loads" } else { "" };
+        format!("{} {} V{}", self.corner, self.vcm, loads)
+    }
 }
 
 impl Worst {
@@ -151,7 +160,7 @@ pub fn worst_of(rows: &[Binding], predictions: &[Prediction], held: impl Fn(&str
                 return Err(format!("the prediction of {} at {} {} V is {}", row.name, p.corner, p.vcm, value));
             }
             if worst.as_ref().is_none_or(|w| value > w.value) {
-                worst = Some(Worst { row: row.name.clone(), limit: row.limit, value, corner: p.corner.clone(), vcm: p.vcm });
+                worst = Some(Worst { row: row.name.clone(), limit: row.limit, value, corner: p.corner.clone(), vcm: p.vcm, loads: p.loads });
             }
         }
         out.push(worst.ok_or_else(|| format!("no prediction holds the row {}", row.name))?);
@@ -171,12 +180,13 @@ pub fn broken_rules(predictions: &[Prediction]) -> Vec<(String, f64)> {
         }
     };
     for p in predictions {
-        note("preamp gain of at least 4", (MIN_GAIN - p.a1) / MIN_GAIN);
-        note("preamp output common mode above 1.1 V", (MIN_OUTPUT_CM - p.v_out) / MIN_OUTPUT_CM);
+        let loads = if p.loads == Loads::Formula { " with the formula's loads" } else { "" };
+        note(&format!("preamp gain of at least 4{}", loads), (MIN_GAIN - p.a1) / MIN_GAIN);
+        note(&format!("preamp output common mode above 1.1 V{}", loads), (MIN_OUTPUT_CM - p.v_out) / MIN_OUTPUT_CM);
         if (p.vcm - HEADROOM_VCM).abs() < 1e-9 {
-            note("tail 50 mV into saturation at 0.775 V", (MIN_TAIL_HEADROOM - p.tail_headroom) / MIN_TAIL_HEADROOM);
+            note(&format!("tail 50 mV into saturation at 0.775 V{}", loads), (MIN_TAIL_HEADROOM - p.tail_headroom) / MIN_TAIL_HEADROOM);
         }
-        note("inverter trip point below the balance level", (p.v_trip - p.regeneration.v_x) / p.regeneration.v_x);
+        note(&format!("inverter trip point below the balance level{}", loads), (p.v_trip - p.regeneration.v_x) / p.regeneration.v_x);
     }
     broken.into_iter().collect()
 }
@@ -186,6 +196,9 @@ pub struct Problem<'a> {
     pub corners: &'a [Corner],
     pub common_modes: Vec<f64>,
     pub rows: Vec<Binding>,
+    /// corners and common modes of a row that rows of the same figure hold beyond its own,
+    /// such as the offset where the preamp gain is least
+    pub held_at: BTreeMap<String, Vec<(String, f64)>>,
 }
 
 /// The wiring of the candidate's own drawn layout.
@@ -209,7 +222,6 @@ impl Problem<'_> {
     pub fn evaluate_with(&self, design: &Comparator, whole: bool) -> Result<Evaluation, String> {
         design.check().map_err(|e| e.to_string())?;
         let wiring = wiring_of(design)?;
-        let static_parts = Parts { delay: false, small: false, current: false };
 
         // the tail's saturation is predicted at 0.775 V even where no row is held there
         let mut modes = self.common_modes.clone();
@@ -220,7 +232,7 @@ impl Problem<'_> {
         let mut predictions = Vec::new();
         for corner in self.corners {
             for vcm in &modes {
-                let parts = if whole && held_mode(*vcm) { EVERY_PART } else { static_parts };
+                let parts = if whole && held_mode(*vcm) { EVERY_PART } else { STATIC_PART };
                 predictions.push(predict_parts(design, self.tables, &wiring, corner, *vcm, parts)?);
             }
         }
@@ -241,25 +253,35 @@ impl Problem<'_> {
                 if delay || current {
                     let p = &predictions[index];
                     let corner = self.corners.iter().find(|c| c.name == p.corner).expect("a corner of the problem");
-                    predictions[index] = predict_parts(design, self.tables, &wiring, corner, p.vcm, Parts { delay, small: false, current })?;
+                    predictions[index] = predict_parts(design, self.tables, &wiring, corner, p.vcm, Parts { delay, current, ..STATIC_PART })?;
                 }
+            }
+        }
+
+        // sign-off's loads keep their 27 C value; the gain floor, the noise and the offset are
+        // held with the formula's loads as well
+        let shown: Vec<Prediction> = predictions.iter().filter(|p| held_mode(p.vcm)).cloned().collect();
+        for corner in self.corners {
+            for vcm in &modes {
+                let small = whole && held_mode(*vcm);
+                predictions.push(predict_parts(design, self.tables, &wiring, corner, *vcm, Parts { small, loads: Loads::Formula, ..STATIC_PART })?);
             }
         }
 
         let held = |row: &str, p: &Prediction| -> bool {
             let middle = (p.vcm - BENCH_VCM).abs() < 1e-9;
+            let listed = |points: &Vec<(String, f64)>| points.iter().any(|(c, v)| *c == p.corner && (v - p.vcm).abs() < 1e-9);
             held_mode(p.vcm)
                 && match row {
                     "delay_1mv" => p.delay > 0.0,
-                    "noise" => p.noise > 0.0 && middle,
+                    "noise" => p.noise > 0.0 && self.held_at.get(row).map_or(middle, listed),
                     "supply_current" => p.current > 0.0 && middle,
-                    "offset_sigma" => p.corner == "tt" && middle,
-                    _ => true,
+                    "offset_sigma" => self.held_at.get(row).map_or(p.corner == "tt" && middle, listed),
+                    _ => p.loads == Loads::Simulator,
                 }
         };
         let rows: Vec<Binding> = self.rows.iter().filter(|r| whole || r.name != "noise").cloned().collect();
         let worst = worst_of(&rows, &predictions, held)?;
-        let shown = predictions.iter().filter(|p| held_mode(p.vcm)).cloned().collect();
         Ok(Evaluation { worst, broken: broken_rules(&predictions), predictions: shown })
     }
 }
@@ -393,14 +415,13 @@ pub fn accept(sized: &Sized) -> Result<(), String> {
         .ok_or("the sized cell has no binding row")?;
     if least.margin() < MARGIN {
         return Err(format!(
-            "{} misses the {:.0} % margin on {}: it reads {:.4} against {} at {} {} V ({:.1} % margin)",
+            "{} misses the {:.0} % margin on {}: it reads {:.4} against {} at {} ({:.1} % margin)",
             searched,
             MARGIN * 100.0,
             least.row,
             least.value,
             least.limit,
-            least.corner,
-            least.vcm,
+            least.place(),
             least.margin() * 100.0
         ));
     }
@@ -440,12 +461,11 @@ pub fn report(sized: &Sized, choices: &[Choice]) -> String {
     out.push_str("\n| Row | Limit | Worst | Where | Margin |\n|---|---|---|---|---|\n");
     for w in &sized.evaluation.worst {
         out.push_str(&format!(
-            "| {} | {} | {:.4} | {} {} V | {:.1} %{} |\n",
+            "| {} | {} | {:.4} | {} | {:.1} %{} |\n",
             w.row,
             w.limit,
             w.value,
-            w.corner,
-            w.vcm,
+            w.place(),
             w.margin() * 100.0,
             if w.margin() < MARGIN { " (short of the margin)" } else { "" }
         ));
@@ -460,6 +480,25 @@ pub fn report(sized: &Sized, choices: &[Choice]) -> String {
     out
 }
 
+/// Where the noise and the offset are held: the points of the locked rows of their figures,
+/// and the project's own rows at the stage thresholds, which hold the noise at every corner and
+/// the offset at tt.
+pub fn held_points(limits: &Limits, common_modes: &[f64]) -> Result<BTreeMap<String, Vec<(String, f64)>>, String> {
+    let mut held = BTreeMap::new();
+    for (name, thresholds) in [("noise", limits.corners.iter().map(|c| c.name.clone()).collect::<Vec<_>>()), ("offset_sigma", vec!["tt".to_string()])] {
+        let mut points = limits.points_of(&limits.row(name)?.figure)?.0;
+        for corner in thresholds {
+            for vcm in common_modes {
+                if !points.iter().any(|(c, v)| *c == corner && (v - vcm).abs() < 1e-9) {
+                    points.push((corner.clone(), *vcm));
+                }
+            }
+        }
+        held.insert(name.to_string(), points);
+    }
+    Ok(held)
+}
+
 /// The whole command: size, print the report, and write `out` only when the sized cell is
 /// accepted.
 pub fn run(limits: &Path, tables: &Path, start: &Path, out: &Path, choices: &[Choice]) -> Result<String, String> {
@@ -468,7 +507,9 @@ pub fn run(limits: &Path, tables: &Path, start: &Path, out: &Path, choices: &[Ch
     let tables = Tables::load(tables)?;
     tables.check_corners(&limits.corners)?;
     let start = Comparator::load(start).map_err(|e| e.to_string())?;
-    let problem = Problem { tables: &tables, corners: &limits.corners, common_modes: limits.common_modes("tau_reg")?, rows };
+    let common_modes = limits.common_modes("tau_reg")?;
+    let held_at = held_points(&limits, &common_modes)?;
+    let problem = Problem { tables: &tables, corners: &limits.corners, common_modes, rows, held_at };
     let sized = search(&problem, choices, &start)?;
     let mut text = report(&sized, choices);
     text.push('\n');

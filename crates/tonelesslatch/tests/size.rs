@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 use tonelesslatch::design::Comparator;
 use tonelesslatch::limits::Limits;
 use tonelesslatch::predict::Prediction;
-use tonelesslatch::size::{accept, binding_rows, broken_rules, run, search, worst_of, Binding, Choice, Evaluation, Problem, Sized};
+use tonelesslatch::size::{accept, binding_rows, broken_rules, held_points, run, search, worst_of, Binding, Choice, Evaluation, Problem, Sized};
 use tonelesslatch::tables::Tables;
 
 fn root() -> PathBuf {
@@ -95,7 +95,7 @@ fn a_garbled_table_fails() {
 fn a_specification_past_the_tables_is_refused() {
     let limits = Limits::load(&case("size_reachable.limits.toml")).unwrap();
     let tables = Tables::load(&root().join("tables")).unwrap();
-    let problem = Problem { tables: &tables, corners: &limits.corners, common_modes: vec![0.9], rows: rows(60.0, 1e6) };
+    let problem = Problem { tables: &tables, corners: &limits.corners, common_modes: vec![0.9], rows: rows(60.0, 1e6), held_at: Default::default() };
     let best = search(&problem, &latch_pairs(), &low_trip()).unwrap().evaluation.row("tau_reg").unwrap().value;
 
     // a tau_reg limit just under the best that the two choices reach
@@ -128,7 +128,7 @@ fn a_tighter_tau_reg_gives_a_faster_latch_and_a_looser_one_a_smaller() {
     let limits = Limits::load(&case("size_reachable.limits.toml")).unwrap();
     let tables = Tables::load(&root().join("tables")).unwrap();
     let sized = |tau: f64| {
-        let problem = Problem { tables: &tables, corners: &limits.corners, common_modes: vec![0.9], rows: rows(tau, 140.0) };
+        let problem = Problem { tables: &tables, corners: &limits.corners, common_modes: vec![0.9], rows: rows(tau, 140.0), held_at: Default::default() };
         let s = search(&problem, &latch_pairs(), &committed()).unwrap();
         let fingers = s.design.latch.nmos_pair.fingers + s.design.latch.pmos_pair.fingers;
         (fingers, s.evaluation.row("tau_reg").unwrap().value)
@@ -145,7 +145,7 @@ fn the_margin_is_taken_at_the_worst_corner() {
     let tables = Tables::load(&root().join("tables")).unwrap();
     let fixed = vec![Choice { name: "latch.nmos_pair.fingers", options: vec![4.0] }];
     let sized = |tau: f64| {
-        let problem = Problem { tables: &tables, corners: &limits.corners, common_modes: vec![0.9], rows: rows(tau, 1e6) };
+        let problem = Problem { tables: &tables, corners: &limits.corners, common_modes: vec![0.9], rows: rows(tau, 1e6), held_at: Default::default() };
         search(&problem, &fixed, &low_trip()).unwrap()
     };
     let probe = sized(60.0);
@@ -209,12 +209,58 @@ fn a_row_just_short_of_the_margin_is_refused() {
     let limits = Limits::load(&case("size_reachable.limits.toml")).unwrap();
     let tables = Tables::load(&root().join("tables")).unwrap();
     let fixed: Vec<Choice> = vec![Choice { name: "latch.nmos_pair.fingers", options: vec![4.0] }];
-    let probe = Problem { tables: &tables, corners: &limits.corners, common_modes: vec![0.9], rows: rows(60.0, 150.0) };
+    let probe = Problem { tables: &tables, corners: &limits.corners, common_modes: vec![0.9], rows: rows(60.0, 150.0), held_at: Default::default() };
     let tau = search(&probe, &fixed, &low_trip()).unwrap().evaluation.row("tau_reg").unwrap().value;
     // limits that put tau_reg just inside and just outside the 15 % margin
     for (limit, kept) in [(tau / 0.849, true), (tau / 0.851, false)] {
-        let problem = Problem { tables: &tables, corners: &limits.corners, common_modes: vec![0.9], rows: rows(limit, 1e6) };
+        let problem = Problem { tables: &tables, corners: &limits.corners, common_modes: vec![0.9], rows: rows(limit, 1e6), held_at: Default::default() };
         let sized = search(&problem, &fixed, &low_trip()).unwrap();
         assert_eq!(accept(&sized).is_ok(), kept, "limit {} ps: {:?}", limit, accept(&sized));
     }
+}
+
+#[test]
+fn the_offset_is_held_where_the_gain_is_least_and_the_noise_at_every_threshold() {
+    let limits = Limits::load(&root().join("signoff/comparator.limits.toml")).unwrap();
+    let (locked, limit) = limits.points_of("offset.offset_mv").unwrap();
+    assert_eq!(limit, 5.0);
+    assert_eq!(locked, [("tt".to_string(), 0.9), ("ff_hot_high".to_string(), 0.775)]);
+    let held = held_points(&limits, &[0.775, 0.9, 1.025]).unwrap();
+    let offset = &held["offset_sigma"];
+    for point in [("tt", 0.9), ("tt", 0.775), ("tt", 1.025), ("ff_hot_high", 0.775)] {
+        assert!(offset.iter().any(|(c, v)| c == point.0 && (v - point.1).abs() < 1e-9), "{:?} in {:?}", point, offset);
+    }
+    assert_eq!(offset.len(), 4);
+    assert_eq!(limits.points_of("noise.noise_mv_rms").unwrap().0.len(), 7);
+    assert_eq!(held["noise"].len(), 21);
+    assert!(limits.points_of("nobench.nofigure").is_err());
+    let wrong = Limits::parse(&fs::read_to_string(root().join("signoff/comparator.limits.toml")).unwrap().replace("corners = [\"ff_hot_high\"]", "corners = [\"ff_nowhere\"]")).unwrap();
+    assert!(wrong.points_of("offset.offset_mv").unwrap_err().contains("ff_nowhere"));
+}
+
+#[test]
+fn a_gain_floor_broken_with_the_formula_loads_is_named_as_such() {
+    let mut formula = prediction("ff_hot_high", 30.0);
+    formula.loads = tonelesslatch::predict::Loads::Formula;
+    formula.a1 = 3.5;
+    let mut simulated = prediction("ff_hot_high", 30.0);
+    simulated.a1 = 4.1;
+    for order in [vec![formula.clone(), simulated.clone()], vec![simulated, formula]] {
+        let broken = broken_rules(&order);
+        assert_eq!(broken.len(), 1, "{:?}", broken);
+        assert_eq!(broken[0].0, "preamp gain of at least 4 with the formula's loads");
+        assert!((broken[0].1 - 0.125).abs() < 1e-9);
+    }
+}
+
+#[test]
+fn the_committed_design_is_screened_with_the_formula_loads_too() {
+    let limits = Limits::load(&root().join("signoff/comparator.limits.toml")).unwrap();
+    let tables = Tables::load(&root().join("tables")).unwrap();
+    let problem = Problem { tables: &tables, corners: &limits.corners, common_modes: vec![0.775, 0.9, 1.025], rows: rows(60.0, 1e6), held_at: Default::default() };
+    let evaluation = problem.evaluate_with(&committed(), false).unwrap();
+    let names: Vec<&str> = evaluation.broken.iter().map(|(rule, _)| rule.as_str()).collect();
+    assert!(names.contains(&"preamp gain of at least 4 with the formula's loads"), "{:?}", names);
+    assert!(!names.contains(&"preamp gain of at least 4"), "{:?}", names);
+    assert!(evaluation.predictions.iter().all(|p| p.loads == tonelesslatch::predict::Loads::Simulator));
 }
