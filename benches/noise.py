@@ -1,9 +1,11 @@
 import math
 import os
+import re
 import resource
 import shutil
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 from scipy import optimize, special
@@ -45,6 +47,13 @@ MARGIN_ERRORS = 3.5
 MOST_DECISIONS = 60
 MIN_LEVELS = 4
 MAX_LEVELS = 8
+
+# the levels are shared over ngspice processes, one per core the bench may use unless
+# NOISE_PROCESSES says otherwise; each level draws from a seed of its own, MAX_LEVELS times the
+# run's seed plus its index, so the figures do not depend on the number of processes. ngspice
+# prints a number of a million or more in exponent form, which setseed would misread
+PROCESSES_VARIABLE = "NOISE_PROCESSES"
+LARGEST_SEED = 999_999
 
 # P and Q fall this far below VDD over the integration window
 INTEGRATION_SWING = 0.35
@@ -492,18 +501,70 @@ def source_lines(groups, points, factors, resistances, loads, roles, temperature
     return lines
 
 
-def stimulus_lines(offset, step=STEP, preroll=PREROLL, levels_mv=LEVELS_MV, decisions=DECISIONS, read_after=READ_AFTER):
-    """Levels, counts and times of the S-curve deck, as parameters its control section reads."""
+def stimulus_lines(offset, step=STEP, preroll=PREROLL, levels_mv=LEVELS_MV, decisions=DECISIONS, read_after=READ_AFTER, seeds=None):
+    """Levels, their seeds, counts and times of one S-curve deck, as parameters its control
+    section reads. Without seeds the levels take those of a run of seed 1 that holds them all."""
     if not 1 <= len(levels_mv) <= MAX_LEVELS:
         raise BenchError(f"the S-curve deck holds 1 to {MAX_LEVELS} levels, not {len(levels_mv)}")
-    levels = [offset + level * 1e-3 for level in sorted(levels_mv)]
-    levels += [levels[-1]] * (MAX_LEVELS - len(levels))
+    if seeds is None:
+        seeds = [level_seed(1, index) for index in range(len(levels_mv))]
+    if len(seeds) != len(levels_mv):
+        raise BenchError(f"the S-curve deck has {len(seeds)} seeds for {len(levels_mv)} levels")
+    pairs = sorted(zip(levels_mv, seeds))
+    pairs += [pairs[-1]] * (MAX_LEVELS - len(pairs))
     read = preroll + read_after
-    lines = [f".param preroll={preroll:.6g}"]
+    lines = [f".param preroll={preroll:.6g} noise_step={step:g}"]
     for name, number in [("step", step), ("stop", read + 10e-12), ("read", read), ("levels", len(levels_mv)), ("decisions", decisions)]:
         lines.append(f".csparam {name}={number:.6g}")
-    lines += [f".csparam level{index}={level:.9g}" for index, level in enumerate(levels, start=1)]
+    for index, (level, seed) in enumerate(pairs, start=1):
+        lines += [f".csparam level{index}={offset + level * 1e-3:.9g}", f".csparam seed{index}={seed:d}"]
     return lines
+
+
+def run_seed(folder):
+    """The seed of the run: the one seed option of the header in the run folder."""
+    path = os.path.join(folder, "noise_header.spice")
+    try:
+        with open(path) as handle:
+            options = re.findall(r"(?im)^\.options?\s.*$", handle.read())
+    except OSError as error:
+        raise BenchError(f"the header {path} cannot be read: {error}") from error
+    seeds = [seed for line in options for seed in re.findall(r"(?i)\bseed\s*=\s*(\S+)", line)]
+    if len(seeds) != 1:
+        raise BenchError(f"{path} holds {len(seeds)} seed options, not one")
+    if not seeds[0].isdigit():
+        raise BenchError(f"the seed option of {path} is not a whole number: {seeds[0]}")
+    return int(seeds[0])
+
+
+def level_seed(seed, index):
+    """Seed of the level at `index` of the sorted levels in a run of seed `seed`; no two
+    pairs of run seed and index share one."""
+    if not 0 <= index < MAX_LEVELS:
+        raise BenchError(f"no level {index} in an S-curve of {MAX_LEVELS} levels")
+    value = MAX_LEVELS * seed + index
+    if not 0 < value <= LARGEST_SEED:
+        raise BenchError(f"the run's seed {seed} gives the level seed {value}, outside 1 to {LARGEST_SEED}")
+    return value
+
+
+def process_count(levels):
+    """ngspice processes for the S-curve: the cores the bench may use, or NOISE_PROCESSES, and
+    no more than the levels."""
+    text = os.environ.get(PROCESSES_VARIABLE, "").strip()
+    if text:
+        if not text.isdigit() or int(text) < 1:
+            raise BenchError(f"{PROCESSES_VARIABLE} is not a whole number of one or more: {text!r}")
+        count = int(text)
+    else:
+        count = len(os.sched_getaffinity(0))
+    return min(count, levels)
+
+
+def shares(levels, processes):
+    """Indices of the sorted levels that each process runs, taken in turn so that every process
+    has outer and inner levels alike."""
+    return [list(range(worker, levels, processes)) for worker in range(processes)]
 
 
 def decisions_of(w, vdd, levels):
@@ -672,28 +733,83 @@ def decision_count(preamp_mv, limit_mv, levels=len(LEVELS_MV)):
     return int(min(MOST_DECISIONS, max(DECISIONS, math.ceil(total / levels))))
 
 
-def s_curve(folder, setup, vdd, temperature, step=STEP, decisions=DECISIONS, only=None, name="noise_curve"):
-    lines = stimulus_lines(setup["offset"], step, setup["preroll"], decisions=decisions, read_after=setup["read_after"])
+def s_curve(folder, setup, vdd, temperature, step=STEP, decisions=DECISIONS, only=None, name="noise_curve", processes=None):
+    """The S-curve over the levels, run by `processes` ngspice processes side by side, each in a
+    folder of its own below the run folder (`name`_1, `name`_2 and so on)."""
+    levels_mv = sorted(LEVELS_MV)
+    if processes is None:
+        processes = process_count(len(levels_mv))
+    if not 1 <= processes <= len(levels_mv):
+        raise BenchError(f"the S-curve runs in 1 to {len(levels_mv)} processes, not {processes}")
+    seed = run_seed(folder)
     sources = source_lines(setup["groups"], setup["points"], setup["factors"], setup["resistances"], setup["loads"], setup["roles"], temperature, step, only)
-    with open(os.path.join(folder, "noise_stimulus.spice"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
     with open(os.path.join(folder, "noise_sources.spice"), "w") as handle:
         handle.write("\n".join(sources) + "\n")
     with open(os.path.join(BENCHES, "noise_curve.sp")) as handle:
         text = handle.read().replace("noise_curve", name).replace(".param vcm=0.9 ", f".param vcm={common_mode():g} ", 1)
-    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
-        handle.write(text)
-    run(f"{name}.sp", folder, f"{name}.log")
-    return read_curve(os.path.join(folder, f"{name}.raw"), vdd, setup["offset"], decisions)
+
+    parts = []
+    for worker, indices in enumerate(shares(len(levels_mv), processes), start=1):
+        part = os.path.join(folder, f"{name}_{worker}")
+        shutil.rmtree(part, ignore_errors=True)
+        os.makedirs(part)
+        chosen = [levels_mv[index] for index in indices]
+        lines = stimulus_lines(setup["offset"], step, setup["preroll"], levels_mv=chosen, decisions=decisions,
+                               read_after=setup["read_after"], seeds=[level_seed(seed, index) for index in indices])
+        with open(os.path.join(part, "noise_stimulus.spice"), "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        with open(os.path.join(part, f"{name}.sp"), "w") as handle:
+            handle.write(text)
+        parts.append((part, indices, chosen))
+
+    with ThreadPoolExecutor(max_workers=processes) as pool:
+        runs = [pool.submit(run, f"{name}.sp", part, f"{name}.log") for part, _, _ in parts]
+    for done in runs:
+        done.result()
+    curves = [(indices, read_curve(os.path.join(part, f"{name}.raw"), vdd, setup["offset"], decisions, chosen)) for part, indices, chosen in parts]
+    return merged(curves, setup["offset"], levels_mv)
 
 
 def read_curve(path, vdd, offset, decisions, levels_mv=LEVELS_MV):
-    w = load(path, ["inputs", "splits", "outputs", "clocks"])
+    w = load(path, ["inputs", "splits", "outputs", "clocks", "draws"])
     levels = [offset + level * 1e-3 for level in sorted(levels_mv)]
     highs, counts, unresolved = decisions_of(w, vdd, levels)
     if counts != [decisions] * len(levels):
         raise BenchError(f"the S-curve run holds {counts} decisions at its levels, not {decisions} at each")
-    return {"levels": [v - offset for v in levels], "highs": highs, "counts": counts, "unresolved": unresolved}
+    draws = [float(draw) for draw in w["draws"]]
+    fresh(draws)
+    return {"levels": [v - offset for v in levels], "highs": highs, "counts": counts, "unresolved": unresolved, "draws": draws}
+
+
+def fresh(draws):
+    """A gaussian drawn with each decision never comes twice; it does where two levels start
+    their draws from one seed."""
+    first = {}
+    for index, draw in enumerate(draws):
+        if draw in first:
+            raise BenchError(f"decisions {first[draw] + 1} and {index + 1} of the S-curve drew the same noise")
+        first[draw] = index
+
+
+def merged(curves, offset, levels_mv=LEVELS_MV):
+    """One S-curve from the curves of the processes, each given with the indices of the sorted
+    levels it ran; every level must come from exactly one of them."""
+    levels = [offset + level * 1e-3 for level in sorted(levels_mv)]
+    highs, counts = [None] * len(levels), [None] * len(levels)
+    for indices, curve in curves:
+        if len(indices) != len(curve["highs"]):
+            raise BenchError(f"an S-curve part ran {len(curve['highs'])} levels, not {len(indices)}")
+        for index, high, count in zip(indices, curve["highs"], curve["counts"]):
+            if counts[index] is not None:
+                raise BenchError(f"level {index + 1} of the S-curve was run twice")
+            highs[index], counts[index] = high, count
+    missing = [index + 1 for index, count in enumerate(counts) if count is None]
+    if missing:
+        raise BenchError(f"no process ran the levels {missing} of the S-curve")
+    unresolved = sum(curve["unresolved"] for _, curve in curves)
+    draws = [draw for _, curve in curves for draw in curve["draws"]]
+    fresh(draws)
+    return {"levels": [v - offset for v in levels], "highs": highs, "counts": counts, "unresolved": unresolved, "draws": draws}
 
 
 def noise_figures(curve):
@@ -701,6 +817,22 @@ def noise_figures(curve):
     if curve["unresolved"] > UNRESOLVED_SHARE * total:
         raise CellError(f"{curve['unresolved']} of {total} decisions are unresolved where they are read; the read comes too early here")
     return probit_fit(curve["levels"], curve["highs"], curve["counts"])
+
+
+def curve_figures(curve):
+    """The printed figures that come from the S-curve; a fit the cell does not allow leaves notes."""
+    names = ("noise_mv_rms", "noise_error_mv", "noise_centre_mv")
+    try:
+        fit = noise_figures(curve)
+        figures = dict(zip(names, (fit["sigma"] * 1e3, fit["sigma_error"] * 1e3, fit["centre"] * 1e3)))
+    except CellError as error:
+        figures = {name: error for name in names}
+    figures["decisions"] = sum(curve["counts"])
+    figures["unresolved"] = curve["unresolved"]
+    for index, (level, highs) in enumerate(zip(curve["levels"], curve["highs"]), start=1):
+        figures[f"level_{index}_mv"] = level * 1e3
+        figures[f"level_{index}_high"] = highs
+    return figures
 
 
 def compute():
@@ -711,7 +843,6 @@ def compute():
     vdd = supply()
     temperature = corner_temperature() + 273.15
     started = time.process_time()
-    figures = {}
     names = ("noise_mv_rms", "noise_error_mv", "noise_centre_mv")
     try:
         setup = sizing(folder, vdd, temperature)
@@ -720,11 +851,8 @@ def compute():
 
     count = decision_count(setup["preamp"] * 1e3, limit("noise"))
     curve = s_curve(folder, setup, vdd, temperature, decisions=count)
-    try:
-        fit = noise_figures(curve)
-        figures.update(noise_mv_rms=fit["sigma"] * 1e3, noise_error_mv=fit["sigma_error"] * 1e3, noise_centre_mv=fit["centre"] * 1e3)
-    except CellError as error:
-        figures.update({name: error for name in names})
+    from_curve = curve_figures(curve)
+    figures = {name: from_curve.pop(name) for name in names}
     figures["ktc_ratio"] = ktc_ratio(folder, float(np.mean(list(setup["resistances"].values()))), temperature)
 
     figures["offset_mv"] = setup["offset"] * 1e3
@@ -735,11 +863,7 @@ def compute():
     figures["read_ps"] = setup["read_after"] * 1e12
     for name, factor in setup["factors"].items():
         figures[f"gamma_{name}"] = factor
-    figures["decisions"] = sum(curve["counts"])
-    figures["unresolved"] = curve["unresolved"]
-    for index, (level, highs) in enumerate(zip(curve["levels"], curve["highs"]), start=1):
-        figures[f"level_{index}_mv"] = level * 1e3
-        figures[f"level_{index}_high"] = highs
+    figures.update(from_curve)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures["cpu_s"] = children.ru_utime + children.ru_stime + time.process_time() - started
     return figures

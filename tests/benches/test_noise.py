@@ -1,6 +1,8 @@
 import math
 import os
+import re
 import shutil
+import tempfile
 import unittest
 from unittest import mock
 
@@ -23,14 +25,15 @@ def expected_highs(sigma, centre=0.0, decisions=1000):
     return [int(round(decisions * special.ndtr((level - OFFSET - centre) / sigma))) for level in LEVELS]
 
 
-def decision_vectors(highs, decisions, levels=LEVELS, split=0.5, clock=VDD):
+def decision_vectors(highs, decisions, levels=LEVELS, split=0.5, clock=VDD, first_draw=0.0):
     """Vectors of an S-curve run: at each level, `high` decisions with Y above X, the rest below."""
     inputs, splits = [], []
     for level, high in zip(levels, highs):
         inputs += [level] * decisions
         splits += [split] * high + [-split] * (decisions - high)
     inputs, splits = np.array(inputs), np.array(splits)
-    return {"inputs": inputs, "splits": splits, "outputs": np.sign(splits) * VDD, "clocks": np.full_like(inputs, clock)}
+    return {"inputs": inputs, "splits": splits, "outputs": np.sign(splits) * VDD, "clocks": np.full_like(inputs, clock),
+            "draws": first_draw + np.arange(inputs.size) * 0.01}
 
 
 def netlist_text():
@@ -42,6 +45,25 @@ def cell(text=None):
     ports, body = noise.subcircuit(netlist_text() if text is None else text)
     transistors, resistors, _ = noise.elements(body)
     return noise.classify(ports, transistors, resistors)
+
+
+def made_up_setup(resistances=None):
+    """A setup of the netlist of the cases with round sizes, in place of a sizing run."""
+    groups, roles, loads, _ = cell()
+    return {
+        "groups": groups, "roles": roles, "loads": loads, "offset": OFFSET,
+        "points": {device.name: {"gm": 1e-4} for members in groups.values() for device in members},
+        "factors": dict.fromkeys(groups, 1.0), "resistances": resistances or {"pre_p": 12e3, "pre_n": 12e3},
+        "preroll": noise.PREROLL, "read_after": noise.READ_AFTER,
+    }
+
+
+def stimulus(folder):
+    """Parameters of a part's stimulus file, and its levels and seeds in the deck's order."""
+    with open(os.path.join(folder, "noise_stimulus.spice")) as handle:
+        parameters = dict(re.findall(r"(?m)^\.csparam (\w+)=(\S+)$", handle.read()))
+    count = int(parameters["levels"])
+    return parameters, [float(parameters[f"level{index}"]) for index in range(1, count + 1)], [int(parameters[f"seed{index}"]) for index in range(1, count + 1)]
 
 
 class Fit(unittest.TestCase):
@@ -142,6 +164,20 @@ class Curve(RunFolder):
         curve = noise.read_curve(self.path(), VDD, OFFSET, 28)
         self.assertEqual(curve["highs"], HIGHS)
         self.assertAlmostEqual(curve["levels"][0], min(noise.LEVELS_MV) * 1e-3, delta=1e-12)
+
+    def test_noise_drawn_twice(self):
+        w = decision_vectors(HIGHS, 28)
+        w["draws"][40] = w["draws"][3]
+        write_raw(self.path(), w)
+        with self.assertRaisesRegex(waves.BenchError, "decisions 4 and 41 of the S-curve drew the same noise"):
+            noise.read_curve(self.path(), VDD, OFFSET, 28)
+
+    def test_run_without_draws(self):
+        w = decision_vectors(HIGHS, 28)
+        del w["draws"]
+        write_raw(self.path(), w)
+        with self.assertRaisesRegex(waves.BenchError, "no trace draws"):
+            noise.read_curve(self.path(), VDD, OFFSET, 28)
 
     def test_short_run(self):
         w = decision_vectors(HIGHS, 28)
@@ -301,6 +337,258 @@ class LoadSource(RunFolder):
         write_raw(path, {"time": t, **{f"v(a{index})": np.sin(t * 1e9) for index in range(1, 8)}})
         with self.assertRaisesRegex(waves.BenchError, "no trace v\\(a8\\)"):
             noise.ktc_variance(path, 5e-9)
+
+
+class LoadSources(unittest.TestCase):
+    def lines(self, resistances):
+        setup = made_up_setup(resistances)
+        lines = noise.source_lines(setup["groups"], setup["points"], setup["factors"], resistances, setup["loads"], setup["roles"], 300.0, only={"load"})
+        return lines, setup["loads"]
+
+    def test_current_runs_from_vdd_into_its_own_output(self):
+        # unequal loads in both orders, so that a source sized from the other side shows
+        for resistances in ({"pre_p": 10e3, "pre_n": 20e3}, {"pre_p": 20e3, "pre_n": 10e3}):
+            lines, loads = self.lines(resistances)
+            self.assertEqual(sorted(loads), ["pre_n", "pre_p"])
+            for side, name in loads.items():
+                tag = name.lower()
+                held = [line for line in lines if line.startswith(f"vnoise_{tag} ")]
+                driven = [line for line in lines if line.startswith(f"bnoise_{tag} ")]
+                self.assertEqual(len(held), 1)
+                self.assertEqual(driven, [f"bnoise_{tag} VDD {side} i=v(noise_{tag})*v(noise_gate)"])
+                expected = noise.amplitude(4 * noise.BOLTZMANN * 300.0 / resistances[side])
+                self.assertAlmostEqual(float(held[0].split()[-2]), expected, delta=1e-5 * expected)
+
+    def test_only_the_loads(self):
+        lines, loads = self.lines({"pre_p": 10e3, "pre_n": 20e3})
+        self.assertEqual(len(lines), 1 + 2 * len(loads))
+        self.assertEqual(lines[0].split()[0], "vnoise_gate")
+
+
+class Seeds(RunFolder):
+    def header(self, text):
+        with open(os.path.join(self.folder, "noise_header.spice"), "w") as handle:
+            handle.write(text)
+
+    def test_run_seed_from_the_header(self):
+        self.header("* tt\n.param vdd=1.8\n.option seed=1 \n.temp 27\n")
+        self.assertEqual(noise.run_seed(self.folder), 1)
+        self.header(".option seed=107 reltol=1e-4\n")
+        self.assertEqual(noise.run_seed(self.folder), 107)
+
+    def test_header_without_one_seed(self):
+        for text, words in ((".temp 27\n", "holds 0 seed options"),
+                            (".option seed=1\n.option seed=2\n", "holds 2 seed options"),
+                            (".option seed=1\n.options reltol=1e-4 seed=3\n", "holds 2 seed options"),
+                            (".option seed=x1\n", "not a whole number"),
+                            (".option seed=-4\n", "not a whole number")):
+            self.header(text)
+            with self.assertRaisesRegex(waves.BenchError, words):
+                noise.run_seed(self.folder)
+
+    def test_missing_header(self):
+        with self.assertRaisesRegex(waves.BenchError, "cannot be read"):
+            noise.run_seed(self.folder)
+
+    def test_level_seeds_never_repeat(self):
+        seen = {noise.level_seed(seed, index) for seed in range(1, 1001) for index in range(noise.MAX_LEVELS)}
+        self.assertEqual(len(seen), 1000 * noise.MAX_LEVELS)
+        self.assertEqual(noise.level_seed(1, 0), noise.MAX_LEVELS)
+
+    def test_level_seed_at_and_past_the_largest(self):
+        largest = (noise.LARGEST_SEED - noise.MAX_LEVELS + 1) // noise.MAX_LEVELS
+        self.assertEqual(noise.level_seed(largest, noise.MAX_LEVELS - 1), noise.LARGEST_SEED)
+        with self.assertRaisesRegex(waves.BenchError, "outside"):
+            noise.level_seed(largest + 1, 0)
+        for index in (-1, noise.MAX_LEVELS):
+            with self.assertRaisesRegex(waves.BenchError, "no level"):
+                noise.level_seed(1, index)
+
+    def test_stimulus_pairs_each_level_with_its_seed(self):
+        lines = noise.stimulus_lines(OFFSET, levels_mv=(0.4, -0.7, -0.15), seeds=(13, 9, 11))
+        parameters = dict(line.split()[1].split("=") for line in lines if line.startswith(".csparam"))
+        levels = [float(parameters[f"level{index}"]) for index in range(1, noise.MAX_LEVELS + 1)]
+        seeds = [int(parameters[f"seed{index}"]) for index in range(1, noise.MAX_LEVELS + 1)]
+        self.assertEqual(parameters["levels"], "3")
+        self.assertEqual(seeds, [9, 11, 13] + [13] * (noise.MAX_LEVELS - 3))
+        for level, expected in zip(levels, [-0.7, -0.15, 0.4, 0.4]):
+            self.assertAlmostEqual(level, OFFSET + expected * 1e-3, delta=1e-12)
+        with self.assertRaisesRegex(waves.BenchError, "2 seeds for 3 levels"):
+            noise.stimulus_lines(OFFSET, levels_mv=(0.4, -0.7, -0.15), seeds=(13, 9))
+
+
+class Processes(unittest.TestCase):
+    def test_count_from_the_cores(self):
+        with mock.patch.dict(os.environ):
+            os.environ.pop(noise.PROCESSES_VARIABLE, None)
+            with mock.patch.object(noise.os, "sched_getaffinity", return_value={0, 3}):
+                self.assertEqual(noise.process_count(8), 2)
+            with mock.patch.object(noise.os, "sched_getaffinity", return_value=set(range(16))):
+                self.assertEqual(noise.process_count(8), 8)
+                self.assertEqual(noise.process_count(5), 5)
+
+    def test_count_from_the_variable(self):
+        with mock.patch.object(noise.os, "sched_getaffinity", return_value={0}):
+            for text, count in (("1", 1), ("3", 3), (" 8 ", 8), ("9", 8)):
+                with mock.patch.dict(os.environ, {noise.PROCESSES_VARIABLE: text}):
+                    self.assertEqual(noise.process_count(8), count)
+
+    def test_garbled_variable(self):
+        for text in ("0", "-2", "two", "1.5"):
+            with mock.patch.dict(os.environ, {noise.PROCESSES_VARIABLE: text}):
+                with self.assertRaisesRegex(waves.BenchError, "whole number of one or more"):
+                    noise.process_count(8)
+
+    def test_every_level_once_and_the_shares_even(self):
+        for count in range(1, 9):
+            parts = noise.shares(8, count)
+            self.assertEqual(len(parts), count)
+            self.assertEqual(sorted(index for part in parts for index in part), list(range(8)))
+            self.assertLessEqual(max(map(len, parts)) - min(map(len, parts)), 1)
+        self.assertEqual(noise.shares(8, 2), [[0, 2, 4, 6], [1, 3, 5, 7]])
+
+
+class Parts(RunFolder):
+    """s_curve with ngspice replaced by a writer of decisions that follow the seed alone."""
+
+    seed = 5
+    decisions = 28
+
+    def setUp(self):
+        super().setUp()
+        with open(os.path.join(self.folder, "noise_header.spice"), "w") as handle:
+            handle.write(f".option seed={self.seed}\n")
+        self.decks = []
+
+    def fake_run(self, deck, folder, log):
+        parameters, levels, seeds = stimulus(folder)
+        self.assertEqual(int(parameters["decisions"]), self.decisions)
+        self.assertTrue(os.path.isfile(os.path.join(folder, deck)))
+        self.decks.append(folder)
+        highs = [HIGHS[seed % noise.MAX_LEVELS] for seed in seeds]
+        vectors = decision_vectors(highs, self.decisions, levels=levels, first_draw=1000.0 * min(seeds))
+        write_raw(os.path.join(folder, deck.replace(".sp", ".raw")), vectors)
+
+    def curve(self, processes):
+        with mock.patch.object(noise, "run", side_effect=self.fake_run):
+            return noise.s_curve(self.folder, made_up_setup(), VDD, 300.0, decisions=self.decisions, processes=processes)
+
+    def test_same_curve_for_any_count(self):
+        for processes in range(1, 9):
+            self.decks = []
+            curve = self.curve(processes)
+            self.assertEqual(curve["highs"], HIGHS)
+            self.assertEqual(curve["counts"], [self.decisions] * 8)
+            self.assertEqual(len(self.decks), processes)
+            for part in self.decks:
+                _, levels, seeds = stimulus(part)
+                for level, seed in zip(levels, seeds):
+                    index = int(np.argmin(np.abs(np.array(LEVELS) - level)))
+                    self.assertAlmostEqual(level, LEVELS[index], delta=1e-12)
+                    self.assertEqual(seed, noise.level_seed(self.seed, index))
+
+    def test_count_from_the_variable(self):
+        with mock.patch.dict(os.environ, {noise.PROCESSES_VARIABLE: "3"}):
+            with mock.patch.object(noise, "run", side_effect=self.fake_run):
+                noise.s_curve(self.folder, made_up_setup(), VDD, 300.0, decisions=self.decisions)
+        self.assertEqual(sorted(os.path.basename(part) for part in self.decks), ["noise_curve_1", "noise_curve_2", "noise_curve_3"])
+
+    def test_count_out_of_range(self):
+        for processes in (0, 9):
+            with self.assertRaisesRegex(waves.BenchError, "1 to 8 processes"):
+                self.curve(processes)
+
+    def test_failed_part(self):
+        def failing(deck, folder, log):
+            if folder.endswith("_2"):
+                raise waves.BenchError(f"ngspice failed on {deck}")
+            self.fake_run(deck, folder, log)
+        with mock.patch.object(noise, "run", side_effect=failing):
+            with self.assertRaisesRegex(waves.BenchError, "ngspice failed"):
+                noise.s_curve(self.folder, made_up_setup(), VDD, 300.0, decisions=self.decisions, processes=3)
+
+    def test_part_without_raw_file(self):
+        def silent(deck, folder, log):
+            if not folder.endswith("_2"):
+                self.fake_run(deck, folder, log)
+        with mock.patch.object(noise, "run", side_effect=silent):
+            with self.assertRaisesRegex(waves.BenchError, "missing"):
+                noise.s_curve(self.folder, made_up_setup(), VDD, 300.0, decisions=self.decisions, processes=2)
+
+    def test_stale_raw_file_is_not_read(self):
+        self.curve(2)
+        with mock.patch.object(noise, "run"):
+            with self.assertRaisesRegex(waves.BenchError, "missing"):
+                noise.s_curve(self.folder, made_up_setup(), VDD, 300.0, decisions=self.decisions, processes=2)
+
+    def test_merge_of_parts(self):
+        part = lambda highs, unresolved=0, first=0.0: {"highs": highs, "counts": [28] * len(highs), "unresolved": unresolved,
+                                                         "draws": [first + 0.01 * index for index in range(28 * len(highs))]}
+        curve = noise.merged([([1, 3], part([1, 9], 2)), ([0, 2], part([0, 2], 1, first=5.0))], OFFSET, levels_mv=(-0.4, -0.15, 0.15, 0.4))
+        self.assertEqual(curve["highs"], [0, 1, 2, 9])
+        self.assertEqual(curve["unresolved"], 3)
+        with self.assertRaisesRegex(waves.BenchError, "drew the same noise"):
+            noise.merged([([1, 3], part([1, 9])), ([0, 2], part([0, 2]))], OFFSET, levels_mv=(-0.4, -0.15, 0.15, 0.4))
+        with self.assertRaisesRegex(waves.BenchError, "run twice"):
+            noise.merged([([1, 3], part([1, 9])), ([0, 1], part([0, 2], first=5.0))], OFFSET, levels_mv=(-0.4, -0.15, 0.15, 0.4))
+        with self.assertRaisesRegex(waves.BenchError, r"levels \[3\]"):
+            noise.merged([([1, 3], part([1, 9])), ([0], part([0], first=5.0))], OFFSET, levels_mv=(-0.4, -0.15, 0.15, 0.4))
+        with self.assertRaisesRegex(waves.BenchError, "ran 1 levels, not 2"):
+            noise.merged([([1, 3], part([1]))], OFFSET, levels_mv=(-0.4, -0.15, 0.15, 0.4))
+
+
+class OneAndTwoProcesses(unittest.TestCase):
+    """The bench's sizing and S-curve at tt on the netlist of the cases, the S-curve run by one
+    ngspice process and by two. Two decisions a level keep it short; the fit still has a level
+    partly decided."""
+
+    decisions = 2
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.mkdtemp()
+        kit = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined")
+        with open(os.path.join(CASES, "noise_header_tt.spice")) as handle:
+            header = handle.read().replace("{kit}", kit)
+        with open(os.path.join(cls.folder, "header.spice"), "w") as handle:
+            handle.write(header)
+        # the start-up lines that sign-off gives ngspice
+        with open(os.path.join(cls.folder, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+        environment = {
+            "SIGNOFF_DIR": cls.folder, "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "27", "SIGNOFF_HEADER": os.path.join(cls.folder, "header.spice"),
+            "SIGNOFF_NETLIST": NETLIST, "SPICE_USERINIT_DIR": cls.folder,
+        }
+        with mock.patch.dict(os.environ, environment):
+            os.environ.pop("SIGNOFF_VCM", None)
+            os.environ.pop(noise.PROCESSES_VARIABLE, None)
+            setup = noise.sizing(cls.folder, 1.8, 300.15)
+            cls.curves = {count: noise.s_curve(cls.folder, setup, 1.8, 300.15, decisions=cls.decisions, name=f"processes_{count}", processes=count)
+                          for count in (1, 2)}
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def decisions_by_level(self, count):
+        splits = {}
+        for part in range(1, count + 1):
+            w = waves.load(os.path.join(self.folder, f"processes_{count}_{part}", f"processes_{count}.raw"), ["inputs", "splits"])
+            for level, split in zip(w["inputs"], w["splits"]):
+                splits.setdefault(float(level), []).append(float(split))
+        return splits
+
+    def test_same_figures(self):
+        one, two = (noise.curve_figures(self.curves[count]) for count in (1, 2))
+        self.assertIsInstance(one["noise_mv_rms"], float)
+        self.assertEqual(one, two)
+
+    def test_same_decisions(self):
+        one, two = self.decisions_by_level(1), self.decisions_by_level(2)
+        self.assertEqual(len(one), len(noise.LEVELS_MV))
+        self.assertEqual(one, two)
+        self.assertTrue(os.path.isdir(os.path.join(self.folder, "processes_2_2")))
+        self.assertFalse(os.path.isdir(os.path.join(self.folder, "processes_1_2")))
 
 
 class Environment(RunFolder):
