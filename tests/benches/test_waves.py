@@ -32,5 +32,17 @@ class Crossing(unittest.TestCase):
         self.assertAlmostEqual(waves.crossing(self.t, v, 0.5, True, after=2e-12), 3.5e-12, delta=1e-18)
 
 
+class FirstReach(unittest.TestCase):
+    t = np.arange(6) * 1e-12
+
+    def test_reach_in_the_first_step_is_interpolated(self):
+        v = np.array([0.0, 1.0, 1.0, 1.0, 1.0, 1.0])
+        self.assertAlmostEqual(waves.first_reach(self.t, v, 0.25, 0.0, "OUT"), 0.25e-12, delta=1e-18)
+
+    def test_reach_at_the_after_sample_returns_after(self):
+        v = np.array([0.0, 0.0, 0.6, 1.0, 1.0, 1.0])
+        self.assertEqual(waves.first_reach(self.t, v, 0.5, self.t[2], "OUT"), self.t[2])
+
+
 if __name__ == "__main__":
     unittest.main()
