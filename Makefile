@@ -6,7 +6,8 @@ VENV := build/venv
 SAMPLES ?= 200
 CORNER ?= tt
 VCM ?= 0.9
-NOISE_CORNER ?= ff_cold_high
+NOISE_CORNER ?= ff_hot_high
+NOISE_VCM ?= 0.775
 DRAW := build/offset_mc
 JOBS ?= $(shell nproc)
 
@@ -68,9 +69,9 @@ offset-schematic: views $(VENV)/ready
 offset-hand: $(VENV)/ready
 	python3 benches/offset_hand.py $(CORNER) $(VCM)
 
-# slow second methods of the noise bench at the corner of the shortest integration window
+# slow second methods of the noise bench where its figure is largest
 noise-check: views $(VENV)/ready
-	python3 benches/noise_check.py $(NOISE_CORNER)
+	python3 benches/noise_check.py $(NOISE_CORNER) --vcm $(NOISE_VCM) --jobs $(JOBS)
 
 # the design file is written only when every binding row keeps the margin at its worst corner
 size: $(TOOL)
