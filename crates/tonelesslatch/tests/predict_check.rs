@@ -261,3 +261,29 @@ fn a_garbled_value_names_its_line_in_the_file() {
                 supply_current,tt,12O,uA,layout\n";
     assert_eq!(parse_values(text).unwrap_err(), "line 4: '12O' is not a number");
 }
+
+#[test]
+fn every_garbled_line_is_named_by_its_number() {
+    let head = "row,where,value,unit,netlist\ntau_reg,tt vcm=0.9,40,ps,layout\ndelay_1mv,tt vcm=0.9,300,ps,layout\n";
+    for (bad, message) in [
+        ("noise,\"tt,0.3,mV,layout", "line 4 has an unclosed quote: 'noise,\"tt,0.3,mV,layout'"),
+        ("noise,tt,0.3,mV", "line 4 has 4 fields: 'noise,tt,0.3,mV'"),
+        ("noise, ,0.3,mV,layout", "line 4 names no corner"),
+        ("noise,tt vcm=0.9x,0.3,mV,layout", "line 4: 'vcm=0.9x' is not a common mode"),
+        ("noise,tt,inf,mV,layout", "line 4: the value inf is not finite"),
+    ] {
+        assert_eq!(parse_values(&format!("{}{}\n", head, bad)).unwrap_err(), message);
+    }
+}
+
+#[test]
+fn the_predicted_delay_is_in_ps_with_a_signed_error() {
+    let point = |row: &str, value: f64| Simulated { row: row.into(), corner: "tt".into(), vcm: Some(0.9), value, netlist: "layout".into() };
+    let simulated = [point("tau_reg", 50.0), point("delay_1mv", 300.0), point("noise", 0.4), point("supply_current", 100.0), point("offset_sigma", 4.0)];
+    for (delay, error) in [(330.0, 0.10), (270.0, -0.10)] {
+        let lines = compare(&[prediction("tt", 50.0, delay)], &simulated).unwrap();
+        let line = lines.iter().find(|l| l.row == "delay_1mv").unwrap();
+        assert!((line.predicted - delay).abs() < 1e-9, "{:?}", line);
+        assert!((line.error - error).abs() < 1e-9, "{:?}", line);
+    }
+}
