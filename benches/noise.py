@@ -782,13 +782,14 @@ def read_curve(path, vdd, offset, decisions, levels_mv=LEVELS_MV):
 
 
 def fresh(draws):
-    """A gaussian drawn with each decision never comes twice; it does where two levels start
-    their draws from one seed."""
+    """A gaussian drawn with each decision, and two such draws in a row never come twice in
+    the same order; they do where two levels start their draws from one seed. One value alone
+    may come twice by chance, because the raw file keeps seven digits."""
     first = {}
-    for index, draw in enumerate(draws):
-        if draw in first:
-            raise BenchError(f"decisions {first[draw] + 1} and {index + 1} of the S-curve drew the same noise")
-        first[draw] = index
+    for index, pair in enumerate(zip(draws, draws[1:])):
+        if pair in first:
+            raise BenchError(f"decisions {first[pair] + 1} and {index + 1} of the S-curve drew the same noise")
+        first[pair] = index
 
 
 def merged(curves, offset, levels_mv=LEVELS_MV):

@@ -26,11 +26,12 @@ SIGMAS = 2.0
 # runs are added round by round until the standard error of every ratio is at most
 # TARGET_ERROR, or until MOST_ROUNDS rounds have run. A round holds ROUND runs of each variant
 # that an unsettled check still needs. The bench gets more runs than the others because two
-# checks share it and its decisions cost a fifth of those at the fine step.
+# checks share it and its decisions cost a fifth of those at the fine step, and the fine step
+# gets three because a round waits for its runs, the longest.
 TARGET_ERROR = 0.03
 MOST_ROUNDS = 8
 DECISIONS = 60
-ROUND = {"fine_step": 2, "long_preroll": 2, "preamp_only": 2, "bench": 5}
+ROUND = {"fine_step": 3, "long_preroll": 2, "preamp_only": 2, "bench": 5}
 
 # run k of the n-th variant of ROUND has the seed SEED_SPACING n + k + 1, so that no two runs
 # share the draws of a level and a rerun repeats every run

@@ -167,10 +167,16 @@ class Curve(RunFolder):
 
     def test_noise_drawn_twice(self):
         w = decision_vectors(HIGHS, 28)
-        w["draws"][40] = w["draws"][3]
+        w["draws"][40:42] = w["draws"][3:5]
         write_raw(self.path(), w)
         with self.assertRaisesRegex(waves.BenchError, "decisions 4 and 41 of the S-curve drew the same noise"):
             noise.read_curve(self.path(), VDD, OFFSET, 28)
+
+    def test_one_value_twice_is_chance(self):
+        w = decision_vectors(HIGHS, 28)
+        w["draws"][40] = w["draws"][3]
+        write_raw(self.path(), w)
+        self.assertEqual(noise.read_curve(self.path(), VDD, OFFSET, 28)["highs"], HIGHS)
 
     def test_run_without_draws(self):
         w = decision_vectors(HIGHS, 28)

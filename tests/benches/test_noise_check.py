@@ -189,6 +189,11 @@ class Pooling(unittest.TestCase):
         with self.assertRaisesRegex(noise_check.CheckError, "drew the same noise"):
             noise_check.pooled([curve(), curve()])
 
+    def test_one_value_of_two_runs_alike_is_chance(self):
+        other = curve(first_draw=5.0)
+        other["draws"][7] = curve()["draws"][100]
+        self.assertEqual(len(noise_check.pooled([curve(), other])["draws"]), 2 * DECISIONS * 8)
+
     def test_run_without_draws(self):
         garbled = curve(first_draw=5.0)
         del garbled["draws"]
