@@ -435,20 +435,20 @@ The figures below are those of ``signoff run signoff/comparator.toml`` on the ex
      - 6.3
      -
    * - noise (mV rms)
-     - 0.403
-     - 0.392
-     - 0.220
-     - 0.248
-     - 0.514
-     - 0.406
-     - 0.352
+     - 0.273
+     - 0.333
+     - 0.178
+     - 0.318
+     - 0.430
+     - 0.269
+     - 0.292
      - 0.6
    * - offset sigma, 40 samples (mV)
      - 3.98
      - not run
      - not run
      - not run
-     - not run
+     - 4.43 at 0.775 V
      - not run
      - not run
      - 5
@@ -471,7 +471,7 @@ The figures below are those of ``signoff run signoff/comparator.toml`` on the ex
      - 1.005
      - 0.98 to 1.02
 
-The noise and offset rows come from the clean-clone CI run of commit f33f878 (``bash .ci/run``). The noise figures are single S-curves of 144 to 480 decisions, so each carries a standard error of 7 to 15 %. The offset sigma is the worst of the three common modes, and the systematic offset is the size of the 62.5 uV bracket that holds it, between -62.5 uV and 0 at every corner.
+The noise and offset rows come from the clean-clone CI run of commit 86f4e97 (``bash .ci/run``), where each level of the noise bench draws from a seed of its own. The noise figures are single S-curves of 144 to 480 decisions, so each carries a standard error of 7 to 16 %, and the three common modes of a corner share their seeds. The offset sigma at tt is the worst of the three common modes, and at ff_hot_high it is the row ``offset_sigma_least_gain``, drawn at 0.775 V only, where the preamp gain is least (4.35), and the systematic offset is the size of the 62.5 uV bracket that holds it, between -62.5 uV and 0 at every corner.
 
 tau_reg, the delay and the supply current are met at every corner and common mode, without the 15 % margin that the architecture asks of the sizing: 4 % on tau_reg at ss_hot_low, 0.6 % on the delay at ss_hot_low and 1.2 % on the current at ff_hot_high. Both quartered-latch faults are now caught: the fault run reads tau_reg up to 105.3 ps at ss_cold_low and a delay of 486.6 ps at ss_hot_low.
 
@@ -503,6 +503,9 @@ The offset bench finds, in each mismatch sample, the differential input at which
    * - the same 200 sample numbers on the schematic
      - 3.87 mV (3.52 to 4.29 mV)
      - ``signoff sim ... offset --corner tt --at vcm=0.9 --samples 200 --schematic``
+   * - offset sigma, 40 samples, ff_hot_high, 0.775 V (``offset_sigma_least_gain``)
+     - 4.43 mV
+     - ``signoff run signoff/comparator.toml``, clean-clone CI of 86f4e97; predicted 4.32 mV
    * - offset sigma, 40 samples, ff_cold_high, 0.9 V
      - 3.98 mV
      - ``signoff sim ... offset --corner ff_cold_high --at vcm=0.9 --samples 40``
@@ -545,7 +548,7 @@ The noise bench is a command bench (``benches/noise.py``) on a flat copy of the 
 
 gamma is read at each group's bias from the kit's own .noise of one replica finger at 1 GHz, above the flicker corner. At tt it is 1.36 for the pair, 1.33 for M5 and M6, 1.63 for M8 and M9 and 0.85 for M10 and M11. The loads need a source of their own, because the kit's res_xhigh_po body is a behavioural resistor that carries no thermal noise in ngspice. Every run checks the sources, in the same gated form, on eight plain resistors, each with a capacitor of 20 noise steps of time constant, over 600 ns. The variance reads 0.975 of kT/C (``load_noise_source``), and a source scaled for a two-sided density would read 2. The check uses the same seed at every corner, so it repeats one draw, and its time constant is too long to see the held source lose density within an integration window.
 
-The sources are Gaussian values held for 10 ps (trrandom), drawn from the run's seed, so that a run repeats and the verdict on a given netlist does not change between CI runs. trnoise, which the architecture names, draws new values in every run. Its three runs at tt gave 0.317, 0.282 and 0.298 mV, and the halved-input-pair fault at ff_hot_high reads within one standard error of the limit, so the fault would be caught in some CI runs and not in others. Each noise current is a behavioural current gated by a source that is zero in the operating point, because a trrandom source enters the operating point of every later transient with the value it last held, and those currents moved the reset latch so far that 33 of 144 decisions at tt were unresolved. The input levels are set with ``alter`` on the input sources and not with ``alterparam`` and ``reset``, because a reset restarts the draws from the seed, which gave every level the same noise in the same order.
+The sources are Gaussian values held for 10 ps (trrandom), drawn from the run's seed, so that a run repeats and the verdict on a given netlist does not change between CI runs. trnoise, which the architecture names, draws new values in every run. Its three runs at tt gave 0.317, 0.282 and 0.298 mV, and the halved-input-pair fault at ff_hot_high reads within one standard error of the limit, so the fault would be caught in some CI runs and not in others. Each noise current is a behavioural current gated by a source that is zero in the operating point, because a trrandom source enters the operating point of every later transient with the value it last held, and those currents moved the reset latch so far that 33 of 144 decisions at tt were unresolved. Each level draws from a seed of its own, eight times the run's seed (the ``.option seed`` of the header that sign-off writes) plus the level's index, set with ``setseed`` after a ``reset`` and the ``alter`` of the input sources. The levels are dealt out in turn to several ngspice processes, one thread and one sub-folder of the run folder each, as many as the cores that the process may use and at most eight (``NOISE_PROCESSES`` sets another count). A level's decisions do not depend on which process makes them, because the reset starts every level from the same state, so the figure is the same for any count (``OneAndTwoProcesses`` compares one and two processes decision by decision). Every decision also reads one more trrandom source, and the run fails if two decisions in a row draw the same two values in the same order as two others, which is what a lost ``setseed`` gives. One value alone may come twice by chance, because the raw file keeps seven digits: the first noise check at ff_hot_high failed on two such single matches among 5280 decisions of eleven runs.
 
 The sources of M8 to M11 keep their balance-level size through the whole decision, also while P and Q fall and those devices carry little current, so the figure errs on the high side. In a review run at ff_hot_high (6 seeds of 128 decisions, before the levels were set by ``alter``) these four sources alone gave 0.228 mV and all the others 0.405 mV.
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the architecture's first design review, one row each, then the cases of the second review, of the measurement review and of the review of the low-threshold latch. A finding is closed only where the named test or run covers it. Where the part is not built yet, the row of ``signoff/pending`` that keeps it open is named instead.
+This table follows the findings of the architecture's first design review, one row each, then the cases of the second review, of the measurement review, of the review of the low-threshold latch and of the measurement review of the signed-off cell. A finding is closed only where the named test or run covers it. Where the part is not built yet, the row of ``signoff/pending`` that keeps it open is named instead.
 
 Findings of the first review
 ----------------------------
@@ -195,3 +195,43 @@ One reviewer read only the requirements of the change and the changed architectu
      - minor
      - The regen bench keeps the threshold that the latch PMOS model itself gives, so T_pre at ff_hot_high is the time for X and Y to fall by some 40 mV. The datasheet must state the definition. The device tables give the model's threshold at every bias, not an extrapolated one.
      - ``test_threshold_of_the_latch_pmos_model``. The ``vth`` column of ``tables/pfet_01v8_lvt.csv``. ``views:*`` for the datasheet's definition. The extrapolated threshold is not tabulated.
+
+Measurement review of the signed-off cell
+-----------------------------------------
+
+These cases were found by measuring the cell of commit 370a31b again with decks written apart from the project's benches. Their numbers are those of the shared review (25 to 28 and 34).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 25
+     - The stand-in for the loads' missing temperature dependence reran regen and memory only. At ff_hot_high the formula's loads drop the preamp gain from 4.35 to 3.51, below the floor of 4, which raises the latch's share of noise and offset; neither row was rerun there, and the gain floor stood in no pending row.
+     - serious
+     - ``make load-temperature`` also reruns the noise bench at ss_hot_low and ff_hot_high at the three common modes, the offset bench of ``offset_sigma_least_gain`` (40 samples at ff_hot_high and 0.775 V) and the power bench, on the formula's loads, and prints each beside the drawn loads' figure and the row's limit. The gain floor under the formula's loads is the pending row ``sizing:gain_floor_formula_loads`` while it is missed. The sizing loop predicts every candidate with both load resistances and holds the gain rule, the noise and the offset with both.
+     - RESULT_25
+   * - 26
+     - The noise bench's three second methods stood undecided (the 2 ps step read 1.17 +- 0.09 of the 10 ps step).
+     - moderate
+     - ``make noise-check`` runs each check in rounds of fixed-seed runs until the standard error of its ratio is at most 3 %, or eight rounds have run, and judges it inside, outside or undecided against the 10 % band by its two-sigma interval. Its first run found that the draw check of the bench took one seven-digit value seen twice among 5280 decisions for a shared seed; the check now asks for two decisions in a row.
+     - RESULT_26
+   * - 27
+     - The halved-pair noise fault was the critical path of CI: sign-off runs a fault's corners one after another, and the noise bench ran its levels in one process.
+     - moderate
+     - The noise bench deals its levels out to as many ngspice processes as the cores it may use (at most eight, ``NOISE_PROCESSES`` to set another count), each level with a seed of its own, so the figure does not depend on the count.
+     - ``OneAndTwoProcesses`` in ``tests/benches/test_noise.py`` (one corner with one and two processes, compared decision by decision). RESULT_27
+   * - 28
+     - The predicted noise was about half the signed-off figure (0.178 against 0.374 mV at tt and 0.9 V), the sizing loop sized on it, and the prediction check compared only tau_reg and the delay.
+     - serious
+     - The predictor's noise uses the bench's own sources: the preamp with the loads' 4kT/R over its output pole, and the latch input pair and both cross-coupled pairs carried through the linearised half circuit along a zero-input transient (step 8 of the predictor in ``doc/sizing.rst``). ``make predict-check`` compares eight rows and lists every miss over 30 %.
+     - The clean-clone CI run of commit 86f4e97: 74 of 74 predictions within 30 %, the noise between -17.6 and +22.9 % at its 21 points and within 2 % at ff_hot_high. The hand calculation at ff_hot_high and 0.775 V in ``doc/sizing.rst``. ``the_noise_is_the_preamp_and_latch_shares_together``, ``a_node_on_a_resistor_settles_at_half_the_noise_over_its_rate`` and ``the_halved_input_pair_raises_the_noise_and_the_latch_share_falls_with_the_gain`` in ``crates/tonelesslatch/tests/predict.rs``. The five mutants of the review's draw, each applied to a copy and run against its test: ``the_predicted_tau_reg_is_in_ps_with_a_signed_error`` and ``a_garbled_value_names_its_line_in_the_file`` (``predict_check.rs``), ``LoadSources.test_current_runs_from_vdd_into_its_own_output`` (``benches/noise.py``), ``FirstReach.test_reach_in_the_first_step_is_interpolated`` and ``FirstReach.test_reach_at_the_after_sample_returns_after`` (``benches/waves.py``); the same kinds of mutant on the other five line numbers of the value table and on the delay's scale, which survived, are killed by ``every_garbled_line_is_named_by_its_number`` and ``the_predicted_delay_is_in_ps_with_a_signed_error``.
+   * - 34
+     - The offset rows drew their mismatch samples at tt only, while the latch's share is referred through the preamp gain, least at ff_hot_high and 0.775 V.
+     - serious
+     - The locked row ``offset_sigma_least_gain`` draws 40 samples there in every sign-off. The sizing loop holds its offset margin at that point too, with both load resistances.
+     - The row in ``signoff run`` of the clean-clone CI of commit 86f4e97: 4.43 mV against 5 mV, predicted 4.32 mV. ``the_offset_is_held_where_the_gain_is_least_and_the_noise_at_every_threshold`` in ``crates/tonelesslatch/tests/size.rs``.

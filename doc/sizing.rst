@@ -120,24 +120,24 @@ Predictor
 Predicted against signed off
 ----------------------------
 
-The figures below set the predictions of ``tonelesslatch predict``, with the code of commit 7db91d3 and the committed tables, against the sign-off figures of ``signoff run signoff/comparator.toml`` on the extracted netlist in the clean-clone CI run of commit deb0c3a, at 0.9 V. The design file, the views and the tables are the same in both commits. A1, T_pre and A_tot come from the regen bench's post-processing log of that run. Each cell gives predicted / extracted.
+The figures below set the predictions of ``tonelesslatch predict`` at 0.9 V against the sign-off figures of ``signoff run signoff/comparator.toml`` on the extracted netlist, both from the clean-clone CI run of commit 86f4e97 (``bash .ci/run``, which runs ``make predict-check`` after sign-off). A1, T_pre and A_tot come from the regen bench's post-processing log of that run. Each cell gives predicted / extracted. That run shared the machine with a noise check on four of its eight cores, which moves its times and none of its figures.
 
-=============  ===========  ===========  =============  ===========  ============  =============  ============
+=============  ===========  ===========  =============  ===========  ============  =============  =============
 Corner         A1           tau_reg      T_pre (ps)     A_tot        Delay (ps)    Current (uA)   Noise (mV)
                             (ps)
-=============  ===========  ===========  =============  ===========  ============  =============  ============
-tt             6.12 / 6.11  30.9 / 33.6  64.8 / 71.6    18.1 / 9.5   240 / 270     118 / 120      0.18 / 0.37
-ss_hot_low     5.79 / 5.82  53.9 / 57.3  108.4 / 128.4  17.9 / 9.8   381 / 444     112 / 115      0.21 / 0.39
-ss_cold_low    7.48 / 7.53  53.5 / 56.5  133.8 / 151.9  142 / 69     342 / 408     103 / 106      0.14 / 0.22
-ff_cold_high   5.95 / 5.95  20.0 / 21.9  41.0 / 42.9    12.1 / 6.9   166 / 183     125 / 129      0.16 / 0.25
-ff_hot_high    4.50 / 4.53  28.1 / 29.8  20.2 / 39.2    2.2 / 3.0    200 / 213     145 / 148      0.30 / 0.51
-sf             6.19 / 6.23  32.0 / 34.7  70.0 / 74.3    24.2 / 14.7  239 / 268     117 / 120      0.18 / 0.41
-fs             5.95 / 5.99  31.1 / 33.8  44.6 / 64.3    6.9 / 5.4    246 / 281     119 / 122      0.18 / 0.35
-=============  ===========  ===========  =============  ===========  ============  =============  ============
+=============  ===========  ===========  =============  ===========  ============  =============  =============
+tt             6.12 / 6.11  30.9 / 33.6  78.2 / 71.6    16.4 / 9.5   255 / 270     123 / 120      0.277 / 0.273
+ss_hot_low     5.79 / 5.82  53.9 / 57.3  133.8 / 128.4  16.9 / 9.8   408 / 444     117 / 115      0.331 / 0.280
+ss_cold_low    7.48 / 7.53  53.5 / 56.5  157.0 / 151.9  131 / 69     369 / 408     110 / 106      0.196 / 0.178
+ff_cold_high   5.95 / 5.95  20.0 / 21.9  49.0 / 42.9    10.4 / 6.9   177 / 183     131 / 129      0.251 / 0.294
+ff_hot_high    4.50 / 4.53  28.1 / 29.8  29.4 / 39.2    2.1 / 3.0    209 / 213     150 / 148      0.425 / 0.425
+sf             6.19 / 6.23  32.0 / 34.7  80.8 / 74.3    21.6 / 14.7  253 / 268     122 / 120      0.282 / 0.269
+fs             5.95 / 5.99  31.1 / 33.8  61.2 / 64.3    6.6 / 5.4    265 / 281     125 / 122      0.276 / 0.249
+=============  ===========  ===========  =============  ===========  ============  =============  =============
 
-Over all 21 points the tau_reg predictions lie 5 to 9 % low (the worst -8.7 % at ff_cold_high and 1.025 V) and the delay predictions 6 to 17 % low (the worst -16.6 % at ss_cold_low and 1.025 V), so all 42 lie within 30 % and none is listed. The supply current lies 2.0 to 2.7 % low at every corner, and the offset sigma at tt reads 3.93 mV against 3.94 mV over 40 samples.
+``make predict-check`` in that run compared 74 points and found all within 30 %. tau_reg lies 5.2 to 8.7 % low at its 21 points (the worst at ff_cold_high and 1.025 V), the delay 2.0 to 10.0 % low (the worst at ss_cold_low and 1.025 V), and the supply current 1.0 to 3.9 % high (the worst at ss_cold_low). The noise of the ``noise`` and ``noise_thresholds`` rows, 21 points, lies between -17.6 % (ff_cold_high, 0.775 V) and +22.9 % (ss_cold_low, 1.025 V) of the S-curve figure; at ff_hot_high, where the figure is largest, within 2 %. The offset sigma at tt and at the three common modes and at ff_hot_high and 0.775 V lies within -2.4 to +0.3 % of the 40-sample figure, 4.32 against 4.43 mV where the gain is least.
 
-The delay error is 1.1 to 3 times the tau_reg error, because the time from T_pre to a decision is some six time constants, and T_pre itself reads 4 to 48 % short (the most at ff_hot_high, where the latch PMOS threshold is 0.03 V and T_pre is the time for X and Y to fall by that much). A_tot is defined by an extrapolation back to T_pre, so it follows any error in T_pre and is off by up to a factor of 2.1 (ss_cold_low). The transient holds every capacitance at its value at the metastable point, while P, Q and the tail node swing through their whole range. The noise prediction lies 35 to 56 % below the S-curve figure. The noise bench sizes the sources of M8 to M11 at the metastable point and keeps them through the whole decision, which errs high, and the predictor leaves out M5 and M6, which errs low. Neither noise nor current is held to the 30 % rule.
+The delay error is up to twice the tau_reg error, because the time from T_pre to a decision is some six time constants, and T_pre reads up to 25 % off (short at ff_hot_high, where the latch PMOS threshold is 0.03 V and T_pre is the time for X and Y to fall by that much, and long at tt, sf and ss_hot_low since the latch tail starts from its leakage balance). A_tot is defined by an extrapolation back to T_pre, so it follows any error in T_pre and is off by up to a factor of 1.9 (ss_cold_low). The transient holds every capacitance at its value at the metastable point, while P, Q and the tail node swing through their whole range. Each S-curve figure carries a standard error of 7 to 10 % (0.032 mV at ff_hot_high over 480 decisions, 0.029 mV at ss_hot_low over 328), and the three common modes of a corner share one seed, so the spread of the noise error is about what the sampling alone gives. At ss_hot_low and 0.9 V the S-curve reads 0.280 mV, below the bench's own preamp .noise figure of 0.323 mV, which the whole figure cannot truly be.
 
 Hand calculation of tau_reg
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -163,10 +163,33 @@ C_X / (gm8 + gm10 - gds8 - gds10) = 47.09 fF / 1020.5 uS = 46.1 ps.
 
 With P free to move (C_P = 26.82 fF, gds5 = 3853 uS) the half circuit gives 54.1 ps, which ``tonelesslatch predict`` prints, and the transient's growth between 20 and 200 mV gives 55.5 ps. Sign-off reads 57.62 ps, 6.5 % above the prediction.
 
+Hand calculation of the noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_hot_high and 0.775 V, where the preamp gain is least and sign-off reads the largest noise, ``tonelesslatch predict`` (commit 2d3cc33) prints the terms below. kT is 5.497e-21 J at 125 C.
+
+==========================================  ==================
+Term                                        Value
+==========================================  ==================
+gm1, and gamma of M1 at its bias            366.5 uS, 1.449
+load R, and R_out with M1's drain           12.58 kOhm, 11.80 kOhm
+C_out (C1, M5's gate, M1's drain, wiring)   31.72 fF
+preamp share                                365.5 uV
+M5 share (gm 1443.5 uS over 31.0 ps)        112.7 uV
+M8 share (gm 1727.3 uS, gamma 1.615)        176.2 uV
+M10 share (gm 511.6 uS, gamma 0.913)        122.8 uV
+==========================================  ==================
+
+The preamp share is
+
+2 x 4kT (gamma gm1 + 1/R) / (gm1^2 x 4 R_out C_out) = 2 x 2.199e-20 x (5.311e-4 + 0.795e-4) / (1.343e-7 x 1.497e-9) = 1.335e-7 V^2,
+
+that is 365.4 uV, and the bench's .noise of the same preamp reads 366 uV at this corner. The latch shares add to 242.5 uV in power sum, and the total is the square root of 365.5^2 + 242.5^2, 438.6 uV. The latch shares have no closed form, because M5's noise keeps moving P until M8 takes over and the sources of M8 and M10 act from the reset onwards. Two bounds show their size. A plain integration of M5's noise over the bench's 0.35 V window, 4kT gamma / (gm5 T) at the latch input over A1^2, gives 198 uV, and the signal goes on integrating past that window, so the M5 share must lie below it. The regeneration of a latch with a noise current on X, 2kT gamma (gm / gm_net) / (C_X A_tot^2), gives 280 uV for M8 and 115 uV for M10 with the predicted A_tot of 2.00, which leaves out the noise that the sources put on X and P before the latch regenerates.
+
 Prediction check
 ----------------
 
-``make predict-check`` runs ``tonelesslatch predict-check``. It reads ``build/signoff/comparator/report.json`` and the table of every point that sign-off writes beside it (``spec/values.csv``), and compares tau_reg, the delay, the supply current, the noise and the offset sigma with the predictions at the same corner and common mode. The error is (predicted - signed off) / signed off. A tau_reg or delay prediction that misses by more than 30 % is printed as a row ``sizing:prediction:ROW_CORNER_VCM`` with both figures, and the check fails unless that row stands in ``signoff/pending``. A pending ``sizing:prediction:`` row under which nothing misses fails as well.
+``make predict-check`` runs ``tonelesslatch predict-check``. It reads ``build/signoff/comparator/report.json`` and the table of every point that sign-off writes beside it (``spec/values.csv``), and compares eight rows with the predictions at the same corner and common mode: ``tau_reg``, ``delay_1mv``, ``supply_current``, ``noise``, ``noise_thresholds``, ``offset_sigma``, ``offset_thresholds`` and ``offset_sigma_least_gain``. The error is (predicted - signed off) / signed off. A prediction of any of them that misses by more than 30 % is printed as a row ``sizing:prediction:ROW_CORNER_VCM`` with both figures, and the check fails unless that row stands in ``signoff/pending``. A pending ``sizing:prediction:`` row under which nothing misses fails as well. The check also fails where the value table lacks tau_reg, the delay or a noise figure at a predicted point, the current at a corner, or every offset figure at once, and it ends with the count of predictions within 30 %.
 
 The check refuses a report that is missing, is not JSON, or holds no verdict or no specification check. It refuses a report or value table older than ``designs/comparator.toml``, and a report whose ``views/comparator.spice`` or ``views/comparator.lef`` differs from what the design file and the layout generator write now, by the SHA-256 that the report records. It also refuses a value table with a garbled line, a figure of the schematic netlist, a signed-off point that was not predicted, a prediction that is not a number, and a corner that has no tau_reg or delay. CI runs it after ``signoff run``, and ``make`` runs it after sign-off.
 
@@ -177,26 +200,28 @@ Sizing loop
 
 Every candidate is drawn by the layout generator, and its wiring estimate enters its predictions. No ngspice run is made.
 
-==================  ========================================================================
+==================  ==========================================================================================
 Binding row         Where the search reads it
-==================  ========================================================================
+==================  ==========================================================================================
 tau_reg             every corner and common mode
 delay_1mv           every point of the corners of the lowest supply, and the two points of the largest tau_reg
 supply_current      the two corners of the highest supply, at 0.9 V
-offset_sigma        tt at 0.9 V
-noise               only in the last check, every corner at 0.9 V
-==================  ========================================================================
+offset_sigma        tt at every common mode and ff_hot_high at 0.775 V, with the simulator's and the formula's loads
+noise               only in the last check, every corner and common mode, with the simulator's and the formula's loads
+==================  ==========================================================================================
+
+The offset and noise rows are held at every point of the specification's rows of the same figure (``offset_sigma``, ``offset_thresholds``, ``offset_sigma_least_gain``; ``noise``, ``noise_thresholds``) and at the points above. Sign-off's models keep the loads at their 27 C resistance (``comparator:spec:load_temperature``), so every candidate is also predicted with the loads at the resistance of the kit's formula (the ``r_formula_ohm`` column of the tables), and the gain floor, the noise and the offset are held with both. A rule broken only with the formula's loads is named so, as in "preamp gain A1 of at least 4 with the formula's loads".
 
 The last check predicts every row at every point. The noise waits for it, because it needs the 10 uV transient, and its prediction is an estimate. A screened row can read better than the last check, never worse, so the search can rank two candidates in the wrong order. The two ends of the search are therefore ranked again on the last check. The saturation rule is predicted at 0.775 V even when no row is held there.
 
-=============================================  ====================================
+=============================================  ========================================
 Rule                                           Held at
-=============================================  ====================================
-preamp gain A1 of at least 4                   every corner and common mode
+=============================================  ========================================
+preamp gain A1 of at least 4                   every corner and common mode, both loads
 preamp output common mode above 1.1 V          every corner and common mode
 M3 at least 50 mV into saturation              every corner at 0.775 V
 output inverter trip point below X = Y         every corner and common mode
-=============================================  ====================================
+=============================================  ========================================
 
 ==========================  =====================================
 Choice                      Options
@@ -222,17 +247,17 @@ The search is a coordinate descent. Each pass tries every option of every choice
 Result on main
 ~~~~~~~~~~~~~~
 
-``tonelesslatch size`` with the locked limits and the committed tables, built from commit adcca38, evaluated 282 candidates, against a plain grid of 2,592,000, in 9.1 minutes on one core, and every one of them could be predicted. It refused with "the best of 282 candidates searched misses the 15 % margin on supply_current". The best cell keeps every rule. It takes a preamp tail of three copies, 18.5 um loads, M5 and M6 at 8 x 1.5 um, and eight fingers in M10 and M11, which lift the balance level of X and Y above the output inverters' trip point. The other choices are those of the committed design. The committed hand-sized design breaks the trip-point rule at six corners, by up to 0.11 V at ff_hot_high, which is the cell's early output at that corner (``comparator:spec:early_output``).
+``make size`` on a clean clone of commit 86f4e97, with the locked limits and the committed tables, evaluated 258 candidates, against a plain grid of 2,592,000, in about 32 minutes on one core that it shared with other runs. 13 candidates could not be predicted, the first because the latch tail node at ss_cold_low and 1.025 V has no solution between 0.001 and 0.3 V. It refused with "the best of 258 candidates searched misses the 15 % margin on supply_current: it reads 160.8956 against 150 at ff_hot_high 0.9 V (-7.3 % margin)". The best cell keeps every rule, with the formula's loads as well. It takes a preamp tail of four copies, 14.5 um loads, M5 and M6 at 8 x 1.5 um, and eight fingers in M10 and M11, which lift the balance level of X and Y above the output inverters' trip point. The other choices are those of the committed design. The committed hand-sized design breaks the trip-point rule at six corners, by up to 0.11 V at ff_hot_high, which is the cell's early output at that corner (``comparator:spec:early_output``), so every candidate that keeps the rules ranks above it.
 
 ==============  =======  =========================  =========================  ========================
 Row             Limit    Best candidate             Committed design           Quartered latch / halved
                                                                                input pair of the best
 ==============  =======  =========================  =========================  ========================
-tau_reg         60 ps    56.4 (6.1 %)               54.1 (9.8 %)               80.5 / 56.3
-delay_1mv       450 ps   439.6 (2.3 %)              382.0 (15.1 %)             443.0 / 442.0
-supply_current  150 uA   146.6 (2.3 %)              145.2 (3.2 %)              124.8 / 146.9
-offset_sigma    5 mV     3.77 (24.6 %)              3.93 (21.4 %)              3.76 / 5.20
-noise           0.6 mV   0.24 (59.7 %)              0.30 (49.8 %)              0.24 / 0.27
+tau_reg         60 ps    56.7 (5.4 %)               54.1 (9.8 %)               76.7 / 56.6
+delay_1mv       450 ps   479.4 (-6.5 %)             409.8 (8.9 %)              462.4 / 482.0
+supply_current  150 uA   160.9 (-7.3 %)             149.7 (0.2 %)              137.7 / 161.2
+offset_sigma    5 mV     4.17 (16.6 %)              4.32 (13.6 %)              4.13 / 5.57
+noise           0.6 mV   0.423 (29.5 %)             0.439 (26.8 %)             0.518 / 0.487
 ==============  =======  =========================  =========================  ========================
 
-Each figure is the worst predicted over the corners, with its margin in parentheses. The supply current binds. At ff_hot_high about 90 uA of it is the charge of the switched nodes and the crossover while X and Y fall, and the wiring of the drawn latch is a large part of that charge (15 fF on X, 7 fF on P). Cutting the tail or the latch lowers the current but costs tau_reg and the delay, and the wider PMOS pair that keeps the trip point below the balance level costs current and delay as well. The search found no cell that keeps 15 % on all three. It is a local search over 282 of 2,592,000 sizes, so it does not show that none exists, but every step that it tried traded one of the three rows against another, and the compact latch layout that ``doc/comparator.rst`` names would lower the switched charge of all of them. The quartered latch of the best cell would stay under the delay limit (443.0 ps), although tau_reg still catches it (80.5 ps). The predictions of tau_reg and the delay lie 5 to 17 % below sign-off, so a cell that keeps 15 % of the delay limit on the predictor can still miss the limit after extraction by up to 2 %.
+Each figure is the worst predicted over the points where the row is held, with its margin in parentheses. For the best candidate the offset and noise are worst with the formula's loads, at ff_hot_high and 0.775 V. The committed design's figures are those of ``tonelesslatch predict`` (simulator's loads) on commit 86f4e97. The supply current and the delay bind. At ff_hot_high about 90 uA of the current is the charge of the switched nodes and the crossover while X and Y fall, and the wiring of the drawn latch is a large part of that charge (15 fF on X, 7 fF on P). The wider PMOS pair that keeps the trip point below the balance level costs current and delay, and the longer loads that hold the gain floor with the formula's loads lower the preamp's output common mode (1.156 V at ss_hot_low and 1.025 V, against 1.221 V in the committed design), which slows the latch input pair, so T_pre grows to 166 ps there. The search found no cell that keeps the rules and 15 % on all three time and current rows. It is a local search over 258 of 2,592,000 sizes, so it does not show that none exists, but every step that it tried traded one of these rows against another, and the compact latch of the layout release would lower the switched charge of all of them. The predictions of tau_reg and the delay lie 2 to 10 % below sign-off (Predicted against signed off), so a cell that keeps 15 % of the delay limit on the predictor keeps about 6 % after extraction.

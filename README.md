@@ -36,17 +36,19 @@ On a fresh machine, from a clone of the repository:
 | wiring estimate | `target/release/tonelesslatch wiring [--extracted NETLIST]` | `designs/comparator.toml` | wiring capacitance of every net, printed beside an extracted netlist's |
 | tests | `make test` | crates, `tests/` | Rust and Python test results |
 | tests and sign-off | `make check` | as above | as above |
-| load temperature | `make load-temperature` | the regen and memory benches at ss_hot_low, ss_cold_low and ff_hot_high | the figures with the loads drawn to the kit's temperature formula, printed |
+| load temperature | `make load-temperature` | the load bench, then the regen and memory benches at ss_hot_low, ss_cold_low and ff_hot_high, the noise bench at ss_hot_low and ff_hot_high and the offset bench of `offset_sigma_least_gain` (40 samples), each at its common modes | the figures with the loads drawn to the kit's temperature formula beside those on the drawn loads, and the least preamp gain against the floor of 4, printed |
 | offset draw | `make offset-mc SAMPLES=N` | the offset bench at tt and 0.9 V, N mismatch samples through `signoff sim` | offset sigma with its 95 % interval, printed |
 | offset, schematic against extracted | `make offset-schematic` | the offset bench on both netlists, 40 samples | both sigmas, printed |
 | offset by hand | `make offset-hand CORNER=tt VCM=0.9` | the kit's mismatch terms, operating points of `views/comparator.spice` | the Pelgrom offset and its shares, printed |
-| noise second methods | `make noise-check NOISE_CORNER=ff_cold_high` | the noise bench, pooled over many runs | step, preroll and preamp-only comparisons, printed |
+| noise second methods | `make noise-check NOISE_CORNER=ff_hot_high NOISE_VCM=0.775 JOBS=4` | the noise bench, pooled over runs of fixed seeds | step, preroll and preamp-only comparisons, each run in rounds until the standard error of its ratio is at most 3 % or eight rounds have run, and judged inside or outside its 10 % band or undecided, printed |
 | quick deck | `make quick` | `views/comparator.spice` | decision and delay at tt, printed |
 | metastability model | `target/release/tonelesslatch model STAGE.toml` | a stage description (`tests/cases/stage_*.toml`) | eps1, residue error and P(E > E1) tables, printed |
 
 The committed netlist and LEF must equal the ones built from the design file, and sign-off fails when they differ. After a change to the design file or the generator, run `make update-views` and commit the views with it. GDS, waveforms and extraction output are never committed.
 
 CI (`.ci/run`) installs its packages, runs the tests, builds every view from source, runs `signoff run signoff/comparator.toml` whole, runs `make predict-check` on that run and prints `signoff/pending`. The device tables are committed and are not made again by CI, but one row of each is checked against ngspice by the tests.
+
+Each ngspice run takes one thread. The noise bench splits its input levels over as many ngspice processes as the cores it may use, at most eight, each in a folder of its own; `NOISE_PROCESSES=N` sets another count, and the figure does not depend on it.
 
 ## Layout
 
