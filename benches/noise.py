@@ -549,8 +549,8 @@ def level_seed(seed, index):
 
 
 def process_count(levels):
-    """ngspice processes for the S-curve: the cores the bench may use, or NOISE_PROCESSES, and
-    no more than the levels."""
+    """ngspice processes side by side for the S-curve: the cores the bench may use, or
+    NOISE_PROCESSES, and no more than the levels."""
     text = os.environ.get(PROCESSES_VARIABLE, "").strip()
     if text:
         if not text.isdigit() or int(text) < 1:
@@ -559,12 +559,6 @@ def process_count(levels):
     else:
         count = len(os.sched_getaffinity(0))
     return min(count, levels)
-
-
-def shares(levels, processes):
-    """Indices of the sorted levels that each process runs, taken in turn so that every process
-    has outer and inner levels alike."""
-    return [list(range(worker, levels, processes)) for worker in range(processes)]
 
 
 def decisions_of(w, vdd, levels):
@@ -734,8 +728,9 @@ def decision_count(preamp_mv, limit_mv, levels=len(LEVELS_MV)):
 
 
 def s_curve(folder, setup, vdd, temperature, step=STEP, decisions=DECISIONS, only=None, name="noise_curve", processes=None):
-    """The S-curve over the levels, run by `processes` ngspice processes side by side, each in a
-    folder of its own below the run folder (`name`_1, `name`_2 and so on)."""
+    """The S-curve over the levels, each level in an ngspice process of its own and in a folder
+    of its own below the run folder (`name`_1 for the lowest level, `name`_2 and so on), with
+    `processes` of them side by side."""
     levels_mv = sorted(LEVELS_MV)
     if processes is None:
         processes = process_count(len(levels_mv))
@@ -748,19 +743,20 @@ def s_curve(folder, setup, vdd, temperature, step=STEP, decisions=DECISIONS, onl
     with open(os.path.join(BENCHES, "noise_curve.sp")) as handle:
         text = handle.read().replace("noise_curve", name).replace(".param vcm=0.9 ", f".param vcm={common_mode():g} ", 1)
 
+    # a level that follows another in one process may draw other noise than the same level
+    # alone, so no process runs two
     parts = []
-    for worker, indices in enumerate(shares(len(levels_mv), processes), start=1):
-        part = os.path.join(folder, f"{name}_{worker}")
+    for index, level in enumerate(levels_mv):
+        part = os.path.join(folder, f"{name}_{index + 1}")
         shutil.rmtree(part, ignore_errors=True)
         os.makedirs(part)
-        chosen = [levels_mv[index] for index in indices]
-        lines = stimulus_lines(setup["offset"], step, setup["preroll"], levels_mv=chosen, decisions=decisions,
-                               read_after=setup["read_after"], seeds=[level_seed(seed, index) for index in indices])
+        lines = stimulus_lines(setup["offset"], step, setup["preroll"], levels_mv=[level], decisions=decisions,
+                               read_after=setup["read_after"], seeds=[level_seed(seed, index)])
         with open(os.path.join(part, "noise_stimulus.spice"), "w") as handle:
             handle.write("\n".join(lines) + "\n")
         with open(os.path.join(part, f"{name}.sp"), "w") as handle:
             handle.write(text)
-        parts.append((part, indices, chosen))
+        parts.append((part, [index], [level]))
 
     with ThreadPoolExecutor(max_workers=processes) as pool:
         runs = [pool.submit(run, f"{name}.sp", part, f"{name}.log") for part, _, _ in parts]

@@ -122,8 +122,8 @@ def seed_of(variant, index):
 
 def part(base, work, setup, vdd, temperature, step, decisions, only, seed):
     """One run of a variant in a folder of its own, on the header and cell of the sized run but
-    with a seed of its own. Its S-curve runs in one ngspice process, because the check's own
-    workers already fill the cores it may use."""
+    with a seed of its own. Its levels run one ngspice process at a time, because the check's
+    own workers already fill the cores it may use."""
     shutil.rmtree(work, ignore_errors=True)
     os.makedirs(work)
     for name in SHARED_FILES:

@@ -3,6 +3,8 @@ import os
 import re
 import shutil
 import tempfile
+import threading
+import time
 import unittest
 from unittest import mock
 
@@ -445,14 +447,6 @@ class Processes(unittest.TestCase):
                 with self.assertRaisesRegex(waves.BenchError, "whole number of one or more"):
                     noise.process_count(8)
 
-    def test_every_level_once_and_the_shares_even(self):
-        for count in range(1, 9):
-            parts = noise.shares(8, count)
-            self.assertEqual(len(parts), count)
-            self.assertEqual(sorted(index for part in parts for index in part), list(range(8)))
-            self.assertLessEqual(max(map(len, parts)) - min(map(len, parts)), 1)
-        self.assertEqual(noise.shares(8, 2), [[0, 2, 4, 6], [1, 3, 5, 7]])
-
 
 class Parts(RunFolder):
     """s_curve with ngspice replaced by a writer of decisions that follow the seed alone."""
@@ -485,19 +479,33 @@ class Parts(RunFolder):
             curve = self.curve(processes)
             self.assertEqual(curve["highs"], HIGHS)
             self.assertEqual(curve["counts"], [self.decisions] * 8)
-            self.assertEqual(len(self.decks), processes)
+            self.assertEqual(len(self.decks), 8)
+            self.assertEqual(sorted(os.path.basename(part) for part in self.decks), [f"noise_curve_{index}" for index in range(1, 9)])
             for part in self.decks:
                 _, levels, seeds = stimulus(part)
-                for level, seed in zip(levels, seeds):
-                    index = int(np.argmin(np.abs(np.array(LEVELS) - level)))
-                    self.assertAlmostEqual(level, LEVELS[index], delta=1e-12)
-                    self.assertEqual(seed, noise.level_seed(self.seed, index))
+                index = int(os.path.basename(part).split("_")[-1]) - 1
+                self.assertEqual(len(levels), 1)
+                self.assertAlmostEqual(levels[0], LEVELS[index], delta=1e-12)
+                self.assertEqual(seeds, [noise.level_seed(self.seed, index)])
 
-    def test_count_from_the_variable(self):
-        with mock.patch.dict(os.environ, {noise.PROCESSES_VARIABLE: "3"}):
-            with mock.patch.object(noise, "run", side_effect=self.fake_run):
-                noise.s_curve(self.folder, made_up_setup(), VDD, 300.0, decisions=self.decisions)
-        self.assertEqual(sorted(os.path.basename(part) for part in self.decks), ["noise_curve_1", "noise_curve_2", "noise_curve_3"])
+    def test_no_more_runs_side_by_side_than_the_count(self):
+        running, most = [0], [0]
+        lock = threading.Lock()
+
+        def counting(deck, folder, log):
+            with lock:
+                running[0] += 1
+                most[0] = max(most[0], running[0])
+            time.sleep(0.02)
+            self.fake_run(deck, folder, log)
+            with lock:
+                running[0] -= 1
+        for processes in (1, 3):
+            most[0] = 0
+            with mock.patch.object(noise, "run", side_effect=counting):
+                noise.s_curve(self.folder, made_up_setup(), VDD, 300.0, decisions=self.decisions, processes=processes)
+            self.assertEqual(most[0], processes)
+
 
     def test_count_out_of_range(self):
         for processes in (0, 9):
@@ -578,7 +586,7 @@ class OneAndTwoProcesses(unittest.TestCase):
 
     def decisions_by_level(self, count):
         splits = {}
-        for part in range(1, count + 1):
+        for part in range(1, len(noise.LEVELS_MV) + 1):
             w = waves.load(os.path.join(self.folder, f"processes_{count}_{part}", f"processes_{count}.raw"), ["inputs", "splits"])
             for level, split in zip(w["inputs"], w["splits"]):
                 splits.setdefault(float(level), []).append(float(split))
@@ -593,8 +601,8 @@ class OneAndTwoProcesses(unittest.TestCase):
         one, two = self.decisions_by_level(1), self.decisions_by_level(2)
         self.assertEqual(len(one), len(noise.LEVELS_MV))
         self.assertEqual(one, two)
-        self.assertTrue(os.path.isdir(os.path.join(self.folder, "processes_2_2")))
-        self.assertFalse(os.path.isdir(os.path.join(self.folder, "processes_1_2")))
+        for count in (1, 2):
+            self.assertTrue(os.path.isdir(os.path.join(self.folder, f"processes_{count}_8")))
 
 
 class Environment(RunFolder):

@@ -245,7 +245,8 @@ class Parts(unittest.TestCase):
     def good_run(self, deck, folder, log):
         self.decks.append(folder)
         levels, seeds = self.stimulus(folder)
-        write_raw(os.path.join(folder, deck.replace(".sp", ".raw")), decision_vectors(HIGHS, levels, 1000.0 * min(seeds)))
+        index = int(folder.rsplit("_", 1)[1]) - 1
+        write_raw(os.path.join(folder, deck.replace(".sp", ".raw")), decision_vectors(HIGHS[index:index + len(levels)], levels, 1000.0 * min(seeds)))
 
     def part(self, run, header=None):
         if header is not None:
@@ -255,15 +256,14 @@ class Parts(unittest.TestCase):
         with mock.patch.object(noise, "run", side_effect=run):
             return noise_check.part(self.base, work, made_up_setup(), VDD, 398.15, noise.STEP / 5, DECISIONS, None, self.seed), work
 
-    def test_one_process_and_a_seed_of_its_own(self):
+    def test_one_level_a_process_one_at_a_time_and_a_seed_of_its_own(self):
         result, work = self.part(self.good_run)
         self.assertEqual(result["highs"], HIGHS)
-        self.assertEqual(self.decks, [os.path.join(work, "noise_curve_1")])
-        self.assertFalse(os.path.exists(os.path.join(work, "noise_curve_2")))
+        self.assertEqual(self.decks, [os.path.join(work, f"noise_curve_{index}") for index in range(1, 9)])
         with open(os.path.join(work, "noise_header.spice")) as handle:
             self.assertIn(f".option seed={self.seed} \n", handle.read())
-        _, seeds = self.stimulus(self.decks[0])
-        self.assertEqual(seeds, [noise.level_seed(self.seed, index) for index in range(noise.MAX_LEVELS)])
+        seeds = [self.stimulus(deck)[1] for deck in self.decks]
+        self.assertEqual(seeds, [[noise.level_seed(self.seed, index)] for index in range(noise.MAX_LEVELS)])
 
     def test_missing_curve(self):
         with self.assertRaisesRegex(noise_check.CheckError, "missing"):
