@@ -13,9 +13,10 @@ from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
 CONFIG = "signoff/comparator.toml"
 WORK = "build/load_temperature"
-CORNERS = ["ss_hot_low", "ss_cold_low", "ff_hot_high"]
+# the corners away from 27 C, where the loads miss the formula
+CORNERS = ["ss_hot_low", "ss_cold_low", "ff_cold_high", "ff_hot_high"]
 COMMON_MODES = [0.775, 0.9, 1.025]
-NOISE_CORNERS = ["ff_hot_high", "ss_hot_low"]
+NOISE_CORNERS = ["ff_hot_high", "ss_hot_low", "ss_cold_low", "ff_cold_high"]
 OFFSET_ROW = "offset_sigma_least_gain"
 WORKERS = 4
 
