@@ -548,33 +548,38 @@ The noise bench is a command bench (``benches/noise.py``) on a flat copy of the 
 
 gamma is read at each group's bias from the kit's own .noise of one replica finger at 1 GHz, above the flicker corner. At tt it is 1.36 for the pair, 1.33 for M5 and M6, 1.63 for M8 and M9 and 0.85 for M10 and M11. The loads need a source of their own, because the kit's res_xhigh_po body is a behavioural resistor that carries no thermal noise in ngspice. Every run checks the sources, in the same gated form, on eight plain resistors, each with a capacitor of 20 noise steps of time constant, over 600 ns. The variance reads 0.975 of kT/C (``load_noise_source``), and a source scaled for a two-sided density would read 2. The check uses the same seed at every corner, so it repeats one draw, and its time constant is too long to see the held source lose density within an integration window.
 
-The sources are Gaussian values held for 10 ps (trrandom), drawn from the run's seed, so that a run repeats and the verdict on a given netlist does not change between CI runs. trnoise, which the architecture names, draws new values in every run. Its three runs at tt gave 0.317, 0.282 and 0.298 mV, and the halved-input-pair fault at ff_hot_high reads within one standard error of the limit, so the fault would be caught in some CI runs and not in others. Each noise current is a behavioural current gated by a source that is zero in the operating point, because a trrandom source enters the operating point of every later transient with the value it last held, and those currents moved the reset latch so far that 33 of 144 decisions at tt were unresolved. Each level draws from a seed of its own, eight times the run's seed (the ``.option seed`` of the header that sign-off writes) plus the level's index, set with ``setseed`` after a ``reset`` and the ``alter`` of the input sources. The levels are dealt out in turn to several ngspice processes, one thread and one sub-folder of the run folder each, as many as the cores that the process may use and at most eight (``NOISE_PROCESSES`` sets another count). A level's decisions do not depend on which process makes them, because the reset starts every level from the same state, so the figure is the same for any count (``OneAndTwoProcesses`` compares one and two processes decision by decision). Every decision also reads one more trrandom source, and the run fails if two decisions in a row draw the same two values in the same order as two others, which is what a lost ``setseed`` gives. One value alone may come twice by chance, because the raw file keeps seven digits: the first noise check at ff_hot_high failed on two such single matches among 5280 decisions of eleven runs.
+The sources are Gaussian values held for 10 ps (trrandom), drawn from the run's seed, so that a run repeats and the verdict on a given netlist does not change between CI runs. trnoise, which the architecture names, draws new values in every run. Its three runs at tt gave 0.317, 0.282 and 0.298 mV, and the halved-input-pair fault at ff_hot_high reads within one standard error of the limit, so the fault would be caught in some CI runs and not in others. Each noise current is a behavioural current gated by a source that is zero in the operating point, because a trrandom source enters the operating point of every later transient with the value it last held, and those currents moved the reset latch so far that 33 of 144 decisions at tt were unresolved. Each level draws from a seed of its own, eight times the run's seed (the ``.option seed`` of the header that sign-off writes) plus the level's index, set with ``setseed`` after a ``reset`` and the ``alter`` of the input sources. Each level runs in an ngspice process of its own, with one thread and one sub-folder of the run folder, and as many of them run side by side as the cores that the bench may use, at most eight (``NOISE_PROCESSES`` sets another count). A level therefore never follows another in one process. When the levels were dealt out in turn to the processes, one process running several after a ``reset`` and a ``setseed``, two of the eight levels at ss_hot_low and 0.9 V drew other noise with two processes than with eight, and the figure read 0.336 mV on two cores against 0.280 mV on eight (clean-clone CI runs of commit 86f4e97), while the other 20 points agreed to the last digit. The draws of a level that follows another depend on what the one before left, so only a process of its own gives the same figure for any count (``OneAndTwoProcesses`` compares one and two processes decision by decision; ``Parts`` checks one level a process). Every decision also reads one more trrandom source, and the run fails if two decisions in a row draw the same two values in the same order as two others, which is what a lost ``setseed`` gives. One value alone may come twice by chance, because the raw file keeps seven digits: the first noise check at ff_hot_high failed on two such single matches among 5280 decisions of eleven runs.
 
 The sources of M8 to M11 keep their balance-level size through the whole decision, also while P and Q fall and those devices carry little current, so the figure errs on the high side. In a review run at ff_hot_high (6 seeds of 128 decisions, before the levels were set by ``alter``) these four sources alone gave 0.228 mV and all the others 0.405 mV.
 
 The number of decisions is fixed for a run by its margin. The preamp's .noise figure times 1.4 (the share that the latch and the loads add at ff_hot_high) is the expected figure, and the count keeps 3.5 standard errors of the fit within the margin to 0.6 mV, with at least 18 and at most 60 decisions a level. This gives 144 decisions at most corners, 304 to 368 at ss_hot_low and 480 at ff_hot_high.
 
+``make noise-check`` (``benches/noise_check.py``) runs the three second methods at ff_hot_high and 0.775 V, where the figure is largest. It makes the bench's own run there through ``signoff sim``, sizes the sources once, and then adds runs of 60 decisions a level (480 a run) in rounds, each run with a seed of its own: three runs at the 2 ps step, two with twice the preroll, two with the preamp's sources alone and five of the bench itself in every round. A check stops once the standard error of its ratio is at most 3 %, or after eight rounds, and is inside its 10 % band only when the whole two-sigma interval of the ratio is. The run below was ``make noise-check JOBS=6`` on commit a0c3261, 6554 s of wall time and 24286 s of CPU on four to eight cores; in that commit the eight levels of a run shared one ngspice process.
+
 .. list-table::
    :header-rows: 1
-   :widths: 46 27 27
+   :widths: 34 30 36
 
-   * - Check (``make noise-check``) at ff_hot_high
-     - Figure
-     - Against
-   * - bench, 10 ps step, 6 seeds of 144 decisions
-     - 0.417 +- 0.024 mV
+   * - Check at ff_hot_high and 0.775 V
+     - Figure (mV rms)
+     - Ratio, two-sigma interval, verdict
+   * - bench, 10 ps step, 25 runs, 12000 decisions
+     - 0.5066 +- 0.0076
      -
-   * - step five times finer (2 ps), 6 seeds of 144
-     - 0.488 +- 0.027 mV
-     - 1.17 +- 0.09 of the bench
-   * - preamp sources alone, 6 seeds of 144
-     - 0.392 +- 0.023 mV
-     - 1.07 +- 0.06 of the .noise figure (0.366 mV)
+   * - step five times finer (2 ps), 12 runs, 5760 decisions
+     - 0.5118 +- 0.011
+     - 1.010 +- 0.027 of the bench, 0.957 to 1.063: inside
+   * - twice the preroll, 10 runs, 4800 decisions
+     - 0.507 +- 0.012
+     - 1.001 +- 0.028 of the bench, 0.945 to 1.057: inside
+   * - preamp sources alone, 8 runs, 3840 decisions
+     - 0.3869 +- 0.011
+     - 1.044 +- 0.028 of the .noise figure (0.3707 mV), 0.987 to 1.100: undecided
    * - sign-off figure, seed 1, 480 decisions
-     - 0.511 +- 0.038 mV
+     - 0.430 +- 0.032
      -
 
-The run was ``python3 benches/noise_check.py ff_hot_high --variants fine_step,preamp_only --runs 6`` on commit f33f878, where every level draws its own noise. The 2 ps step moved the figure by +17 % with a standard error of 9 %, so the architecture's 10 % band is neither shown nor broken at this count. A held source of step a over an integration window b keeps 1 - a/(3b) of the window's noise variance, 0.90 at 10 ps and 0.98 at 2 ps over the 33 ps window of ff_hot_high, and the latch carries about a third of the variance, so the expected move is near 2 %. Earlier checks, made while every level drew the same noise and their errors read too small, gave +7.8 % at ff_cold_high (26 ps window, 1728 decisions) and -11 % at ff_hot_high (1152 decisions), and twice the preroll moved the figure by -2.3 %. The sign-off figure and the six-seed bench differ by 2.2 standard errors. The latch sources alone were not compared with a kT/C estimate of P and Q. The undecided comparisons stand in ``signoff/pending`` as listed misses.
+The step and the preroll are shown inside their band after five rounds, so the 10 ps step and two preamp time constants of preroll do not move the figure by 10 %. The preamp check stopped at four rounds, where its standard error reached 2.8 %, and its interval touches the upper edge of the band, so it stays undecided, with the preamp's sources 4.4 % above the .noise figure; its runs are the cheapest, and a few more would decide it. The figures of single runs scatter by 0.032 to 0.039 mV, as their quoted errors of 0.030 to 0.038 mV say, so the standard error of one S-curve is right. The pooled bench reads 0.507 mV, and the sign-off figure of seed 1 lies 2.4 of its standard errors below it: the signed-off noise at ff_hot_high is a low draw, and the margin to 0.6 mV there is about 15 %, not 28 %. The latch sources alone were not compared with a kT/C estimate of P and Q. The undecided comparison stands in ``signoff/pending`` as a listed miss.
 
 Each decision starts from a reset latch, although the cell runs at 200 MS/s. In continuous cycles with a low phase of 1.2 ns the previous decision moved the threshold by +-0.6 mV, and with 2.5 ns by about +-31 uV (scratch runs of an earlier form of the bench, not kept), so a continuous clock would measure the cell's memory and not its noise, or cost three times the simulated time.
 
@@ -639,17 +644,19 @@ Load temperature
 
 with the sheet resistance ``rs`` (2000 Ohm at typical, 2300 at high and 1700 at low), the head factor and the poly bias taken from the corner's parameter files. The load bench (``benches/load.sp``) reads these three back from the simulator as voltages, measures one load of the design's length and one of twice that length with 1 uA, and prints the load's resistance over the formula's. The project row ``load_temperature`` holds that ratio within 2 % at every corner, so a bench-side correction that is dropped or doubled fails it. Under ``signoff`` the row reads 1.005 at the 27 C corners, 1.304 at ss_hot_low, 0.847 at ss_cold_low, 0.862 at ff_cold_high and 1.255 at ff_hot_high, so it stands in ``signoff/pending`` as a ``tool:`` row. The kit's classic ngspice library keeps the dependence, but with a body tc1 of -1.47e-3 without the sheet-resistance term, so for a 1p41 load of 7.85 um it gives 10.06 kOhm at 125 C where the combined models' formula gives 9.09 kOhm.
 
-As a stand-in, ``make load-temperature`` runs the regen and memory benches of ``signoff sim`` at ss_hot_low, ss_cold_low and ff_hot_high, copies each run folder, draws the two loads of the extracted netlist at the length for which the simulator gives the formula's resistance (from the load bench's ``scaled_length_um``), and runs ngspice and the post-processing again. The table gives the worst of the three common modes for the cell of this commit (A1 the least).
+As a stand-in, ``make load-temperature`` (``benches/load_temperature.py``) runs the load bench at ss_hot_low, ss_cold_low and ff_hot_high for the length at which the simulator gives the formula's resistance (``scaled_length_um``), then, through ``signoff sim``, the regen and memory benches at those corners and the three common modes, the power bench at those corners, the noise bench at ss_hot_low and ff_hot_high and the three common modes, and the offset bench of ``offset_sigma_least_gain`` (40 samples at ff_hot_high and 0.775 V). It copies each run folder, draws the two loads of the extracted netlist at the formula's length, runs ngspice and the post-processing again with the same seeds and mismatch samples, and prints both figures beside the row's limit, with the least A1 against the architecture's floor of 4. A figure that one of the two runs does not print fails the stand-in; one that the cell does not give (an undecided memory cycle) is printed as a note. The table gives the worst of the common modes for the cell of this commit, from ``make load-temperature`` on commit 3066514 with four workers (1859 s). The noise is the single S-curve of each point, with the seeds of sign-off, so its two columns share their draws.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 13 13 13 13 13 13
+   :widths: 20 10 10 10 10 10 10 10 10
 
    * - Figure
      - ss_hot_low, drawn
      - ss_hot_low, 7.664 um
      - ss_cold_low, drawn
      - ss_cold_low, 11.806 um
+     - ff_cold_high, drawn
+     - ff_cold_high, 11.613 um
      - ff_hot_high, drawn
      - ff_hot_high, 7.962 um
    * - A1, least
@@ -657,6 +664,8 @@ As a stand-in, ``make load-temperature`` runs the regen and memory benches of ``
      - 4.36
      - 7.13
      - 8.25
+     - 5.68
+     - 6.51
      - 4.35
      - 3.51
    * - tau_reg at 10 uV (ps)
@@ -664,13 +673,17 @@ As a stand-in, ``make load-temperature`` runs the regen and memory benches of ``
      - 55.3
      - 56.7
      - 58.6
+     - 22.0
+     - 22.2
      - 29.8
      - 29.4
    * - delay at 1 mV (ps)
      - 447.2
-     - 429.4
+     - 430.2
      - 412.0
-     - 440.2
+     - 440.0
+     - 182.9
+     - 181.9
      - 214.2
      - 216.2
    * - T_pre (ps)
@@ -678,6 +691,8 @@ As a stand-in, ``make load-temperature`` runs the regen and memory benches of ``
      - 117.3
      - 155.9
      - 180.8
+     - 43.0
+     - 43.6
      - 39.3
      - 38.6
    * - wrong decisions, memory
@@ -687,15 +702,55 @@ As a stand-in, ``make load-temperature`` runs the regen and memory benches of ``
      - 4
      - 0
      - 0
+     - 0
+     - 0
    * - delay after full scale (ps)
      - undecided
-     - 437.9
+     - 437.7
      - 528.5
      - undecided
+     - 187.3
+     - 191.3
      - 218.7
      - 216.7
+   * - early output (of VDD)
+     - 0.116
+     - 0.125
+     - 0.018
+     - 0.018
+     - 0.129
+     - 0.126
+     - 0.295
+     - 0.304
+   * - supply current (uA)
+     - 114.6
+     - 116.1
+     - 105.6
+     - 104.7
+     - 128.7
+     - 127.9
+     - 148.2
+     - 149.8
+   * - noise (mV rms), limit 0.6
+     - 0.333
+     - 0.447
+     - 0.178
+     - 0.186
+     - 0.318
+     - 0.242
+     - 0.430
+     - 0.599
+   * - offset sigma, 40 samples at 0.775 V (mV), limit 5
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - 4.43
+     - 4.98
 
-With the loads at the kit's temperature dependence the preamp gain at ff_hot_high falls to 3.51, below the architecture's floor of 4, as the design review's third finding predicted. At ss_hot_low the hot loads are lower in resistance, so the preamp recovers in time and the memory row would pass, while at ss_cold_low the colder loads make the same decisions undecided. tau_reg and the delay stay within their limits at all three corners. These figures are hidden from the sign-off while the tool keeps the loads at their nominal resistance, and the earlier cell's figures (regular-threshold latch) are in the history of this file.
+With the loads at the kit's temperature dependence the preamp gain at ff_hot_high falls to 3.51 at 0.775 V, 3.66 at 0.9 V and 3.78 at 1.025 V, below the architecture's floor of 4 at all three, which ``sizing:gain_floor_formula_loads`` in ``signoff/pending`` keeps open. The latch's shares of noise and offset are referred to the input through that gain, so at ff_hot_high and 0.775 V the noise rises from 0.430 to 0.599 mV (limit 0.6) and the offset sigma from 4.43 to 4.98 mV (limit 5): both still within their limits, by 0.2 % and 0.5 %, far less than one standard error of either figure. The noise figure of that seed is low (Noise: ``make noise-check`` pools 25 runs of the drawn cell there to 0.507 mV), and the same rise of 39 % on the pooled figure gives about 0.71 mV, over the limit. At the cold corners the loads grow, the gain rises, and the noise falls. The current at ff_hot_high rises by 1.6 uA to 149.8 uA (limit 150). At ss_hot_low the hot loads are lower in resistance, so the preamp recovers in time and the memory row would pass, while at ss_cold_low the colder loads make the same decisions undecided. tau_reg and the delay stay within their limits at all four corners. These figures are hidden from the sign-off while the tool keeps the loads at their nominal resistance, and the earlier cell's figures (regular-threshold latch) are in the history of this file.
 
 Layout
 ------
@@ -841,6 +896,15 @@ The table gives the seconds of each bench at each corner, summed over its common
      - 33.4
 
 The benches take about 54 CPU minutes, of which the noise bench takes 33 and the offset bench 10. ss_hot_low and ff_hot_high cost the most noise time because their margin asks for 304 to 480 decisions. The faults repeat the regen runs twice (quartered latch), the 40 offset samples at tt and the noise row at the seven corners (halved input pair), each after a rebuild of the tool and the views in a copy. The halved pair's noise runs took 651 CPU seconds in CI on commit a7b6aea.
+
+CI before and after the split
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each run is ``bash .ci/run`` on a clean clone with an empty HOME. Before is commit aa27bb0, where each noise run made its eight levels in one ngspice process; after is a commit where the levels run in several processes side by side. The two 2-core runs ran at the same time under ``taskset -c 0,1`` (before) and ``taskset -c 2,3`` (after), while a noise check filled the other four cores of the eight, so both are slower than on a machine of their own and only their difference is a measure of the split; they are the runs of 86f4e97, which split the levels into as many processes as cores. The 8-core runs ran alone on the machine, under ``/usr/bin/time``. Tests and views are the part before ``signoff run``.
+
+TIME_TABLE
+
+On two cores the split saves 450 s of the faults, because the halved-pair noise fault, which runs its seven corners one after another and alone at the end, now keeps both cores busy, and costs 68 s of the specification, where the benches already filled both cores and each extra process loads the models again. TIME_TEXT
 
 CI was timed on two cores by running ``bash .ci/run`` on a clean clone of commit a7b6aea under ``taskset -c 0,1`` with an empty HOME: 2366 s in all, of which ``signoff run`` took 2262 s (1348 s for the specification and 913 s for the faults). Commit f33f878 adds 8.7 CPU minutes of noise runs (2006 CPU seconds against 1480), about 4.4 minutes of wall time on two cores, so CI is expected near 45 minutes.
 

@@ -213,17 +213,17 @@ These cases were found by measuring the cell of commit 370a31b again with decks 
    * - 25
      - The stand-in for the loads' missing temperature dependence reran regen and memory only. At ff_hot_high the formula's loads drop the preamp gain from 4.35 to 3.51, below the floor of 4, which raises the latch's share of noise and offset; neither row was rerun there, and the gain floor stood in no pending row.
      - serious
-     - ``make load-temperature`` also reruns the noise bench at ss_hot_low and ff_hot_high at the three common modes, the offset bench of ``offset_sigma_least_gain`` (40 samples at ff_hot_high and 0.775 V) and the power bench, on the formula's loads, and prints each beside the drawn loads' figure and the row's limit. The gain floor under the formula's loads is the pending row ``sizing:gain_floor_formula_loads`` while it is missed. The sizing loop predicts every candidate with both load resistances and holds the gain rule, the noise and the offset with both.
-     - RESULT_25
+     - ``make load-temperature`` reruns the regen, memory, power and noise benches at the four corners away from 27 C (ff_cold_high added) and the offset bench of ``offset_sigma_least_gain`` (40 samples at ff_hot_high and 0.775 V) on the formula's loads, and prints each beside the drawn loads' figure and the row's limit. The gain floor under the formula's loads is the pending row ``sizing:gain_floor_formula_loads`` while it is missed. The sizing loop predicts every candidate with both load resistances and holds the gain rule, the noise and the offset with both.
+     - ``make load-temperature`` on commit 3066514 (Load temperature in ``doc/comparator.rst``): A1 of 3.51 to 3.78 at ff_hot_high, the noise 0.599 mV and the offset sigma 4.98 mV there at 0.775 V, the current 149.8 uA. ``tests/benches/test_load_temperature.py`` (limits crossed by one step, the least gain of two corners in both orders, missing and garbled logs). ``a_gain_floor_broken_with_the_formula_loads_is_named_as_such``, ``the_committed_design_is_screened_with_the_formula_loads_too`` and ``the_offset_is_held_where_the_gain_is_least_and_the_noise_at_every_threshold`` in ``crates/tonelesslatch/tests/size.rs``. The pending rows ``sizing:gain_floor_formula_loads`` and ``comparator:spec:load_temperature``.
    * - 26
      - The noise bench's three second methods stood undecided (the 2 ps step read 1.17 +- 0.09 of the 10 ps step).
      - moderate
      - ``make noise-check`` runs each check in rounds of fixed-seed runs until the standard error of its ratio is at most 3 %, or eight rounds have run, and judges it inside, outside or undecided against the 10 % band by its two-sigma interval. Its first run found that the draw check of the bench took one seven-digit value seen twice among 5280 decisions for a shared seed; the check now asks for two decisions in a row.
-     - RESULT_26
+     - ``make noise-check JOBS=6`` on commit a0c3261 at ff_hot_high and 0.775 V (Noise in ``doc/comparator.rst``): the 2 ps step 1.010 +- 0.027 and twice the preroll 1.001 +- 0.028 of the bench over 5760 and 4800 decisions, both inside; the preamp's sources alone 1.044 +- 0.028 of the .noise figure over 3840 decisions, undecided, which ``misses:noise_preamp_check`` keeps open. ``tests/benches/test_noise_check.py`` (stopping rule, verdict at each edge from both sides, pooling, seeds).
    * - 27
      - The halved-pair noise fault was the critical path of CI: sign-off runs a fault's corners one after another, and the noise bench ran its levels in one process.
      - moderate
-     - The noise bench deals its levels out to as many ngspice processes as the cores it may use (at most eight, ``NOISE_PROCESSES`` to set another count), each level with a seed of its own, so the figure does not depend on the count.
+     - The noise bench runs each level in an ngspice process of its own, as many side by side as the cores it may use (at most eight, ``NOISE_PROCESSES`` to set another count), each level with a seed of its own, so the figure does not depend on the count. A first form that dealt the levels out to the processes, several to one process, drew other noise for two levels at ss_hot_low and 0.9 V on two cores than on eight (0.336 against 0.280 mV).
      - ``OneAndTwoProcesses`` in ``tests/benches/test_noise.py`` (one corner with one and two processes, compared decision by decision). RESULT_27
    * - 28
      - The predicted noise was about half the signed-off figure (0.178 against 0.374 mV at tt and 0.9 V), the sizing loop sized on it, and the prediction check compared only tau_reg and the delay.

@@ -135,7 +135,7 @@ sf             6.19 / 6.23  32.0 / 34.7  80.8 / 74.3    21.6 / 14.7  253 / 268  
 fs             5.95 / 5.99  31.1 / 33.8  61.2 / 64.3    6.6 / 5.4    265 / 281     125 / 122      0.276 / 0.249
 =============  ===========  ===========  =============  ===========  ============  =============  =============
 
-``make predict-check`` in that run compared 74 points and found all within 30 %. tau_reg lies 5.2 to 8.7 % low at its 21 points (the worst at ff_cold_high and 1.025 V), the delay 2.0 to 10.0 % low (the worst at ss_cold_low and 1.025 V), and the supply current 1.0 to 3.9 % high (the worst at ss_cold_low). The noise of the ``noise`` and ``noise_thresholds`` rows, 21 points, lies between -17.6 % (ff_cold_high, 0.775 V) and +22.9 % (ss_cold_low, 1.025 V) of the S-curve figure; at ff_hot_high, where the figure is largest, within 2 %. The offset sigma at tt and at the three common modes and at ff_hot_high and 0.775 V lies within -2.4 to +0.3 % of the 40-sample figure, 4.32 against 4.43 mV where the gain is least.
+``make predict-check`` in that run compared 74 points and found all within 30 %. tau_reg lies 5.2 to 8.7 % low at its 21 points (the worst at ff_cold_high and 1.025 V), the delay 2.0 to 10.0 % low (the worst at ss_cold_low and 1.025 V), and the supply current 1.0 to 3.9 % high (the worst at ss_cold_low). The noise of the ``noise`` and ``noise_thresholds`` rows, 21 points, lies between -17.6 % (ff_cold_high, 0.775 V) and +22.9 % (ss_cold_low, 1.025 V) of the S-curve figure; at ff_hot_high, where the figure is largest, within 2 %. That figure is one seed's, and ``make noise-check`` pooled 25 runs of the bench at ff_hot_high and 0.775 V to 0.507 mV, so there the prediction lies 13 % low. The offset sigma at tt and at the three common modes and at ff_hot_high and 0.775 V lies within -2.4 to +0.3 % of the 40-sample figure, 4.32 against 4.43 mV where the gain is least.
 
 The delay error is up to twice the tau_reg error, because the time from T_pre to a decision is some six time constants, and T_pre reads up to 25 % off (short at ff_hot_high, where the latch PMOS threshold is 0.03 V and T_pre is the time for X and Y to fall by that much, and long at tt, sf and ss_hot_low since the latch tail starts from its leakage balance). A_tot is defined by an extrapolation back to T_pre, so it follows any error in T_pre and is off by up to a factor of 1.9 (ss_cold_low). The transient holds every capacitance at its value at the metastable point, while P, Q and the tail node swing through their whole range. Each S-curve figure carries a standard error of 7 to 10 % (0.032 mV at ff_hot_high over 480 decisions, 0.029 mV at ss_hot_low over 328), and the three common modes of a corner share one seed, so the spread of the noise error is about what the sampling alone gives. At ss_hot_low and 0.9 V the S-curve reads 0.280 mV, below the bench's own preamp .noise figure of 0.323 mV, which the whole figure cannot truly be.
 

@@ -36,7 +36,7 @@ On a fresh machine, from a clone of the repository:
 | wiring estimate | `target/release/tonelesslatch wiring [--extracted NETLIST]` | `designs/comparator.toml` | wiring capacitance of every net, printed beside an extracted netlist's |
 | tests | `make test` | crates, `tests/` | Rust and Python test results |
 | tests and sign-off | `make check` | as above | as above |
-| load temperature | `make load-temperature` | the load bench, then the regen and memory benches at ss_hot_low, ss_cold_low and ff_hot_high, the noise bench at ss_hot_low and ff_hot_high and the offset bench of `offset_sigma_least_gain` (40 samples), each at its common modes | the figures with the loads drawn to the kit's temperature formula beside those on the drawn loads, and the least preamp gain against the floor of 4, printed |
+| load temperature | `make load-temperature` | the load bench, then the regen, memory and power benches and the noise bench at ss_hot_low, ss_cold_low, ff_cold_high and ff_hot_high, each at its common modes, and the offset bench of `offset_sigma_least_gain` (40 samples) | the figures with the loads drawn to the kit's temperature formula beside those on the drawn loads and the rows' limits, and the least preamp gain against the floor of 4, printed |
 | offset draw | `make offset-mc SAMPLES=N` | the offset bench at tt and 0.9 V, N mismatch samples through `signoff sim` | offset sigma with its 95 % interval, printed |
 | offset, schematic against extracted | `make offset-schematic` | the offset bench on both netlists, 40 samples | both sigmas, printed |
 | offset by hand | `make offset-hand CORNER=tt VCM=0.9` | the kit's mismatch terms, operating points of `views/comparator.spice` | the Pelgrom offset and its shares, printed |
@@ -48,7 +48,7 @@ The committed netlist and LEF must equal the ones built from the design file, an
 
 CI (`.ci/run`) installs its packages, runs the tests, builds every view from source, runs `signoff run signoff/comparator.toml` whole, runs `make predict-check` on that run and prints `signoff/pending`. The device tables are committed and are not made again by CI, but one row of each is checked against ngspice by the tests.
 
-Each ngspice run takes one thread. The noise bench splits its input levels over as many ngspice processes as the cores it may use, at most eight, each in a folder of its own; `NOISE_PROCESSES=N` sets another count, and the figure does not depend on it.
+Each ngspice run takes one thread. The noise bench runs each input level in an ngspice process and a folder of its own, as many side by side as the cores it may use, at most eight; `NOISE_PROCESSES=N` sets another count, and the figure does not depend on it.
 
 ## Layout
 
