@@ -24,14 +24,14 @@ BAND = 0.10
 SIGMAS = 2.0
 
 # runs are added round by round until the standard error of every ratio is at most
-# TARGET_ERROR, or until MOST_ROUNDS rounds have run. A round holds ROUND runs of each variant
+# TARGET_ERROR and its verdict is decided, or until MOST_ROUNDS rounds have run. A round holds ROUND runs of each variant
 # that an unsettled check still needs. The bench gets more runs than the others because two
 # checks share it and its decisions cost a fifth of those at the fine step, and the fine step
 # gets three because a round waits for its runs, the longest.
 TARGET_ERROR = 0.03
 MOST_ROUNDS = 8
 DECISIONS = 60
-ROUND = {"fine_step": 3, "long_preroll": 2, "preamp_only": 2, "bench": 5}
+ROUND = {"fine_step": 3, "long_preroll": 2, "preamp_only": 4, "bench": 5}
 
 # run k of the n-th variant of ROUND has the seed SEED_SPACING n + k + 1, so that no two runs
 # share the draws of a level and a rerun repeats every run
@@ -203,15 +203,20 @@ def verdict(value, spread):
 
 def wanted(figures, checks, rounds, most_rounds=MOST_ROUNDS):
     """Variants that the next round adds runs to: both of every check whose ratio still has a
-    standard error above the target, none once the cap is reached."""
+    standard error above the target or is still undecided against its band, none once the cap
+    is reached."""
     if rounds >= most_rounds:
         return set()
     names = set()
     for check in checks:
         measured, reference, _ = CHECKS[check]
-        if rounds == 0 or ratio(figures[measured], figures[reference])[1] > TARGET_ERROR:
+        if rounds == 0 or unsettled(*ratio(figures[measured], figures[reference])):
             names |= {measured, reference} & set(ROUND)
     return names
+
+
+def unsettled(value, spread):
+    return spread > TARGET_ERROR or verdict(value, spread) == "undecided"
 
 
 def outcome(value, spread, rounds, most_rounds=MOST_ROUNDS):

@@ -77,6 +77,17 @@ class StoppingRule(unittest.TestCase):
         figures = settled_figures(preamp_only=0.0301)
         self.assertEqual(noise_check.wanted(figures, self.checks, 3), {"preamp_only"})
 
+    def test_undecided_ratio_runs_on_under_the_target(self):
+        figures = settled_figures(preamp_only=0.028)
+        figures["preamp_only"]["sigma"] = 1.044
+        self.assertEqual(noise_check.wanted(figures, ["preamp"], 4), {"preamp_only"})
+        figures["preamp_only"]["sigma"] = 1.040
+        self.assertEqual(noise_check.wanted(figures, ["preamp"], 4), set())
+        figures["preamp_only"]["sigma"] = 1.17
+        self.assertEqual(noise_check.wanted(figures, ["preamp"], 4), set())
+        figures["preamp_only"]["sigma"] = 1.044
+        self.assertEqual(noise_check.wanted(figures, ["preamp"], 8, most_rounds=8), set())
+
     def test_both_errors_of_a_ratio_count(self):
         # 0.0212 and 0.0212 give 0.02998, 0.0213 and 0.0213 give 0.03012
         self.assertEqual(noise_check.wanted(settled_figures(fine_step=0.0212, bench=0.0212), ["step"], 2), set())
