@@ -97,12 +97,12 @@ class Offset(unittest.TestCase):
 
 class Logs(unittest.TestCase):
     def test_post_log(self):
-        found = load_temperature.figures(case("load_temperature_regen_post.log"))
+        found = load_temperature.figures(case("load_temperature_regen_post.txt"))
         self.assertEqual(len(found), 8)
         self.assertEqual(load_temperature.required(found, "a1", "regen"), 4.35233)
 
     def test_missing_figure_fails(self):
-        found = load_temperature.figures(case("load_temperature_regen_note.log"))
+        found = load_temperature.figures(case("load_temperature_regen_note.txt"))
         with self.assertRaisesRegex(load_temperature.CheckError, r"gives no tau_reg_ps: X - Y \(positive 10 uV input\) reaches"):
             load_temperature.required(found, "tau_reg_ps", "regen")
         self.assertEqual(load_temperature.required(found, "a1", "regen"), 4.35233)
@@ -111,15 +111,15 @@ class Logs(unittest.TestCase):
 
     def test_garbled_post_log_fails(self):
         with self.assertRaisesRegex(load_temperature.CheckError, "'a1 = 4.3x5' gives no finite number"):
-            load_temperature.figures(case("load_temperature_regen_garbled.log"))
+            load_temperature.figures(case("load_temperature_regen_garbled.txt"))
 
     def test_truncated_post_log_fails(self):
         with self.assertRaisesRegex(load_temperature.CheckError, "unparsed line 'a1 ='"):
-            load_temperature.figures(case("load_temperature_regen_truncated.log"))
+            load_temperature.figures(case("load_temperature_regen_truncated.txt"))
 
     def test_absent_post_log_fails(self):
         with self.assertRaisesRegex(load_temperature.CheckError, "cannot be read"):
-            load_temperature.figures(case("load_temperature_none.log"))
+            load_temperature.figures(case("load_temperature_none.txt"))
 
 
 class Report(unittest.TestCase):
