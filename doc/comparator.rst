@@ -554,7 +554,7 @@ The sources of M8 to M11 keep their balance-level size through the whole decisio
 
 The number of decisions is fixed for a run by its margin. The preamp's .noise figure times 1.4 (the share that the latch and the loads add at ff_hot_high) is the expected figure, and the count keeps 3.5 standard errors of the fit within the margin to 0.6 mV, with at least 18 and at most 60 decisions a level. This gives 144 decisions at most corners, 304 to 368 at ss_hot_low and 480 at ff_hot_high.
 
-``make noise-check`` (``benches/noise_check.py``) runs the three second methods at ff_hot_high and 0.775 V, where the figure is largest. It makes the bench's own run there through ``signoff sim``, sizes the sources once, and then adds runs of 60 decisions a level (480 a run) in rounds, each run with a seed of its own: three runs at the 2 ps step, two with twice the preroll, two with the preamp's sources alone and five of the bench itself in every round. A check stops once the standard error of its ratio is at most 3 %, or after eight rounds, and is inside its 10 % band only when the whole two-sigma interval of the ratio is. The run below was ``make noise-check JOBS=6`` on commit a0c3261, 6554 s of wall time and 24286 s of CPU on four to eight cores; in that commit the eight levels of a run shared one ngspice process.
+``make noise-check`` (``benches/noise_check.py``) runs the three second methods at ff_hot_high and 0.775 V, where the figure is largest. It makes the bench's own run there through ``signoff sim``, sizes the sources once, and then adds runs of 60 decisions a level (480 a run) in rounds, each run with a seed of its own: three runs at the 2 ps step, two with twice the preroll, four with the preamp's sources alone (two in the first run below) and five of the bench itself in every round. A check stops once the standard error of its ratio is at most 3 % and its verdict is decided, or after eight rounds, and is inside its 10 % band only when the whole two-sigma interval of the ratio is. The run below was ``make noise-check JOBS=6`` on commit a0c3261, 6554 s of wall time and 24286 s of CPU on four to eight cores; in that commit the eight levels of a run shared one ngspice process.
 
 .. list-table::
    :header-rows: 1
@@ -575,11 +575,14 @@ The number of decisions is fixed for a run by its margin. The preamp's .noise fi
    * - preamp sources alone, 8 runs, 3840 decisions
      - 0.3869 +- 0.011
      - 1.044 +- 0.028 of the .noise figure (0.3707 mV), 0.987 to 1.100: undecided
+   * - preamp sources alone, run on until decided, 16 runs, 7680 decisions
+     - 0.3892 +- 0.0075
+     - 1.050 +- 0.020 of the .noise figure, 1.009 to 1.090: inside
    * - sign-off figure, seed 1, 480 decisions
      - 0.430 +- 0.032
      -
 
-The step and the preroll are shown inside their band after five rounds, so the 10 ps step and two preamp time constants of preroll do not move the figure by 10 %. The preamp check stopped at four rounds, where its standard error reached 2.8 %, and its interval touches the upper edge of the band, so it stays undecided, with the preamp's sources 4.4 % above the .noise figure; its runs are the cheapest, and a few more would decide it. The figures of single runs scatter by 0.032 to 0.039 mV, as their quoted errors of 0.030 to 0.038 mV say, so the standard error of one S-curve is right. The pooled bench reads 0.507 mV, and the sign-off figure of seed 1 lies 2.4 of its standard errors below it: the signed-off noise at ff_hot_high is a low draw, and the margin to 0.6 mV there is about 15 %, not 28 %. The latch sources alone were not compared with a kT/C estimate of P and Q. The undecided comparison stands in ``signoff/pending`` as a listed miss.
+The step and the preroll are shown inside their band after five rounds, so the 10 ps step and two preamp time constants of preroll do not move the figure by 10 %. The preamp check stopped at four rounds, where its standard error reached 2.8 %, with its interval on the upper edge of the band, undecided. The check now runs a ratio on while it is undecided, up to the cap of eight rounds, and ``python3 benches/noise_check.py ff_hot_high --vcm 0.775 --checks preamp --jobs 4`` on commit f927534, with four preamp-only runs a round and each level in a process of its own, decided it inside after four rounds (1021 s): the preamp's sources read 5.0 % above the .noise figure. The figures of single runs scatter by 0.032 to 0.039 mV, as their quoted errors of 0.030 to 0.038 mV say, so the standard error of one S-curve is right. The pooled bench reads 0.507 mV, and the sign-off figure of seed 1 lies 2.4 of its standard errors below it: the signed-off noise at ff_hot_high is a low draw, and the margin to 0.6 mV there is about 15 %, not 28 %. The latch sources alone were not compared with a kT/C estimate of P and Q. All three checks are decided inside their band, so no ``misses:noise_*`` row stands.
 
 Each decision starts from a reset latch, although the cell runs at 200 MS/s. In continuous cycles with a low phase of 1.2 ns the previous decision moved the threshold by +-0.6 mV, and with 2.5 ns by about +-31 uV (scratch runs of an earlier form of the bench, not kept), so a continuous clock would measure the cell's memory and not its noise, or cost three times the simulated time.
 

@@ -219,7 +219,7 @@ These cases were found by measuring the cell of commit 370a31b again with decks 
      - The noise bench's three second methods stood undecided (the 2 ps step read 1.17 +- 0.09 of the 10 ps step).
      - moderate
      - ``make noise-check`` runs each check in rounds of fixed-seed runs until the standard error of its ratio is at most 3 %, or eight rounds have run, and judges it inside, outside or undecided against the 10 % band by its two-sigma interval. Its first run found that the draw check of the bench took one seven-digit value seen twice among 5280 decisions for a shared seed; the check now asks for two decisions in a row.
-     - ``make noise-check JOBS=6`` on commit a0c3261 at ff_hot_high and 0.775 V (Noise in ``doc/comparator.rst``): the 2 ps step 1.010 +- 0.027 and twice the preroll 1.001 +- 0.028 of the bench over 5760 and 4800 decisions, both inside; the preamp's sources alone 1.044 +- 0.028 of the .noise figure over 3840 decisions, undecided, which ``misses:noise_preamp_check`` keeps open. ``tests/benches/test_noise_check.py`` (stopping rule, verdict at each edge from both sides, pooling, seeds).
+     - ``make noise-check JOBS=6`` on commit a0c3261 at ff_hot_high and 0.775 V (Noise in ``doc/comparator.rst``): the 2 ps step 1.010 +- 0.027 and twice the preroll 1.001 +- 0.028 of the bench over 5760 and 4800 decisions, both inside; the preamp's sources alone 1.044 +- 0.028 of the .noise figure over 3840 decisions, undecided there, and 1.050 +- 0.020 over 7680 decisions, inside, when run on until decided (commit f927534). ``tests/benches/test_noise_check.py`` (stopping rule, verdict at each edge from both sides, pooling, seeds).
    * - 27
      - The halved-pair noise fault was the critical path of CI: sign-off runs a fault's corners one after another, and the noise bench ran its levels in one process.
      - moderate
