@@ -903,11 +903,49 @@ The benches take about 54 CPU minutes, of which the noise bench takes 33 and the
 CI before and after the split
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each run is ``bash .ci/run`` on a clean clone with an empty HOME. Before is commit aa27bb0, where each noise run made its eight levels in one ngspice process; after is a commit where the levels run in several processes side by side. The two 2-core runs ran at the same time under ``taskset -c 0,1`` (before) and ``taskset -c 2,3`` (after), while a noise check filled the other four cores of the eight, so both are slower than on a machine of their own and only their difference is a measure of the split; they are the runs of 86f4e97, which split the levels into as many processes as cores. The 8-core runs ran alone on the machine, under ``/usr/bin/time``. Tests and views are the part before ``signoff run``.
+Each run is ``bash .ci/run`` on a clean clone with an empty HOME. Before is commit aa27bb0, where each noise run made its eight levels in one ngspice process. After is commit 97bc559 on eight cores, where each level runs in a process of its own, and commit 86f4e97 on two cores, which dealt the levels out to as many processes as cores. The two 2-core runs ran at the same time under ``taskset -c 0,1`` (before) and ``taskset -c 2,3`` (after), while a noise check filled the other four cores of the eight, so both are slower than on a machine of their own and only their difference measures the split. The 8-core runs ran one after the other, alone on the machine, under ``/usr/bin/time``, whose CPU seconds count every process. Times are in seconds; tests and views are the part before ``signoff run``, and CI is the script's own count up to the end of ``signoff run``.
 
-TIME_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12 12
 
-On two cores the split saves 450 s of the faults, because the halved-pair noise fault, which runs its seven corners one after another and alone at the end, now keeps both cores busy, and costs 68 s of the specification, where the benches already filled both cores and each extra process loads the models again. TIME_TEXT
+   * - Run
+     - Tests and views
+     - Specification
+     - Faults
+     - signoff run
+     - CI
+     - CPU
+   * - before, 8 cores (aa27bb0)
+     - 152
+     - 694
+     - 1284
+     - 1979
+     - 2131
+     - 7683
+   * - after, 8 cores (97bc559)
+     - 222
+     - 692
+     - 330
+     - 1023
+     - 1245
+     - 8281
+   * - before, 2 cores (aa27bb0)
+     - 367
+     - 2485
+     - 1495
+     - 3981
+     - 4348
+     - not counted
+   * - after, 2 cores (86f4e97)
+     - 387
+     - 2553
+     - 1045
+     - 3600
+     - 3987
+     - not counted
+
+On two cores the split saves 450 s of the faults, because the halved-pair noise fault, which runs its seven corners one after another and alone at the end, now keeps both cores busy, and costs 68 s of the specification, where the benches already filled both cores and each extra process loads the models again.On eight cores the halved-pair fault's noise runs now take eight cores instead of one, so the faults fall from 1284 to 330 s and CI from 2131 to 1245 s, while the CPU grows by 598 s (8 %): each noise run starts eight ngspice processes, each of which loads the models, and up to 64 of them share the cores in the specification. The final form, one level a process, was not timed on two cores; there only two levels run at a time, and the six further model loads of each of the 28 noise runs add some 100 CPU seconds by a single-core count of this bench (0.57 s to start a run, 0.53 s a decision at ff_hot_high). The before run ends red, on the prediction check's noise at sf and 0.9 V (0.406 mV against 0.282 mV predicted, -30.5 %), which the old draws gave; its times are not moved by that. The architecture's budget of 60 minutes on two cores is missed, before and after the split: the shared 2-core runs took 72 and 66 minutes, and the CPU of the 8-core runs, 7683 and 8281 s, is 64 and 69 minutes of two cores of this machine even with no wait (the second counts the sharing of up to 64 processes, which two cores would not see). The noise runs take 4379 CPU seconds of that before the split (3122 in the specification and 1258 in the halved-pair fault).
 
 CI was timed on two cores by running ``bash .ci/run`` on a clean clone of commit a7b6aea under ``taskset -c 0,1`` with an empty HOME: 2366 s in all, of which ``signoff run`` took 2262 s (1348 s for the specification and 913 s for the faults). Commit f33f878 adds 8.7 CPU minutes of noise runs (2006 CPU seconds against 1480), about 4.4 minutes of wall time on two cores, so CI is expected near 45 minutes.
 

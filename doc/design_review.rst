@@ -224,7 +224,7 @@ These cases were found by measuring the cell of commit 370a31b again with decks 
      - The halved-pair noise fault was the critical path of CI: sign-off runs a fault's corners one after another, and the noise bench ran its levels in one process.
      - moderate
      - The noise bench runs each level in an ngspice process of its own, as many side by side as the cores it may use (at most eight, ``NOISE_PROCESSES`` to set another count), each level with a seed of its own, so the figure does not depend on the count. A first form that dealt the levels out to the processes, several to one process, drew other noise for two levels at ss_hot_low and 0.9 V on two cores than on eight (0.336 against 0.280 mV).
-     - ``OneAndTwoProcesses`` in ``tests/benches/test_noise.py`` (one corner with one and two processes, compared decision by decision). RESULT_27
+     - ``OneAndTwoProcesses`` in ``tests/benches/test_noise.py`` (one corner with one and two processes, compared decision by decision), ``Parts`` (one level a process, no more side by side than the count). The CI time table in ``doc/comparator.rst``: on eight cores the faults fall from 1284 to 330 s and CI from 2131 to 1245 s, on two cores (shared) CI from 4348 to 3987 s. CI still misses the 60-minute budget on two cores, before and after.
    * - 28
      - The predicted noise was about half the signed-off figure (0.178 against 0.374 mV at tt and 0.9 V), the sizing loop sized on it, and the prediction check compared only tau_reg and the delay.
      - serious
