@@ -39,7 +39,8 @@ set num_threads=1
 * no memory of the one before, and the sources draw anew for each transient. a new level
 * is reset, because the first op after an alter starts from the last solution and settles
 * some 1e-11 V away from a fresh one, and setseed follows, because a reset restarts the
-* draws from the header's seed; a level then decides alike in any process and after any level
+* draws from the header's seed. a level after another can still draw other noise than the
+* same level alone, so noise.py gives each process one level
 setplot const
 let total = levels * decisions
 let inputs = vector(total) * 0
