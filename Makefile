@@ -14,7 +14,7 @@ JOBS ?= $(shell nproc)
 # bench post-processing runs in the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all views update-views signoff test check quick load-temperature offset-mc offset-schematic offset-hand noise-check predict predict-check tables clean
+.PHONY: all views update-views signoff test check quick load-temperature offset-mc offset-schematic offset-hand noise-check picture predict predict-check tables clean
 
 # the prediction check reads the report that sign-off has just written
 all: views
@@ -72,6 +72,10 @@ offset-hand: $(VENV)/ready
 # slow second methods of the noise bench where its figure is largest
 noise-check: views $(VENV)/ready
 	python3 benches/noise_check.py $(NOISE_CORNER) --vcm $(NOISE_VCM) --jobs $(JOBS)
+
+# top view of the drawn layout for the design notes
+picture: views $(VENV)/ready
+	python3 doc/picture.py build/gds/comparator.gds doc/comparator_layout.png
 
 # the design file is written only when every binding row keeps the margin at its worst corner
 size: $(TOOL)

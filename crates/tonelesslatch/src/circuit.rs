@@ -76,19 +76,72 @@ fn format_fine(value: f64) -> String {
     text.trim_end_matches('0').trim_end_matches('.').to_string()
 }
 
-/// Junction area and perimeter of one finger (ad, pd, as, ps in um and um2), averaged over the
-/// fingers as the layout draws them, so that `m` gives the drawn totals.
-pub fn junctions(mos: &Mos) -> [f64; 4] {
-    let (end, middle) = crate::layout::mos::SD_WIDTHS;
-    let fingers = mos.fingers as usize;
-    let mut totals = [0.0; 4];
-    for region in 0..=fingers {
-        let width = if region == 0 || region == fingers { end } else { middle } as f64 / 1000.0;
-        let side = if region % 2 == 1 { 0 } else { 2 };
-        totals[side] += width * mos.w;
-        totals[side + 1] += 2.0 * (width + mos.w);
+/// Widths of a diffusion strip at the end of a segment and between two gates, in nm.
+pub const SD_END: i64 = 310;
+pub const SD_MID: i64 = 330;
+
+/// How the layout lays a device's fingers, which sets the area of its drain and source strips.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Arrangement {
+    /// one diffusion with a source at each end
+    Plain,
+    /// two diffusions of about half the fingers each, sources at the ends
+    Split,
+    /// a matched pair interleaved in mirrored halves; drains at the row ends, sources shared
+    Interleaved,
+}
+
+pub fn arrangement(name: &str) -> Arrangement {
+    match name {
+        "M1" | "M2" | "M5" | "M6" => Arrangement::Interleaved,
+        "M3" => Arrangement::Split,
+        _ => Arrangement::Plain,
     }
-    totals.map(|t| t / fingers as f64)
+}
+
+/// Drain and source strips of one diffusion of `fingers` with sources at the ends, as counts of
+/// end and middle strips.
+fn plain_strips(fingers: u32) -> ([f64; 2], [f64; 2]) {
+    let mut drain = [0.0; 2];
+    let mut source = [0.0; 2];
+    for region in 0..=fingers {
+        let kind = if region == 0 || region == fingers { 0 } else { 1 };
+        if region % 2 == 1 {
+            drain[kind] += 1.0;
+        } else {
+            source[kind] += 1.0;
+        }
+    }
+    (drain, source)
+}
+
+/// Junction area and perimeter of one finger (ad, pd, as, ps in um and um2), averaged over the
+/// fingers as the layout draws them, so that `m` gives the drawn totals. A strip shared by the two
+/// devices of an interleaved pair counts half to each.
+pub fn junctions(mos: &Mos, arrangement: Arrangement) -> [f64; 4] {
+    let fingers = mos.fingers;
+    let (drain, source) = match arrangement {
+        Arrangement::Plain => plain_strips(fingers),
+        Arrangement::Split => {
+            let (d0, s0) = plain_strips(fingers / 2);
+            let (d1, s1) = plain_strips(fingers - fingers / 2);
+            if fingers / 2 == 0 {
+                (d1, s1)
+            } else {
+                ([d0[0] + d1[0], d0[1] + d1[1]], [s0[0] + s1[0], s0[1] + s1[1]])
+            }
+        }
+        Arrangement::Interleaved => ([2.0, fingers as f64 / 2.0 - 1.0], [0.0, fingers as f64 / 2.0]),
+    };
+    let widths = [SD_END as f64 / 1000.0, SD_MID as f64 / 1000.0];
+    let side = |counts: [f64; 2]| {
+        let area: f64 = (0..2).map(|k| counts[k] * widths[k] * mos.w).sum();
+        let perimeter: f64 = (0..2).map(|k| counts[k] * 2.0 * (widths[k] + mos.w)).sum();
+        [area, perimeter]
+    };
+    let [ad, pd] = side(drain);
+    let [area_s, ps] = side(source);
+    [ad, pd, area_s, ps].map(|t| t / fingers as f64)
 }
 
 /// The schematic netlist, as `views/comparator.spice` holds it. `mult` goes with `m` because the
@@ -101,7 +154,7 @@ pub fn netlist(design: &Comparator) -> String {
     for device in design.devices() {
         let line = match &device.kind {
             Kind::Mos(mos) => {
-                let [ad, pd, area_s, ps] = junctions(mos);
+                let [ad, pd, area_s, ps] = junctions(mos, arrangement(device.name));
                 format!(
                     "X{} {} {} w={} l={} ad={} pd={} as={} ps={} mult={} m={}",
                     device.name,

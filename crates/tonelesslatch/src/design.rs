@@ -230,6 +230,7 @@ impl Comparator {
             ));
         }
         for (role, mos) in [
+            ("latch.input_pair (M5, M6)", &self.latch.input_pair),
             ("latch.nmos_pair (M8, M9)", &self.latch.nmos_pair),
             ("latch.pmos_pair (M10, M11)", &self.latch.pmos_pair),
         ] {
@@ -237,7 +238,9 @@ impl Comparator {
                 return fail(format!("{} has {} fingers; the count must be a multiple of 4", role, mos.fingers));
             }
         }
-
+        if self.latch.tail.fingers % 2 != 0 {
+            return fail(format!("latch.tail (M7) has {} fingers; it sits on the axis and takes an even count", self.latch.tail.fingers));
+        }
         Ok(())
     }
 }

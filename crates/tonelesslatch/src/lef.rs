@@ -42,18 +42,18 @@ pub fn write(drawn: &Drawn) -> Result<String, String> {
             name: pin.net.clone(),
             direction: Some(direction),
             use_: Some(use_),
-            ports: vec![LefPort { class: None, layers: vec![geometries("met1", &[pin.rect])] }],
+            ports: vec![LefPort { class: None, layers: vec![geometries(pin.layer.lef_name().ok_or("a pin off the routing layers")?, &[pin.rect])] }],
             ..Default::default()
         });
     }
-    for layer in [Layer::Li, Layer::Met1, Layer::Met2] {
+    for layer in [Layer::Li, Layer::Met1, Layer::Met2, Layer::Met3] {
         let rects: Vec<Rect> = drawn
             .shapes
             .0
             .iter()
             .filter(|s| s.layer == layer)
             .map(|s| s.rect)
-            .filter(|r| !(layer == Layer::Met1 && drawn.pins.iter().any(|p| p.rect == *r)))
+            .filter(|r| !drawn.pins.iter().any(|p| p.layer == layer && p.rect == *r))
             .collect();
         if !rects.is_empty() {
             cell.obs.push(geometries(layer.lef_name().expect("routing layer"), &rects));

@@ -1,4 +1,4 @@
-use crate::circuit::junctions;
+use crate::circuit::{junctions, Arrangement};
 use crate::design::{Comparator, Mos, MosModel};
 use crate::limits::Corner;
 use crate::tables::{Bias, Point, Tables};
@@ -338,12 +338,16 @@ impl Cell<'_> {
     /// Drain junction of a device at its own bias, from the areas the layout draws.
     /// The kit takes the gate edge off the drawn perimeter and gives it a capacitance of its own.
     fn drain_junction(&self, mos: &Mos, point: &Point) -> f64 {
-        let [ad, pd, _, _] = junctions(mos);
+        self.drain_junction_as(mos, Arrangement::Plain, point)
+    }
+
+    fn drain_junction_as(&self, mos: &Mos, arrangement: Arrangement, point: &Point) -> f64 {
+        let [ad, pd, _, _] = junctions(mos, arrangement);
         mos.fingers as f64 * (ad * point.cj_area + (pd - mos.w).max(0.0) * point.cj_perimeter + mos.w * point.cj_gate_edge)
     }
 
-    fn source_junction(&self, mos: &Mos, point: &Point) -> f64 {
-        let [_, _, area, perimeter] = junctions(mos);
+    fn source_junction(&self, mos: &Mos, arrangement: Arrangement, point: &Point) -> f64 {
+        let [_, _, area, perimeter] = junctions(mos, arrangement);
         mos.fingers as f64 * (area * point.cj_area + (perimeter - mos.w).max(0.0) * point.cj_perimeter + mos.w * point.cj_gate_edge)
     }
 
@@ -450,7 +454,7 @@ impl Cell<'_> {
         let source_of = |mos: &Mos, vgs: f64, v: f64| self.at(mos, bias(vgs, v.min(0.05), (v - 0.05).max(0.0)));
         let n_source = source_of(&latch.nmos_pair, v_x - v_p, v_p)?;
         let input_source = source_of(&latch.input_pair, v_in - v_tail, v_tail)?;
-        let c_p = n.cgs + input.cdd + self.drain_junction(&latch.input_pair, &input) + self.source_junction(&latch.nmos_pair, &n_source)
+        let c_p = n.cgs + input.cdd + self.drain_junction_as(&latch.input_pair, Arrangement::Interleaved, &input) + self.source_junction(&latch.nmos_pair, Arrangement::Plain, &n_source)
             + reset_p.cdd + self.drain_junction(&latch.reset, &reset_p) + self.wiring.net("p")?;
         let c_coupling = n.cgs;
 
@@ -467,7 +471,7 @@ impl Cell<'_> {
         let c_xy = c_cross + self.wiring.xy;
         let clocked = self.at(&latch.tail, bias(vdd, v_tail, 0.0))?;
         let c_tail = self.wiring.net("ltail")? + clocked.cdd + self.drain_junction(&latch.tail, &clocked)
-            + 2.0 * (input.cgs + self.source_junction(&latch.input_pair, &input_source));
+            + 2.0 * (input.cgs + self.source_junction(&latch.input_pair, Arrangement::Interleaved, &input_source));
 
         Ok(Regeneration {
             v_x,
@@ -861,7 +865,7 @@ impl Cell<'_> {
         let input = self.at(&pre.input_pair, pair_bias)?;
         let cap = self.at(&pre.band_limit, bias(p.v_out, 0.0, 0.0))?;
         let next = self.at(&latch.input_pair, bias(p.v_out - p.regeneration.v_tail, vdd / 2.0, 0.0))?;
-        let c_out = cap.cgg + next.cgg + input.cdd + self.drain_junction(&pre.input_pair, &input) + self.wiring.net("pre_p")?;
+        let c_out = cap.cgg + next.cgg + input.cdd + self.drain_junction_as(&pre.input_pair, Arrangement::Interleaved, &input) + self.wiring.net("pre_p")?;
         let r_out = 1.0 / (1.0 / p.load + input.gds);
         let gamma = self.gamma(&pre.input_pair, pair_bias)?;
         let density = 2.0 * 4.0 * kt * (gamma * p.gm_input + 1.0 / p.load);

@@ -37,7 +37,8 @@ pub fn space() -> Vec<Choice> {
         Choice { name: "preamp.tail_copies", options: vec![3.0, 4.0, 5.0, 6.0] },
         Choice { name: "preamp.load.l", options: steps(8.0, 20.0, 0.5) },
         Choice { name: "latch.input_pair.w", options: vec![0.84, 1.26, 1.5] },
-        Choice { name: "latch.input_pair.fingers", options: vec![2.0, 4.0, 6.0, 8.0] },
+        // the interleaved row takes whole groups of A B B A a side
+        Choice { name: "latch.input_pair.fingers", options: vec![4.0, 8.0] },
         Choice { name: "latch.tail.w", options: vec![0.84, 1.26, 1.5] },
         // the layout splits M7 about the axis, so its finger count is even
         Choice { name: "latch.tail.fingers", options: vec![2.0, 4.0, 6.0] },

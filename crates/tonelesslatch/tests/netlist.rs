@@ -100,7 +100,7 @@ fn inputs_and_outputs_are_wired_with_the_right_sense() {
 
 #[test]
 fn junctions_of_two_and_four_fingers() {
-    use tonelesslatch::circuit::junctions;
+    use tonelesslatch::circuit::{junctions, Arrangement};
     use tonelesslatch::design::MosModel;
 
     // sources at both ends (0.31 um) and drains inside (0.33 um), as the layout draws them
@@ -119,7 +119,7 @@ fn junctions_of_two_and_four_fingers() {
         ),
     ];
     for (mos, values) in expected {
-        let found = junctions(&mos);
+        let found = junctions(&mos, Arrangement::Plain);
         for (name, (a, b)) in ["ad", "pd", "as", "ps"].iter().zip(found.iter().zip(values)) {
             assert!((a - b).abs() < 1e-12, "{} of {} fingers: {} against {}", name, mos.fingers, a, b);
         }
@@ -127,14 +127,28 @@ fn junctions_of_two_and_four_fingers() {
 }
 
 #[test]
+fn interleaved_pair_has_its_drains_at_the_row_ends() {
+    use tonelesslatch::circuit::{junctions, Arrangement};
+    use tonelesslatch::design::MosModel;
+
+    // four fingers a side: drains on both ends of one half and one middle strip, sources shared
+    let pair = Mos { model: MosModel::NfetLvt, w: 4.0, l: 0.3, fingers: 4 };
+    let found = junctions(&pair, Arrangement::Interleaved);
+    let expected = [(2.0 * 0.31 + 0.33) * 4.0 / 4.0, (4.0 * (0.31 + 4.0) + 2.0 * (0.33 + 4.0)) / 4.0, 2.0 * 0.33 * 4.0 / 4.0, 4.0 * (0.33 + 4.0) / 4.0];
+    for (name, (a, b)) in ["ad", "pd", "as", "ps"].iter().zip(found.iter().zip(expected)) {
+        assert!((a - b).abs() < 1e-12, "{}: {} against {}", name, a, b);
+    }
+}
+
+#[test]
 fn junctions_are_written_to_their_own_keys() {
-    use tonelesslatch::circuit::junctions;
+    use tonelesslatch::circuit::{arrangement, junctions};
 
     let design = design();
     let found = instances(&netlist(&design));
     for (name, mos) in [("XM7", design.latch.tail), ("XM17", design.outputs.pmos), ("XM1", design.preamp.input_pair)] {
         let params = &found[name].2;
-        let values = junctions(&mos);
+        let values = junctions(&mos, arrangement(&name[1..]));
         for (key, value) in ["ad", "pd", "as", "ps"].iter().zip(values) {
             assert!((params[*key] - value).abs() < 1e-4, "{} {} = {} against {}", name, key, params[*key], value);
         }

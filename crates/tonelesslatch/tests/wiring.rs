@@ -14,7 +14,7 @@ fn cell(shapes: Vec<(Layer, Rect, Option<&str>)>) -> Drawn {
         shapes.into_iter().map(|(layer, rect, net)| Shape { layer, rect, net: net.map(str::to_string) }).collect(),
     );
     let bbox = shapes.bbox().expect("shapes");
-    Drawn { shapes, pins: Vec::new(), bbox }
+    Drawn { shapes, pins: Vec::new(), bbox, rows: Vec::new(), rings: Vec::new(), axis: 0 }
 }
 
 fn plain() -> Model {

@@ -17,6 +17,8 @@ pub enum Layer {
     Met1,
     Via,
     Met2,
+    Via2,
+    Met3,
 }
 
 impl Layer {
@@ -38,6 +40,8 @@ impl Layer {
             Layer::Met1 => (68, 20),
             Layer::Via => (68, 44),
             Layer::Met2 => (69, 20),
+            Layer::Via2 => (69, 44),
+            Layer::Met3 => (70, 20),
         }
     }
 
@@ -47,6 +51,7 @@ impl Layer {
             Layer::Li => Some((67, 5, 16)),
             Layer::Met1 => Some((68, 5, 16)),
             Layer::Met2 => Some((69, 5, 16)),
+            Layer::Met3 => Some((70, 5, 16)),
             _ => None,
         }
     }
@@ -56,6 +61,7 @@ impl Layer {
             Layer::Li => Some("li1"),
             Layer::Met1 => Some("met1"),
             Layer::Met2 => Some("met2"),
+            Layer::Met3 => Some("met3"),
             _ => None,
         }
     }
@@ -97,6 +103,15 @@ impl Rect {
 
     pub fn mirror_y(&self) -> Rect {
         Rect::new(self.x0, -self.y1, self.x1, -self.y0)
+    }
+
+    /// The mirror image about the axis x = 0.
+    pub fn mirror_x(&self) -> Rect {
+        Rect::new(-self.x1, self.y0, -self.x0, self.y1)
+    }
+
+    pub fn overlaps(&self, other: &Rect) -> bool {
+        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
     }
 
 }

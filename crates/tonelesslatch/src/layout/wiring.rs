@@ -13,10 +13,11 @@ pub enum Conductor {
     Li,
     Met1,
     Met2,
+    Met3,
 }
 
-const CONDUCTORS: [Conductor; 5] = [Conductor::Active, Conductor::Poly, Conductor::Li, Conductor::Met1, Conductor::Met2];
-pub const WIRING: [Conductor; 4] = [Conductor::Poly, Conductor::Li, Conductor::Met1, Conductor::Met2];
+const CONDUCTORS: [Conductor; 6] = [Conductor::Active, Conductor::Poly, Conductor::Li, Conductor::Met1, Conductor::Met2, Conductor::Met3];
+pub const WIRING: [Conductor; 5] = [Conductor::Poly, Conductor::Li, Conductor::Met1, Conductor::Met2, Conductor::Met3];
 
 impl Conductor {
     fn index(self) -> usize {
@@ -30,13 +31,14 @@ impl Conductor {
             Conductor::Li => "li",
             Conductor::Met1 => "met1",
             Conductor::Met2 => "met2",
+            Conductor::Met3 => "met3",
         }
     }
 }
 
 // the kit's area and fringe capacitance per layer, in aF/um2 and aF/um, from the PEX
 // cap_models values in the extract section of sky130A.tech (defaultareacap, defaultperimeter)
-//   poly 106.13, 55.27   li 36.99, 40.70   met1 25.78, 40.57   met2 17.5, 37.76
+//   poly 106.13, 55.27   li 36.99, 40.70   met1 25.78, 40.57   met2 17.5, 37.76   met3 12.37, 40.99
 fn area_cap(layer: Conductor) -> f64 {
     match layer {
         Conductor::Active => 0.0,
@@ -44,6 +46,7 @@ fn area_cap(layer: Conductor) -> f64 {
         Conductor::Li => 36.99,
         Conductor::Met1 => 25.78,
         Conductor::Met2 => 17.5,
+        Conductor::Met3 => 12.37,
     }
 }
 
@@ -54,6 +57,7 @@ fn fringe_cap(layer: Conductor) -> f64 {
         Conductor::Li => 40.70,
         Conductor::Met1 => 40.57,
         Conductor::Met2 => 37.76,
+        Conductor::Met3 => 40.99,
     }
 }
 
@@ -70,6 +74,11 @@ fn overlap_cap(upper: Conductor, lower: Conductor) -> f64 {
         (Met2, Poly) => 24.50,
         (Met2, Li) => 37.56,
         (Met2, Met1) => 133.86,
+        (Met3, Active) => 14.2,
+        (Met3, Poly) => 16.06,
+        (Met3, Li) => 20.79,
+        (Met3, Met1) => 34.54,
+        (Met3, Met2) => 86.19,
         _ => 0.0,
     }
 }
@@ -94,6 +103,15 @@ fn side_overlap_cap(edge: Conductor, other: Conductor) -> f64 {
         (Li, Met1) => 34.70,
         (Li, Met2) => 21.74,
         (Met1, Met2) => 48.19,
+        (Met3, Active) => 42.25,
+        (Met3, Poly) => 43.53,
+        (Met3, Li) => 46.71,
+        (Met3, Met1) => 54.81,
+        (Met3, Met2) => 69.85,
+        (Poly, Met3) => 9.18,
+        (Li, Met3) => 15.08,
+        (Met1, Met3) => 26.68,
+        (Met2, Met3) => 44.43,
         _ => 0.0,
     }
 }
@@ -107,6 +125,7 @@ fn sidewall_cap(layer: Conductor) -> (f64, f64) {
         Conductor::Li => (25.5, 0.14),
         Conductor::Met1 => (44.0, 0.25),
         Conductor::Met2 => (50.0, 0.3),
+        Conductor::Met3 => (74.0, 0.4),
     }
 }
 
@@ -124,6 +143,8 @@ const MCON: u16 = 1 << 6;
 const MET1: u16 = 1 << 7;
 const VIA: u16 = 1 << 8;
 const MET2: u16 = 1 << 9;
+const VIA2: u16 = 1 << 10;
+const MET3: u16 = 1 << 11;
 
 fn bit(layer: Layer) -> u16 {
     match layer {
@@ -137,6 +158,8 @@ fn bit(layer: Layer) -> u16 {
         Layer::Met1 => MET1,
         Layer::Via => VIA,
         Layer::Met2 => MET2,
+        Layer::Via2 => VIA2,
+        Layer::Met3 => MET3,
         _ => 0,
     }
 }
@@ -148,6 +171,7 @@ fn conductor_of(layer: Layer) -> Option<Conductor> {
         Layer::Li => Some(Conductor::Li),
         Layer::Met1 => Some(Conductor::Met1),
         Layer::Met2 => Some(Conductor::Met2),
+        Layer::Met3 => Some(Conductor::Met3),
         _ => None,
     }
 }
@@ -161,6 +185,7 @@ fn holds(cell: u16, layer: Conductor) -> bool {
         Conductor::Li => cell & LI != 0,
         Conductor::Met1 => cell & MET1 != 0,
         Conductor::Met2 => cell & MET2 != 0,
+        Conductor::Met3 => cell & MET3 != 0,
     }
 }
 
@@ -314,10 +339,11 @@ fn attribute(grid: &Grid, shapes: &[Shape]) -> Result<Nets, String> {
     for cell in 0..count {
         let mask = grid.cells[cell];
         let on = |layer: Conductor| island[layer.index()][cell];
-        let stacks: [(u16, &[Conductor], Conductor); 3] = [
+        let stacks: [(u16, &[Conductor], Conductor); 4] = [
             (LICON, &[Conductor::Active, Conductor::Poly], Conductor::Li),
             (MCON, &[Conductor::Li], Conductor::Met1),
             (VIA, &[Conductor::Met1], Conductor::Met2),
+            (VIA2, &[Conductor::Met2], Conductor::Met3),
         ];
         for (cut, below, above) in stacks {
             if mask & cut == 0 {
@@ -450,9 +476,9 @@ pub fn estimate_with(drawn: &Drawn, model: Model) -> Result<Estimate, String> {
     let nets = attribute(&grid, &drawn.shapes.0)?;
     let (nx, ny) = (grid.nx(), grid.ny());
     let slots = nets.names.len();
-    let mut layers = vec![[(0i128, 0i64, 0.0f64, 0.0f64); 5]; slots];
+    let mut layers = vec![[(0i128, 0i64, 0.0f64, 0.0f64); 6]; slots];
     let mut pairs: BTreeMap<(usize, usize), f64> = BTreeMap::new();
-    let mut couple = |layers: &mut Vec<[(i128, i64, f64, f64); 5]>, a: (usize, Conductor), b: (usize, Conductor), attofarad: f64| {
+    let mut couple = |layers: &mut Vec<[(i128, i64, f64, f64); 6]>, a: (usize, Conductor), b: (usize, Conductor), attofarad: f64| {
         let key = if a.0 < b.0 { (a.0, b.0) } else { (b.0, a.0) };
         *pairs.entry(key).or_insert(0.0) += attofarad;
         layers[a.0][a.1.index()].3 += attofarad;
