@@ -46,6 +46,11 @@ fn levels(start: i64, count: usize) -> Vec<i64> {
     (0..count as i64).map(|i| start + i * PITCH).collect()
 }
 
+/// Levels with an empty one between each two, to halve the coupling of neighbours that move apart.
+fn spread(start: i64, count: usize) -> Vec<i64> {
+    (0..count as i64).map(|i| start + 2 * i * PITCH).collect()
+}
+
 fn top_of(placed: &[Placed]) -> i64 {
     placed.iter().map(|p| p.cell.diff.y1).max().expect("a row")
 }
@@ -95,8 +100,8 @@ pub fn draw(latch: &Latch, min_ring_x: i64) -> Result<Block, LayoutError> {
     let m56 = [left.clone(), mirror_half(&left)].concat();
 
     // chB: M5 and M6's sources and drains below, M8 and M9's above
-    let lower_b = levels(top_of(&m56) + 200, 3);
-    let upper_b = levels(lower_b[2] + PITCH + GROUP_GAP, 2);
+    let lower_b = spread(top_of(&m56) + 200, 3);
+    let upper_b = spread(lower_b[2] + PITCH + GROUP_GAP, 2);
     let (ltail_b, pq_low, pq_high) = (lower_b[0], lower_b[1], lower_b[2]);
     let (p8, xy8) = (upper_b[0], upper_b[1]);
     let m8 = segment(&latch.nmos_pair, "M8", "y", &alternate(latch.nmos_pair.fingers, "p", "x"));
@@ -106,7 +111,7 @@ pub fn draw(latch: &Latch, min_ring_x: i64) -> Result<Block, LayoutError> {
 
     // chC: the gates of M8 and M9, crossing
     let m89_top = m89_y + nm(latch.nmos_pair.w) - HEAD_BOTTOM;
-    let chc = levels(m89_top - 185, 2);
+    let chc = spread(m89_top - 185, 2);
     let nmos_half = [half_width(&m7), half_width(&m56), half_width(&m89)].into_iter().max().expect("rows");
 
     // rings and the well: the P+ ring closes above chC, the N+ ring inside the well above it
@@ -114,8 +119,8 @@ pub fn draw(latch: &Latch, min_ring_x: i64) -> Result<Block, LayoutError> {
     let n_ring_bottom = p_ring_top + WELL_TO_RING + WELL;
 
     // chC': the pmos sources and drains, then the pmos row, then chD with its gates
-    let upper_c = levels(n_ring_bottom + ring_width + 140 + 160, 3);
-    let (vdd_c, pq_c, xy_c) = (upper_c[0], upper_c[1], upper_c[2]);
+    let upper_c = levels(n_ring_bottom + ring_width + 140 + 160, 4);
+    let (vdd_c, pq_c, xy_c) = (upper_c[0], upper_c[1], upper_c[3]);
     let pmos_y = xy_c + 200 + 140;
     let m10 = segment(&latch.pmos_pair, "M10", "y", &alternate(latch.pmos_pair.fingers, "VDD", "x"));
     let m12 = segment(&latch.reset, "M12", "CLK", &alternate(latch.reset.fingers, "VDD", "x"));
@@ -125,8 +130,8 @@ pub fn draw(latch: &Latch, min_ring_x: i64) -> Result<Block, LayoutError> {
     left.extend(place_left(&[m10], -AXIS_GAP, pmos_y, true, BREAK));
     let pmos = [left.clone(), mirror_half(&left)].concat();
     let pmos_top = pmos_y + nm(latch.pmos_pair.w.max(latch.reset.w)) - HEAD_BOTTOM;
-    let chd = levels(pmos_top - 185, 3);
-    let (clk_d, xd_low, xd_high) = (chd[0], chd[1], chd[2]);
+    let chd = levels(pmos_top - 185, 2);
+    let (clk_d, xd_low, xd_high) = (chd[0], chd[1] + PITCH, chd[1] + 3 * PITCH);
     let n_ring_top = xd_high + 160 + 140 + ring_width;
 
     let pmos_half = half_width(&pmos);
@@ -210,8 +215,8 @@ pub fn draw(latch: &Latch, min_ring_x: i64) -> Result<Block, LayoutError> {
         let pre_level = pre_high;
         spans.reach(pre, pre_level, side * RISE_PRE);
         block.ports.push(Port { net: pre.to_string(), layer: Layer::Met2, rect: Rect::new(side * RISE_PRE, pre_level, side * RISE_PRE, pre_level) });
-        block.ports.push(Port { net: x.to_string(), layer: Layer::Met2, rect: Rect::new(side * ring_x, chc[1], side * ring_x, chc[1]) });
-        spans.reach(x, chc[1], side * (ring_x + 200));
+        block.ports.push(Port { net: x.to_string(), layer: Layer::Met2, rect: Rect::new(side * ring_x, xy_c, side * ring_x, xy_c) });
+        spans.reach(x, xy_c, side * (ring_x + 200));
     }
 
     // the clock rises on the axis from M7 to the resets and on to the top edge

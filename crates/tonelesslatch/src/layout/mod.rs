@@ -235,20 +235,21 @@ impl std::fmt::Display for LayoutError {
     }
 }
 
-fn within(inner: (i64, i64), outer: &Rect) -> bool {
-    outer.y0 <= inner.0 && inner.1 <= outer.y1
-}
-
 /// The preamp below the latch core, the output stages beside the core, all about one axis.
 pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
-    let (_, strap) = preamp::draw(&design.preamp, 0, None)?;
-    let core = core::draw(&design.latch, strap)?;
+    let core = core::draw(&design.latch, 0)?;
     let p_ring = core.rings[0].sides[2];
     let n_ring = core.rings[1].sides[2];
     let x_port = core.port("x")?.rect;
     let out = output::draw(&design.outputs)?.shifted(core.outline.x0 - WELL_SPACE, x_port.y0);
-    let (preamp, _) = preamp::draw(&design.preamp, core.outline.x1, Some(out.outline))?;
+    let (preamp, strap) = preamp::draw(&design.preamp, core.outline.x1, Some(out.outline))?;
     let mut cell = core.clone();
+
+    // the preamp's ground straps reach the bottom side of the core's ring
+    let ring_bottom = core.rings[0].sides[0];
+    if strap + 130 > ring_bottom.x1 {
+        cell.shapes.add_net(Layer::Met1, Rect::new(-strap - 130, ring_bottom.y0, strap + 130, ring_bottom.y1), "VSS");
+    }
 
     // the outputs of the preamp rise to the gates of M5 and M6
     for net in ["pre_p", "pre_n"] {
@@ -261,10 +262,16 @@ pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
     route::track(&mut left.shapes, "x", x_port.y0, out.outline.x1, x_port.x0 - 200);
     for (net, ring) in [("VSS", p_ring), ("VDD", n_ring)] {
         let tap = out.port(net)?.rect;
-        if !within((tap.y0, tap.y1), &ring) {
-            return Err(LayoutError(format!("the output stage's {} tap lies beside no side of the core's ring", net)));
+        if tap.y0 < ring.y1 && tap.y1 > ring.y0 {
+            left.shapes.add_net(Layer::Met1, Rect::new(tap.x1 - 200, tap.y0, ring.x1, tap.y1), net);
+            continue;
         }
-        left.shapes.add_net(Layer::Met1, Rect::new(tap.x1 - 200, tap.y0, ring.x1, tap.y1), net);
+        // a tap beside no part of its ring drops outside the core to the ring's nearest corner
+        let drop = core.outline.x0 - 400;
+        let corner = if tap.y0 >= ring.y1 { ring.y1 - 290 } else { ring.y0 };
+        left.shapes.add_net(Layer::Met1, Rect::new(tap.x1 - 200, tap.y0, drop + 130, tap.y1), net);
+        left.shapes.add_net(Layer::Met1, Rect::new(drop - 130, corner, drop + 130, tap.y1.max(corner + 290)), net);
+        left.shapes.add_net(Layer::Met1, Rect::new(drop - 130, corner, ring.x1, corner + 290), net);
     }
 
     // supply straps at the outer edges from the loads' heads to the top rail

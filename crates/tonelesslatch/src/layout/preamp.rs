@@ -1,10 +1,10 @@
 use super::cell::{Segment, BREAK, HEAD_BOTTOM};
 use super::core::{interleaved_half, AXIS_GAP, RISE_PRE};
-use super::geometry::{nm, snap, Layer, Rect};
+use super::geometry::{nm, snap, Layer, Rect, Shapes};
 use super::output::tap_strip;
 use super::resistor;
 use super::route::{self, Spans, PITCH};
-use super::{mirror_half, place_left, Block, LayoutError, Placed, Port, Row};
+use super::{mirror_half, mirror_shapes, place_left, Block, LayoutError, Placed, Port, Row};
 use crate::design::Preamp;
 
 const GROUP_GAP: i64 = 500;
@@ -12,8 +12,7 @@ const TAP: i64 = 290;
 const STRAP: i64 = 600;
 const RISE_TAIL: i64 = 2000;
 const LOAD_GAP: i64 = 800;
-// wide enough that the implants of the shorter side of the tail row keep their spacing
-const CAP_GAP: i64 = 1000;
+const CAP_GAP: i64 = 700;
 
 /// The preamp below the latch core, its top edge at y = 0 under the core's P+ ring, which the
 /// M3 and M4 row shares as its tap. `half_width` is the core's, so that the loads stand beside it.
@@ -55,12 +54,7 @@ pub fn draw(preamp: &Preamp, half_width: i64, keep_out: Option<Rect>) -> Result<
     let pair_y1 = vss_d - 340;
     let pair_y = pair_y1 - nm(pair.w);
 
-    // band-limit capacitors at the ends of the tail row, gates down onto the outputs
     let tail_half = tail_row.iter().map(|p| p.cell.diff.x0.abs().max(p.cell.diff.x1.abs())).max().expect("a row");
-    let cap = Segment::new(band.model, nm(band.w), nm(band.l), "C2", "pre_p", &["VSS", "VSS"]);
-    let cap_x = -tail_half - CAP_GAP - cap.width();
-    let cap_left = Placed::at(&cap, cap_x, bias_y + nm(bias.w) - nm(band.w), false);
-    let caps = vec![cap_left.clone(), cap_left.mirrored()];
 
     // input pair, gates down onto INP and INN
     let half = interleaved_half(pair, ("M2", "pre_p", "INN"), ("M1", "pre_n", "INP"), "tail");
@@ -81,19 +75,6 @@ pub fn draw(preamp: &Preamp, half_width: i64, keep_out: Option<Rect>) -> Result<
             };
             route::land(&mut block.shapes, landing, y);
             spans.reach(&landing.net, y, x);
-        }
-    }
-    for p in &caps {
-        for landing in &p.cell.landings {
-            let x = (landing.rect.x0 + landing.rect.x1) / 2;
-            if landing.gate {
-                route::land(&mut block.shapes, landing, pre_high);
-                spans.reach(&landing.net, pre_high, x);
-            } else {
-                // the sources reach the core's ring above
-                let r = landing.rect;
-                block.shapes.add_net(Layer::Met1, Rect::new(r.x0, r.y0, r.x1, 200), "VSS");
-            }
         }
     }
     for p in &pair_row {
@@ -141,24 +122,44 @@ pub fn draw(preamp: &Preamp, half_width: i64, keep_out: Option<Rect>) -> Result<
     }
 
     // supply straps beside the rows join the middle channel's ground levels to the bottom tap
-    let rows_half = [tail_half + CAP_GAP + cap.width(), pair_row.iter().map(|p| p.cell.diff.x1.abs().max(p.cell.diff.x0.abs())).max().expect("a row")]
-        .into_iter()
-        .max()
-        .expect("rows");
-    let strap_x = rows_half + STRAP;
+    let pair_half = pair_row.iter().map(|p| p.cell.diff.x1.abs().max(p.cell.diff.x0.abs())).max().expect("a row");
+    let strap_x = tail_half.max(pair_half) + STRAP;
     for side in [-1, 1] {
         let x = side * strap_x;
         for level in [vss_m, vss_d] {
             route::via1(&mut block.shapes, "VSS", x, level);
             spans.reach("VSS", level, x);
         }
-        block.shapes.add_net(Layer::Met1, Rect::new(x - 130, ptap.y0, x + 130, 200), "VSS");
+        block.shapes.add_net(Layer::Met1, Rect::new(x - 130, ptap.y0, x + 130, 290), "VSS");
     }
 
-    // loads beside the core, lower heads on the outputs' high level
+    // band-limit capacitors beside the straps, gates down on the outputs' high level, sources
+    // and drains tied to the strap above them
+    let cap = Segment::new(band.model, nm(band.w), nm(band.l), "C2", "pre_p", &["VSS", "VSS"]);
+    let cap_x = -strap_x - CAP_GAP - cap.width();
+    let cap_left = Placed::at(&cap, cap_x, pre_high - HEAD_BOTTOM - 185, false);
+    let tie_y = cap_left.cell.diff.y1 + 300;
+    let mut tie = Shapes::default();
+    for landing in &cap_left.cell.landings {
+        let x = (landing.rect.x0 + landing.rect.x1) / 2;
+        if landing.gate {
+            route::land(&mut tie, landing, pre_high);
+            spans.reach("pre_p", pre_high, x);
+            spans.reach("pre_n", pre_high, -x);
+        } else {
+            let r = landing.rect;
+            tie.add_net(Layer::Met1, Rect::new(r.x0, r.y0, r.x1, tie_y + 130), "VSS");
+        }
+    }
+    tie.add_net(Layer::Met1, Rect::new(cap_x, tie_y - 130, -strap_x + 130, tie_y + 130), "VSS");
+    block.shapes.extend(mirror_shapes(&tie));
+    block.shapes.extend(tie);
+    let caps = vec![cap_left.clone(), cap_left.mirrored()];
+
+    // loads beside the capacitors, lower heads on the outputs' high level
     let res = preamp.load;
     let width = nm(res.model.width());
-    let mut load_x = half_width.max(strap_x + 400) + LOAD_GAP + resistor::MARKER;
+    let mut load_x = half_width.max(-cap_x + LOAD_GAP) + resistor::MARKER;
     let cell = resistor::draw(&res, -load_x - width, 0, "VDD", "pre_p");
     let shift = pre_high - (cell.bottom.y0 + cell.bottom.y1) / 2;
     let top = cell.poly.y1 + shift + resistor::MARKER;
@@ -204,5 +205,5 @@ pub fn draw(preamp: &Preamp, half_width: i64, keep_out: Option<Rect>) -> Result<
         block.rows.push(Row { name: name.to_string(), placed });
     }
     block.outline = Rect::new(-edge, ptap.y0, edge, 0);
-    Ok((block, strap_x + 400))
+    Ok((block, strap_x))
 }
