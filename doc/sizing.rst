@@ -230,9 +230,9 @@ M1, M2 finger width         2.0, 4.0 um (four fingers of 0.3 um)
 M3 copies of M4             3 to 6
 R1, R2 length               8.0 to 20.0 um in 0.5 um steps
 M5, M6 finger width         0.84, 1.26, 1.5 um
-M5, M6 fingers              2, 4, 6, 8
+M5, M6 fingers              4, 8 (A B B A groups in each half)
 M7 finger width             0.84, 1.26, 1.5 um
-M7 fingers                  2, 4, 6 (split about the axis)
+M7 fingers                  2, 4, 6 (centred on the axis)
 M8, M9 fingers              4, 8 (1.26/0.15 um)
 M10, M11 fingers            4, 8 (1.05/0.35 um)
 M12 to M15 fingers          1, 2

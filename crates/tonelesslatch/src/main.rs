@@ -89,6 +89,9 @@ enum Command {
         start: PathBuf,
         #[arg(long, default_value = "designs/comparator.toml")]
         out: PathBuf,
+        /// write the best cell found even where it misses the margin
+        #[arg(long)]
+        best: bool,
     },
     /// print the wiring capacitance of every net of the drawn cell
     Wiring {
@@ -180,8 +183,8 @@ fn run(cli: Cli) -> Result<(), String> {
             let listed = std::fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {}", pending.display(), e))?;
             print!("{}", predict_check::report(&lines, &predict_check::pending_keys(&listed))?);
         }
-        Command::Size { limits, tables, start, out } => {
-            print!("{}", size::run(&limits, &tables, &start, &out, &size::space())?);
+        Command::Size { limits, tables, start, out, best } => {
+            print!("{}", size::run(&limits, &tables, &start, &out, &size::space(), best)?);
         }
         Command::Wiring { design, extracted } => {
             let design = Comparator::load(&design).map_err(|e| e.to_string())?;

@@ -16,6 +16,7 @@ pub const HEADROOM_VCM: f64 = 0.775;
 pub const BINDING: [&str; 5] = ["tau_reg", "delay_1mv", "supply_current", "offset_sigma", "noise"];
 const PASSES: usize = 8;
 const FIRST_LINE: &str = "# written by `make size` (tonelesslatch size) from signoff/comparator.limits.toml and tables/; do not edit";
+const BEST_LINE: &str = "# the best cell of `tonelesslatch size --best` from signoff/comparator.limits.toml and tables/, short of the margin; do not edit";
 
 /// One sizing choice and the values it may take, all of them sizes that the tables hold.
 #[derive(Clone, Debug)]
@@ -501,8 +502,8 @@ pub fn held_points(limits: &Limits, common_modes: &[f64]) -> Result<BTreeMap<Str
 }
 
 /// The whole command: size, print the report, and write `out` only when the sized cell is
-/// accepted.
-pub fn run(limits: &Path, tables: &Path, start: &Path, out: &Path, choices: &[Choice]) -> Result<String, String> {
+/// accepted, or with `best` the best cell found, its first line naming the shortfall.
+pub fn run(limits: &Path, tables: &Path, start: &Path, out: &Path, choices: &[Choice], best: bool) -> Result<String, String> {
     let limits = Limits::load(limits)?;
     let rows = binding_rows(&limits)?;
     let tables = Tables::load(tables)?;
@@ -518,9 +519,15 @@ pub fn run(limits: &Path, tables: &Path, start: &Path, out: &Path, choices: &[Ch
     text.push('\n');
     text.push_str(&faults(&problem, &sized)?);
     print!("{}", text);
-    accept(&sized)?;
     sized.design.check_finger_rules().map_err(|e| e.to_string())?;
-    let design = design_text(&sized.design)?;
+    let design = match (accept(&sized), best) {
+        (Ok(()), _) => design_text(&sized.design)?,
+        (Err(shortfall), true) => {
+            let body = toml::to_string(&sized.design).map_err(|e| format!("cannot write the design: {}", e))?;
+            format!("{}\n# written by `tonelesslatch size --best`: {}\n{}", BEST_LINE, shortfall, body)
+        }
+        (Err(shortfall), false) => return Err(shortfall),
+    };
     std::fs::write(out, design).map_err(|e| format!("cannot write {}: {}", out.display(), e))?;
     Ok(format!("wrote {}\n", out.display()))
 }

@@ -61,7 +61,7 @@ fn a_limits_file_without_a_binding_row_fails() {
     let limits = Limits::load(&case("size_no_current_row.limits.toml")).unwrap();
     assert!(binding_rows(&limits).unwrap_err().contains("no binding row 'supply_current'"));
     let out = sentinel("norow");
-    let error = run(&case("size_no_current_row.limits.toml"), &root().join("tables"), &root().join("designs/comparator.toml"), &out, &latch_pairs()).unwrap_err();
+    let error = run(&case("size_no_current_row.limits.toml"), &root().join("tables"), &root().join("designs/comparator.toml"), &out, &latch_pairs(), false).unwrap_err();
     assert!(error.contains("supply_current"), "{}", error);
     assert_eq!(fs::read_to_string(&out).unwrap(), "untouched\n");
 }
@@ -69,7 +69,7 @@ fn a_limits_file_without_a_binding_row_fails() {
 #[test]
 fn a_corner_missing_from_the_tables_fails() {
     let out = sentinel("corner");
-    let error = run(&case("size_corner_not_tabulated.limits.toml"), &root().join("tables"), &root().join("designs/comparator.toml"), &out, &latch_pairs()).unwrap_err();
+    let error = run(&case("size_corner_not_tabulated.limits.toml"), &root().join("tables"), &root().join("designs/comparator.toml"), &out, &latch_pairs(), false).unwrap_err();
     assert!(error.contains("no corner ss_extra"), "{}", error);
     assert_eq!(fs::read_to_string(&out).unwrap(), "untouched\n");
 }
@@ -86,7 +86,7 @@ fn a_garbled_table_fails() {
     let text = fs::read_to_string(folder.join("mismatch.csv")).unwrap().replacen(",200,1,", ",200,one,", 1);
     fs::write(folder.join("mismatch.csv"), text).unwrap();
     let out = sentinel("garbled");
-    let error = run(&case("size_reachable.limits.toml"), &folder, &root().join("designs/comparator.toml"), &out, &latch_pairs()).unwrap_err();
+    let error = run(&case("size_reachable.limits.toml"), &folder, &root().join("designs/comparator.toml"), &out, &latch_pairs(), false).unwrap_err();
     assert!(error.contains("mismatch.csv"), "{}", error);
     assert_eq!(fs::read_to_string(&out).unwrap(), "untouched\n");
 }
@@ -105,10 +105,18 @@ fn a_specification_past_the_tables_is_refused() {
     let start = std::env::temp_dir().join(format!("size_past_start_{}.toml", std::process::id()));
     fs::write(&start, tonelesslatch::size::design_text(&low_trip()).unwrap()).unwrap();
     let out = sentinel("past");
-    let error = run(&tight, &root().join("tables"), &start, &out, &latch_pairs()).unwrap_err();
+    let error = run(&tight, &root().join("tables"), &start, &out, &latch_pairs(), false).unwrap_err();
     assert!(error.contains("misses the 15 % margin on tau_reg"), "{}", error);
     assert!(error.contains(&format!("{:.4}", best)), "{}", error);
     assert_eq!(fs::read_to_string(&out).unwrap(), "untouched\n");
+
+    // asked for the best cell, the loop writes it and names the shortfall in its header
+    let text = run(&tight, &root().join("tables"), &start, &out, &latch_pairs(), true).unwrap();
+    assert!(text.contains("wrote"), "{}", text);
+    let written = fs::read_to_string(&out).unwrap();
+    assert!(written.starts_with("# the best cell of `tonelesslatch size --best`"), "{}", written);
+    assert!(written.lines().nth(1).unwrap().contains("misses the 15 % margin on tau_reg"), "{}", written);
+    Comparator::parse(&written).unwrap().check_finger_rules().unwrap();
 }
 
 #[test]
@@ -116,7 +124,7 @@ fn a_reachable_specification_is_written() {
     let out = sentinel("written");
     let start = std::env::temp_dir().join(format!("size_start_{}.toml", std::process::id()));
     fs::write(&start, tonelesslatch::size::design_text(&low_trip()).unwrap()).unwrap();
-    let text = run(&case("size_reachable.limits.toml"), &root().join("tables"), &start, &out, &latch_pairs()).unwrap();
+    let text = run(&case("size_reachable.limits.toml"), &root().join("tables"), &start, &out, &latch_pairs(), false).unwrap();
     assert!(text.contains("wrote"), "{}", text);
     let written = fs::read_to_string(&out).unwrap();
     assert!(written.starts_with("# written by `make size`"), "{}", written);
@@ -129,7 +137,7 @@ fn a_tighter_tau_reg_gives_a_faster_latch_and_a_looser_one_a_smaller() {
     let tables = Tables::load(&root().join("tables")).unwrap();
     let sized = |tau: f64| {
         let problem = Problem { tables: &tables, corners: &limits.corners, common_modes: vec![0.9], rows: rows(tau, 140.0), held_at: Default::default() };
-        let s = search(&problem, &latch_pairs(), &committed()).unwrap();
+        let s = search(&problem, &latch_pairs(), &low_trip()).unwrap();
         let fingers = s.design.latch.nmos_pair.fingers + s.design.latch.pmos_pair.fingers;
         (fingers, s.evaluation.row("tau_reg").unwrap().value)
     };

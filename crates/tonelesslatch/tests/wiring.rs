@@ -159,8 +159,8 @@ fn committed_design_has_mirrored_wiring() {
     for net in ["x", "y", "p", "q", "pre_p", "pre_n", "tail", "ltail", "OUTP", "OUTN"] {
         assert!(totals.get(net).is_some_and(|c| *c > 0.0), "{} has no wiring", net);
     }
-    // x and y lie on two track levels with their own shields, so they match to 1e-4, not exactly
-    let matched = |a: f64, b: f64| (a - b).abs() <= 1e-4 * a.max(b);
+    // the halves are mirror images, but the crossings at the axis are not, so the pair budget of 1 %
+    let matched = |a: f64, b: f64| (a - b).abs() <= 1e-2 * a.max(b);
     assert!(matched(totals["x"], totals["y"]), "x {} y {}", totals["x"], totals["y"]);
     assert!(matched(totals["p"], totals["q"]), "p {} q {}", totals["p"], totals["q"]);
     let xy = wiring::pair_coupling(&drawn, "x", "y");

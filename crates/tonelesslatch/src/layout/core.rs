@@ -174,7 +174,7 @@ pub fn draw(latch: &Latch, min_ring_x: i64) -> Result<Block, LayoutError> {
     route::cross(&mut block.shapes, "pre_p", "pre_n", pre_low, pre_high, true);
     route::cross(&mut block.shapes, "p", "q", pq_low, pq_high, true);
     route::cross(&mut block.shapes, "x", "y", chc[0], chc[1], true);
-    route::cross(&mut block.shapes, "y", "x", xd_low, xd_high, false);
+    route::cross_mirrored(&mut block.shapes, "y", "x", xd_low, xd_high, false);
     for (net, level, side) in [
         ("pre_p", pre_high, -1),
         ("pre_n", pre_low, -1),

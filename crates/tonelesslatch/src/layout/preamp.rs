@@ -96,7 +96,7 @@ pub fn draw(preamp: &Preamp, half_width: i64, keep_out: Option<Rect>) -> Result<
 
     // crossings of the outputs and the inputs; the core crosses the outputs again with the
     // layers swapped
-    route::cross(&mut block.shapes, "pre_n", "pre_p", pre_low, pre_high, false);
+    route::cross_mirrored(&mut block.shapes, "pre_n", "pre_p", pre_low, pre_high, false);
     route::cross(&mut block.shapes, "INN", "INP", in_low, in_high, true);
     for (net, level, side) in [
         ("pre_p", pre_high, -1),

@@ -57,6 +57,20 @@ pub fn land(shapes: &mut Shapes, landing: &Landing, y: i64) -> i64 {
 /// way and drops to met1 under the stair. Swapping the two nets between two crossings gives each
 /// net the same length on each layer.
 pub fn cross(shapes: &mut Shapes, stair: &str, jog: &str, low: i64, high: i64, stair_starts_high: bool) {
+    let mut drawn = Shapes::default();
+    cross_right(&mut drawn, stair, jog, low, high, stair_starts_high);
+    shapes.extend(drawn);
+}
+
+/// The mirror image of `cross` with the same nets, for the second crossing of a pair, so that
+/// the two nets see the same surroundings at their jogs.
+pub fn cross_mirrored(shapes: &mut Shapes, stair: &str, jog: &str, low: i64, high: i64, stair_starts_high: bool) {
+    let mut drawn = Shapes::default();
+    cross_right(&mut drawn, stair, jog, low, high, !stair_starts_high);
+    shapes.0.extend(drawn.0.into_iter().map(|s| super::geometry::Shape { rect: s.rect.mirror_x(), ..s }));
+}
+
+fn cross_right(shapes: &mut Shapes, stair: &str, jog: &str, low: i64, high: i64, stair_starts_high: bool) {
     let (stair_left, stair_right) = if stair_starts_high { (high, low) } else { (low, high) };
     let (jog_left, jog_right) = (stair_right, stair_left);
     let half = TRACK / 2;
