@@ -611,9 +611,10 @@ def probit_fit(levels, highs, counts):
     centre, sigma = float(result.x[0]), math.exp(result.x[1])
     if not levels.min() <= centre <= levels.max():
         raise CellError(f"the fitted centre {centre:.4g} lies outside the levels")
+    # both tails from ndtr of their own sign: 1 - ndtr(z) rounds to zero some nine sigma out
     z = (levels - centre) / sigma
-    chance = special.ndtr(z)
-    weight = counts * np.exp(-z * z) / (2 * math.pi) / np.maximum(chance * (1 - chance), 1e-300) / sigma**2
+    spread_of = special.ndtr(z) * special.ndtr(-z)
+    weight = counts * np.exp(-z * z) / (2 * math.pi) / np.maximum(spread_of, 1e-300) / sigma**2
     information = np.array([[weight.sum(), (weight * z).sum()], [(weight * z).sum(), (weight * z * z).sum()]])
     try:
         covariance = np.linalg.inv(information)

@@ -81,6 +81,14 @@ class Fit(unittest.TestCase):
         many = noise.probit_fit(levels, expected_highs(0.3e-3, decisions=1000), [1000] * len(levels))
         self.assertAlmostEqual(few["sigma_error"] / many["sigma_error"], math.sqrt(40), delta=1.5)
 
+    def test_steep_curve_with_a_level_nine_sigma_out(self):
+        # the decisions of the clean-clone CI run of fbf1de3 at ss_cold_low and 0.775 V
+        levels = [-1e-3, -0.7e-3, -0.4e-3, -0.15e-3, 0.15e-3, 0.4e-3, 0.7e-3, 1e-3]
+        fit = noise.probit_fit(levels, [0, 0, 0, 1, 16, 18, 18, 18], [18] * 8)
+        self.assertAlmostEqual(fit["sigma"], 0.106e-3, delta=0.002e-3)
+        self.assertLess(fit["sigma_error"], fit["sigma"])
+        self.assertGreater(fit["sigma_error"], 0.1 * fit["sigma"])
+
     def test_four_levels_fit_and_three_do_not(self):
         levels = [-0.4e-3, -0.2e-3, 0.2e-3, 0.4e-3]
         noise.probit_fit(levels, [3, 8, 20, 25], [28] * 4)

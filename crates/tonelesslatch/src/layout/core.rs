@@ -16,6 +16,7 @@ pub const RISE_X: i64 = 1300;
 const RISE_TAIL: i64 = 2000;
 const RISE_P: i64 = 2700;
 pub const RISE_PRE: i64 = 3400;
+const RISE_CLK: i64 = 4100;
 
 fn segment(mos: &Mos, owner: &str, gate: &str, strips: &[&str]) -> Segment {
     Segment::new(mos.model, nm(mos.w), nm(mos.l), owner, gate, strips)
@@ -135,7 +136,7 @@ pub fn draw(latch: &Latch, min_ring_x: i64) -> Result<Block, LayoutError> {
     let n_ring_top = xd_high + 160 + 140 + ring_width;
 
     let pmos_half = half_width(&pmos);
-    let ring_x = (nmos_half.max(pmos_half).max(RISE_PRE + 200) + RING_CLEAR + ring_width).max(min_ring_x);
+    let ring_x = (nmos_half.max(pmos_half).max(RISE_CLK + 200) + RING_CLEAR + ring_width).max(min_ring_x);
 
     // landings
     land_all(&mut block, &mut spans, &m7, &|net, gate, _| match (net, gate) {
@@ -219,13 +220,18 @@ pub fn draw(latch: &Latch, min_ring_x: i64) -> Result<Block, LayoutError> {
         spans.reach(x, xy_c, side * (ring_x + 200));
     }
 
-    // the clock rises on the axis from M7 to the resets and on to the top edge
-    route::riser(&mut block.shapes, "CLK", 0, &[clk0, clk_d]);
-    spans.reach("CLK", clk0, 0);
-    spans.reach("CLK", clk_d, 0);
-    let top = n_ring_top + WELL;
-    block.shapes.add_net(Layer::Met3, Rect::new(-route::MET3 / 2, clk_d, route::MET3 / 2, top), "CLK");
-    block.ports.push(Port { net: "CLK".to_string(), layer: Layer::Met3, rect: Rect::new(-route::MET3 / 2, top - 400, route::MET3 / 2, top) });
+    // the clock rises beside the core's rows on both sides, clear of the crossings at the axis,
+    // whose two nets it would otherwise meet unequally, and the two risers join at the top edge
+    let bar = xd_high + route::MET3 / 2 + 300;
+    let top = (bar + route::MET3).max(n_ring_top + WELL);
+    for side in [-1, 1] {
+        route::riser(&mut block.shapes, "CLK", side * RISE_CLK, &[clk0, clk_d]);
+        spans.reach("CLK", clk0, side * RISE_CLK);
+        spans.reach("CLK", clk_d, side * RISE_CLK);
+        block.shapes.add_net(Layer::Met3, Rect::new(side * RISE_CLK - route::MET3 / 2, clk_d, side * RISE_CLK + route::MET3 / 2, bar + route::MET3), "CLK");
+    }
+    block.shapes.add_net(Layer::Met3, Rect::new(-RISE_CLK - route::MET3 / 2, bar, RISE_CLK + route::MET3 / 2, bar + route::MET3), "CLK");
+    block.ports.push(Port { net: "CLK".to_string(), layer: Layer::Met3, rect: Rect::new(-route::MET3 / 2, bar, route::MET3 / 2, bar + route::MET3) });
 
     // supplies reach the rings' sides
     let p_ring = Rect::new(-ring_x, 0, ring_x, p_ring_top);
