@@ -79,7 +79,7 @@ Sizes are given as fingers x width/length in um. The fingers of a device are one
    * - M5, M6
      - nfet_01v8
      - latch input pair
-     - 6 x 1.5/0.15
+     - 8 x 1.5/0.15
    * - M7
      - nfet_01v8
      - clocked latch tail
@@ -230,7 +230,7 @@ The wiring of the drawn layout sets every remaining miss. At ss_cold_low the reg
      - 155.9
      - 70.8
 
-The extracted netlist adds 13.1 fF of wiring to each of X and Y and 7.3 fF to each of P and Q (the sums of its capacitors on each net, in the netlist of ``signoff run signoff/comparator.toml``). The same holds for the other rows: on the schematic of the design of step 6 the supply current at ff_hot_high read 111.8 uA against 143.9 uA extracted, tau_reg at ss_hot_low 42.4 ps against 59.9 ps, and the memory bench at tt made no wrong decision. A compact latch core, with X, Y, P, Q, the latch tail and CLK kept within a few micrometres, and the preamp apart from it, is the next change for the speed, current and memory rows together.
+The extracted netlist adds 13.1 fF of wiring to each of X and Y and 7.3 fF to each of P and Q (the sums of its capacitors on each net, in the netlist of ``signoff run signoff/comparator.toml``). The same holds for the other rows: on the schematic of the design of step 6 the supply current at ff_hot_high read 111.8 uA against 143.9 uA extracted, tau_reg at ss_hot_low 42.4 ps against 59.9 ps, and the memory bench at tt made no wrong decision. A compact latch core, with X, Y, P, Q, the latch tail and CLK kept within a few micrometres, and the preamp apart from it, was the next change for the speed, current and memory rows together. The layout release draws that core (Layout), which gives the speed and current rows more room but not the memory row.
 
 Bias at tt
 ----------
@@ -291,49 +291,49 @@ The figures below are those of ``signoff run signoff/comparator.toml`` on the ex
      - fs
      - Limit
    * - tau_reg at 10 uV (ps)
-     - 33.7
-     - 57.6
-     - 56.7
-     - 22.0
+     - 29.6
+     - 50.9
+     - 50.7
+     - 19.2
+     - 26.0
+     - 30.5
      - 29.8
-     - 34.8
-     - 33.9
      - 60
    * - window at 1 mV (ps)
-     - 35.5
-     - 63.7
-     - 47.8
-     - 22.5
-     - 31.0
-     - 36.2
-     - 36.4
+     - 32.3
+     - 57.6
+     - 38.3
+     - 20.3
+     - 27.2
+     - 31.5
+     - 33.0
      -
    * - delay at 1 mV (ps)
-     - 270.5
-     - 447.2
-     - 412.0
-     - 182.9
-     - 214.2
-     - 267.8
-     - 281.0
+     - 225.1
+     - 383.6
+     - 347.2
+     - 151.4
+     - 178.0
+     - 220.0
+     - 236.2
      - 450
    * - T_pre (ps)
-     - 72.1
-     - 130.2
-     - 155.9
-     - 43.0
-     - 39.3
-     - 74.9
      - 64.9
+     - 124.6
+     - 150.3
+     - 37.7
+     - 36.1
+     - 66.2
+     - 61.0
      -
    * - A_tot
-     - 9.8
-     - 9.9
-     - 70.8
-     - 7.1
-     - 3.1
-     - 15.2
-     - 5.5
+     - 15.6
+     - 14.6
+     - 120.6
+     - 10.9
+     - 4.9
+     - 23.6
+     - 9.2
      -
    * - A1, least
      - 5.84
@@ -343,112 +343,112 @@ The figures below are those of ``signoff run signoff/comparator.toml`` on the ex
      - 4.35
      - 5.98
      - 5.68
-     - 4 (architecture)
+     -
    * - supply current (uA)
-     - 120.5
-     - 114.6
-     - 105.6
-     - 128.7
-     - 148.2
-     - 119.8
-     - 121.6
+     - 111.6
+     - 107.0
+     - 98.4
+     - 118.4
+     - 136.3
+     - 110.7
+     - 112.9
      - 150
    * - of which into CLK (uA)
-     - 12.8
-     - 11.4
-     - 11.7
-     - 14.0
-     - 13.9
-     - 12.8
-     - 12.8
+     - 9.4
+     - 8.4
+     - 8.4
+     - 10.5
+     - 10.6
+     - 9.4
+     - 9.4
      -
    * - hold leakage (uA)
-     - 1.6
-     - 2.1
-     - 1.5
-     - 1.1
-     - 5.3
-     - 1.5
-     - 2.3
+     - 2.8
+     - 3.3
+     - 2.7
+     - 2.2
+     - 6.4
+     - 2.7
+     - 3.5
      -
    * - wrong decisions, memory
+     - 4
+     - 4
+     - 4
+     - 0
      - 0
      - 4
      - 4
-     - 0
-     - 0
-     - 0
-     - 0
      - 0
    * - delay after full scale (ps)
-     - 288.0
      - undecided
-     - 528.5
-     - 187.3
-     - 218.7
-     - 284.3
-     - 302.5
+     - undecided
+     - undecided
+     - 167.9
+     - 217.5
+     - undecided
+     - undecided
      -
    * - reset shortfall (mV)
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
      - 10
    * - idle output (share of VDD)
-     - 0.022
-     - 0.025
-     - 0.018
-     - 0.018
-     - 0.023
-     - 0.020
-     - 0.023
+     - 0.001
+     - 0.001
+     - 0.001
+     - 0.001
+     - 0.002
+     - 0.001
+     - 0.001
      - 0.1
    * - early output (share of VDD)
-     - 0.103
-     - 0.116
-     - 0.018
-     - 0.129
-     - 0.295
-     - 0.103
-     - 0.108
+     - 0.056
+     - 0.086
+     - 0.001
+     - 0.059
+     - 0.180
+     - 0.046
+     - 0.072
      - 0.25
    * - kickback (mV)
-     - 3.93
-     - 3.46
-     - 3.41
-     - 4.39
-     - 4.47
-     - 3.90
-     - 3.94
+     - 0.25
+     - 0.28
+     - 0.22
+     - 0.23
+     - 0.31
+     - 0.20
+     - 0.28
      - 2 (stretch)
    * - either input alone (mV)
-     - 6.8
-     - 5.6
-     - 5.7
-     - 8.6
-     - 8.2
-     - 7.6
-     - 6.3
+     - 7.94
+     - 5.61
+     - 5.58
+     - 10.44
+     - 10.12
+     - 8.64
+     - 7.28
      -
    * - noise (mV rms)
-     - 0.273
-     - 0.333
      - 0.178
-     - 0.318
-     - 0.430
-     - 0.269
-     - 0.292
+     - 0.260
+     - 0.116
+     - 0.168
+     - 0.383
+     - 0.178
+     - 0.266
      - 0.6
    * - offset sigma, 40 samples (mV)
-     - 3.98
+     - 4.29
      - not run
      - not run
      - not run
-     - 4.43 at 0.775 V
+     - 4.55 at 0.775 V
      - not run
      - not run
      - 5
@@ -456,8 +456,8 @@ The figures below are those of ``signoff run signoff/comparator.toml`` on the ex
      - 0.031
      - 0.031
      - 0.031
-     - 0.031
-     - 0.031
+     - 0.094
+     - 0.094
      - 0.031
      - 0.031
      - 0.5
@@ -471,13 +471,13 @@ The figures below are those of ``signoff run signoff/comparator.toml`` on the ex
      - 1.005
      - 0.98 to 1.02
 
-The noise and offset rows come from the clean-clone CI run of commit 86f4e97 (``bash .ci/run``), where each level of the noise bench draws from a seed of its own. The noise figures are single S-curves of 144 to 480 decisions, so each carries a standard error of 7 to 16 %, and the three common modes of a corner share their seeds. The offset sigma at tt is the worst of the three common modes, and at ff_hot_high it is the row ``offset_sigma_least_gain``, drawn at 0.775 V only, where the preamp gain is least (4.35), and the systematic offset is the size of the 62.5 uV bracket that holds it, between -62.5 uV and 0 at every corner.
+Every figure comes from the clean-clone CI run of commit 5cedc10 (``bash .ci/run``), the layout release with M5 and M6 at eight fingers of 1.5 um. Each level of the noise bench draws from a seed of its own. The noise figures are single S-curves of 144 to 480 decisions, so each carries a standard error of 8 to 22 %, and the three common modes of a corner share their seeds, as do the corners. The offset sigma at tt is the worst of the three common modes, and at ff_hot_high it is the row ``offset_sigma_least_gain``, drawn at 0.775 V only, where the preamp gain is least (4.35). The systematic offset is the size of the 62.5 uV bracket that holds it, and it reads 0.031 to 0.094 mV.
 
-tau_reg, the delay and the supply current are met at every corner and common mode, without the 15 % margin that the architecture asks of the sizing: 4 % on tau_reg at ss_hot_low, 0.6 % on the delay at ss_hot_low and 1.2 % on the current at ff_hot_high. Both quartered-latch faults are now caught: the fault run reads tau_reg up to 105.3 ps at ss_cold_low and a delay of 486.6 ps at ss_hot_low.
+tau_reg, the delay and the supply current are met at every corner and common mode, with 15.2 % of margin on tau_reg at ss_hot_low, 14.8 % on the delay there and 9.2 % on the current at ff_hot_high, against 4, 0.6 and 1.2 % on the first cut. The quartered-latch fault is caught by tau_reg (77.6 ps at ss_hot_low) but no longer by the delay, which reads 386.5 ps there with a quarter of the latch (``comparator:faults:quartered_latch_delay``). The early output reads 0.180 of VDD at ff_hot_high, within its row, and kickback 0.31 mV at most, within the 2 mV stretch row. The area stretch row is missed (927.12 um2 against 600 um2).
 
-The memory row fails at both slow corners. At ss_cold_low the 1 mV decisions that follow a full-scale input settle after the 450 ps limit (464 to 528 ps). At ss_hot_low and 0.775 V or 0.9 V such a decision is wrong, because the preamp, with its tail cut to 44 uA and its loads lengthened to keep the gain, has not recovered from the full-scale input when CLK rises. The early output at ff_hot_high (0.295 of VDD) misses its row because the output inverters' trip point was set for the delay at ss_hot_low. The stretch rows miss as well: kickback at every corner and the area (820.19 um2 against 600 um2). Each miss stands in ``signoff/pending`` with its figure.
+The memory row fails at tt, ss_hot_low, ss_cold_low, sf and fs, at every common mode, and holds only at the two fast corners. The 1 mV decision that follows a full-scale input of the other sign ends undecided, because the preamp outputs have not recovered when CLK rises 2.3 ns after the input steps: at tt and 0.9 V ``pre_p`` - ``pre_n`` still reads +4.8 mV where about -6 mV is due (the memory bench's deck rerun with the preamp outputs saved, ``signoff sim signoff/comparator.toml memory --corner tt`` on commit fbf1de3). Each output settles with the 10 kOhm load on about 43 fF, of which the gates of M5 and M6 take about 20 fF and the wiring 11 fF. The first cut failed at the slow corners only, with M5 and M6 at six fingers of 1.5 um and 9.1 fF of wiring on the outputs. Eight fingers are the least multiple of four at the tables' widths that keep ``offset_sigma_least_gain`` (eight of 1.26 um are predicted at 5.09 mV, four of 1.5 um at 4.67 mV against 4.16 mV for eight of 1.5 um, and sign-off reads about 9 % above the prediction). Each miss stands in ``signoff/pending`` with its figure.
 
-tau_reg is measured three ways at tt and 0.9 V by the slope bench. The 20 mV to 200 mV window of the 10 uV run gives 33.58 ps and a least-squares fit over the same window 33.50 ps (``tau_reg_by_fit``, 0.998). The slope of the delay against ln(1/Vin) over seven inputs from 10 uV to 10 mV gives 25.59 ps, 0.762 of the window, so ``tau_reg_by_slope`` misses its lower bound of 0.8. The delays are 382.7, 361.0, 332.8, 301.9, 270.1, 239.0 and 209.9 ps from 10 uV to 10 mV. Above 100 uV they fall by 25 to 28 ps per e-fold of input, and the regeneration there starts while X and Y still fall together and their devices carry more current than at the balance level. Between 10 and 32 uV they fall by only 19 ps per e-fold, where the cell's offset of under 10 uV is a sizable part of the input. The first extracted cell, with its regular-threshold latch, read 0.956 on the same bench, so the low-threshold latch regenerates measurably faster away from its metastable point than at it.
+tau_reg is measured three ways at tt and 0.9 V by the slope bench. The 20 mV to 200 mV window of the 10 uV run gives 29.52 ps and a least-squares fit over the same window 29.45 ps (``tau_reg_by_fit``, 0.998). The slope of the delay against ln(1/Vin) over seven inputs from 10 uV to 10 mV gives 19.01 ps, 0.644 of the window, so ``tau_reg_by_slope`` misses its lower bound of 0.8. The delays are 298.2, 288.8, 271.6, 248.3, 222.2, 196.1 and 172.2 ps from 10 uV to 10 mV. Above 300 uV they fall by 21 to 23 ps per e-fold of input, and the regeneration there starts while X and Y still fall together. Between 10 and 100 uV they fall by only 8 to 15 ps per e-fold, which an offset of a few tens of microvolts, below the offset bench's resolution, would explain. The first cut read 0.762, and the CI run of fbf1de3 read 0.451, where CLK rose on the axis and the systematic offset read 0.16 to 0.28 mV.
 
 Offset
 ~~~~~~
@@ -758,13 +758,112 @@ With the loads at the kit's temperature dependence the preamp gain at ff_hot_hig
 Layout
 ------
 
-``tonelesslatch layout`` draws every device from the kit's layers and writes ``build/gds/comparator.gds`` and the LEF. The cell is one flat cell of 53.52 x 15.32 um. It is symmetric about a vertical axis: the left half is placed and routed, and the right half is its mirror image with the nets of each pair exchanged (X and Y, P and Q, ``pre_p`` and ``pre_n``, OUTP and OUTN, INN and INP). M7 is drawn as two halves of two fingers, one on each side. The low-threshold devices (M1, M2 and M8 to M11) each sit under their own lvtn rectangle, 0.18 um beyond the diffusion, with 1 um of spacing to their neighbours.
+``tonelesslatch layout`` draws every device from the kit's layers and writes ``build/gds/comparator.gds`` and the LEF as one flat cell of 26.92 x 34.44 um (927.12 um2). The cell is drawn as three blocks, each a function of its typed part that returns its shapes, its ports and its outline: the preamp (``layout/preamp.rs``), the latch core (``layout/core.rs``) and the output stage (``layout/output.rs``). The top level (``layout::draw``) places the core above the preamp and an output stage on each side of the core, all about one vertical axis, joins their ports and draws the pins. Each block draws its left half and mirrors it about the axis, exchanging the nets and devices of every pair (X and Y, P and Q, ``pre_p`` and ``pre_n``, OUTP and OUTN, INN and INP, M1 and M2, M5 and M6, and so on). Only a device that sits on the axis (M4, M7) or a row that is not a pair (M3) is drawn whole.
 
-The lower row holds, from the left edge, M4 and M3 (not mirrored), R2, C2, M2, a half of M7, M5, M16 and M8 up to the axis, then the mirror image. The upper row holds the latch PMOS devices in one N-well, M17, M14, M12 and M10 up to the axis and their mirror images, so that the CLK gates of the reset devices sit next to the latch pair. The loads stand upright beside the rows, their bodies across the routing channel and their upper heads strapped to the VDD rail. A load too long for the rows reaches below the lower rail, with its lower head clear of the rail's metal.
+.. image:: comparator_layout.png
+   :width: 100%
 
-Every transistor has its gate contacts on the side facing the channel and its source and drain bars in met1 on the side of its tap strip. Supply terminals run straight to the tap strip in li1. Every other terminal reaches a met1 track in the channel by a met2 column. A mirrored pair shares one track where the two spans leave room. X and Y lie at the top of the channel, next to the PMOS row, between two met1 shields tied to VSS at both ends, and each of their columns spans both of their tracks, so that X meets exactly the metal that Y meets in the mirror. INN, OUTP and IBIAS run out to the left edge, INP and OUTN to the right edge and CLK to both, where they are labelled on met1. The two edges are placed as mirror images about the axis, although the bias devices sit on the left only, so that OUTP and OUTN, INN and INP and both ends of CLK have tracks of the same length. When they did not, CLK coupled 2.6 fF into OUTP and 1.9 fF into OUTN (capacitors of the netlist extracted by ``signoff run signoff/comparator.toml --only drc,lvs,pex``), and the cell had an offset of 20 to 40 uV at tt (the scratch offset runs of the sizing record).
+The picture is drawn from the GDS by ``make picture`` (``doc/picture.py``, KLayout's Python module), from the views of commit 5cedc10.
 
-The common-centroid input pair, its dummies and the guard rings are not drawn yet.
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Block
+     - Rows, bottom up
+     - Placement
+   * - preamp
+     - IBIAS track under the core's ring; M4 on the axis with two copies of M3 on its left and three on its right and a dummy at each end, gates up; the middle channel; M1 and M2, gates down; the INP and INN tracks; a P+ tap strip
+     - M1 and M2 interleaved A B B A in the left half and B A A B in the right half, with a dummy at each end; C1 and C2 beside the ground straps; the loads upright beside the core, their lower heads on the middle channel
+   * - latch core
+     - inside a P+ ring on VSS: M7, gates down onto CLK; M5 and M6 interleaved with a dummy at each end; M8 and M9; inside an N+ ring on VDD in one well: M14, M12 and M10 with their mirror images M15, M13 and M11
+     - M7 on the axis, the pairs about it; X, Y, P and Q rise on met3 inside the core
+   * - output stage
+     - M16 below its gates and M17 above them in a well of its own, a P+ tap strip below and an N+ tap strip above
+     - beside the core at the height of the pmos channel, 1.27 um of well spacing from the core's well; the right stage is the mirror image of the left
+
+A device is drawn as segments, one diffusion each. A finger's gate is contacted at one end only, on the side of its gate channel, and the source and drain strips carry local interconnect over their own diffusion and one contact up to met1 at their outer end, from which a met1 landing runs to its met2 track. The strips are 0.31 um wide at the ends of a segment and 0.33 um between two gates, and the netlist's ``ad``, ``as``, ``pd`` and ``ps`` follow the arrangement that the layout draws (``circuit::junctions``). A dummy is one finger of the row's size on its own diffusion, 0.27 um from its neighbour, with its gate and both strips joined on li and landed on VSS, so LVS drops it as a shorted device and the noise bench leaves it quiet.
+
+In an interleaved row each half runs A B B A from its outer end (one group of four for each four fingers a side), the right half being the mirror image of the left with the pair exchanged. The drains of A sit at both ends of the left half and those of B at both ends of the right half, so each device has two end strips and the same number of middle strips, equal drain diffusion, and gate centroids on the axis. The diffusion is broken at the axis, 1.8 um wide, which leaves room for the crossings.
+
+The channels between the rows hold met2 tracks at a pitch of 0.44 um. Each row's landings reach only the tracks of its own group, so a landing from one row never passes one from the other. A pair that spans the axis crosses there: one net steps between its two tracks on met2, and the other drops to met1 underneath it and steps back. X and Y cross twice, in the channel of M8 and M9's gates and again in that of M10 and M11's gates, with the layers swapped, so that each has the same length on each layer. The preamp outputs cross in the preamp's middle channel and again, swapped, in the core's channel of M5 and M6's gates. P and Q, and INN and INP, cross once. The tracks of a crossing pair, X and Y in the core's channels, and P and Q, lie two pitches apart. X, Y, P, Q, the latch tail and the preamp outputs change channel on met3 risers. CLK rises on two met3 risers beside the rows, one on each side, from M7 to the reset devices, and the two join at the top edge, where the pin sits on the axis. A single CLK riser on the axis passed over the crossings, whose two nets are not mirror images there, and coupled 45 aF more into P than into Q and 29 aF more into ``pre_p`` than into ``pre_n``. The clean-clone CI run of fbf1de3 read a systematic offset of 0.16 to 0.28 mV and a ``tau_reg_by_slope`` of 0.45 with it, and ``signoff sim signoff/comparator.toml offset --corner tt --samples 0`` reads 0.031 mV, the bench's resolution, with the two risers. The P+ ring and the N+ ring are each one closed loop of tap, contact, li and met1 on their supply. Every net that leaves a ring crosses it on met2 or met3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 38 36
+
+   * - Port
+     - Layer
+     - Place
+     - Net of the schematic
+   * - VDD
+     - met1
+     - rail along the top edge, joined to the N+ ring, the output stages' taps and the loads' upper heads
+     - VDD
+   * - VSS
+     - met1
+     - P+ tap strip along the bottom edge, joined to the core's P+ ring by two straps
+     - VSS
+   * - CLK
+     - met3
+     - top edge, on the axis
+     - CLK
+   * - INN, INP
+     - met2
+     - left and right edges, at the bottom
+     - INN, INP
+   * - IBIAS
+     - met2
+     - left edge, under the core
+     - IBIAS
+   * - OUTP, OUTN
+     - met2
+     - left and right edges, beside the output stages
+     - OUTP, OUTN
+
+The extracted wiring of the layout release against the first cut's row-and-channel floorplan is given below, as the sum of the netlist's capacitors on each net (the clean-clone CI run of commit 5cedc10 against that of da57f4f, ``signoff run signoff/comparator.toml``). X to Y is the capacitance between the two nets, which the figure of each already holds and which counts twice in tau_reg.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Net
+     - First cut (fF)
+     - Layout release (fF)
+     - Budget (fF)
+   * - X, Y
+     - 13.13, 13.13
+     - 8.90, 8.92
+     - 6
+   * - P, Q
+     - 7.26, 7.26
+     - 7.59, 7.61
+     - 3.5
+   * - X to Y
+     - 2.17
+     - 1.76
+     - 1
+   * - ``pre_p``, ``pre_n``
+     - 9.05, 9.06
+     - 11.24, 11.25
+     -
+   * - OUTP, OUTN
+     - 7.75, 7.54
+     - 2.17, 2.17
+     -
+   * - INP, INN
+     - 3.70, 4.22
+     - 3.67, 3.51
+     -
+   * - cell area (um2)
+     - 820.19
+     - 927.12
+     - 600 (stretch)
+
+The budgets on X, Y, P, Q and X to Y are missed (``layout:wiring_budgets``), and so is the area. Of X's 8.9 fF, 3.1 fF is met2 and 1.3 fF met3, because X reaches four channels: the drains of M8 below the M8 and M9 row, the gates of M9 and those of M11 across the axis above each row, and the drains of M10 and M12 below the pmos row, on a riser that spans both rows and both rings. Each of P and Q runs along the whole interleaved row of M5 and M6, on a level two pitches from its partner, and rises past M8 and M9 to its reset device. The preamp outputs grew, because they now rise into the core and run out to loads that stand beside it. The pairs match within 0.3 % except INN and INP (4.2 %), which cross only once (``misses:each_pair_of_nets_carries_wiring_within_one_percent``). The generator's estimate lies within 3 % of the extracted figure on every signal net (``tonelesslatch wiring --extracted``, Wiring estimate in ``doc/sizing.rst``).
+
+The compact core buys the rows what the first cut lacked. On the same hand-sized latch (M5 and M6 now eight fingers of 1.5 um) tau_reg at ss_hot_low falls from 57.6 to 50.9 ps, the delay from 447.2 to 383.6 ps and the current at ff_hot_high from 148.2 to 136.3 uA, and the early output at ff_hot_high from 0.295 to 0.180 of VDD, so that row is met. Kickback falls from 4.47 to 0.31 mV, within the 2 mV stretch row. The memory row is missed at more corners than before (Results).
+
 
 Benches
 -------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the architecture's first design review, one row each, then the cases of the second review, of the measurement review, of the review of the low-threshold latch and of the measurement review of the signed-off cell. A finding is closed only where the named test or run covers it. Where the part is not built yet, the row of ``signoff/pending`` that keeps it open is named instead.
+This table follows the findings of the architecture's first design review, one row each, then the cases of the second review, of the measurement review, of the review of the low-threshold latch, of the measurement review of the signed-off cell and of the review of the layout release plan. A finding is closed only where the named test or run covers it. Where the part is not built yet, the row of ``signoff/pending`` that keeps it open is named instead.
 
 Findings of the first review
 ----------------------------
@@ -235,3 +235,43 @@ These cases were found by measuring the cell of commit 370a31b again with decks 
      - serious
      - The locked row ``offset_sigma_least_gain`` draws 40 samples there in every sign-off. The sizing loop holds its offset margin at that point too, with both load resistances.
      - The row in ``signoff run`` of the clean-clone CI of commit 86f4e97: 4.43 mV against 5 mV, predicted 4.32 mV. ``the_offset_is_held_where_the_gain_is_least_and_the_noise_at_every_threshold`` in ``crates/tonelesslatch/tests/size.rs``.
+
+Review of the layout release plan
+---------------------------------
+
+One reviewer read the requirements and the plan with its new Layout section, ran the wiring estimate on the committed design and read sign-off's LVS reduction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 20
+     - The order A B B A A B B A in one shared diffusion puts both row ends, and both dummies, on one device's drain, which then has three drain strips to the other's two. The centroid check cannot see it.
+     - serious
+     - Each half of an interleaved row is the mirror image of the other with the pair exchanged, with a diffusion break at the axis. M5 and M6 take a multiple of four fingers, which ``tonelesslatch rules`` and the generator enforce.
+     - ``gate_centroids_of_each_interleaved_pair_coincide``, ``interleaved_halves_are_mirror_images_with_the_pair_exchanged``, ``the_two_drains_of_each_pair_have_equal_diffusion_area`` and ``an_input_pair_of_six_fingers_is_refused`` in ``crates/tonelesslatch/tests/layout.rs``; ``interleaved_pair_has_its_drains_at_the_row_ends`` in ``netlist.rs``. The systematic offset row reads 0.031 to 0.094 mV against 0.5 mV in the clean-clone CI run of 5cedc10. The layout check on the GDS is ``layout:check``.
+   * - 21
+     - A dummy with its gate on VSS that shares a drain strip is not dropped by LVS, and the noise bench stops on a device it cannot place.
+     - serious
+     - Each dummy is one finger on its own diffusion with its gate and both strips on VSS, joined on li.
+     - ``dummies_sit_at_both_ends_of_every_matched_row_with_every_terminal_on_vss``. LVS in the clean-clone CI run of 5cedc10 (23 devices and 8 ports match, the six dummies dropped as shorted devices). The noise bench at every corner in that run, which counts a device with its drain on its source as quiet. The layout check of the dummies' ties is ``layout:check``.
+   * - 22
+     - The wiring budgets lie below what the device cells alone put on X and P: of X's 12.88 fF estimated, 2.11 fF was gate poly outside the channels and 1.75 fF li.
+     - serious
+     - Device cells contact each gate at one end and keep li over their own strip, with one contact up to met1 at the strip's outer end. Budgets of 6 fF on X and Y, 3.5 fF on P and Q and 1 fF between X and Y. Every sizing candidate is drawn and estimated.
+     - The wiring table of ``doc/comparator.rst`` (Layout), from the clean-clone CI run of 5cedc10: X and Y 8.90 and 8.92 fF, P and Q 7.59 and 7.61 fF, X to Y 1.76 fF, against 13.13, 7.26 and 2.17 fF on the first cut. Of X, 1.59 fF is gate poly outside the channels and 0.92 fF li. The estimate lies within 3 % of the extracted netlist on X, Y, P, Q and the preamp outputs. The budgets are not met and stand as ``layout:wiring_budgets``.
+   * - 23
+     - Nets that must cross the axis short against their partner when the half is mirrored literally.
+     - moderate
+     - The pair crosses at the axis on two layers (``route::cross``), and X and Y, and the preamp outputs, cross a second time with the layers swapped.
+     - LVS in every CI run. ``each_pair_of_nets_carries_wiring_within_one_percent``, which holds X and Y, P and Q, the preamp outputs and OUTP and OUTN within 1 % and lists INN and INP, which cross once, as ``misses:each_pair_of_nets_carries_wiring_within_one_percent``.
+   * - 24
+     - The P and Q reset devices placed beside M8 and M9 would sit inside the NMOS ring and need a second well.
+     - moderate
+     - M10 to M15 share one well inside the N+ ring.
+     - ``the_rings_hold_the_latch_devices_and_the_well_holds_only_the_pmos`` and ``each_ring_is_closed_in_tap_contact_and_metal``. The layout check of both rings on the GDS is ``layout:check``.

@@ -86,22 +86,23 @@ met1     25.78               40.57              114.20 over li, 44.81 over poly
 met2     17.5                37.76              133.86 over met1, 37.56 over li
 =======  ==================  =================  ==================================
 
-The fringe falls off with distance as Magic's extraction takes it (a share of 2/pi x atan(0.02 x C x d) within 8 um). Against the extracted netlist of ``signoff run signoff/comparator.toml`` (the sum of every capacitor on the net), the estimate of each signal net reads as follows (``tonelesslatch wiring --extracted build/signoff/comparator/netlists/comparator.spice`` on the clean-clone CI run of commit deb0c3a).
+The fringe falls off with distance as Magic's extraction takes it (a share of 2/pi x atan(0.02 x C x d) within 8 um). Met3 takes the same form with its own values (12.37 aF/um2 and 40.99 aF/um to substrate, 86.19 and 34.54 aF/um2 over met2 and met1). Against the extracted netlist of ``signoff run signoff/comparator.toml`` (the sum of every capacitor on the net), the estimate of each signal net reads as follows (``tonelesslatch wiring --extracted build/signoff/comparator/netlists/comparator.spice`` on the clean-clone CI run of commit 5cedc10, the layout release).
 
 =============  =================  ==================  ======
 Net            Estimate (fF)      Extracted (fF)      Ratio
 =============  =================  ==================  ======
-x, y           12.88              13.13               0.981
-p, q           7.27               7.26                1.000
-pre_p, pre_n   9.37, 9.39         9.05, 9.06          1.035
-tail           18.35              18.29               1.003
-ltail          15.15              15.13               1.001
-OUTP, OUTN     7.76, 7.55         7.75, 7.54          1.000
-CLK            18.42              18.57               0.992
-IBIAS          4.52               4.60                0.983
+x, y           8.81, 8.83         8.90, 8.92          0.990
+p, q           7.62, 7.64         7.59, 7.61          1.004
+pre_p, pre_n   11.54, 11.55       11.24, 11.25        1.027
+tail           8.07               8.04                1.004
+ltail          6.76               6.73                1.005
+OUTP, OUTN     2.17, 2.17         2.17, 2.17          1.000
+CLK            10.79              10.90               0.990
+IBIAS          3.75               3.82                0.979
+INP, INN       3.65, 3.50         3.67, 3.51          0.996
 =============  =================  ==================  ======
 
-The X-Y coupling reads 2.16 fF against 2.17 fF. VDD and VSS read 0.56 and 0.59 of the extracted figure, because the extraction also holds the n-well junction and lumps every net's substrate capacitance on VSS. The predictor uses no supply net.
+The X-Y coupling reads 1.74 fF against 1.76 fF. The estimate follows the generator, which ``make size`` calls for every candidate, so each candidate's predictions carry the wiring of its own drawn cell. VDD and VSS read well below the extracted figure, because the extraction also holds the n-well junction and lumps every net's substrate capacitance on VSS. The predictor uses no supply net.
 
 Predictor
 ---------
@@ -142,7 +143,7 @@ The delay error is up to twice the tau_reg error, because the time from T_pre to
 Hand calculation of tau_reg
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss_hot_low and 1.025 V, where sign-off reads the largest tau_reg (57.62 ps), the metastable point of the tables and an ngspice operating point of ``views/comparator.spice`` at the same point (CLK held at VDD and both inputs at 1.025 V, the ss_hot_low header of sign-off, a scratch deck that is not kept) agree as follows.
+At ss_hot_low and 1.025 V, where sign-off of the first cut (commit 86f4e97, M5 and M6 at 6 x 1.5 um) read the largest tau_reg (57.62 ps), the metastable point of the tables and an ngspice operating point of ``views/comparator.spice`` at the same point (CLK held at VDD and both inputs at 1.025 V, the ss_hot_low header of sign-off, a scratch deck that is not kept) agree as follows.
 
 ===================  ==========  ==================
 Quantity             Tables      ngspice op
@@ -247,17 +248,19 @@ The search is a coordinate descent. Each pass tries every option of every choice
 Result on main
 ~~~~~~~~~~~~~~
 
-``make size`` on a clean clone of commit 86f4e97, with the locked limits and the committed tables, evaluated 258 candidates, against a plain grid of 2,592,000, in about 32 minutes on one core that it shared with other runs. 13 candidates could not be predicted, the first because the latch tail node at ss_cold_low and 1.025 V has no solution between 0.001 and 0.3 V. It refused with "the best of 258 candidates searched misses the 15 % margin on supply_current: it reads 160.8956 against 150 at ff_hot_high 0.9 V (-7.3 % margin)". The best cell keeps every rule, with the formula's loads as well. It takes a preamp tail of four copies, 14.5 um loads, M5 and M6 at 8 x 1.5 um, and eight fingers in M10 and M11, which lift the balance level of X and Y above the output inverters' trip point. The other choices are those of the committed design. The committed hand-sized design breaks the trip-point rule at six corners, by up to 0.11 V at ff_hot_high, which is the cell's early output at that corner (``comparator:spec:early_output``), so every candidate that keeps the rules ranks above it.
+``make size`` on a clean clone of commit 5cedc10, the layout release, with the locked limits and the committed tables, evaluated 210 candidates, against a plain grid of 1,296,000, in 28 minutes on one core that it shared with a sign-off run. 15 candidates could not be predicted, the first because the latch tail node at ff_hot_high and 0.775 V has no solution between 0.001 and 0.3 V. It refused with "the best of 210 candidates searched misses the 15 % margin on delay_1mv: it reads 489.6000 against 450 at ss_hot_low 1.025 V (-8.8 % margin)". The best cell keeps every rule, with the formula's loads as well. It takes a preamp tail of four copies, 14.5 um loads, M5 and M6 at 8 x 1.5 um, a latch tail of 4 x 0.84 um, eight fingers in M10 and M11 and output inverters of two and six fingers. The other choices are those of the committed design. The committed design is the hand-sized one with M5 and M6 at 8 x 1.5 um, which the interleaved row needs. It breaks the trip-point rule and, with the formula's loads, the gain floor (``sizing:gain_floor_formula_loads``), so every candidate that keeps the rules ranks above it.
 
 ==============  =======  =========================  =========================  ========================
 Row             Limit    Best candidate             Committed design           Quartered latch / halved
                                                                                input pair of the best
 ==============  =======  =========================  =========================  ========================
-tau_reg         60 ps    56.7 (5.4 %)               54.1 (9.8 %)               76.7 / 56.6
-delay_1mv       450 ps   479.4 (-6.5 %)             409.8 (8.9 %)              462.4 / 482.0
-supply_current  150 uA   160.9 (-7.3 %)             149.7 (0.2 %)              137.7 / 161.2
-offset_sigma    5 mV     4.17 (16.6 %)              4.32 (13.6 %)              4.13 / 5.57
-noise           0.6 mV   0.423 (29.5 %)             0.439 (26.8 %)             0.518 / 0.487
+tau_reg         60 ps    55.6 (7.4 %)               47.2 (21.3 %)              74.0 / 55.4
+delay_1mv       450 ps   489.6 (-8.8 %)             358.4 (20.4 %)             447.4 / 491.8
+supply_current  150 uA   146.5 (2.3 %)              143.3 (4.5 %)              129.6 / 146.7
+offset_sigma    5 mV     4.15 (17.0 %)              4.16 (16.8 %)              4.12 / 5.55
+noise           0.6 mV   0.384 (35.9 %)             0.403 (32.8 %)             0.442 / 0.447
 ==============  =======  =========================  =========================  ========================
 
-Each figure is the worst predicted over the points where the row is held, with its margin in parentheses. For the best candidate the offset and noise are worst with the formula's loads, at ff_hot_high and 0.775 V. The committed design's figures are those of ``tonelesslatch predict`` (simulator's loads) on commit 86f4e97. The supply current and the delay bind. At ff_hot_high about 90 uA of the current is the charge of the switched nodes and the crossover while X and Y fall, and the wiring of the drawn latch is a large part of that charge (15 fF on X, 7 fF on P). The wider PMOS pair that keeps the trip point below the balance level costs current and delay, and the longer loads that hold the gain floor with the formula's loads lower the preamp's output common mode (1.156 V at ss_hot_low and 1.025 V, against 1.221 V in the committed design), which slows the latch input pair, so T_pre grows to 166 ps there. The search found no cell that keeps the rules and 15 % on all three time and current rows. It is a local search over 258 of 2,592,000 sizes, so it does not show that none exists, but every step that it tried traded one of these rows against another, and the compact latch of the layout release would lower the switched charge of all of them. The predictions of tau_reg and the delay lie 2 to 10 % below sign-off (Predicted against signed off), so a cell that keeps 15 % of the delay limit on the predictor keeps about 6 % after extraction.
+Each figure is the worst predicted over the points where the row is held, with its margin in parentheses. For the best candidate the offset and noise are worst with the formula's loads, at ff_hot_high and 0.775 V. The committed design's figures are those of ``tonelesslatch predict`` (simulator's loads) on commit 5cedc10. Sign-off of that commit reads tau_reg 50.9 ps, the delay 383.6 ps and the current 136.3 uA (``doc/comparator.rst``, Results).
+
+The compact core lowered the switched charge, and the committed design now keeps 15.2 % on tau_reg and 14.8 % on the delay after extraction, and 9.2 % on the current. The rules are what the best cell pays for. Keeping the output inverters' trip point below the balance level of X and Y takes eight fingers in M10 and M11, which load X and Y and slow the latch. Holding the gain floor of 4 with the formula's loads at ff_hot_high takes loads of 14.5 um and a tail of 40 uA, and their lower output common mode (1.156 V at ss_hot_low and 1.025 V, against 1.221 V in the committed design) slows the latch input pair, so T_pre grows to 206 ps there against 131 ps. The search is local, over 210 of 1,296,000 sizes, so it does not show that no cell exists. Every step that it tried traded the delay against the current or a rule. The predictions of tau_reg and the delay lie 0.4 to 8.7 % below sign-off, so the loop's delay of 489.6 ps would read about 500 ps after extraction, and the best cell is not signed off, because sign-off has met the delay row on the committed design since the first cut. ``tonelesslatch size --best`` writes that cell, with a header that names its shortfall, for a study of it.

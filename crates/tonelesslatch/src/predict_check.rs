@@ -261,7 +261,7 @@ pub fn report(lines: &[Line], pending: &[String]) -> Result<String, String> {
     out.push('\n');
     for l in &missed {
         out.push_str(&format!(
-            "{}  missed: predicted {:.1}, signed off {:.1} ({:+.1} %, limit {:.0} %)\n",
+            "{}  missed: predicted {:.4}, signed off {:.4} ({:+.1} %, limit {:.0} %)\n",
             l.key(),
             l.predicted,
             l.simulated,
