@@ -23,7 +23,7 @@ fn segment(mos: &Mos, owner: &str, gate: &str, strips: &[&str]) -> Segment {
 }
 
 /// Strips of a device with sources at both ends.
-fn alternate<'a>(fingers: u32, source: &'a str, drain: &'a str) -> Vec<&'a str> {
+pub fn alternate<'a>(fingers: u32, source: &'a str, drain: &'a str) -> Vec<&'a str> {
     (0..=fingers).map(|i| if i % 2 == 0 { source } else { drain }).collect()
 }
 

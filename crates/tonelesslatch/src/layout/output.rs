@@ -1,4 +1,5 @@
 use super::cell::{Segment, HEAD_BOTTOM};
+use super::core::alternate;
 use super::geometry::{cut_row, nm, Layer, Rect, Shapes};
 use super::route::{self, Spans};
 use super::{Block, LayoutError, Placed, Port, Row};
@@ -87,8 +88,4 @@ pub fn draw(outputs: &OutputStage) -> Result<Block, LayoutError> {
     block.ports.push(Port { net: "VDD".to_string(), layer: Layer::Met1, rect: ntap });
     block.outline = Rect::new(ptap.x0, ptap.y0, 0, well.y1);
     Ok(block)
-}
-
-fn alternate<'a>(fingers: u32, source: &'a str, drain: &'a str) -> Vec<&'a str> {
-    (0..=fingers).map(|i| if i % 2 == 0 { source } else { drain }).collect()
 }

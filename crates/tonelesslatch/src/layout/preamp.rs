@@ -1,5 +1,5 @@
 use super::cell::{Segment, BREAK, HEAD_BOTTOM};
-use super::core::{interleaved_half, AXIS_GAP, RISE_PRE};
+use super::core::{alternate, interleaved_half, AXIS_GAP, RISE_PRE};
 use super::geometry::{nm, snap, Layer, Rect, Shapes};
 use super::output::tap_strip;
 use super::resistor;
@@ -28,8 +28,7 @@ pub fn draw(preamp: &Preamp, half_width: i64, keep_out: Option<Rect>) -> Result<
     let bias_y = ibias - (-HEAD_BOTTOM - 185) - nm(bias.w);
     let copies = preamp.tail_copies;
     let (left_copies, right_copies) = (copies / 2, copies - copies / 2);
-    let alternate = |fingers: u32| -> Vec<&str> { (0..=fingers).map(|i| if i % 2 == 0 { "VSS" } else { "tail" }).collect() };
-    let m3 = |fingers: u32| Segment::new(bias.model, nm(bias.w), nm(bias.l), "M3", "IBIAS", &alternate(fingers));
+    let m3 = |fingers: u32| Segment::new(bias.model, nm(bias.w), nm(bias.l), "M3", "IBIAS", &alternate(fingers, "VSS", "tail"));
     let mut m4 = Segment::new(bias.model, nm(bias.w), nm(bias.l), "M4", "IBIAS", &["VSS", "IBIAS"]);
     m4.tied = vec![1];
     let dummy = |on_gate| Segment::dummy(bias.model, nm(bias.w), nm(bias.l), "VSS", on_gate);
