@@ -72,7 +72,7 @@ fn land_all(block: &mut Block, spans: &mut Spans, placed: &[Placed], choose: &dy
     }
 }
 
-pub fn draw(latch: &Latch, min_ring_x: i64) -> Result<Block, LayoutError> {
+pub fn draw(latch: &Latch) -> Result<Block, LayoutError> {
     if latch.input_pair.fingers % 4 != 0 {
         return Err(LayoutError(format!("M5 and M6 have {} fingers; the interleaved row takes a multiple of four", latch.input_pair.fingers)));
     }
@@ -136,7 +136,7 @@ pub fn draw(latch: &Latch, min_ring_x: i64) -> Result<Block, LayoutError> {
     let n_ring_top = xd_high + 160 + 140 + ring_width;
 
     let pmos_half = half_width(&pmos);
-    let ring_x = (nmos_half.max(pmos_half).max(RISE_CLK + 200) + RING_CLEAR + ring_width).max(min_ring_x);
+    let ring_x = nmos_half.max(pmos_half).max(RISE_CLK + 200) + RING_CLEAR + ring_width;
 
     // landings
     land_all(&mut block, &mut spans, &m7, &|net, gate, _| match (net, gate) {

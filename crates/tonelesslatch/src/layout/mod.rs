@@ -237,7 +237,7 @@ impl std::fmt::Display for LayoutError {
 
 /// The preamp below the latch core, the output stages beside the core, all about one axis.
 pub fn draw(design: &Comparator) -> Result<Drawn, LayoutError> {
-    let core = core::draw(&design.latch, 0)?;
+    let core = core::draw(&design.latch)?;
     let p_ring = core.rings[0].sides[2];
     let n_ring = core.rings[1].sides[2];
     let x_port = core.port("x")?.rect;

@@ -14,8 +14,10 @@ const RISE_TAIL: i64 = 2000;
 const LOAD_GAP: i64 = 800;
 const CAP_GAP: i64 = 700;
 
-/// The preamp below the latch core, its top edge at y = 0 under the core's P+ ring, which the
-/// M3 and M4 row shares as its tap. `half_width` is the core's, so that the loads stand beside it.
+/// The preamp below the latch core, its top edge at y = 0 under the core's P+ ring. The loads
+/// stand beside the core (`half_width` is its half width) and move out past `keep_out`, the output
+/// stage above them, when they are too long to end below it. Returns the block and the x of its
+/// ground straps, which the top level joins to the core's ring.
 pub fn draw(preamp: &Preamp, half_width: i64, keep_out: Option<Rect>) -> Result<(Block, i64), LayoutError> {
     let mut block = Block::default();
     let mut spans = Spans::default();
