@@ -647,7 +647,7 @@ Load temperature
 
 with the sheet resistance ``rs`` (2000 Ohm at typical, 2300 at high and 1700 at low), the head factor and the poly bias taken from the corner's parameter files. The load bench (``benches/load.sp``) reads these three back from the simulator as voltages, measures one load of the design's length and one of twice that length with 1 uA, and prints the load's resistance over the formula's. The project row ``load_temperature`` holds that ratio within 2 % at every corner, so a bench-side correction that is dropped or doubled fails it. Under ``signoff`` the row reads 1.005 at the 27 C corners, 1.304 at ss_hot_low, 0.847 at ss_cold_low, 0.862 at ff_cold_high and 1.255 at ff_hot_high, so it stands in ``signoff/pending`` as a ``tool:`` row. The kit's classic ngspice library keeps the dependence, but with a body tc1 of -1.47e-3 without the sheet-resistance term, so for a 1p41 load of 7.85 um it gives 10.06 kOhm at 125 C where the combined models' formula gives 9.09 kOhm.
 
-As a stand-in, ``make load-temperature`` (``benches/load_temperature.py``) runs the load bench at ss_hot_low, ss_cold_low and ff_hot_high for the length at which the simulator gives the formula's resistance (``scaled_length_um``), then, through ``signoff sim``, the regen and memory benches at those corners and the three common modes, the power bench at those corners, the noise bench at ss_hot_low and ff_hot_high and the three common modes, and the offset bench of ``offset_sigma_least_gain`` (40 samples at ff_hot_high and 0.775 V). It copies each run folder, draws the two loads of the extracted netlist at the formula's length, runs ngspice and the post-processing again with the same seeds and mismatch samples, and prints both figures beside the row's limit, with the least A1 against the architecture's floor of 4. A figure that one of the two runs does not print fails the stand-in; one that the cell does not give (an undecided memory cycle) is printed as a note. The table gives the worst of the common modes for the cell of this commit, from ``make load-temperature`` on commit 3066514 with four workers (1859 s). The noise is the single S-curve of each point, with the seeds of sign-off, so its two columns share their draws.
+As a stand-in, ``make load-temperature`` (``benches/load_temperature.py``) runs the load bench at ss_hot_low, ss_cold_low, ff_cold_high and ff_hot_high for the length at which the simulator gives the formula's resistance (``scaled_length_um``), then, through ``signoff sim``, the regen, memory and noise benches at those corners and the three common modes, the power bench at those corners, and the offset bench of ``offset_sigma_least_gain`` (40 samples at ff_hot_high and 0.775 V). It copies each run folder, draws the two loads of the extracted netlist at the formula's length, runs ngspice and the post-processing again with the same seeds and mismatch samples, and prints both figures beside the row's limit, with the least A1 against the architecture's floor of 4. A figure that one of the two runs does not print fails the stand-in; one that the cell does not give (an undecided memory cycle) is printed as a note. The table gives the worst of the common modes for the layout release, from ``make load-temperature`` on commit 5cedc10, alone on eight cores, whose drawn-load columns repeat the clean-clone CI run of that commit. A first run of it beside a CI run stopped when one noise run passed the bench's 8 minutes. The noise is the single S-curve of each point, with the seeds of sign-off, so its two columns share their draws.
 
 .. list-table::
    :header-rows: 1
@@ -672,77 +672,77 @@ As a stand-in, ``make load-temperature`` (``benches/load_temperature.py``) runs 
      - 4.35
      - 3.51
    * - tau_reg at 10 uV (ps)
-     - 57.6
-     - 55.3
-     - 56.7
-     - 58.6
-     - 22.0
-     - 22.2
-     - 29.8
-     - 29.4
+     - 50.9
+     - 48.6
+     - 50.7
+     - 53.0
+     - 19.2
+     - 19.4
+     - 26.0
+     - 25.6
    * - delay at 1 mV (ps)
-     - 447.2
-     - 430.2
-     - 412.0
-     - 440.0
-     - 182.9
-     - 181.9
-     - 214.2
-     - 216.2
+     - 383.6
+     - 361.6
+     - 347.2
+     - 391.2
+     - 151.4
+     - 150.4
+     - 178.0
+     - 180.0
    * - T_pre (ps)
-     - 130.2
-     - 117.3
-     - 155.9
-     - 180.8
-     - 43.0
-     - 43.6
-     - 39.3
-     - 38.6
+     - 124.6
+     - 110.3
+     - 150.3
+     - 181.9
+     - 37.7
+     - 38.3
+     - 36.1
+     - 35.4
    * - wrong decisions, memory
      - 4
-     - 0
+     - 2
      - 4
      - 4
      - 0
-     - 0
+     - 2
      - 0
      - 0
    * - delay after full scale (ps)
      - undecided
-     - 437.7
-     - 528.5
      - undecided
-     - 187.3
-     - 191.3
-     - 218.7
-     - 216.7
+     - undecided
+     - undecided
+     - 167.9
+     - undecided
+     - 217.5
+     - 185.5
    * - early output (of VDD)
-     - 0.116
-     - 0.125
-     - 0.018
-     - 0.018
-     - 0.129
-     - 0.126
-     - 0.295
-     - 0.304
+     - 0.086
+     - 0.063
+     - 0.001
+     - 0.001
+     - 0.059
+     - 0.063
+     - 0.180
+     - 0.164
    * - supply current (uA)
-     - 114.6
-     - 116.1
-     - 105.6
-     - 104.7
-     - 128.7
-     - 127.9
-     - 148.2
-     - 149.8
+     - 107.0
+     - 108.2
+     - 98.4
+     - 97.6
+     - 118.4
+     - 117.7
+     - 136.3
+     - 137.6
    * - noise (mV rms), limit 0.6
-     - 0.333
-     - 0.447
-     - 0.178
-     - 0.186
-     - 0.318
-     - 0.242
-     - 0.430
-     - 0.599
+     - 0.260
+     - 0.387
+     - 0.116
+     - 0.185
+     - 0.168
+     - 0.173
+     - 0.383
+     - 0.467
    * - offset sigma, 40 samples at 0.775 V (mV), limit 5
      - not run
      - not run
@@ -750,10 +750,10 @@ As a stand-in, ``make load-temperature`` (``benches/load_temperature.py``) runs 
      - not run
      - not run
      - not run
-     - 4.43
-     - 4.98
+     - 4.55
+     - 4.83
 
-With the loads at the kit's temperature dependence the preamp gain at ff_hot_high falls to 3.51 at 0.775 V, 3.66 at 0.9 V and 3.78 at 1.025 V, below the architecture's floor of 4 at all three, which ``sizing:gain_floor_formula_loads`` in ``signoff/pending`` keeps open. The latch's shares of noise and offset are referred to the input through that gain, so at ff_hot_high and 0.775 V the noise rises from 0.430 to 0.599 mV (limit 0.6) and the offset sigma from 4.43 to 4.98 mV (limit 5): both still within their limits, by 0.2 % and 0.5 %, far less than one standard error of either figure. The noise figure of that seed is low (Noise: ``make noise-check`` pools 25 runs of the drawn cell there to 0.507 mV), and the same rise of 39 % on the pooled figure gives about 0.71 mV, over the limit. At the cold corners the loads grow, the gain rises, and the noise falls. The current at ff_hot_high rises by 1.6 uA to 149.8 uA (limit 150). At ss_hot_low the hot loads are lower in resistance, so the preamp recovers in time and the memory row would pass, while at ss_cold_low the colder loads make the same decisions undecided. tau_reg and the delay stay within their limits at all four corners. These figures are hidden from the sign-off while the tool keeps the loads at their nominal resistance, and the earlier cell's figures (regular-threshold latch) are in the history of this file.
+With the loads at the kit's temperature dependence the preamp gain at ff_hot_high falls to 3.51 at 0.775 V, 3.66 at 0.9 V and 3.78 at 1.025 V, below the architecture's floor of 4 at all three, which ``sizing:gain_floor_formula_loads`` in ``signoff/pending`` keeps open. The latch's shares of noise and offset are referred to the input through that gain, so at ff_hot_high and 0.775 V the noise rises from 0.383 to 0.467 mV (limit 0.6) and the offset sigma from 4.55 to 4.83 mV (limit 5). The noise stays within its limit by about four of its standard errors, and the offset by 3.4 %, less than the 11 % standard error of a sigma over 40 samples. At the cold corners the loads grow, the gain rises, and at ss_cold_low the slower preamp lengthens the delay to 391.2 ps and T_pre to 181.9 ps, within the delay limit. The current at ff_hot_high rises by 1.3 uA to 137.6 uA. The memory row, missed on the drawn loads at both slow corners, stays missed there with the formula's loads, and at ff_cold_high, where the drawn loads make no wrong decision, the colder loads leave two 1 mV decisions undecided. tau_reg and the delay stay within their limits at all four corners. These figures are hidden from the sign-off while the tool keeps the loads at their nominal resistance, and the first cut's figures are in the history of this file.
 
 Layout
 ------
