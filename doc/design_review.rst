@@ -239,7 +239,7 @@ These cases were found by measuring the cell of commit 370a31b again with decks 
 Review of the layout release plan
 ---------------------------------
 
-One reviewer read the requirements and the plan with its new Layout section, ran the wiring estimate on the committed design and read sign-off's LVS reduction.
+These are the findings that the architecture's design review gives for the plan of the layout release, with what now covers each.
 
 .. list-table::
    :header-rows: 1

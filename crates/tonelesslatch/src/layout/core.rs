@@ -60,18 +60,6 @@ fn half_width(placed: &[Placed]) -> i64 {
     placed.iter().map(|p| p.cell.diff.x0.abs().max(p.cell.diff.x1.abs())).max().expect("a row")
 }
 
-fn land_all(block: &mut Block, spans: &mut Spans, placed: &[Placed], choose: &dyn Fn(&str, bool, i64) -> Option<i64>) {
-    for p in placed {
-        for landing in &p.cell.landings {
-            let x = (landing.rect.x0 + landing.rect.x1) / 2;
-            if let Some(y) = choose(&landing.net, landing.gate, x) {
-                route::land(&mut block.shapes, landing, y);
-                spans.reach(&landing.net, y, x);
-            }
-        }
-    }
-}
-
 pub fn draw(latch: &Latch) -> Result<Block, LayoutError> {
     if latch.input_pair.fingers % 4 != 0 {
         return Err(LayoutError(format!("M5 and M6 have {} fingers; the interleaved row takes a multiple of four", latch.input_pair.fingers)));
@@ -139,13 +127,13 @@ pub fn draw(latch: &Latch) -> Result<Block, LayoutError> {
     let ring_x = nmos_half.max(pmos_half).max(RISE_CLK + 200) + RING_CLEAR + ring_width;
 
     // landings
-    land_all(&mut block, &mut spans, &m7, &|net, gate, _| match (net, gate) {
+    route::land_all(&mut block.shapes, &mut spans, &m7, &|net, gate, _| match (net, gate) {
         ("CLK", true) => Some(clk0),
         ("VSS", false) => Some(vss_a),
         ("ltail", false) => Some(ltail_a),
         _ => None,
     });
-    land_all(&mut block, &mut spans, &m56, &|net, gate, x| match (net, gate) {
+    route::land_all(&mut block.shapes, &mut spans, &m56, &|net, gate, x| match (net, gate) {
         ("VSS", true) => Some(dummy_a),
         ("pre_p", true) => Some(if x < 0 { pre_high } else { pre_low }),
         ("pre_n", true) => Some(if x < 0 { pre_low } else { pre_high }),
@@ -154,14 +142,14 @@ pub fn draw(latch: &Latch) -> Result<Block, LayoutError> {
         ("q", false) => Some(if x < 0 { pq_low } else { pq_high }),
         _ => None,
     });
-    land_all(&mut block, &mut spans, &m89, &|net, gate, x| match (net, gate) {
+    route::land_all(&mut block.shapes, &mut spans, &m89, &|net, gate, x| match (net, gate) {
         ("p" | "q", false) => Some(p8),
         ("x" | "y", false) => Some(xy8),
         ("y", true) => Some(if x < 0 { chc[0] } else { chc[1] }),
         ("x", true) => Some(if x < 0 { chc[1] } else { chc[0] }),
         _ => None,
     });
-    land_all(&mut block, &mut spans, &pmos, &|net, gate, x| match (net, gate) {
+    route::land_all(&mut block.shapes, &mut spans, &pmos, &|net, gate, x| match (net, gate) {
         ("VDD", false) => Some(vdd_c),
         ("p" | "q", false) => Some(pq_c),
         ("x" | "y", false) => Some(xy_c),
@@ -172,30 +160,10 @@ pub fn draw(latch: &Latch) -> Result<Block, LayoutError> {
     });
 
     // crossings: pre in chA, p and q in chB, x and y in chC and again, layers swapped, in chD
-    route::cross(&mut block.shapes, "pre_p", "pre_n", pre_low, pre_high, true);
-    route::cross(&mut block.shapes, "p", "q", pq_low, pq_high, true);
-    route::cross(&mut block.shapes, "x", "y", chc[0], chc[1], true);
-    route::cross_mirrored(&mut block.shapes, "y", "x", xd_low, xd_high, false);
-    for (net, level, side) in [
-        ("pre_p", pre_high, -1),
-        ("pre_n", pre_low, -1),
-        ("pre_n", pre_high, 1),
-        ("pre_p", pre_low, 1),
-        ("p", pq_high, -1),
-        ("q", pq_low, -1),
-        ("q", pq_high, 1),
-        ("p", pq_low, 1),
-        ("x", chc[1], -1),
-        ("y", chc[0], -1),
-        ("y", chc[1], 1),
-        ("x", chc[0], 1),
-        ("y", xd_low, -1),
-        ("x", xd_high, -1),
-        ("x", xd_low, 1),
-        ("y", xd_high, 1),
-    ] {
-        spans.reach(net, level, side * route::CROSSING);
-    }
+    route::cross(&mut block.shapes, &mut spans, "pre_p", "pre_n", pre_low, pre_high, true);
+    route::cross(&mut block.shapes, &mut spans, "p", "q", pq_low, pq_high, true);
+    route::cross(&mut block.shapes, &mut spans, "x", "y", chc[0], chc[1], true);
+    route::cross_mirrored(&mut block.shapes, &mut spans, "y", "x", xd_low, xd_high, false);
 
     // risers, left then their mirror images
     for side in [-1, 1] {

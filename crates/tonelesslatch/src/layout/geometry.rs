@@ -68,7 +68,7 @@ impl Layer {
 }
 
 /// A rectangle in nanometres.
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
 pub struct Rect {
     pub x0: i64,
     pub y0: i64,

@@ -199,12 +199,6 @@ impl Block {
     }
 }
 
-impl Default for Rect {
-    fn default() -> Rect {
-        Rect::new(0, 0, 0, 0)
-    }
-}
-
 #[derive(Clone, Debug)]
 pub struct Drawn {
     pub shapes: Shapes,

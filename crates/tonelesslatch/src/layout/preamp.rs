@@ -65,52 +65,26 @@ pub fn draw(preamp: &Preamp, half_width: i64, keep_out: Option<Rect>) -> Result<
     let in_low = in_high - PITCH;
     let ptap = Rect::new(0, in_low - 300 - TAP, 0, in_low - 300);
 
-    for p in &tail_row {
-        for landing in &p.cell.landings {
-            let x = (landing.rect.x0 + landing.rect.x1) / 2;
-            let y = match (landing.net.as_str(), landing.gate) {
-                ("IBIAS", true) => ibias,
-                ("VSS", false) => vss_m,
-                ("tail", false) => tail_u,
-                _ => continue,
-            };
-            route::land(&mut block.shapes, landing, y);
-            spans.reach(&landing.net, y, x);
-        }
-    }
-    for p in &pair_row {
-        for landing in &p.cell.landings {
-            let x = (landing.rect.x0 + landing.rect.x1) / 2;
-            let y = match (landing.net.as_str(), landing.gate) {
-                ("VSS", false) => vss_d,
-                ("tail", false) => tail_l,
-                ("pre_p", false) => if x < 0 { pre_high } else { pre_low },
-                ("pre_n", false) => if x < 0 { pre_low } else { pre_high },
-                ("INN", true) => if x < 0 { in_high } else { in_low },
-                ("INP", true) => if x < 0 { in_low } else { in_high },
-                _ => continue,
-            };
-            route::land(&mut block.shapes, landing, y);
-            spans.reach(&landing.net, y, x);
-        }
-    }
+    route::land_all(&mut block.shapes, &mut spans, &tail_row, &|net, gate, _| match (net, gate) {
+        ("IBIAS", true) => Some(ibias),
+        ("VSS", false) => Some(vss_m),
+        ("tail", false) => Some(tail_u),
+        _ => None,
+    });
+    route::land_all(&mut block.shapes, &mut spans, &pair_row, &|net, gate, x| match (net, gate) {
+        ("VSS", false) => Some(vss_d),
+        ("tail", false) => Some(tail_l),
+        ("pre_p", false) => Some(if x < 0 { pre_high } else { pre_low }),
+        ("pre_n", false) => Some(if x < 0 { pre_low } else { pre_high }),
+        ("INN", true) => Some(if x < 0 { in_high } else { in_low }),
+        ("INP", true) => Some(if x < 0 { in_low } else { in_high }),
+        _ => None,
+    });
 
     // crossings of the outputs and the inputs; the core crosses the outputs again with the
     // layers swapped
-    route::cross_mirrored(&mut block.shapes, "pre_n", "pre_p", pre_low, pre_high, false);
-    route::cross(&mut block.shapes, "INN", "INP", in_low, in_high, true);
-    for (net, level, side) in [
-        ("pre_p", pre_high, -1),
-        ("pre_n", pre_low, -1),
-        ("pre_n", pre_high, 1),
-        ("pre_p", pre_low, 1),
-        ("INN", in_high, -1),
-        ("INP", in_low, -1),
-        ("INP", in_high, 1),
-        ("INN", in_low, 1),
-    ] {
-        spans.reach(net, level, side * route::CROSSING);
-    }
+    route::cross_mirrored(&mut block.shapes, &mut spans, "pre_n", "pre_p", pre_low, pre_high, false);
+    route::cross(&mut block.shapes, &mut spans, "INN", "INP", in_low, in_high, true);
 
     // the tail's two levels, and the outputs' risers to the core
     for side in [-1, 1] {

@@ -56,18 +56,41 @@ pub fn land(shapes: &mut Shapes, landing: &Landing, y: i64) -> i64 {
 /// on met2 from `stair_left` on the left to the other track on the right; `jog` runs the other
 /// way and drops to met1 under the stair. Swapping the two nets between two crossings gives each
 /// net the same length on each layer.
-pub fn cross(shapes: &mut Shapes, stair: &str, jog: &str, low: i64, high: i64, stair_starts_high: bool) {
-    let mut drawn = Shapes::default();
-    cross_right(&mut drawn, stair, jog, low, high, stair_starts_high);
-    shapes.extend(drawn);
+pub fn cross(shapes: &mut Shapes, spans: &mut Spans, stair: &str, jog: &str, low: i64, high: i64, stair_starts_high: bool) {
+    cross_right(shapes, stair, jog, low, high, stair_starts_high);
+    reach_crossing(spans, stair, jog, low, high, stair_starts_high);
 }
 
 /// The mirror image of `cross` with the same nets, for the second crossing of a pair, so that
 /// the two nets see the same surroundings at their jogs.
-pub fn cross_mirrored(shapes: &mut Shapes, stair: &str, jog: &str, low: i64, high: i64, stair_starts_high: bool) {
+pub fn cross_mirrored(shapes: &mut Shapes, spans: &mut Spans, stair: &str, jog: &str, low: i64, high: i64, stair_starts_high: bool) {
     let mut drawn = Shapes::default();
     cross_right(&mut drawn, stair, jog, low, high, !stair_starts_high);
     shapes.0.extend(drawn.0.into_iter().map(|s| super::geometry::Shape { rect: s.rect.mirror_x(), ..s }));
+    reach_crossing(spans, stair, jog, low, high, stair_starts_high);
+}
+
+/// The tracks of both nets on each side run to the crossing's ends.
+fn reach_crossing(spans: &mut Spans, stair: &str, jog: &str, low: i64, high: i64, stair_starts_high: bool) {
+    let (stair_left, stair_right) = if stair_starts_high { (high, low) } else { (low, high) };
+    spans.reach(stair, stair_left, -CROSSING);
+    spans.reach(jog, stair_right, -CROSSING);
+    spans.reach(jog, stair_left, CROSSING);
+    spans.reach(stair, stair_right, CROSSING);
+}
+
+/// Lands every landing of the placed segments for which `choose` gives a level, and reaches that
+/// level's track to it.
+pub fn land_all(shapes: &mut Shapes, spans: &mut Spans, placed: &[super::Placed], choose: &dyn Fn(&str, bool, i64) -> Option<i64>) {
+    for p in placed {
+        for landing in &p.cell.landings {
+            let x = (landing.rect.x0 + landing.rect.x1) / 2;
+            if let Some(y) = choose(&landing.net, landing.gate, x) {
+                land(shapes, landing, y);
+                spans.reach(&landing.net, y, x);
+            }
+        }
+    }
 }
 
 fn cross_right(shapes: &mut Shapes, stair: &str, jog: &str, low: i64, high: i64, stair_starts_high: bool) {
