@@ -14,7 +14,7 @@ JOBS ?= $(shell nproc)
 # bench post-processing runs in the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all views update-views signoff test check quick load-temperature offset-mc offset-schematic offset-hand noise-check picture predict predict-check tables clean
+.PHONY: all views update-views signoff test check layout-check quick load-temperature offset-mc offset-schematic offset-hand noise-check picture predict predict-check tables clean
 
 # the prediction check reads the report that sign-off has just written
 all: views
@@ -47,6 +47,12 @@ test: $(VENV)/ready
 
 check: test views
 	signoff run $(CONFIG)
+
+# guard rings, dummies, centroids and drain areas, read back from the drawn GDS; the
+# environment is made only when absent, because a fault's copy of the project carries its own
+layout-check: views
+	test -x $(VENV)/bin/python || $(MAKE) $(VENV)/ready
+	python3 benches/layout_check.py build/gds/comparator.gds
 
 quick:
 	ngspice -b tests/cases/comparator_tt.sp

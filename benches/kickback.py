@@ -2,6 +2,7 @@ import os
 
 import numpy as np
 
+import coupling
 from waves import BenchError, crossing, load, main, run_dir, supply, worst
 
 NAMES = ["time", "v(clk)", "v(track)", "v(inp)", "v(inn)"]
@@ -47,9 +48,18 @@ def compute():
     folder = run_dir()
     vdd = supply()
     runs = [(sign, load(os.path.join(folder, name), NAMES)) for sign, name in RUNS]
-    differential = [kickback(traces, vdd, sign) for sign, traces in runs]
+    differential = {sign: kickback(traces, vdd, sign) for sign, traces in runs}
     single = [kickback(traces, vdd, sign, traces[node]) for sign, traces in runs for node in ("v(inp)", "v(inn)")]
-    return {"kickback_mv": worst(differential) * 1e3, "input_mv": worst(single) * 1e3}
+    figures = {"kickback_mv": worst(differential.values()) * 1e3}
+    figures.update({f"kickback_{sign}_mv": value * 1e3 for sign, value in differential.items()})
+    figures["input_mv"] = worst(single) * 1e3
+
+    # a schematic run has no wiring, and its coupling would read as zero
+    try:
+        figures.update(coupling.figures(os.path.join(folder, "cells.spice")))
+    except coupling.NoWiring as reason:
+        print(f"coupling to the inputs is not printed because {reason}")
+    return figures
 
 
 if __name__ == "__main__":

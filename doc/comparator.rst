@@ -634,6 +634,67 @@ The cell's count falls 10 % short of the bench, because it leaves out the curren
 
 ``hold_ua`` is the cell's current late in each high phase, once the decision has settled, less the static current of the reset state. At ff_hot_high it reads 5.3 uA for the cell of this commit (power bench of ``signoff run signoff/comparator.toml``). The off pfet_01v8_lvt of the latch (4 x 1.05/0.35 um) leaks about 1.09 uA per um at 1.98 V and 125 C (the single-device deck of the design review), 4.6 uA for its 4.2 um, and the off nfet_01v8_lvt on the other side adds the rest.
 
+Kickback
+~~~~~~~~
+
+The kickback bench holds each input on 200 fF and reads the peak change of INP - INN over the high phase, once with +1 mV and once with -1 mV of input at 0.9 V. ``kickback_mv`` is the worse of the two and is judged by the 2 mV stretch row. The bench also prints the coupling of the inner nets to each input, summed over the capacitors of the extracted netlist that it simulated (``benches/coupling.py``). A schematic run has no such capacitors, and there the bench says so in a plain line instead of printing zeros.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10
+
+   * - Figure (mV)
+     - tt
+     - ss_hot_low
+     - ss_cold_low
+     - ff_cold_high
+     - ff_hot_high
+     - sf
+     - fs
+   * - +1 mV input
+     - 0.248
+     - 0.280
+     - 0.217
+     - 0.235
+     - 0.305
+     - 0.205
+     - 0.281
+   * - -1 mV input
+     - 0.244
+     - 0.277
+     - 0.213
+     - 0.231
+     - 0.302
+     - 0.201
+     - 0.277
+   * - either input alone
+     - 7.94
+     - 5.61
+     - 5.58
+     - 10.44
+     - 10.12
+     - 8.64
+     - 7.28
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Net (extracted wiring)
+     - to INP (aF)
+     - to INN (aF)
+   * - ``pre_p``
+     - 19.8
+     - 307.4
+   * - ``pre_n``
+     - 307.37
+     - 10.9
+   * - X, Y, OUTP, OUTN
+     - 0
+     - 0
+
+The figures are those of ``signoff sim signoff/comparator.toml kickback`` on the layout release's views with the bench of the commit that added the signed figures. The two signs lie within 2 % of each other at every corner, and the worst, 0.31 mV at ff_hot_high, is a sixth of the stretch row's limit, so the row has been met since the layout release (4.47 mV on the first cut) and no attempt on the routing or the preamp's output capacitance was needed. Each preamp output couples to the input of its own device (``pre_p`` to INN through M2, ``pre_n`` to INP through M1) with 0.31 fF of wiring, matched to 0.03 aF, beside the devices' own overlap capacitance in the models. The cross terms are at most a fifteenth as large and differ by 8.9 aF. X, Y and the outputs, which lie in the core and the output stages above the preamp, have no wiring capacitance to the inputs in the extraction. Either input alone moves by 5.6 to 10.4 mV. The differential figure rejects that common-mode step, but in a stage it must settle on the reference that drives INN.
+
 Load temperature
 ~~~~~~~~~~~~~~~~
 
@@ -864,6 +925,70 @@ The budgets on X, Y, P, Q and X to Y are missed (``layout:wiring_budgets``), and
 
 The compact core buys the rows what the first cut lacked. On the same hand-sized latch (M5 and M6 now eight fingers of 1.5 um) tau_reg at ss_hot_low falls from 57.6 to 50.9 ps, the delay from 447.2 to 383.6 ps and the current at ff_hot_high from 148.2 to 136.3 uA, and the early output at ff_hot_high from 0.295 to 0.180 of VDD, so that row is met. Kickback falls from 4.47 to 0.31 mV, within the 2 mV stretch row. The memory row is missed at more corners than before (Results).
 
+Layout check
+~~~~~~~~~~~~
+
+``signoff`` checks DRC, LVS and the extraction, but not the structure that matching and isolation rely on, so ``make layout-check`` (``benches/layout_check.py``) reads it back from ``build/gds/comparator.gds``. It uses KLayout's layout-to-netlist extraction with the kit's layers: transistors from poly over diffusion in nsdm (outside the well) or psdm (inside it), the poly resistor bodies left out, nets through licon, li, mcon, met1, via, met2, via2 and met3, and net names from the eight pin labels. The inner nets carry no label, so each is found by what it joins: the tail is the net that the fingers gated by INP and INN share, ``pre_n`` and ``pre_p`` their other nets, the latch tail the net shared by the fingers gated by ``pre_p`` and ``pre_n`` that are not all on VSS, P and Q their other nets, and X and Y the nets across M8 and M9 from P and Q. Where the fingers do not agree on one net, the net taken is the one that most of them carry, and a tie stops the check. The generator's own shapes are not read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Rule
+     - Passes when
+     - Figures
+   * - ``p_ring``
+     - the P+ tap ring runs without a gap along its centre line, one of its holes holds every NMOS finger with a source or drain on X, Y, P, Q or the latch tail (M5 to M9, 28 fingers), and its tap is on the VSS pin's net
+     - ``p_ring_gaps``, ``p_ring_gap_nm``, ``p_ring_devices_outside``, ``p_ring_joined_to_vss``
+   * - ``n_ring``
+     - the same for the N+ ring, every PMOS finger on X, Y, P or Q (M10 to M15, 12 fingers) and the VDD pin, and no part of the ring outside the well
+     - ``n_ring_gaps``, ``n_ring_gap_nm``, ``n_ring_devices_outside``, ``n_ring_joined_to_vdd``, ``n_ring_outside_well_nm2``
+   * - ``m1_m2_dummies``, ``m3_m4_dummies``, ``m5_m6_dummies``
+     - the nearest finger beyond each end of the row, in the row's band and of its gate length and width, has its gate, source and drain on VSS
+     - the count of such fingers at each end
+   * - ``m1_m2_centroid``, ``m5_m6_centroid``
+     - the gate-area centroids of the fingers gated by INP and by INN, and by ``pre_p`` and by ``pre_n`` on the latch tail, lie within one grid step (5 nm) in x and in y
+     - ``dx_nm``, ``dy_nm``
+   * - ``m1_m2_drain_area`` and seven more pairs
+     - the diffusion on each device's drain that touches its own gates has the same area for both devices of the pair (M1 and M2, M5 and M6, M8 and M9, M10 and M11, M12 and M13, M14 and M15, M16 and M18, M17 and M19)
+     - each device's area in um2
+
+The drawn cell passes every rule. Every gap, count and offset reads 0 except the dummy counts (1 at each end of each row), and the drain areas read 3.8, 2.415, 0.8316, 0.693, 0.2604, 0.2604, 0.2772 and 0.5544 um2 for both devices of each pair in the order of the table, which are the ``ad`` times ``m`` of ``views/comparator.spice`` (``make layout-check`` on the views of the commit that added the check, whose GDS is that of the layout release). A finding prints ``FAIL``, the rule, what is wrong and the place in um, and the check exits 1. A missing or unreadable GDS, a missing pin label or an inner net that cannot be named makes it exit 2 without figures.
+
+The check's tests (``tests/benches/test_layout_check.py``) build the cell with the release tool and write broken copies of its GDS with KLayout (``tests/benches/layouts.py``), each one step past a rule. Every copy fails with its rule named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Copy
+     - Change
+     - Finding
+   * - ``p_ring_cut``, ``n_ring_cut``
+     - a 5 nm cut across the tap of the ring's left side, halfway up
+     - the ring is open, one gap of 5 nm
+   * - ``p_ring_tie_cut``, ``n_ring_tie_cut``
+     - every licon over the ring's tap removed
+     - the ring is not joined to its pin
+   * - ``m5_m6_left_dummy_removed``, ``m1_m2_right_dummy_removed``
+     - the gate and diffusion of the dummy at one end removed
+     - a dummy is missing at that end
+   * - ``m1_m2_gates_swapped``
+     - the gate of the first INP finger from the left moved to the INN track and that of the second INN finger to the INP track, each keeping its drain
+     - centroids 630 nm apart, the hand figure (a quarter of the fingers' 1260 nm distance for each side), and unequal drain areas
+   * - ``m1_gates_shifted_one_step``, ``m1_gates_shifted_past_one_step``
+     - the poly of every INP finger moved right by 5 nm, and by 6 nm
+     - the first passes with ``dx_nm`` 5, the second fails with 6
+   * - ``m1_m2_left_drain_widened``, ``m1_m2_right_drain_widened``
+     - the diffusion at one end of the row widened outwards by 5 nm
+     - M2's or M1's drain larger by 20000 nm2
+   * - missing and truncated GDS
+     - no file, and the first half of the file
+     - exit 2, the GDS cannot be read
+
+Two faults of ``signoff/comparator.toml`` plant generator bugs that DRC and LVS do not see and run ``make layout-check`` on the copy. ``open_p_ring`` draws the P+ ring without its top side and is caught with "the P+ ring is open". ``dropped_input_pair_dummy`` leaves out the dummy at the right-hand end of the M1 and M2 row and is caught with "a dummy with every terminal on VSS is missing". Both patched copies pass ``signoff run signoff/comparator.toml --only drc,lvs``.
+
+
 
 Benches
 -------
@@ -887,8 +1012,8 @@ The benches run on the extracted netlist at every corner of the specification. E
      - 200 MHz clock, 1 mV alternating in sign every cycle, the cell's VDD current and the charge into CLK, averaged over five whole periods. The hold leakage is the cell's current from 1.5 ns after CLK rises to 0.2 ns before it falls, less the static current of the reset state, the worst high phase.
      - ``current_ua``, ``cell_ua``, ``clock_ua``, ``static_ua``, ``hold_ua``
    * - kickback
-     - each input held by 200 fF after an ideal switch opens before the rising CLK edge, peak change of INP - INN over the high phase, and of either input alone, the worse of both signs
-     - ``kickback_mv``, ``input_mv``
+     - each input held by 200 fF after an ideal switch opens before the rising CLK edge, peak change of INP - INN over the high phase for each sign of a 1 mV input, and of either input alone; the coupling of ``pre_p``, ``pre_n``, X, Y, OUTP and OUTN to each input from the capacitors of the extracted netlist
+     - ``kickback_mv`` (the worse sign), ``kickback_positive_mv``, ``kickback_negative_mv``, ``input_mv``, ``coupling_<net>_<input>_af``
    * - memory
      - INN at the threshold, INP alternating between the ends of the stage's input range (0.4 V and 1.4 V) and 1 mV of the other sign, eight cycles. A decision counts where the correct output is above VDD/2 and the other below it from no later than the delay limit (450 ps after CLK at VDD/2) to the end of the phase. X, Y, P and Q are read where CLK starts to rise (10 % of VDD) after the first cycle, and both outputs over the second half of each low phase.
      - ``wrong_decisions``, ``full_scale_delay_ps``, ``reset_mv``, ``idle_output``

@@ -1,3 +1,5 @@
+import contextlib
+import io
 import os
 import shutil
 import unittest
@@ -85,15 +87,66 @@ class Holds(unittest.TestCase):
 class Compute(RunFolder):
     vdd = VDD
 
-    def write_run(self, positive_kick, negative_kick):
+    def write_run(self, positive_kick, negative_kick, netlist="both_orders"):
         write_raw(os.path.join(self.folder, "kickback_pos.raw"), held_inputs([positive_kick, 0.0], 1e-3))
         write_raw(os.path.join(self.folder, "kickback_neg.raw"), held_inputs([0.0, negative_kick], -1e-3))
+        shutil.copy(os.path.join(CASES, f"coupling_{netlist}.spice"), os.path.join(self.folder, "cells.spice"))
+
+    def printed(self):
+        stdout = io.StringIO()
+        with contextlib.redirect_stdout(stdout):
+            waves.main(kickback.compute)
+        return stdout.getvalue().splitlines()
 
     def test_worst_sign_in_both_orders(self):
         self.write_run(1.2e-3, -0.4e-3)
         self.assertAlmostEqual(kickback.compute()["kickback_mv"], 1.2, delta=1e-3)
         self.write_run(0.4e-3, -1.2e-3)
         self.assertAlmostEqual(kickback.compute()["kickback_mv"], 1.2, delta=1e-3)
+
+    def test_each_sign_in_both_orders(self):
+        self.write_run(1.2e-3, -0.4e-3)
+        figures = kickback.compute()
+        self.assertAlmostEqual(figures["kickback_positive_mv"], 1.2, delta=1e-3)
+        self.assertAlmostEqual(figures["kickback_negative_mv"], 0.4, delta=1e-3)
+        self.write_run(0.4e-3, -1.2e-3)
+        figures = kickback.compute()
+        self.assertAlmostEqual(figures["kickback_positive_mv"], 0.4, delta=1e-3)
+        self.assertAlmostEqual(figures["kickback_negative_mv"], 1.2, delta=1e-3)
+
+    def test_coupling_of_an_extracted_netlist(self):
+        self.write_run(1.2e-3, -0.4e-3)
+        figures = kickback.compute()
+        self.assertAlmostEqual(figures["coupling_pre_p_inn_af"], 400.0, delta=1e-9)
+        self.assertAlmostEqual(figures["coupling_pre_p_inp_af"], 40.0, delta=1e-9)
+        self.assertEqual(figures["coupling_outp_inp_af"], 0.0)
+        self.assertEqual(len([name for name in figures if name.startswith("coupling_")]), 12)
+        lines = self.printed()
+        self.assertIn("coupling_pre_n_inp_af = 270", lines)
+        self.assertFalse([line for line in lines if "=" not in line])
+
+    def test_schematic_netlist_prints_kickback_alone(self):
+        self.write_run(1.2e-3, -0.4e-3, "no_capacitor")
+        lines = self.printed()
+        names = [line.split(" = ")[0] for line in lines if " = " in line]
+        self.assertEqual(names, ["kickback_mv", "kickback_positive_mv", "kickback_negative_mv", "input_mv"])
+        plain = [line for line in lines if " = " not in line]
+        self.assertEqual(len(plain), 1)
+        self.assertIn("coupling to the inputs is not printed", plain[0])
+        self.assertIn("no wiring capacitance", plain[0])
+
+    def test_missing_netlist(self):
+        self.write_run(1.2e-3, -0.4e-3)
+        os.remove(os.path.join(self.folder, "cells.spice"))
+        main_fails(self, kickback.compute, "cells.spice is missing")
+
+    def test_garbled_netlist(self):
+        self.write_run(1.2e-3, -0.4e-3, "garbled_value")
+        main_fails(self, kickback.compute, "is not a number")
+
+    def test_netlist_without_the_comparator(self):
+        self.write_run(1.2e-3, -0.4e-3, "no_comparator")
+        main_fails(self, kickback.compute, "no subcircuit comparator")
 
     def test_single_input_kick(self):
         self.write_run(1.2e-3, -0.4e-3)

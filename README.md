@@ -17,7 +17,7 @@ On a fresh machine, from a clone of the repository:
 | GNU make | the flow |
 | `signoff` | DRC, LVS, extraction, LEF, rebuilt views and the specification |
 | ngspice 45 and the sky130A kit under `$PDK_ROOT` | benches and the quick deck |
-| Python 3 with venv | bench post-processing with numpy, scipy and spicelib, and the layout picture with klayout, installed from PyPI into `build/venv` at the versions of `benches/requirements.txt` |
+| Python 3 with venv | bench post-processing with numpy, scipy and spicelib, and the layout check and picture with klayout, installed from PyPI into `build/venv` at the versions of `benches/requirements.txt` |
 | Magic 8.3, Netgen, KLayout | run by `signoff` |
 
 `signoff` is the project's sign-off. Its last line gives the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, so the design is not signed off yet.
@@ -41,6 +41,7 @@ On a fresh machine, from a clone of the repository:
 | offset, schematic against extracted | `make offset-schematic` | the offset bench on both netlists, 40 samples | both sigmas, printed |
 | offset by hand | `make offset-hand CORNER=tt VCM=0.9` | the kit's mismatch terms, operating points of `views/comparator.spice` | the Pelgrom offset and its shares, printed |
 | noise second methods | `make noise-check NOISE_CORNER=ff_hot_high NOISE_VCM=0.775 JOBS=4` | the noise bench, pooled over runs of fixed seeds | step, preroll and preamp-only comparisons, each run in rounds until the standard error of its ratio is at most 3 % or eight rounds have run, and judged inside or outside its 10 % band or undecided, printed |
+| layout check | `make layout-check` | `build/gds/comparator.gds`, read back by KLayout's layout-to-netlist extraction with the kit's layers | the P+ and N+ rings, the dummies at each end of the M1 and M2, M3 and M4, and M5 and M6 rows, the gate-area centroids of M1 and M2 and of M5 and M6, and the drain areas of every pair, each as `name = number`, then `layout check: PASS` or a `FAIL` line naming the rule and the place; exit 1 on a finding, 2 when the GDS cannot be read |
 | layout picture | `make picture` | `build/gds/comparator.gds` | `doc/comparator_layout.png`, committed, under 300 kB |
 | quick deck | `make quick` | `views/comparator.spice` | decision and delay at tt, printed |
 | metastability model | `target/release/tonelesslatch model STAGE.toml` | a stage description (`tests/cases/stage_*.toml`) | eps1, residue error and P(E > E1) tables, printed |
