@@ -693,7 +693,7 @@ The kickback bench holds each input on 200 fF and reads the peak change of INP -
      - 0
      - 0
 
-The figures are those of ``signoff sim signoff/comparator.toml kickback`` on the layout release's views with the bench of the commit that added the signed figures. The two signs lie within 2 % of each other at every corner, and the worst, 0.31 mV at ff_hot_high, is a sixth of the stretch row's limit, so the row has been met since the layout release (4.47 mV on the first cut) and no attempt on the routing or the preamp's output capacitance was needed. Each preamp output couples to the input of its own device (``pre_p`` to INN through M2, ``pre_n`` to INP through M1) with 0.31 fF of wiring, matched to 0.03 aF, beside the devices' own overlap capacitance in the models. The cross terms are at most a fifteenth as large and differ by 8.9 aF. X, Y and the outputs, which lie in the core and the output stages above the preamp, have no wiring capacitance to the inputs in the extraction. Either input alone moves by 5.6 to 10.4 mV. The differential figure rejects that common-mode step, but in a stage it must settle on the reference that drives INN.
+The figures are those of the clean-clone CI run of commit 7b999c4 (``signoff run signoff/comparator.toml``), which drew the layout release's cell. The two signs lie within 2 % of each other at every corner, and the worst, 0.31 mV at ff_hot_high, is a sixth of the stretch row's limit, so the row has been met since the layout release (4.47 mV on the first cut) and no attempt on the routing or the preamp's output capacitance was needed. Each preamp output couples to the input of its own device (``pre_p`` to INN through M2, ``pre_n`` to INP through M1) with 0.31 fF of wiring, matched to 0.03 aF, beside the devices' own overlap capacitance in the models. The cross terms are at most a fifteenth as large and differ by 8.9 aF. X, Y and the outputs, which lie in the core and the output stages above the preamp, have no wiring capacitance to the inputs in the extraction. Either input alone moves by 5.6 to 10.4 mV. The differential figure rejects that common-mode step, but in a stage it must settle on the reference that drives INN.
 
 Load temperature
 ~~~~~~~~~~~~~~~~
@@ -953,7 +953,7 @@ Layout check
      - the diffusion on each device's drain that touches its own gates has the same area for both devices of the pair (M1 and M2, M5 and M6, M8 and M9, M10 and M11, M12 and M13, M14 and M15, M16 and M18, M17 and M19)
      - each device's area in um2
 
-The drawn cell passes every rule. Every gap, count and offset reads 0 except the dummy counts (1 at each end of each row), and the drain areas read 3.8, 2.415, 0.8316, 0.693, 0.2604, 0.2604, 0.2772 and 0.5544 um2 for both devices of each pair in the order of the table, which are the ``ad`` times ``m`` of ``views/comparator.spice`` (``make layout-check`` on the views of the commit that added the check, whose GDS is that of the layout release). A finding prints ``FAIL``, the rule, what is wrong and the place in um, and the check exits 1. A missing or unreadable GDS, a missing pin label or an inner net that cannot be named makes it exit 2 without figures.
+The drawn cell passes every rule. Every gap, count and offset reads 0 except the dummy counts (1 at each end of each row), and the drain areas read 3.8, 2.415, 0.8316, 0.693, 0.2604, 0.2604, 0.2772 and 0.5544 um2 for both devices of each pair in the order of the table, which are the ``ad`` times ``m`` of ``views/comparator.spice`` (``make layout-check`` in the clean-clone CI run of commit 7b999c4, on the layout release's GDS). A finding prints ``FAIL``, the rule, what is wrong and the place in um, and the check exits 1. A missing or unreadable GDS, a missing pin label or an inner net that cannot be named makes it exit 2 without figures.
 
 The check's tests (``tests/benches/test_layout_check.py``) build the cell with the release tool and write broken copies of its GDS with KLayout (``tests/benches/layouts.py``), each one step past a rule. Every copy fails with its rule named.
 
@@ -986,7 +986,7 @@ The check's tests (``tests/benches/test_layout_check.py``) build the cell with t
      - no file, and the first half of the file
      - exit 2, the GDS cannot be read
 
-Two faults of ``signoff/comparator.toml`` plant generator bugs that DRC and LVS do not see and run ``make layout-check`` on the copy. ``open_p_ring`` draws the P+ ring without its top side and is caught with "the P+ ring is open". ``dropped_input_pair_dummy`` leaves out the dummy at the right-hand end of the M1 and M2 row and is caught with "a dummy with every terminal on VSS is missing". Both patched copies pass ``signoff run signoff/comparator.toml --only drc,lvs``.
+Two faults of ``signoff/comparator.toml`` plant generator bugs that DRC and LVS do not see and run ``make layout-check`` on the copy. ``open_p_ring`` draws the P+ ring without its top side and is caught with "the P+ ring is open". ``dropped_input_pair_dummy`` leaves out the dummy at the right-hand end of the M1 and M2 row and is caught with "a dummy with every terminal on VSS is missing". Both patched copies pass ``signoff run signoff/comparator.toml --only drc,lvs``, and the clean-clone CI run of commit 7b999c4 caught both faults.
 
 
 
@@ -1169,7 +1169,7 @@ Each run is ``bash .ci/run`` on a clean clone with an empty HOME. Before is comm
      - 3987
      - not counted
 
-On two cores the split saves 450 s of the faults, because the halved-pair noise fault, which runs its seven corners one after another and alone at the end, now keeps both cores busy, and costs 68 s of the specification, where the benches already filled both cores and each extra process loads the models again.On eight cores the halved-pair fault's noise runs now take eight cores instead of one, so the faults fall from 1284 to 330 s and CI from 2131 to 1245 s, while the CPU grows by 598 s (8 %): each noise run starts eight ngspice processes, each of which loads the models, and up to 64 of them share the cores in the specification. A repeat of the after run on commit e6836e0, which changed only the design notes, took 1075 s with 7391 CPU seconds (specification 640 s, faults 263 s), so the CPU of one run moves by some 10 % on this machine, and the 8 % growth is within that. The final form, one level a process, was not timed on two cores; there only two levels run at a time, and the six further model loads of each of the 28 noise runs add some 100 CPU seconds by a single-core count of this bench (0.57 s to start a run, 0.53 s a decision at ff_hot_high). The before run ends red, on the prediction check's noise at sf and 0.9 V (0.406 mV against 0.282 mV predicted, -30.5 %), which the old draws gave; its times are not moved by that. The architecture's budget of 60 minutes on two cores is missed, before and after the split: the shared 2-core runs took 72 and 66 minutes, and the CPU of the 8-core runs, 7683 s before and 8281 and 7391 s after, is 62 to 69 minutes of two cores of this machine even with no wait. The noise runs take 4379 CPU seconds of that before the split (3122 in the specification and 1258 in the halved-pair fault). The layout release adds the three layout faults, which take seconds each. Its clean-clone CI run of commit 5cedc10 on eight cores, beside one core of ``make size``, took 1160 s in ``signoff run`` (specification 736 s, faults 423 s) and 1431 s in all, with 8784 CPU seconds, 73 minutes of two cores, so the budget is still missed.
+On two cores the split saves 450 s of the faults, because the halved-pair noise fault, which runs its seven corners one after another and alone at the end, now keeps both cores busy, and costs 68 s of the specification, where the benches already filled both cores and each extra process loads the models again.On eight cores the halved-pair fault's noise runs now take eight cores instead of one, so the faults fall from 1284 to 330 s and CI from 2131 to 1245 s, while the CPU grows by 598 s (8 %): each noise run starts eight ngspice processes, each of which loads the models, and up to 64 of them share the cores in the specification. A repeat of the after run on commit e6836e0, which changed only the design notes, took 1075 s with 7391 CPU seconds (specification 640 s, faults 263 s), so the CPU of one run moves by some 10 % on this machine, and the 8 % growth is within that. The final form, one level a process, was not timed on two cores; there only two levels run at a time, and the six further model loads of each of the 28 noise runs add some 100 CPU seconds by a single-core count of this bench (0.57 s to start a run, 0.53 s a decision at ff_hot_high). The before run ends red, on the prediction check's noise at sf and 0.9 V (0.406 mV against 0.282 mV predicted, -30.5 %), which the old draws gave; its times are not moved by that. The architecture's budget of 60 minutes on two cores is missed, before and after the split: the shared 2-core runs took 72 and 66 minutes, and the CPU of the 8-core runs, 7683 s before and 8281 and 7391 s after, is 62 to 69 minutes of two cores of this machine even with no wait. The noise runs take 4379 CPU seconds of that before the split (3122 in the specification and 1258 in the halved-pair fault). The layout release adds the three layout faults, which take seconds each. Its clean-clone CI run of commit 5cedc10 on eight cores, beside one core of ``make size``, took 1160 s in ``signoff run`` (specification 736 s, faults 423 s) and 1431 s in all, with 8784 CPU seconds, 73 minutes of two cores, so the budget is still missed. The layout check and its two faults, which run the check alone after a rebuild of the tool, came with commit 7b999c4, whose clean-clone CI run on eight cores took 1055 s in ``signoff run`` (specification 673 s, faults 380 s) and 1287 s in all. Its CPU seconds were not counted.
 
 CI was timed on two cores by running ``bash .ci/run`` on a clean clone of commit a7b6aea under ``taskset -c 0,1`` with an empty HOME: 2366 s in all, of which ``signoff run`` took 2262 s (1348 s for the specification and 913 s for the faults). Commit f33f878 adds 8.7 CPU minutes of noise runs (2006 CPU seconds against 1480), about 4.4 minutes of wall time on two cores, so CI is expected near 45 minutes.
 
