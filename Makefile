@@ -14,12 +14,14 @@ JOBS ?= $(shell nproc)
 # bench post-processing runs in the project's own environment
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all views update-views signoff test check layout-check quick load-temperature offset-mc offset-schematic offset-hand noise-check picture predict predict-check tables clean
+.PHONY: all views update-views signoff test check layout-check model model-bench datasheet quick load-temperature offset-mc offset-schematic offset-hand noise-check picture predict predict-check tables clean
 
 # the prediction check reads the report that sign-off has just written
 all: views
 	$(MAKE) signoff
 	$(MAKE) predict-check
+	$(MAKE) model-bench
+	$(MAKE) datasheet
 
 $(TOOL): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -32,11 +34,12 @@ $(VENV)/ready: benches/requirements.txt
 views: $(TOOL)
 	$(TOOL) rules
 	$(TOOL) netlist --out build/views/comparator.spice
+	$(TOOL) symbol --out build/views/comparator.sym
 	$(TOOL) layout --gds build/gds/comparator.gds --lef build/views/comparator.lef
 
 # committed views follow the design file
 update-views: views
-	cp build/views/comparator.spice build/views/comparator.lef views/
+	cp build/views/comparator.spice build/views/comparator.lef build/views/comparator.sym views/
 
 signoff: views $(VENV)/ready
 	signoff run $(CONFIG)
@@ -53,6 +56,22 @@ check: test views
 layout-check: views
 	test -x $(VENV)/bin/python || $(MAKE) $(VENV)/ready
 	python3 benches/layout_check.py build/gds/comparator.gds
+
+# behavioural model from the last sign-off run, compiled for ngspice's OSDI devices
+model: $(TOOL)
+	$(TOOL) verilog-a
+	mkdir -p build/model
+	openvaf views/comparator.va -o build/model/comparator.osdi
+
+# the model's delay against the extracted cell's, at tt and at the corner of the largest delay
+model-bench: model
+	test -x $(VENV)/bin/python || $(MAKE) $(VENV)/ready
+	python3 benches/model_bench.py
+
+# datasheet and its plots from the last sign-off run, the model bench and the metastability model
+datasheet: $(TOOL) $(VENV)/ready
+	$(TOOL) datasheet
+	python3 doc/datasheet_plots.py
 
 quick:
 	ngspice -b tests/cases/comparator_tt.sp

@@ -3,11 +3,13 @@ import os
 import numpy as np
 
 from regen import regenerate
-from waves import BenchError, crossing, load, main, run_dir, supply
+from waves import BenchError, attempt, crossing, load, main, run_dir, supply
 
 INPUTS = [1e-3, 10e-6, 31.6e-6, 100e-6, 316e-6, 3.16e-3, 10e-3]
+LABELS = ["1m", "10u", "31u6", "100u", "316u", "3m16", "10m"]
 SMALL = 10e-6
 NAMES = ["time", "v(clk)", "v(xdut.x)", "v(xdut.y)", "v(outp)", "v(outn)"]
+SIGNS = (("positive", "slope_{}.raw"), ("negative", "slope_neg_{}.raw"))
 
 
 def decision_delay(t, clk, outp, outn, vdd):
@@ -22,6 +24,25 @@ def decision_delay(t, clk, outp, outn, vdd):
     if not times:
         raise BenchError("neither output rises after CLK")
     return min(times) - start
+
+
+def signed_delay(t, clk, outp, outn, vdd, positive):
+    """CLK at VDD/2 to the correct output at VDD/2; the other output reaching it first fails."""
+    right, wrong = (outp, outn) if positive else (outn, outp)
+    start = crossing(t, clk, vdd / 2, True, what="CLK")
+
+    def rise(output):
+        try:
+            return crossing(t, output, vdd / 2, True, after=start, what="output")
+        except BenchError:
+            return None
+
+    decided, other = rise(right), rise(wrong)
+    if decided is None and other is None:
+        raise BenchError("neither output rises after CLK")
+    if decided is None or (other is not None and other <= decided):
+        raise BenchError(f"the {'negative' if positive else 'positive'} output decides, {(other - start) * 1e12:.1f} ps after CLK")
+    return decided - start
 
 
 def slope_of(inputs, delays):
@@ -45,13 +66,21 @@ def compute():
             small = regenerate(w["time"], w["v(clk)"], w["v(xdut.x)"], w["v(xdut.y)"], w["v(outp)"], w["v(outn)"], vdd, "10 uV input")
             window, fit = small["tau"], small["fit"]
     tau = slope_of(INPUTS, delays)
-    return {
+    figures = {
         "tau_window_ps": window * 1e12,
         "tau_fit_ps": fit * 1e12,
         "tau_slope_ps": tau * 1e12,
         "fit_ratio": fit / window,
         "slope_ratio": tau / window,
     }
+
+    # each sign's delay at every input, for the behavioural model's bench
+    for sign, pattern in SIGNS:
+        for index, label in enumerate(LABELS, start=1):
+            w = load(os.path.join(folder, pattern.format(index)), NAMES)
+            delay = attempt(signed_delay, w["time"], w["v(clk)"], w["v(outp)"], w["v(outn)"], vdd, sign == "positive")
+            figures[f"delay_{sign}_{label}_ps"] = delay if isinstance(delay, BenchError) else delay * 1e12
+    return figures
 
 
 if __name__ == "__main__":

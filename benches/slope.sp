@@ -1,4 +1,4 @@
-slope bench: regeneration time constant from the delay against the input, 10 uV to 10 mV
+slope bench: regeneration time constant from the delay against the input, 10 uV to 10 mV of each sign
 .param vcm=0.9 vid=1m
 
 .subckt clock_inverter in out vdd vss fingers=1
@@ -57,6 +57,41 @@ alterparam vid=10m
 reset
 tran 1p 4n
 write slope_7.raw v(clk) v(xdut.x) v(xdut.y) v(outp) v(outn)
+
+alterparam vid=-1m
+reset
+tran 1p 4n
+write slope_neg_1.raw v(clk) v(xdut.x) v(xdut.y) v(outp) v(outn)
+
+alterparam vid=-10u
+reset
+tran 1p 4n
+write slope_neg_2.raw v(clk) v(xdut.x) v(xdut.y) v(outp) v(outn)
+
+alterparam vid=-31.6u
+reset
+tran 1p 4n
+write slope_neg_3.raw v(clk) v(xdut.x) v(xdut.y) v(outp) v(outn)
+
+alterparam vid=-100u
+reset
+tran 1p 4n
+write slope_neg_4.raw v(clk) v(xdut.x) v(xdut.y) v(outp) v(outn)
+
+alterparam vid=-316u
+reset
+tran 1p 4n
+write slope_neg_5.raw v(clk) v(xdut.x) v(xdut.y) v(outp) v(outn)
+
+alterparam vid=-3.16m
+reset
+tran 1p 4n
+write slope_neg_6.raw v(clk) v(xdut.x) v(xdut.y) v(outp) v(outn)
+
+alterparam vid=-10m
+reset
+tran 1p 4n
+write slope_neg_7.raw v(clk) v(xdut.x) v(xdut.y) v(outp) v(outn)
 .endc
 
 .end

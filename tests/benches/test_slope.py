@@ -66,3 +66,31 @@ class SlopeTest(unittest.TestCase):
                     broken.write(content)
                 with self.assertRaises(waves.BenchError):
                     slope.compute()
+
+
+class SignedDelayTest(unittest.TestCase):
+    def test_the_correct_output_of_each_sign(self):
+        w = run(300e-12)
+        delay = slope.signed_delay(w["time"], w["v(clk)"], w["v(outp)"], w["v(outn)"], VDD, True)
+        self.assertAlmostEqual(delay, 300e-12, delta=2e-12)
+        delay = slope.signed_delay(w["time"], w["v(clk)"], w["v(outn)"], w["v(outp)"], VDD, False)
+        self.assertAlmostEqual(delay, 300e-12, delta=2e-12)
+
+    def test_the_other_output_deciding_fails(self):
+        w = run(300e-12)
+        with self.assertRaisesRegex(waves.BenchError, "the positive output decides, 300"):
+            slope.signed_delay(w["time"], w["v(clk)"], w["v(outp)"], w["v(outn)"], VDD, False)
+
+    def test_the_other_output_first_then_the_correct_one_fails(self):
+        w = run(300e-12)
+        late = run(400e-12)["v(outp)"]
+        with self.assertRaisesRegex(waves.BenchError, "the negative output decides, 300"):
+            slope.signed_delay(w["time"], w["v(clk)"], late, w["v(outp)"], VDD, True)
+        delay = slope.signed_delay(w["time"], w["v(clk)"], w["v(outp)"], late, VDD, True)
+        self.assertAlmostEqual(delay, 300e-12, delta=2e-12)
+
+    def test_neither_output_fails(self):
+        w = run(300e-12)
+        quiet = np.zeros_like(w["time"])
+        with self.assertRaisesRegex(waves.BenchError, "neither output rises"):
+            slope.signed_delay(w["time"], w["v(clk)"], quiet, quiet, VDD, True)

@@ -25,6 +25,16 @@ fn positive(name: &str, value: f64) -> Result<(), ModelError> {
     }
 }
 
+/// Halvings of the general window's bracket. The bracket spans at most ln 2 x 1e6 = 6.93e5 in
+/// the logarithm of the distance, and 60 halvings bring that down to 6.0e-13.
+pub const HALVINGS: u32 = 60;
+
+/// Largest ratio of the slower of tau_DAC and tau_res to tau_reg that the general window takes.
+pub const SETTLING_RATIO_LIMIT: f64 = 1e6;
+
+/// Relative precision of the general window.
+pub const WINDOW_PRECISION: f64 = 1e-12;
+
 /// Equation (2): the logic output of a metastable comparator, A1 A2 A3 exp(t / tau_reg) Vin.
 pub fn logic_output(gains: [f64; 3], tau_reg: f64, t: f64, v_in: f64) -> f64 {
     gains.iter().product::<f64>() * (t / tau_reg).exp() * v_in
@@ -164,9 +174,14 @@ impl Stage {
     /// `distance` from a threshold, for any ratio of tau_DAC to tau_res.
     pub fn residue_error(&self, distance: f64) -> Result<f64, ModelError> {
         let t = self.mdac_time(distance)?;
+        Ok(self.max_error() * self.unsettled(t))
+    }
+
+    /// The bracketed term of (12): the error as a fraction of the largest, after `t` of settling.
+    fn unsettled(&self, t: f64) -> f64 {
         let dac = (-t / self.tau_dac).exp();
         let res = (-t / self.tau_res).exp();
-        Ok(self.max_error() * (dac + res - dac * res).abs())
+        (dac + res - dac * res).abs()
     }
 
     /// Equation (16): the residue error where tau_DAC is much shorter than tau_res.
@@ -223,11 +238,86 @@ impl Stage {
     /// Equations (18), (21) and (23): P(E > E1) for one stage, summed over its thresholds.
     pub fn probability(&self, e1: f64, pdf: &Pdf) -> Result<f64, ModelError> {
         let window = self.window(e1)?;
+        Ok(2.0 * window * self.threshold_density(pdf)?)
+    }
+
+    /// Sum of the input density over the thresholds.
+    fn threshold_density(&self, pdf: &Pdf) -> Result<f64, ModelError> {
         let mut density = 0.0;
         for threshold in self.thresholds() {
             density += pdf.density(threshold)?;
         }
-        Ok(2.0 * window * density)
+        Ok(density)
+    }
+
+    /// The error of (12) at the window limit: below it, the general window is refused.
+    pub fn error_floor_general(&self) -> Result<f64, ModelError> {
+        self.residue_error(self.window_limit())
+    }
+
+    /// Distance from a threshold inside which the error of (12) exceeds `e1`, for any
+    /// tau_DAC / tau_res, with the guards of `window`. Outside the dead zone the error
+    /// falls strictly as the distance grows, because T_MDAC grows with the distance and
+    /// 1 - (1 - exp(-T/tau_DAC)) (1 - exp(-T/tau_res)) falls with T_MDAC, so exactly one
+    /// distance gives `e1` and a bisection finds it.
+    ///
+    /// The bisection halves the logarithm of the distance `HALVINGS` times. Since (12) lies
+    /// between max(a, b) and 2 max(a, b) of the largest error, a and b being the two exponentials,
+    /// the first bracket is ln 2 times the slower of tau_DAC and tau_res over tau_reg wide in that
+    /// logarithm. A stage whose ratio exceeds `SETTLING_RATIO_LIMIT` is refused, because the count
+    /// would then fall short of `WINDOW_PRECISION`.
+    pub fn window_general(&self, e1: f64) -> Result<f64, ModelError> {
+        self.check()?;
+        if !(e1.is_finite() && e1 > 0.0) {
+            return Err(ModelError(format!("E1 must be positive and finite, not {}", e1)));
+        }
+        if e1 >= self.max_error() {
+            return Ok(0.0);
+        }
+        let floor = self.error_floor_general()?;
+        if e1 < floor {
+            return Err(ModelError(format!(
+                "E1 = {:e} V is below the error floor of {:e} V of (12): its window would be wider than \
+                 half the gap between thresholds, {:e} V",
+                e1,
+                floor,
+                self.window_limit()
+            )));
+        }
+        let c = &self.comparator;
+        let slow = self.tau_dac.max(self.tau_res);
+        if slow > SETTLING_RATIO_LIMIT * c.tau_reg {
+            return Err(ModelError(format!(
+                "the slower of tau_DAC and tau_res is {:e} tau_reg, above the {:e} at which the window \
+                 bisection still reaches its precision of {:e}",
+                slow / c.tau_reg,
+                SETTLING_RATIO_LIMIT,
+                WINDOW_PRECISION
+            )));
+        }
+
+        // bracket in the logarithm of the distance
+        let target = e1 / self.max_error();
+        let log_eps1 = (c.v_on / c.a_tot).ln() - self.regeneration_window() / c.tau_reg;
+        let mut low = log_eps1 + slow * (1.0 / target).ln() / c.tau_reg;
+        let mut high = (log_eps1 + slow * (2.0 / target).ln() / c.tau_reg).min(self.window_limit().ln());
+
+        // bisection, error above e1 at low
+        for _ in 0..HALVINGS {
+            let middle = 0.5 * (low + high);
+            if self.unsettled(c.tau_reg * (middle - log_eps1)) > target {
+                low = middle;
+            } else {
+                high = middle;
+            }
+        }
+        Ok((0.5 * (low + high)).exp())
+    }
+
+    /// Equations (18) and (23) with the window of (12): P(E > E1) for one stage, any tau_DAC / tau_res.
+    pub fn probability_general(&self, e1: f64, pdf: &Pdf) -> Result<f64, ModelError> {
+        let window = self.window_general(e1)?;
+        Ok(2.0 * window * self.threshold_density(pdf)?)
     }
 
     /// Ideal residue of an input, as the next stage sees it.

@@ -1,10 +1,13 @@
 pub mod circuit;
+pub mod datasheet;
 pub mod design;
 pub mod layout;
 pub mod limits;
 pub mod lef;
 pub mod predict;
 pub mod predict_check;
+pub mod signed_off;
 pub mod size;
 pub mod stage_file;
+pub mod symbol;
 pub mod tables;

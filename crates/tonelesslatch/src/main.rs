@@ -2,10 +2,11 @@ use clap::{Args, Parser, Subcommand};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use tonelesslatch::circuit;
+use tonelesslatch::datasheet;
 use tonelesslatch::design::Comparator;
 use tonelesslatch::limits::Limits;
 use tonelesslatch::tables::Tables;
-use tonelesslatch::{layout, lef, predict, predict_check, size, stage_file, tables};
+use tonelesslatch::{layout, lef, predict, predict_check, signed_off, size, stage_file, symbol, tables};
 
 #[derive(Parser)]
 #[command(name = "tonelesslatch", about = "sizes and draws a preamp-plus-StrongARM comparator on sky130")]
@@ -32,6 +33,13 @@ enum Command {
         #[arg(long, default_value = "designs/comparator.toml")]
         design: PathBuf,
         #[arg(long, default_value = "build/views/comparator.spice")]
+        out: PathBuf,
+    },
+    /// write the xschem symbol of the comparator
+    Symbol {
+        #[arg(long, default_value = "designs/comparator.toml")]
+        design: PathBuf,
+        #[arg(long, default_value = "build/views/comparator.sym")]
         out: PathBuf,
     },
     /// draw the comparator and write its GDS and LEF
@@ -93,6 +101,32 @@ enum Command {
         #[arg(long)]
         best: bool,
     },
+    /// write the behavioural Verilog-A model and its model cards from the last sign-off run
+    VerilogA {
+        #[command(flatten)]
+        inputs: Inputs,
+        #[arg(long, default_value = "build/signoff/comparator")]
+        report: PathBuf,
+        #[arg(long, default_value = "views/comparator.va")]
+        out: PathBuf,
+        #[arg(long, default_value = "views/comparator_corners.spice")]
+        cards: PathBuf,
+    },
+    /// write the datasheet and the figures of its plots from the last sign-off run
+    Datasheet {
+        #[command(flatten)]
+        inputs: Inputs,
+        #[arg(long, default_value = "build/signoff/comparator")]
+        report: PathBuf,
+        #[arg(long, default_value = "signoff/comparator.toml")]
+        config: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
+        #[arg(long, default_value = "doc/datasheet.rst")]
+        out: PathBuf,
+        #[arg(long, default_value = "build/datasheet")]
+        figures: PathBuf,
+    },
     /// print the wiring capacitance of every net of the drawn cell
     Wiring {
         #[arg(long, default_value = "designs/comparator.toml")]
@@ -128,11 +162,27 @@ fn predictions(inputs: &Inputs) -> Result<(Comparator, Vec<predict::Prediction>)
     Ok((design, out))
 }
 
+/// tau_reg, A_tot and T_pre at every corner, from a sign-off run of the views that the design writes now
+fn signed_off_figures(inputs: &Inputs, report: &Path) -> Result<Vec<signed_off::Regeneration>, String> {
+    let design = Comparator::load(&inputs.design).map_err(|e| e.to_string())?;
+    let limits = Limits::load(&inputs.limits)?;
+    let drawn = layout::draw(&design).map_err(|e| e.to_string())?;
+    let views = [("views/comparator.spice", circuit::netlist(&design)), ("views/comparator.lef", lef::write(&drawn)?)];
+    let corners: Vec<String> = limits.corners.iter().map(|c| c.name.clone()).collect();
+    signed_off::read(report, &inputs.design, &views, &corners)
+}
+
 fn run(cli: Cli) -> Result<(), String> {
     match cli.command {
         Command::Netlist { design, out } => {
             let design = Comparator::load(&design).map_err(|e| e.to_string())?;
             write(&out, &circuit::netlist(&design))?;
+            println!("wrote {}", out.display());
+        }
+        Command::Symbol { design, out } => {
+            // the symbol takes no size from the design, but a design that does not load writes no view
+            Comparator::load(&design).map_err(|e| e.to_string())?;
+            write(&out, &symbol::symbol())?;
             println!("wrote {}", out.display());
         }
         Command::Layout { design, gds, lef: lef_path } => {
@@ -185,6 +235,23 @@ fn run(cli: Cli) -> Result<(), String> {
         }
         Command::Size { limits, tables, start, out, best } => {
             print!("{}", size::run(&limits, &tables, &start, &out, &size::space(), best)?);
+        }
+        Command::VerilogA { inputs, report, out, cards } => {
+            let regeneration = signed_off_figures(&inputs, &report)?;
+            write(&out, &signed_off::verilog_a(&regeneration)?)?;
+            write(&cards, &signed_off::cards(&regeneration))?;
+            print!("{}", signed_off::table(&regeneration));
+            println!("wrote {} and {}", out.display(), cards.display());
+        }
+        Command::Datasheet { inputs, report, config, pending, out, figures } => {
+            let regeneration = signed_off_figures(&inputs, &report)?;
+            let run = datasheet::Run::read(&report, regeneration)?;
+            let text = |path: &Path| std::fs::read_to_string(path).map_err(|e| format!("cannot read {}: {}", path.display(), e));
+            let sheet = datasheet::sheet(&run, &text(&inputs.limits)?, &text(&config)?, &text(&pending)?)?;
+            let probability = figures.join("probability.csv");
+            write(&probability, &sheet.probability)?;
+            write(&out, &sheet.text)?;
+            println!("wrote {} and {}", out.display(), probability.display());
         }
         Command::Wiring { design, extracted } => {
             let design = Comparator::load(&design).map_err(|e| e.to_string())?;

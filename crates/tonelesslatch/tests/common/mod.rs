@@ -1,0 +1,36 @@
+use std::path::{Path, PathBuf};
+
+pub const CORNERS: [&str; 7] = ["tt", "ss_hot_low", "ss_cold_low", "ff_cold_high", "ff_hot_high", "sf", "fs"];
+
+pub fn fixture() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/fixtures/signoff_7b999c4")
+}
+
+fn copy_tree(from: &Path, to: &Path) {
+    std::fs::create_dir_all(to).unwrap();
+    for entry in std::fs::read_dir(from).unwrap() {
+        let entry = entry.unwrap();
+        let target = to.join(entry.file_name());
+        if entry.file_type().unwrap().is_dir() {
+            copy_tree(&entry.path(), &target);
+        } else {
+            std::fs::copy(entry.path(), &target).unwrap();
+        }
+    }
+}
+
+/// A design file, then a copy of the sign-off run written after it, so the run is fresh.
+pub fn run_folder(name: &str) -> (PathBuf, PathBuf) {
+    let root = std::env::temp_dir().join(format!("signoff_run_{}_{}", name, std::process::id()));
+    let _ = std::fs::remove_dir_all(&root);
+    std::fs::create_dir_all(&root).unwrap();
+    let design = root.join("comparator.toml");
+    std::fs::write(&design, "design").unwrap();
+    std::thread::sleep(std::time::Duration::from_millis(20));
+    copy_tree(&fixture(), &root.join("signoff"));
+    (root.join("signoff"), design)
+}
+
+pub fn corners() -> Vec<String> {
+    CORNERS.iter().map(|c| c.to_string()).collect()
+}

@@ -6,7 +6,7 @@ On a fresh machine, from a clone of the repository:
 
 | Purpose | Command |
 |---|---|
-| main job (views from source, sign-off, then the prediction check) | `make` |
+| main job (views from source, sign-off, the prediction check, then the behavioural model, its bench and the datasheet) | `make` |
 | tests | `make test` |
 
 ## Required tools
@@ -19,6 +19,8 @@ On a fresh machine, from a clone of the repository:
 | ngspice 45 and the sky130A kit under `$PDK_ROOT` | benches and the quick deck |
 | Python 3 with venv | bench post-processing with numpy, scipy and spicelib, and the layout check and picture with klayout, installed from PyPI into `build/venv` at the versions of `benches/requirements.txt` |
 | Magic 8.3, Netgen, KLayout | run by `signoff` |
+| OpenVAF | compiles `views/comparator.va` for ngspice (`make model`) |
+| xschem | opens the symbol in the symbol's test |
 
 `signoff` is the project's sign-off. Its last line gives the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, so the design is not signed off yet.
 
@@ -26,13 +28,15 @@ On a fresh machine, from a clone of the repository:
 
 | Step | Command | Reads | Writes |
 |---|---|---|---|
-| views | `make views` | `designs/comparator.toml` | `build/views/comparator.spice`, `build/gds/comparator.gds`, `build/views/comparator.lef` |
-| committed views | `make update-views` | the built views | `views/comparator.spice`, `views/comparator.lef` |
+| views | `make views` | `designs/comparator.toml` | `build/views/comparator.spice`, `build/views/comparator.sym` (xschem symbol), `build/gds/comparator.gds`, `build/views/comparator.lef` |
+| committed views | `make update-views` | the built views | `views/comparator.spice`, `views/comparator.lef`, `views/comparator.sym` |
 | device tables | `make tables JOBS=N` | the kit's models at every corner of `signoff/comparator.limits.toml` | `tables/*.csv`, committed |
 | sizing loop | `make size` | `signoff/comparator.limits.toml`, `tables/`, `designs/comparator.toml` for the parts it keeps | `designs/comparator.toml`, only when every binding row keeps the 15 % margin at its worst corner; otherwise an error naming the row and the best figure (`tonelesslatch size --best` writes the best cell anyway, its header naming the shortfall) |
 | predicted figures | `make predict` | `designs/comparator.toml`, `tables/`, the drawn layout's wiring | every figure at every corner and common mode, printed |
 | sign-off | `make signoff` | views, benches, `signoff/comparator.toml` | `build/signoff/comparator/report.json` |
 | prediction check | `make predict-check` | the predictions, `build/signoff/comparator/report.json`, `signoff/pending` | predicted against signed off, printed; fails on a tau_reg or delay miss over 30 % that `signoff/pending` does not list, and on a missing, garbled or stale report |
+| behavioural model | `make model` | `build/signoff/comparator` (report, value table and the regen runs), refused when missing, older than `designs/comparator.toml` or signed off on other views | `views/comparator.va` (Verilog-A, the worst corner's figures as defaults) and `views/comparator_corners.spice` (a model card a corner), both committed; `build/model/comparator.osdi`, compiled by OpenVAF for ngspice |
+| model bench | `make model-bench` | the model, the slope bench through `signoff sim` at tt and at the corner of the largest signed-off delay | the delay of the model and of the extracted cell from 10 uV to 10 mV of each sign, their disagreement at every point, printed, and `build/model_bench/delays.csv`; fails on a point beyond 10 % at a corner that `signoff/pending` does not list as `views:model_delay:CORNER` |
 | wiring estimate | `target/release/tonelesslatch wiring [--extracted NETLIST]` | `designs/comparator.toml` | wiring capacitance of every net, printed beside an extracted netlist's |
 | tests | `make test` | crates, `tests/` | Rust and Python test results |
 | tests and sign-off | `make check` | as above | as above |
