@@ -1324,7 +1324,7 @@ Each run is ``bash .ci/run`` on a clean clone with an empty HOME. Before is comm
      - 3987
      - not counted
 
-On two cores the split saves 450 s of the faults, because the halved-pair noise fault, which runs its seven corners one after another and alone at the end, now keeps both cores busy, and costs 68 s of the specification, where the benches already filled both cores and each extra process loads the models again.On eight cores the halved-pair fault's noise runs now take eight cores instead of one, so the faults fall from 1284 to 330 s and CI from 2131 to 1245 s, while the CPU grows by 598 s (8 %): each noise run starts eight ngspice processes, each of which loads the models, and up to 64 of them share the cores in the specification. A repeat of the after run on commit e6836e0, which changed only the design notes, took 1075 s with 7391 CPU seconds (specification 640 s, faults 263 s), so the CPU of one run moves by some 10 % on this machine, and the 8 % growth is within that. The final form, one level a process, was not timed on two cores; there only two levels run at a time, and the six further model loads of each of the 28 noise runs add some 100 CPU seconds by a single-core count of this bench (0.57 s to start a run, 0.53 s a decision at ff_hot_high). The before run ends red, on the prediction check's noise at sf and 0.9 V (0.406 mV against 0.282 mV predicted, -30.5 %), which the old draws gave; its times are not moved by that. The architecture's budget of 60 minutes on two cores is missed, before and after the split: the shared 2-core runs took 72 and 66 minutes, and the CPU of the 8-core runs, 7683 s before and 8281 and 7391 s after, is 62 to 69 minutes of two cores of this machine even with no wait. The noise runs take 4379 CPU seconds of that before the split (3122 in the specification and 1258 in the halved-pair fault). The layout release adds the three layout faults, which take seconds each. Its clean-clone CI run of commit 5cedc10 on eight cores, beside one core of ``make size``, took 1160 s in ``signoff run`` (specification 736 s, faults 423 s) and 1431 s in all, with 8784 CPU seconds, 73 minutes of two cores, so the budget is still missed. The layout check and its two faults, which run the check alone after a rebuild of the tool, came with commit 7b999c4, whose clean-clone CI run on eight cores took 1055 s in ``signoff run`` (specification 673 s, faults 380 s) and 1287 s in all. Its CPU seconds were not counted. The hand-over views of commit e679e4f add the negative inputs of the slope bench at tt to the specification, and the model bench (two slope runs through ``signoff sim`` and the model's runs) and the datasheet after it. That commit's clean-clone CI run took 1103 s in ``signoff run`` and 1357 s in all on eight cores.
+On two cores the split saves 450 s of the faults, because the halved-pair noise fault, which runs its seven corners one after another and alone at the end, now keeps both cores busy, and costs 68 s of the specification, where the benches already filled both cores and each extra process loads the models again.On eight cores the halved-pair fault's noise runs now take eight cores instead of one, so the faults fall from 1284 to 330 s and CI from 2131 to 1245 s, while the CPU grows by 598 s (8 %): each noise run starts eight ngspice processes, each of which loads the models, and up to 64 of them share the cores in the specification. A repeat of the after run on commit e6836e0, which changed only the design notes, took 1075 s with 7391 CPU seconds (specification 640 s, faults 263 s), so the CPU of one run moves by some 10 % on this machine, and the 8 % growth is within that. The final form, one level a process, was not timed on two cores; there only two levels run at a time, and the six further model loads of each of the 28 noise runs add some 100 CPU seconds by a single-core count of this bench (0.57 s to start a run, 0.53 s a decision at ff_hot_high). The before run ends red, on the prediction check's noise at sf and 0.9 V (0.406 mV against 0.282 mV predicted, -30.5 %), which the old draws gave; its times are not moved by that. The architecture's budget of 60 minutes on two cores is missed, before and after the split: the shared 2-core runs took 72 and 66 minutes, and the CPU of the 8-core runs, 7683 s before and 8281 and 7391 s after, is 62 to 69 minutes of two cores of this machine even with no wait. The noise runs take 4379 CPU seconds of that before the split (3122 in the specification and 1258 in the halved-pair fault). The layout release adds the three layout faults, which take seconds each. Its clean-clone CI run of commit 5cedc10 on eight cores, beside one core of ``make size``, took 1160 s in ``signoff run`` (specification 736 s, faults 423 s) and 1431 s in all, with 8784 CPU seconds, 73 minutes of two cores, so the budget is still missed. The layout check and its two faults, which run the check alone after a rebuild of the tool, came with commit 7b999c4, whose clean-clone CI run on eight cores took 1055 s in ``signoff run`` (specification 673 s, faults 380 s) and 1287 s in all. Its CPU seconds were not counted. The hand-over views of commit e679e4f add the negative inputs of the slope bench at tt to the specification, and the model bench (two slope runs through ``signoff sim`` and the model's runs) and the datasheet after it. That commit's clean-clone CI run took 1103 s in ``signoff run`` and 1357 s in all on eight cores. The clean-clone CI run of commit 8e083e2, which changed only documents after it, ran under ``/usr/bin/time`` and took 1147 s in ``signoff run``, 1511 s in all and 9131 CPU seconds, 76 minutes of two cores, so the budget is still missed.
 
 CI was timed on two cores by running ``bash .ci/run`` on a clean clone of commit a7b6aea under ``taskset -c 0,1`` with an empty HOME: 2366 s in all, of which ``signoff run`` took 2262 s (1348 s for the specification and 913 s for the faults). Commit f33f878 adds 8.7 CPU minutes of noise runs (2006 CPU seconds against 1480), about 4.4 minutes of wall time on two cores, so CI is expected near 45 minutes.
 

@@ -1,4 +1,4 @@
-use crate::predict_check::matches;
+use crate::predict_check::{matches, split_csv};
 use crate::signed_off::{Regeneration, DELAY_INPUT};
 use crate::symbol;
 use metastability::{Comparator, Pdf, Resolution, Stage};
@@ -248,19 +248,6 @@ pub struct Point {
     pub value: f64,
 }
 
-fn fields(line: &str) -> Option<Vec<String>> {
-    let mut out = vec![String::new()];
-    let mut quoted = false;
-    for c in line.chars() {
-        match c {
-            '"' => quoted = !quoted,
-            ',' if !quoted => out.push(String::new()),
-            _ => out.last_mut().unwrap().push(c),
-        }
-    }
-    (!quoted).then_some(out)
-}
-
 /// Rows of spec/values.csv: `row,where,value,unit,netlist`.
 pub fn points(text: &str) -> Result<Vec<Point>, String> {
     let mut lines = text.lines();
@@ -269,7 +256,7 @@ pub fn points(text: &str) -> Result<Vec<Point>, String> {
     }
     let mut out = Vec::new();
     for (index, line) in lines.enumerate() {
-        let found = fields(line).filter(|f| f.len() == 5).ok_or_else(|| format!("line {} is not five fields: '{}'", index + 2, line))?;
+        let found = split_csv(line).filter(|f| f.len() == 5).ok_or_else(|| format!("line {} is not five fields: '{}'", index + 2, line))?;
         let value: f64 = found[2].parse().map_err(|_| format!("line {}: '{}' is not a number", index + 2, found[2]))?;
         if !value.is_finite() || found[0].is_empty() || found[1].is_empty() {
             return Err(format!("line {} is not a row, a place and a finite value: '{}'", index + 2, line));

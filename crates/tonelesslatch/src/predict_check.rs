@@ -89,7 +89,7 @@ pub fn read_report(folder: &Path, design_file: &Path, views: &[(&str, String)]) 
 }
 
 /// Fields of one CSV line, where a quoted field may hold commas.
-fn split_csv(line: &str) -> Option<Vec<String>> {
+pub fn split_csv(line: &str) -> Option<Vec<String>> {
     let mut fields = vec![String::new()];
     let mut quoted = false;
     for c in line.chars() {
