@@ -12,20 +12,6 @@ NAMES = ["time", "v(clk)", "v(xdut.x)", "v(xdut.y)", "v(outp)", "v(outn)"]
 SIGNS = (("positive", "slope_{}.raw"), ("negative", "slope_neg_{}.raw"))
 
 
-def decision_delay(t, clk, outp, outn, vdd):
-    """CLK at VDD/2 to the first output at VDD/2, whichever side decides."""
-    start = crossing(t, clk, vdd / 2, True, what="CLK")
-    times = []
-    for output in (outp, outn):
-        try:
-            times.append(crossing(t, output, vdd / 2, True, after=start, what="output"))
-        except BenchError:
-            pass
-    if not times:
-        raise BenchError("neither output rises after CLK")
-    return min(times) - start
-
-
 def signed_delay(t, clk, outp, outn, vdd, positive):
     """CLK at VDD/2 to the correct output at VDD/2; the other output reaching it first fails."""
     right, wrong = (outp, outn) if positive else (outn, outp)
@@ -58,14 +44,21 @@ def slope_of(inputs, delays):
 def compute():
     folder = run_dir()
     vdd = supply()
-    delays = []
-    for index, _ in enumerate(INPUTS, start=1):
-        w = load(os.path.join(folder, f"slope_{index}.raw"), NAMES)
-        delays.append(decision_delay(w["time"], w["v(clk)"], w["v(outp)"], w["v(outn)"], vdd))
-        if INPUTS[index - 1] == SMALL:
-            small = regenerate(w["time"], w["v(clk)"], w["v(xdut.x)"], w["v(xdut.y)"], w["v(outp)"], w["v(outn)"], vdd, "10 uV input")
-            window, fit = small["tau"], small["fit"]
-    tau = slope_of(INPUTS, delays)
+    delays = {}
+    for sign, pattern in SIGNS:
+        for index, (value, label) in enumerate(zip(INPUTS, LABELS), start=1):
+            w = load(os.path.join(folder, pattern.format(index)), NAMES)
+            delays[(sign, label)] = attempt(signed_delay, w["time"], w["v(clk)"], w["v(outp)"], w["v(outn)"], vdd, sign == "positive")
+            if sign == "positive" and value == SMALL:
+                small = regenerate(w["time"], w["v(clk)"], w["v(xdut.x)"], w["v(xdut.y)"], w["v(outp)"], w["v(outn)"], vdd, "10 uV input")
+                window, fit = small["tau"], small["fit"]
+
+    # the slope takes the positive inputs, each of which must decide
+    positive = [delays[("positive", label)] for label in LABELS]
+    for label, delay in zip(LABELS, positive):
+        if isinstance(delay, BenchError):
+            raise BenchError(f"the positive {label} input has no delay: {delay}")
+    tau = slope_of(INPUTS, positive)
     figures = {
         "tau_window_ps": window * 1e12,
         "tau_fit_ps": fit * 1e12,
@@ -75,11 +68,8 @@ def compute():
     }
 
     # each sign's delay at every input, for the behavioural model's bench
-    for sign, pattern in SIGNS:
-        for index, label in enumerate(LABELS, start=1):
-            w = load(os.path.join(folder, pattern.format(index)), NAMES)
-            delay = attempt(signed_delay, w["time"], w["v(clk)"], w["v(outp)"], w["v(outn)"], vdd, sign == "positive")
-            figures[f"delay_{sign}_{label}_ps"] = delay if isinstance(delay, BenchError) else delay * 1e12
+    for (sign, label), delay in delays.items():
+        figures[f"delay_{sign}_{label}_ps"] = delay if isinstance(delay, BenchError) else delay * 1e12
     return figures
 
 

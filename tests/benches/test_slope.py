@@ -7,6 +7,7 @@ from unittest import mock
 import numpy as np
 
 from .support import CASES, pulses, timeline, write_raw
+from .test_regen import transient
 
 import slope
 import waves
@@ -38,19 +39,6 @@ class SlopeTest(unittest.TestCase):
     def test_delay_falling_with_smaller_input_fails(self):
         with self.assertRaises(waves.BenchError):
             slope.slope_of([1e-5, 1e-4, 1e-3], [200e-12, 250e-12, 300e-12])
-
-    def test_delay_of_either_output(self):
-        w = run(300e-12)
-        delay = slope.decision_delay(w["time"], w["v(clk)"], w["v(outp)"], w["v(outn)"], VDD)
-        self.assertAlmostEqual(delay, 300e-12, delta=2e-12)
-        delay = slope.decision_delay(w["time"], w["v(clk)"], w["v(outn)"], w["v(outp)"], VDD)
-        self.assertAlmostEqual(delay, 300e-12, delta=2e-12)
-
-    def test_undecided_run_fails(self):
-        w = run(300e-12)
-        quiet = np.zeros_like(w["time"])
-        with self.assertRaises(waves.BenchError):
-            slope.decision_delay(w["time"], w["v(clk)"], quiet, quiet, VDD)
 
     def test_missing_and_garbled_raw_files_fail(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -94,3 +82,41 @@ class SignedDelayTest(unittest.TestCase):
         quiet = np.zeros_like(w["time"])
         with self.assertRaisesRegex(waves.BenchError, "neither output rises"):
             slope.signed_delay(w["time"], w["v(clk)"], quiet, quiet, VDD, True)
+
+
+class ComputeTest(unittest.TestCase):
+    def write_runs(self, folder, wrong=None):
+        """Latch runs whose split starts at 20 times the input and grows with 40 ps; `wrong`
+        names a (sign, index) whose other output decides."""
+        for sign, pattern in slope.SIGNS:
+            for index, value in enumerate(slope.INPUTS, start=1):
+                direction = 1 if sign == "positive" else -1
+                if (sign, index) == wrong:
+                    direction = -direction
+                write_raw(os.path.join(folder, pattern.format(index)), transient(40e-12, 20 * value, direction))
+
+    def compute(self, wrong=None):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write_runs(folder, wrong)
+            with mock.patch.dict(os.environ, {"SIGNOFF_DIR": folder, "SIGNOFF_VDD": "1.8"}):
+                return slope.compute()
+
+    def test_both_signs_and_the_slope(self):
+        figures = self.compute()
+        self.assertAlmostEqual(figures["tau_window_ps"], 40, delta=2)
+        order = sorted(zip(slope.INPUTS, slope.LABELS))
+        for value, label in order:
+            self.assertAlmostEqual(figures[f"delay_positive_{label}_ps"], figures[f"delay_negative_{label}_ps"], delta=0.01)
+        delays = [figures[f"delay_positive_{label}_ps"] for _, label in order]
+        self.assertEqual(delays, sorted(delays, reverse=True))
+        self.assertGreater(figures["tau_slope_ps"], 0)
+
+    def test_a_negative_input_deciding_positive_is_a_note(self):
+        figures = self.compute(("negative", 2))
+        self.assertIsInstance(figures["delay_negative_10u_ps"], waves.BenchError)
+        self.assertIn("the positive output decides", str(figures["delay_negative_10u_ps"]))
+        self.assertIn("slope_ratio", figures)
+
+    def test_a_positive_input_deciding_negative_fails_the_slope(self):
+        with self.assertRaisesRegex(waves.BenchError, "the positive 1m input has no delay: the negative output decides"):
+            self.compute(("positive", 1))

@@ -209,15 +209,21 @@ impl Stage {
         self.residue_error_simplified(self.window_limit())
     }
 
-    /// Equation (20): distance from a threshold inside which the error exceeds `e1`
-    /// (both at the stage input). No input gives an error above the largest one, and an
-    /// `e1` below the error floor is refused, since its window would swallow a neighbour.
-    pub fn window(&self, e1: f64) -> Result<f64, ModelError> {
+    /// Whether `e1` lies below the largest error, so that it has a window. A stage that fails its
+    /// checks, or an E1 that is not a positive number, is refused.
+    fn has_window(&self, e1: f64) -> Result<bool, ModelError> {
         self.check()?;
         if !(e1.is_finite() && e1 > 0.0) {
             return Err(ModelError(format!("E1 must be positive and finite, not {}", e1)));
         }
-        if e1 >= self.max_error() {
+        Ok(e1 < self.max_error())
+    }
+
+    /// Equation (20): distance from a threshold inside which the error exceeds `e1`
+    /// (both at the stage input). No input gives an error above the largest one, and an
+    /// `e1` below the error floor is refused, since its window would swallow a neighbour.
+    pub fn window(&self, e1: f64) -> Result<f64, ModelError> {
+        if !self.has_window(e1)? {
             return Ok(0.0);
         }
         let c = &self.comparator;
@@ -267,11 +273,7 @@ impl Stage {
     /// logarithm. A stage whose ratio exceeds `SETTLING_RATIO_LIMIT` is refused, because the count
     /// would then fall short of `WINDOW_PRECISION`.
     pub fn window_general(&self, e1: f64) -> Result<f64, ModelError> {
-        self.check()?;
-        if !(e1.is_finite() && e1 > 0.0) {
-            return Err(ModelError(format!("E1 must be positive and finite, not {}", e1)));
-        }
-        if e1 >= self.max_error() {
+        if !self.has_window(e1)? {
             return Ok(0.0);
         }
         let floor = self.error_floor_general()?;

@@ -3,6 +3,25 @@ use crate::design::{Comparator, Mos, Resistor};
 pub const PORTS: [&str; 8] = ["VDD", "VSS", "CLK", "INP", "INN", "IBIAS", "OUTP", "OUTN"];
 pub const CELL: &str = "comparator";
 
+/// What a port carries, for the views that mark their pins.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Role {
+    Power,
+    Ground,
+    Input,
+    Output,
+}
+
+pub fn role(port: &str) -> Option<Role> {
+    match port {
+        "VDD" => Some(Role::Power),
+        "VSS" => Some(Role::Ground),
+        "CLK" | "INP" | "INN" | "IBIAS" => Some(Role::Input),
+        "OUTP" | "OUTN" => Some(Role::Output),
+        _ => None,
+    }
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub enum Kind {
     Mos(Mos),

@@ -1,4 +1,4 @@
-use crate::circuit::CELL;
+use crate::circuit::{role, Role, CELL};
 use crate::layout::geometry::{Layer, Rect};
 use crate::layout::Drawn;
 use lef21::{
@@ -32,11 +32,11 @@ pub fn write(drawn: &Drawn) -> Result<String, String> {
     cell.origin = Some(LefPoint::new(um(0), um(0)));
     cell.size = Some((um(drawn.bbox.width()), um(drawn.bbox.height())));
     for pin in &drawn.pins {
-        let (direction, use_) = match pin.net.as_str() {
-            "VDD" => (LefPinDirection::Inout, LefPinUse::Power),
-            "VSS" => (LefPinDirection::Inout, LefPinUse::Ground),
-            "OUTP" | "OUTN" => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal),
-            _ => (LefPinDirection::Input, LefPinUse::Signal),
+        let (direction, use_) = match role(&pin.net).ok_or_else(|| format!("the pin {} is no port of the netlist", pin.net))? {
+            Role::Power => (LefPinDirection::Inout, LefPinUse::Power),
+            Role::Ground => (LefPinDirection::Inout, LefPinUse::Ground),
+            Role::Output => (LefPinDirection::Output { tristate: false }, LefPinUse::Signal),
+            Role::Input => (LefPinDirection::Input, LefPinUse::Signal),
         };
         cell.pins.push(LefPin {
             name: pin.net.clone(),

@@ -162,14 +162,18 @@ fn predictions(inputs: &Inputs) -> Result<(Comparator, Vec<predict::Prediction>)
     Ok((design, out))
 }
 
+/// The committed views that a sign-off report hashes, as the design writes them now.
+fn committed_views(design: &Comparator) -> Result<[(&'static str, String); 2], String> {
+    let drawn = layout::draw(design).map_err(|e| e.to_string())?;
+    Ok([("views/comparator.spice", circuit::netlist(design)), ("views/comparator.lef", lef::write(&drawn)?)])
+}
+
 /// tau_reg, A_tot and T_pre at every corner, from a sign-off run of the views that the design writes now
 fn signed_off_figures(inputs: &Inputs, report: &Path) -> Result<Vec<signed_off::Regeneration>, String> {
     let design = Comparator::load(&inputs.design).map_err(|e| e.to_string())?;
     let limits = Limits::load(&inputs.limits)?;
-    let drawn = layout::draw(&design).map_err(|e| e.to_string())?;
-    let views = [("views/comparator.spice", circuit::netlist(&design)), ("views/comparator.lef", lef::write(&drawn)?)];
     let corners: Vec<String> = limits.corners.iter().map(|c| c.name.clone()).collect();
-    signed_off::read(report, &inputs.design, &views, &corners)
+    signed_off::read(report, &inputs.design, &committed_views(&design)?, &corners)
 }
 
 fn run(cli: Cli) -> Result<(), String> {
@@ -226,9 +230,7 @@ fn run(cli: Cli) -> Result<(), String> {
         Command::PredictCheck { inputs, report, pending } => {
             let (design, predictions) = predictions(&inputs)?;
             let design_file = &inputs.design;
-            let drawn = layout::draw(&design).map_err(|e| e.to_string())?;
-            let views = [("views/comparator.spice", circuit::netlist(&design)), ("views/comparator.lef", lef::write(&drawn)?)];
-            let simulated = predict_check::read_report(&report, design_file, &views)?;
+            let simulated = predict_check::read_report(&report, design_file, &committed_views(&design)?)?;
             let lines = predict_check::compare(&predictions, &simulated)?;
             let listed = std::fs::read_to_string(&pending).map_err(|e| format!("cannot read {}: {}", pending.display(), e))?;
             print!("{}", predict_check::report(&lines, &predict_check::pending_keys(&listed))?);

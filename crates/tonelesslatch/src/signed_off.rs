@@ -1,7 +1,7 @@
 use crate::predict_check::{read_report, Simulated};
 use std::collections::BTreeMap;
 use std::fmt::Write;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 /// The input of the regen bench's delay run.
 pub const DELAY_INPUT: f64 = 1e-3;
@@ -48,9 +48,13 @@ fn figure(found: &BTreeMap<String, f64>, name: &str, what: &str) -> Result<f64, 
     }
 }
 
+fn regen_log(folder: &Path, corner: &str, vcm: f64) -> PathBuf {
+    folder.join("spec").join("regen").join(format!("{}_vcm_{}", corner, vcm)).join("post.log")
+}
+
 /// One corner's regeneration from the regen run folder that sign-off left at a common mode.
 pub fn regen_run(folder: &Path, corner: &str, vcm: f64, current_ua: f64) -> Result<Regeneration, String> {
-    let log = folder.join("spec").join("regen").join(format!("{}_vcm_{}", corner, vcm)).join("post.log");
+    let log = regen_log(folder, corner, vcm);
     let text = std::fs::read_to_string(&log).map_err(|e| format!("cannot read {}: {}", log.display(), e))?;
     let what = log.display().to_string();
     let found = figures(&text).map_err(|e| format!("{}: {}", what, e))?;
@@ -86,7 +90,7 @@ pub fn read(folder: &Path, design_file: &Path, views: &[(&str, String)], corners
                     point.value
                 ));
             }
-            let log = folder.join("spec").join("regen").join(format!("{}_vcm_{}", corner, vcm)).join("post.log");
+            let log = regen_log(folder, corner, vcm);
             let time = std::fs::metadata(&log).and_then(|m| m.modified()).map_err(|e| format!("cannot read the time of {}: {}", log.display(), e))?;
             if time < design_time {
                 return Err(format!("{} is older than {}; run sign-off again", log.display(), design_file.display()));

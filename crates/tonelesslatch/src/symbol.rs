@@ -1,4 +1,4 @@
-use crate::circuit::PORTS;
+use crate::circuit::{role, Role, PORTS};
 
 const XSCHEM_VERSION: &str = "3.4.7";
 const PITCH: f64 = 20.0;
@@ -25,11 +25,11 @@ pub struct Pin {
 }
 
 fn place(port: &str) -> (Side, &'static str) {
-    match port {
-        "VDD" => (Side::Top, "inout"),
-        "VSS" => (Side::Bottom, "inout"),
-        "OUTP" | "OUTN" => (Side::Right, "out"),
-        _ => (Side::Left, "in"),
+    match role(port).expect("every port has a role") {
+        Role::Power => (Side::Top, "inout"),
+        Role::Ground => (Side::Bottom, "inout"),
+        Role::Output => (Side::Right, "out"),
+        Role::Input => (Side::Left, "in"),
     }
 }
 

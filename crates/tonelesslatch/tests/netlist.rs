@@ -165,3 +165,12 @@ fn mismatch_area_follows_the_finger_count() {
         }
     }
 }
+
+#[test]
+fn every_port_has_one_role_and_no_other_name_has_one() {
+    use tonelesslatch::circuit::{role, Role, PORTS};
+    let roles: Vec<Role> = PORTS.iter().map(|port| role(port).expect("a role")).collect();
+    assert_eq!(roles, [Role::Power, Role::Ground, Role::Input, Role::Input, Role::Input, Role::Input, Role::Output, Role::Output]);
+    assert_eq!(role("x"), None);
+    assert_eq!(role("vdd"), None);
+}
