@@ -239,7 +239,7 @@ These cases were found by measuring the cell of commit 370a31b again with decks 
 Review of the layout release plan
 ---------------------------------
 
-These are the findings that the architecture's design review gives for the plan of the layout release, with what now covers each.
+These are the design review's findings on the layout release, with what now covers each.
 
 .. list-table::
    :header-rows: 1
