@@ -48,11 +48,11 @@ def compute():
     folder = run_dir()
     vdd = supply()
     runs = [(sign, load(os.path.join(folder, name), NAMES)) for sign, name in RUNS]
-    differential = {sign: kickback(traces, vdd, sign) for sign, traces in runs}
     single = [kickback(traces, vdd, sign, traces[node]) for sign, traces in runs for node in ("v(inp)", "v(inn)")]
-    figures = {"kickback_mv": worst(differential.values()) * 1e3}
-    figures.update({f"kickback_{sign}_mv": value * 1e3 for sign, value in differential.items()})
-    figures["input_mv"] = worst(single) * 1e3
+    differential = {sign: kickback(traces, vdd, sign) for sign, traces in runs}
+    figures = {"kickback_mv": worst(single) * 1e3}
+    figures["differential_at_1mv_mv"] = worst(differential.values()) * 1e3
+    figures.update({f"differential_at_1mv_{sign}_mv": value * 1e3 for sign, value in differential.items()})
 
     # a schematic run has no wiring, and its coupling would read as zero
     try:

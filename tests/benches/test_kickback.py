@@ -98,21 +98,39 @@ class Compute(RunFolder):
             waves.main(kickback.compute)
         return stdout.getvalue().splitlines()
 
-    def test_worst_sign_in_both_orders(self):
-        self.write_run(1.2e-3, -0.4e-3)
-        self.assertAlmostEqual(kickback.compute()["kickback_mv"], 1.2, delta=1e-3)
-        self.write_run(0.4e-3, -1.2e-3)
-        self.assertAlmostEqual(kickback.compute()["kickback_mv"], 1.2, delta=1e-3)
+    def write_inputs(self, name, sign, inp_kick, inn_kick):
+        w = held_inputs([0.0, 0.0], sign)
+        bump = np.exp(-(((w["time"] - CLOCK[0][0] - 300e-12) / 100e-12) ** 2))
+        w["v(inp)"] = w["v(inp)"] + inp_kick * bump
+        w["v(inn)"] = w["v(inn)"] + inn_kick * bump
+        write_raw(os.path.join(self.folder, name), w)
 
-    def test_each_sign_in_both_orders(self):
+    def test_worst_input_in_both_orders(self):
+        self.write_run(0.0, 0.0)
+        for inp_kick, inn_kick in ((5e-3, -2e-3), (-2e-3, 5e-3)):
+            self.write_inputs("kickback_pos.raw", 1e-3, inp_kick, inn_kick)
+            self.write_inputs("kickback_neg.raw", -1e-3, 0.0, 0.0)
+            self.assertAlmostEqual(kickback.compute()["kickback_mv"], 5.0, delta=1e-3)
+        for positive, negative in ((1e-3, 4e-3), (4e-3, 1e-3)):
+            self.write_inputs("kickback_pos.raw", 1e-3, positive, 0.0)
+            self.write_inputs("kickback_neg.raw", -1e-3, 0.0, negative)
+            self.assertAlmostEqual(kickback.compute()["kickback_mv"], 4.0, delta=1e-3)
+
+    def test_worst_differential_sign_in_both_orders(self):
+        self.write_run(1.2e-3, -0.4e-3)
+        self.assertAlmostEqual(kickback.compute()["differential_at_1mv_mv"], 1.2, delta=1e-3)
+        self.write_run(0.4e-3, -1.2e-3)
+        self.assertAlmostEqual(kickback.compute()["differential_at_1mv_mv"], 1.2, delta=1e-3)
+
+    def test_each_differential_sign_in_both_orders(self):
         self.write_run(1.2e-3, -0.4e-3)
         figures = kickback.compute()
-        self.assertAlmostEqual(figures["kickback_positive_mv"], 1.2, delta=1e-3)
-        self.assertAlmostEqual(figures["kickback_negative_mv"], 0.4, delta=1e-3)
+        self.assertAlmostEqual(figures["differential_at_1mv_positive_mv"], 1.2, delta=1e-3)
+        self.assertAlmostEqual(figures["differential_at_1mv_negative_mv"], 0.4, delta=1e-3)
         self.write_run(0.4e-3, -1.2e-3)
         figures = kickback.compute()
-        self.assertAlmostEqual(figures["kickback_positive_mv"], 0.4, delta=1e-3)
-        self.assertAlmostEqual(figures["kickback_negative_mv"], 1.2, delta=1e-3)
+        self.assertAlmostEqual(figures["differential_at_1mv_positive_mv"], 0.4, delta=1e-3)
+        self.assertAlmostEqual(figures["differential_at_1mv_negative_mv"], 1.2, delta=1e-3)
 
     def test_coupling_of_an_extracted_netlist(self):
         self.write_run(1.2e-3, -0.4e-3)
@@ -129,7 +147,7 @@ class Compute(RunFolder):
         self.write_run(1.2e-3, -0.4e-3, "no_capacitor")
         lines = self.printed()
         names = [line.split(" = ")[0] for line in lines if " = " in line]
-        self.assertEqual(names, ["kickback_mv", "kickback_positive_mv", "kickback_negative_mv", "input_mv"])
+        self.assertEqual(names, ["kickback_mv", "differential_at_1mv_mv", "differential_at_1mv_positive_mv", "differential_at_1mv_negative_mv"])
         plain = [line for line in lines if " = " not in line]
         self.assertEqual(len(plain), 1)
         self.assertIn("coupling to the inputs is not printed", plain[0])
@@ -150,18 +168,14 @@ class Compute(RunFolder):
 
     def test_single_input_kick(self):
         self.write_run(1.2e-3, -0.4e-3)
-        self.assertAlmostEqual(kickback.compute()["input_mv"], 0.6, delta=1e-3)
+        self.assertAlmostEqual(kickback.compute()["kickback_mv"], 0.6, delta=1e-3)
 
         # a common-mode kick moves each input and leaves the difference alone
-        for name, sign in (("kickback_pos.raw", 1e-3), ("kickback_neg.raw", -1e-3)):
-            w = held_inputs([0.0, 0.0], sign)
-            bump = 3e-3 * np.exp(-(((w["time"] - CLOCK[0][0] - 300e-12) / 100e-12) ** 2))
-            w["v(inp)"] = w["v(inp)"] + bump
-            w["v(inn)"] = w["v(inn)"] + bump
-            write_raw(os.path.join(self.folder, name), w)
+        self.write_inputs("kickback_pos.raw", 1e-3, 3e-3, 3e-3)
+        self.write_inputs("kickback_neg.raw", -1e-3, 3e-3, 3e-3)
         figures = kickback.compute()
-        self.assertAlmostEqual(figures["kickback_mv"], 0.0, delta=1e-6)
-        self.assertAlmostEqual(figures["input_mv"], 3.0, delta=1e-3)
+        self.assertAlmostEqual(figures["kickback_mv"], 3.0, delta=1e-3)
+        self.assertAlmostEqual(figures["differential_at_1mv_mv"], 0.0, delta=1e-6)
 
     def test_garbled_raw_file(self):
         self.write_run(1.2e-3, -0.4e-3)

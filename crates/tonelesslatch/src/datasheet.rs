@@ -623,7 +623,8 @@ pub fn sheet(run: &Run, limits: &str, config: &str, pending_text: &str) -> Resul
         "The regen bench fits tau_reg to X - Y of a 10 uV input, and T_pre and A_tot from the same run. Each corner is given at its \
          common mode of the largest tau_reg, corners in falling order of tau_reg. V_on is the X - Y at which the output crosses \
          half the supply, taken so that T_pre + tau_reg ln(V_on / (A_tot x {} mV)) gives the signed-off delay. The supply current \
-         is that of the power bench at 200 MS/s. The behavioural model (views/comparator.va) carries these figures.\n",
+         is that of the power bench at 200 MS/s. The behavioural model (views/comparator.va) carries these figures. The loads \
+         keep their 27 C resistance in these runs (``load_temperature``).\n",
         DELAY_INPUT * 1e3
     )
     .unwrap();
