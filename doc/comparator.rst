@@ -1,7 +1,7 @@
 Comparator
 ==========
 
-The comparator is a static preamplifier followed by a StrongARM latch and two output inverters, on the SKY130 1.8 V devices. The preamplifier is a resistively loaded nfet_01v8_lvt pair with a mirrored tail. Its outputs ``pre_n`` and ``pre_p`` drive the latch input pair and are band-limited by two MOS capacitors. The latch resets while CLK is low and regenerates while CLK is high. OUTP and OUTN are the inverted latch nodes X and Y, so both outputs are low during reset and exactly one of them rises during evaluation. OUTP rises when INP is above INN.
+The comparator is a static preamplifier followed by a StrongARM latch and two output inverters, on the SKY130 1.8 V devices. The preamplifier is a resistively loaded nfet_01v8_lvt pair with a mirrored tail. Its outputs ``pre_n`` and ``pre_p`` drive the latch input pair and are band-limited by two MOS capacitors. The latch resets while CLK is low and regenerates while CLK is high. OUTP and OUTN are the inverted latch nodes X and Y, so both outputs are low during reset and, once the latch has decided, exactly one of them is high. Near the trip point both outputs can rise above half the supply together before the latch decides, at the fast hot corners with the 20 fF load and over a wider input range with a lighter one, so logic that reads the decision must wait until the two outputs disagree. OUTP rises when INP is above INN.
 
 The sizes below are those of ``designs/comparator.toml``. The netlist ``views/comparator.spice`` is written from that file by ``tonelesslatch netlist``.
 
@@ -416,16 +416,7 @@ The figures below are those of ``signoff run signoff/comparator.toml`` on the ex
      - 0.046
      - 0.072
      - 0.25
-   * - kickback (mV)
-     - 0.25
-     - 0.28
-     - 0.22
-     - 0.23
-     - 0.31
-     - 0.20
-     - 0.28
-     - 2 (stretch)
-   * - either input alone (mV)
+   * - kickback, either input alone (mV)
      - 7.94
      - 5.61
      - 5.58
@@ -433,6 +424,15 @@ The figures below are those of ``signoff run signoff/comparator.toml`` on the ex
      - 10.12
      - 8.64
      - 7.28
+     - 2 (stretch)
+   * - INP - INN at +-1 mV (mV)
+     - 0.25
+     - 0.28
+     - 0.22
+     - 0.23
+     - 0.31
+     - 0.20
+     - 0.28
      -
    * - noise (mV rms)
      - 0.178
@@ -473,7 +473,7 @@ The figures below are those of ``signoff run signoff/comparator.toml`` on the ex
 
 Every figure comes from the clean-clone CI run of commit 5cedc10 (``bash .ci/run``), the layout release with M5 and M6 at eight fingers of 1.5 um. Each level of the noise bench draws from a seed of its own. The noise figures are single S-curves of 144 to 480 decisions, so each carries a standard error of 8 to 22 %, and the three common modes of a corner share their seeds, as do the corners. The offset sigma at tt is the worst of the three common modes, and at ff_hot_high it is the row ``offset_sigma_least_gain``, drawn at 0.775 V only, where the preamp gain is least (4.35). The systematic offset is the size of the 62.5 uV bracket that holds it, and it reads 0.031 to 0.094 mV.
 
-tau_reg, the delay and the supply current are met at every corner and common mode, with 15.2 % of margin on tau_reg at ss_hot_low, 14.8 % on the delay there and 9.2 % on the current at ff_hot_high, against 4, 0.6 and 1.2 % on the first cut. The quartered-latch fault is caught by tau_reg (77.6 ps at ss_hot_low) but no longer by the delay, which reads 386.5 ps there with a quarter of the latch (``comparator:faults:quartered_latch_delay``). The early output reads 0.180 of VDD at ff_hot_high, within its row, and kickback 0.31 mV at most, within the 2 mV stretch row. The area stretch row is missed (927.12 um2 against 600 um2).
+tau_reg, the delay and the supply current are met at every corner and common mode, with 15.2 % of margin on tau_reg at ss_hot_low, 14.8 % on the delay there and 9.2 % on the current at ff_hot_high, against 4, 0.6 and 1.2 % on the first cut. The quartered-latch fault is caught by tau_reg (77.6 ps at ss_hot_low) but no longer by the delay, which reads 386.5 ps there with a quarter of the latch (``comparator:faults:quartered_latch_delay``). The early output reads 0.180 of VDD at ff_hot_high, within its row. The kickback stretch row is missed at every corner, with either input alone moving by up to 10.44 mV (ff_cold_high) against 2 mV. The area stretch row is missed (927.12 um2 against 600 um2).
 
 The memory row fails at tt, ss_hot_low, ss_cold_low, sf and fs, at every common mode, and holds only at the two fast corners. The 1 mV decision that follows a full-scale input of the other sign ends undecided, because the preamp outputs have not recovered when CLK rises 2.3 ns after the input steps: at tt and 0.9 V ``pre_p`` - ``pre_n`` still reads +4.8 mV where about -6 mV is due (the memory bench's deck rerun with the preamp outputs saved, ``signoff sim signoff/comparator.toml memory --corner tt`` on commit fbf1de3). Each output settles with the 10 kOhm load on about 43 fF, of which the gates of M5 and M6 take about 20 fF and the wiring 11 fF. The first cut failed at the slow corners only, with M5 and M6 at six fingers of 1.5 um and 9.1 fF of wiring on the outputs. Eight fingers are the least multiple of four at the tables' widths that keep ``offset_sigma_least_gain`` (eight of 1.26 um are predicted at 5.09 mV, four of 1.5 um at 4.67 mV against 4.16 mV for eight of 1.5 um, and sign-off reads about 9 % above the prediction). Each miss stands in ``signoff/pending`` with its figure.
 
@@ -637,7 +637,7 @@ The cell's count falls 10 % short of the bench, because it leaves out the curren
 Kickback
 ~~~~~~~~
 
-The kickback bench holds each input on 200 fF and reads the peak change of INP - INN over the high phase, once with +1 mV and once with -1 mV of input at 0.9 V. ``kickback_mv`` is the worse of the two and is judged by the 2 mV stretch row. The bench also prints the coupling of the inner nets to each input, summed over the capacitors of the extracted netlist that it simulated (``benches/coupling.py``). A schematic run has no such capacitors, and there the bench says so in a plain line instead of printing zeros.
+The kickback bench holds each input on 200 fF and reads the peak change of each input alone and of INP - INN over the high phase, once with +1 mV and once with -1 mV of input at 0.9 V. ``kickback_mv`` is the largest change of either input alone in both runs and is judged by the 2 mV stretch row. ``differential_at_1mv_mv`` is the worse of the two changes of INP - INN. It is taken at +-1 mV only, so it does not bound the change at a larger differential input, which the bench does not run. The bench also prints the coupling of the inner nets to each input, summed over the capacitors of the extracted netlist that it simulated (``benches/coupling.py``). A schematic run has no such capacitors, and there the bench says so in a plain line instead of printing zeros.
 
 .. list-table::
    :header-rows: 1
@@ -651,23 +651,7 @@ The kickback bench holds each input on 200 fF and reads the peak change of INP -
      - ff_hot_high
      - sf
      - fs
-   * - +1 mV input
-     - 0.248
-     - 0.280
-     - 0.217
-     - 0.235
-     - 0.305
-     - 0.205
-     - 0.281
-   * - -1 mV input
-     - 0.244
-     - 0.277
-     - 0.213
-     - 0.231
-     - 0.302
-     - 0.201
-     - 0.277
-   * - either input alone
+   * - either input alone (``kickback_mv``)
      - 7.94
      - 5.61
      - 5.58
@@ -675,6 +659,22 @@ The kickback bench holds each input on 200 fF and reads the peak change of INP -
      - 10.12
      - 8.64
      - 7.28
+   * - INP - INN, +1 mV input
+     - 0.248
+     - 0.280
+     - 0.217
+     - 0.235
+     - 0.305
+     - 0.205
+     - 0.281
+   * - INP - INN, -1 mV input
+     - 0.244
+     - 0.277
+     - 0.213
+     - 0.231
+     - 0.302
+     - 0.201
+     - 0.277
 
 .. list-table::
    :header-rows: 1
@@ -693,7 +693,7 @@ The kickback bench holds each input on 200 fF and reads the peak change of INP -
      - 0
      - 0
 
-The figures are those of the clean-clone CI run of commit 7b999c4 (``signoff run signoff/comparator.toml``), which drew the layout release's cell. The two signs lie within 2 % of each other at every corner, and the worst, 0.31 mV at ff_hot_high, is a sixth of the stretch row's limit, so the row has been met since the layout release (4.47 mV on the first cut) and no attempt on the routing or the preamp's output capacitance was needed. Each preamp output couples to the input of its own device (``pre_p`` to INN through M2, ``pre_n`` to INP through M1) with 0.31 fF of wiring, matched to 0.03 aF, beside the devices' own overlap capacitance in the models. The cross terms are at most a fifteenth as large and differ by 8.9 aF. X, Y and the outputs, which lie in the core and the output stages above the preamp, have no wiring capacitance to the inputs in the extraction. Either input alone moves by 5.6 to 10.4 mV. The differential figure rejects that common-mode step, but in a stage it must settle on the reference that drives INN.
+The figures are those of the clean-clone CI run of commit 7b999c4 (``signoff run signoff/comparator.toml``), which drew the layout release's cell. Either input alone moves by 5.58 to 10.44 mV, the most at ff_cold_high, so the kickback stretch row is missed at every corner. The preamp outputs swing in common mode when CLK rises and couple back to the inputs through M1 and M2. The change of INP - INN rejects most of that step. Its two signs lie within 2 % of each other at every corner, and the worst is 0.31 mV at ff_hot_high (4.47 mV on the first cut). Each preamp output couples to the input of its own device (``pre_p`` to INN through M2, ``pre_n`` to INP through M1) with 0.31 fF of wiring, matched to 0.03 aF, beside the devices' own overlap capacitance in the models. The cross terms are at most a fifteenth as large and differ by 8.9 aF. X, Y and the outputs, which lie in the core and the output stages above the preamp, have no wiring capacitance to the inputs in the extraction. In a stage the step of each input must settle on the source that drives it, the reference ladder for INN.
 
 Load temperature
 ~~~~~~~~~~~~~~~~
@@ -923,7 +923,7 @@ The extracted wiring of the layout release against the first cut's row-and-chann
 
 The budgets on X, Y, P, Q and X to Y are missed (``layout:wiring_budgets``), and so is the area. Of X's 8.9 fF, 3.1 fF is met2 and 1.3 fF met3, because X reaches four channels: the drains of M8 below the M8 and M9 row, the gates of M9 and those of M11 across the axis above each row, and the drains of M10 and M12 below the pmos row, on a riser that spans both rows and both rings. Each of P and Q runs along the whole interleaved row of M5 and M6, on a level two pitches from its partner, and rises past M8 and M9 to its reset device. The preamp outputs grew, because they now rise into the core and run out to loads that stand beside it. The pairs match within 0.3 % except INN and INP (4.2 %), which cross only once (``misses:each_pair_of_nets_carries_wiring_within_one_percent``). The generator's estimate lies within 3 % of the extracted figure on every signal net (``tonelesslatch wiring --extracted``, Wiring estimate in ``doc/sizing.rst``).
 
-The compact core buys the rows what the first cut lacked. On the same hand-sized latch (M5 and M6 now eight fingers of 1.5 um) tau_reg at ss_hot_low falls from 57.6 to 50.9 ps, the delay from 447.2 to 383.6 ps and the current at ff_hot_high from 148.2 to 136.3 uA, and the early output at ff_hot_high from 0.295 to 0.180 of VDD, so that row is met. Kickback falls from 4.47 to 0.31 mV, within the 2 mV stretch row. The memory row is missed at more corners than before (Results).
+The compact core buys the rows what the first cut lacked. On the same hand-sized latch (M5 and M6 now eight fingers of 1.5 um) tau_reg at ss_hot_low falls from 57.6 to 50.9 ps, the delay from 447.2 to 383.6 ps and the current at ff_hot_high from 148.2 to 136.3 uA, and the early output at ff_hot_high from 0.295 to 0.180 of VDD, so that row is met. The change of INP - INN at +-1 mV falls from 4.47 to 0.31 mV, while either input alone still moves by up to 10.44 mV, so the 2 mV kickback stretch row is missed. The memory row is missed at more corners than before (Results).
 
 Layout check
 ~~~~~~~~~~~~
@@ -1012,8 +1012,8 @@ The benches run on the extracted netlist at every corner of the specification. E
      - 200 MHz clock, 1 mV alternating in sign every cycle, the cell's VDD current and the charge into CLK, averaged over five whole periods. The hold leakage is the cell's current from 1.5 ns after CLK rises to 0.2 ns before it falls, less the static current of the reset state, the worst high phase.
      - ``current_ua``, ``cell_ua``, ``clock_ua``, ``static_ua``, ``hold_ua``
    * - kickback
-     - each input held by 200 fF after an ideal switch opens before the rising CLK edge, peak change of INP - INN over the high phase for each sign of a 1 mV input, and of either input alone; the coupling of ``pre_p``, ``pre_n``, X, Y, OUTP and OUTN to each input from the capacitors of the extracted netlist
-     - ``kickback_mv`` (the worse sign), ``kickback_positive_mv``, ``kickback_negative_mv``, ``input_mv``, ``coupling_<net>_<input>_af``
+     - each input held by 200 fF after an ideal switch opens before the rising CLK edge, peak change of either input alone over the high phase in both runs, and of INP - INN for each sign of a 1 mV input; the coupling of ``pre_p``, ``pre_n``, X, Y, OUTP and OUTN to each input from the capacitors of the extracted netlist
+     - ``kickback_mv`` (either input, both signs), ``differential_at_1mv_mv`` (the worse sign), ``differential_at_1mv_positive_mv``, ``differential_at_1mv_negative_mv``, ``coupling_<net>_<input>_af``
    * - memory
      - INN at the threshold, INP alternating between the ends of the stage's input range (0.4 V and 1.4 V) and 1 mV of the other sign, eight cycles. A decision counts where the correct output is above VDD/2 and the other below it from no later than the delay limit (450 ps after CLK at VDD/2) to the end of the phase. X, Y, P and Q are read where CLK starts to rise (10 % of VDD) after the first cycle, and both outputs over the second half of each low phase.
      - ``wrong_decisions``, ``full_scale_delay_ps``, ``reset_mv``, ``idle_output``
@@ -1029,7 +1029,7 @@ The benches run on the extracted netlist at every corner of the specification. E
 
 A figure that the waveforms of a run do not give is printed as a note with its reason instead of a number, so that its row fails at that corner while the other figures of the run are still judged. A missing or unreadable raw file fails the whole run.
 
-``early_output`` is the higher output, as a share of VDD, from the rising CLK edge until X and Y part by 20 mV at 10 uV of input. The project row ``early_output`` holds it below 0.25 at every corner. The project rows ``reset`` and ``idle_output`` hold X, Y, P and Q within 10 mV of VDD where CLK starts to rise and both outputs below a tenth of VDD late in each low phase, so that the reset is complete and no decision is made while CLK is low, where the low-threshold devices leak most (ff_hot_high).
+``early_output`` is the higher output, as a share of VDD, from the rising CLK edge until X and Y part by 20 mV, at 10 uV of input and not at the cell's own trip point. The project row ``early_output`` holds it below 0.25 at every corner. The project rows ``reset`` and ``idle_output`` hold X, Y, P and Q within 10 mV of VDD where CLK starts to rise and both outputs below a tenth of VDD late in each low phase, so that the reset is complete and no decision is made while CLK is low, where the low-threshold devices leak most (ff_hot_high).
 
 Hand-over views
 ---------------

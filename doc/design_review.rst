@@ -73,8 +73,8 @@ These cases were found by reading the architecture. Each held for the architectu
    * - 1
      - The delay ends at the first output edge, which can come before any decision when both inverters trip while X and Y still sit together. A wrong decision passes too.
      - serious
-     - The output inverters carry twice as much NMOS as PMOS width, so their trip point lies 43 mV or more below the latch's balance level at every corner. The regen bench must end the delay only when the correct output is above VDD/2 and the other below it for the rest of the phase, and must fail otherwise.
-     - ``settled_time`` in ``benches/regen.py`` and its tests in ``tests/benches``. The project row ``early_output`` holds the higher output below a quarter of VDD until X and Y part by 20 mV, and it reads 0.04 to 0.08 of VDD at every corner.
+     - The regen bench must end the delay only when the correct output is above VDD/2 and the other below it for the rest of the phase, and must fail otherwise. The output inverters carry twice as much PMOS as NMOS width for the delay at ss_hot_low, so near the trip point both outputs can rise together at the fast hot corners (Comparator document).
+     - ``settled_time`` in ``benches/regen.py`` and its tests in ``tests/benches``. The project row ``early_output``, at 10 uV of input and not at the trip point, reads at most 0.180 of VDD, at ff_hot_high (clean-clone CI of 5cedc10).
    * - 2
      - An offset search that changes the input with ``alterparam`` and ``reset`` draws new mismatch at every step, so sigma reads low.
      - serious
@@ -188,8 +188,8 @@ One reviewer read only the requirements of the change and the changed architectu
    * - 6
      - Kickback is small as a difference but each input moves 6 to 12 mV, because the preamp outputs swing in common mode when CLK rises and couple back through M1 and M2.
      - moderate
-     - The kickback bench prints the largest change of either input as ``input_mv`` beside the differential figure, which the stretch row holds.
-     - ``kickback.input_mv`` at every corner, and ``test_single_input_kick``.
+     - The stretch row ``kickback`` reads the largest change of either input alone, and the bench prints the change of INP - INN at +-1 mV beside it as ``differential_at_1mv_mv``.
+     - ``kickback.kickback_mv`` at every corner, which misses the 2 mV stretch row at every corner (10.44 mV at ff_cold_high in the clean-clone CI run of a52ce80), and ``test_single_input_kick`` and ``test_worst_input_in_both_orders``.
    * - 7
      - The threshold that sets T_pre is ill-defined for pfet_01v8_lvt at ff_hot_high: the model's own vth reads about 0.04 V, a constant-current threshold at 100 nA x W/L is negative because the off device leaks more, and the extrapolated one is about 0.3 V.
      - minor
