@@ -18,12 +18,17 @@ TRACKS = [(-1e-9, 0.9e-9), (3.71e-9, 5.9e-9), (8.71e-9, 10e-9)]
 CLOCK = [(1.1e-9, 3.6e-9), (6.1e-9, 8.6e-9)]
 
 
-def held_inputs(kicks, input_volts=1e-3, width=100e-12):
-    """A held input disturbed by one Gaussian kick per high phase, 300 ps after CLK rises."""
+def bump(t, rise):
+    """Unit Gaussian kick 300 ps after a rising CLK edge."""
+    return np.exp(-(((t - rise - 300e-12) / 100e-12) ** 2))
+
+
+def held_inputs(kicks, input_volts=1e-3):
+    """A held input disturbed by one Gaussian kick per high phase."""
     t = timeline(9e-9)
     difference = np.full_like(t, input_volts)
     for (rise, _), kick in zip(CLOCK, kicks):
-        difference += kick * np.exp(-(((t - rise - 300e-12) / width) ** 2))
+        difference += kick * bump(t, rise)
     return {
         "time": t,
         "v(clk)": pulses(t, CLOCK, VDD),
@@ -100,9 +105,9 @@ class Compute(RunFolder):
 
     def write_inputs(self, name, sign, inp_kick, inn_kick):
         w = held_inputs([0.0, 0.0], sign)
-        bump = np.exp(-(((w["time"] - CLOCK[0][0] - 300e-12) / 100e-12) ** 2))
-        w["v(inp)"] = w["v(inp)"] + inp_kick * bump
-        w["v(inn)"] = w["v(inn)"] + inn_kick * bump
+        first = bump(w["time"], CLOCK[0][0])
+        w["v(inp)"] = w["v(inp)"] + inp_kick * first
+        w["v(inn)"] = w["v(inn)"] + inn_kick * first
         write_raw(os.path.join(self.folder, name), w)
 
     def test_worst_input_in_both_orders(self):
